@@ -24,6 +24,6 @@ XM7D VBJ VBJ VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=
 
 * rf gate bias replica
 XM1R VBG VBG SR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ 20 uA reference, gm/ID 6
-XRS SR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=15                                        $ 15 kohm, sets CS about 0.3 V
+XRS SR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=18.5                                      $ 18 kohm, sets CS about 0.33 V
 
 .ends ream_gm
