@@ -1,0 +1,113 @@
+# -----------------------------------------------------------------------------
+# test_twotone.py  IIP3 from the phase pair
+# -----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from cases import standin
+from meas import spectrum, twotone
+from meas.rawio import MeasurementError
+
+FUNDAMENTAL = 0.17
+PHASE_1     = 0.3
+PHASE_2     = -0.8
+
+
+def output(time, turn, low, high, beat, harmonic):
+    """Differential IF of the pair, tone 1 turned by turn radians."""
+    def tone(frequency, amplitude, phase):
+        return amplitude * np.cos(2 * np.pi * frequency * time + phase)
+
+    first, second = PHASE_1 + turn, PHASE_2
+    return (tone(10e6, FUNDAMENTAL, first) + tone(15e6, FUNDAMENTAL, second)
+            + tone(5e6, low, 2 * first - second) + tone(20e6, high, 2 * second - first)
+            + tone(5e6, beat, second - first) + tone(20e6, harmonic, 2 * first)
+            + 0.01 * np.cos(2 * np.pi * 4.81e9 * time))
+
+
+def write_pair(folder, low, high, beat=0.0, harmonic=0.0, offset=0.95):
+    time = standin.uneven_time(190e-9, 401e-9, 2e-12)
+    for turn, name in zip((0, np.pi), twotone.RUNS):
+        diff = output(time, turn, low, high, beat, harmonic)
+        standin.write_wrdata(folder / name, time, [offset + diff / 2, offset - diff / 2])
+
+
+def expected(low, high):
+    return (-27 + (spectrum.db(FUNDAMENTAL) - spectrum.db(low)) / 2,
+            -27 + (spectrum.db(FUNDAMENTAL) - spectrum.db(high)) / 2)
+
+
+# ============================================================================
+# Phase pair
+# ============================================================================
+def test_pair_removes_beat_and_harmonic(tmp_path):
+    low, high = 3e-5, 2e-5
+    write_pair(tmp_path, low, high, beat=1e-4, harmonic=5e-5)
+    figures = twotone.measure(tmp_path)
+    assert figures["iip3_low_dbm"] == pytest.approx(expected(low, high)[0], abs=0.01)
+    assert figures["iip3_high_dbm"] == pytest.approx(expected(low, high)[1], abs=0.01)
+
+    # a plain reading of one run would be several dB off
+    time = standin.uneven_time(190e-9, 401e-9, 2e-12)
+    single = output(time, 0, low, high, 1e-4, 5e-5)
+    for frequency, product in ((5e6, low), (20e6, high)):
+        plain = abs(spectrum.phasor(time, single, frequency, 200e-9, 400e-9))
+        assert abs(spectrum.db(plain) - spectrum.db(product)) > 3
+
+
+@pytest.mark.parametrize("low, high", [(3e-5, 1e-5), (1e-5, 3e-5)])
+def test_lower_intercept_is_reported(tmp_path, low, high):
+    write_pair(tmp_path, low, high)
+    figures = twotone.measure(tmp_path)
+    assert figures["iip3_dbm"] == pytest.approx(min(expected(low, high)), abs=0.01)
+    assert figures["iip3_dbm"] == min(figures["iip3_low_dbm"], figures["iip3_high_dbm"])
+
+
+def test_intercept_formula():
+    assert twotone.intercept(-27, 0.1, 1e-4) == pytest.approx(-27 + 30)
+    figures = twotone.intercepts({"tone1": 1.0, "tone2": 1.0, "low": 1e-3, "high": 1e-2})
+    assert figures["iip3_low_dbm"] == pytest.approx(3)
+    assert figures["iip3_high_dbm"] == pytest.approx(-7)
+    assert figures["iip3_dbm"] == pytest.approx(-7)
+
+
+def test_peak_per_side(tmp_path):
+    write_pair(tmp_path, 3e-5, 2e-5)
+    figures = twotone.measure(tmp_path)
+    assert figures["peak_ifp_v"] == pytest.approx(FUNDAMENTAL + 0.005, abs=2e-3)
+    assert figures["peak_ifn_v"] == pytest.approx(figures["peak_ifp_v"], rel=1e-3)
+
+
+def test_missing_run_fails(tmp_path):
+    write_pair(tmp_path, 3e-5, 2e-5)
+    (tmp_path / twotone.RUNS[1]).unlink()
+    with pytest.raises(MeasurementError):
+        twotone.measure(tmp_path)
+
+
+def test_garbled_run_fails(tmp_path):
+    write_pair(tmp_path, 3e-5, 2e-5)
+    path = tmp_path / twotone.RUNS[0]
+    path.write_text(path.read_text().replace("\n", " nan\n", 1))
+    with pytest.raises(MeasurementError):
+        twotone.measure(tmp_path)
+
+
+def test_no_product_fails(tmp_path):
+    write_pair(tmp_path, 0.0, 2e-5)
+    with pytest.raises(MeasurementError):
+        twotone.measure(tmp_path)
+
+
+# ============================================================================
+# Deck on the stand-in
+# ============================================================================
+@pytest.mark.parametrize("inj, test_mode", [(1, False), (0, True)])
+def test_deck_on_standin(tmp_path, inj, test_mode):
+    standin.run_deck("twotone", "ream_standin.spice", tmp_path, inj=inj)
+    figures = twotone.measure(tmp_path)
+    known = standin.iip3_dbm(test_mode)
+    assert figures["iip3_low_dbm"] == pytest.approx(known, abs=0.1)
+    assert figures["iip3_high_dbm"] == pytest.approx(known, abs=0.1)
+    amplitude = standin.gain(test_mode) * standin.PIN_SHARE * spectrum.dbm_amplitude(-27)
+    assert figures["peak_ifp_v"] == pytest.approx(amplitude, rel=0.3)
