@@ -20,8 +20,17 @@ def window(time, signal, start, stop):
         raise MeasurementError("time and signal differ in shape")
     if not np.all(np.isfinite(time)) or not np.all(np.isfinite(signal)):
         raise MeasurementError("non-finite samples")
-    if np.any(np.diff(time) <= 0):
+    # wrdata prints nine digits, so two simulator points less than 1 fs
+    # apart at a breakpoint can print the same time. The later one is kept;
+    # time that goes back fails.
+    steps = np.diff(time)
+    if np.any(steps < 0):
         raise MeasurementError("time does not increase")
+    if np.any(steps == 0):
+        keep = np.append(steps > 0, True)
+        time, signal = time[keep], signal[keep]
+    if time.size < 2:
+        raise MeasurementError("fewer than two distinct time points")
     if not stop > start:
         raise MeasurementError(f"empty window {start:g} to {stop:g}")
     if start < time[0] or stop > time[-1]:

@@ -68,6 +68,25 @@ def test_phasor_refuses_bad_samples(signal):
         spectrum.phasor(time[::-1], value, 10e6, START, STOP)
 
 
+def test_phasor_with_repeated_printed_times(signal):
+    time, value = signal
+    index = np.searchsorted(time, 250e-9)
+    time = np.insert(time, [index, index], time[index])
+    value = np.insert(value, [index, index], [value[index] + 1e-9, value[index] + 2e-9])
+    tone = spectrum.phasor(time, value, 10e6, START, STOP)
+    assert abs(tone) == pytest.approx(0.3, rel=1e-5)
+    assert np.angle(tone) == pytest.approx(0.4, abs=1e-5)
+
+
+def test_phasor_refuses_time_going_back(signal):
+    time, value = signal
+    time = time.copy()
+    index = np.searchsorted(time, 250e-9)
+    time[index], time[index + 1] = time[index + 1], time[index]
+    with pytest.raises(MeasurementError, match="does not increase"):
+        spectrum.phasor(time, value, 10e6, START, STOP)
+
+
 # ============================================================================
 # Window statistics and levels
 # ============================================================================

@@ -60,10 +60,16 @@ wrdata table.txt {saves}
 """
 
 
+SPICEINIT = "set ngbehavior=hsa\n"
+
+
 def run_point(out, device, length, corner, vds):
     folder = Path(out) / f"{device}_L{length}_{corner}_vds{vds}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck_text(device, length, corner, vds))
+    # The kit's models are written for ngspice's HSPICE compatibility mode,
+    # in which the sign-off runs too; without it the currents differ by 10 %.
+    (folder / ".spiceinit").write_text(SPICEINIT)
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
                             capture_output=True, text=True, timeout=600)
     table = folder / "table.txt"
