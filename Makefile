@@ -5,13 +5,13 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/ream.toml
 
-.PHONY: all conversion gmid signoff test injection-sweep plots clean
+.PHONY: all conversion gmid signoff test requirements injection-sweep clean
 
 # conversion figures at tt
 all: conversion
 
-conversion: gmid
-	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
+conversion: requirements
+	$(SIGNOFF) sim $(CONFIG) conversion --corner tt -j 1
 
 # gm/ID tables
 gmid: build/gmid/.done
@@ -25,15 +25,15 @@ signoff: gmid
 	$(SIGNOFF) run $(CONFIG)
 	cat signoff/pending
 
-test:
+test: requirements
 	$(PYTHON) -m pytest -q tests
+
+requirements:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
 # injection null against IB_INJ, both modes, tt
 injection-sweep:
 	$(PYTHON) tools/injection_sweep.py --out build/injection_sweep --doc doc/injection_sweep.rst
-
-plots:
-	$(PYTHON) tools/plots.py --out doc/plots
 
 clean:
 	rm -rf build spec

@@ -28,9 +28,10 @@ that will bring the covering run.
      - The null is placed on transistors by sweeping IB_INJ and setting it
        about 10 % above the typical optimum. The model takes two
        transimpedances to CS.
-     - ``make injection-sweep`` (doc/injection_sweep.rst). The model's
-       transimpedance run and the three-step comparison are pending with the
-       model.
+     - ``make injection-sweep`` (doc/injection_sweep.rst), whose normal-mode
+       IIP3 peaks near 17 uA. The bias block gives 19.1 uA at tt. The
+       model's transimpedance run and the three-step comparison are pending
+       with the model.
    * - R2
      - A switch at the M7/M8 gate bias level has almost no overdrive at
        ss_cold, so normal mode silently turns into test mode.
@@ -78,8 +79,11 @@ that will bring the covering run.
        target taken from the corner's own operating point passes a start-up
        branch that never turns off.
      - serious
-     - Target from the corner's operating point, and no value unless the
-       start-up branch is off at the end.
+     - Target from the corner's operating point. Unless the start-up
+       branch carries under 1 % of the master current at the end, the run
+       gives no settling time: its figure is the whole run after the ramp, a
+       lower bound that fails the row (a missing figure would read as a
+       bench error, not a failure).
      - startup bench at three corners and two ramps. Planted fault
        ``startup_stuck`` must fail ``bias_startup``.
    * - R8

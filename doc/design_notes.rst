@@ -1,0 +1,131 @@
+=====================
+REAM design notes
+=====================
+
+Each entry keeps one failure met while the design was built: what was seen,
+why, and what changed.
+
+1. Benches and measurement
+==========================
+
+1.1 IIP3 rising 1 dB per dB of input
+------------------------------------
+
+:Symptom: A core two-tone run with an ideal linear transconductor read an
+          IIP3 near 0 dBm, and the figure moved 10 dB for 10 dB of input.
+:Cause:   The LO period was written as 416.67 ps. The IF tones then sat
+          0.19 % off the 5 MHz grid of the 200 ns window, and their leakage
+          into the neighbouring IM3 bins was 48 dB down, above the true IM3.
+:Fix:     Every LO source repeats one exact period, {1/flo}. The core two-tone
+          then reads +9 dBm for the quad alone and IM3 falls 3 dB per dB.
+
+1.2 Headroom of PMOS devices
+----------------------------
+
+:Symptom: The first headroom run reported a margin of -384 mV at an OTA
+          cascode that the operating point showed well in saturation.
+:Cause:   BSIM4 reports VDS and VDSAT of a PMOS in its own polarity
+          (positive), and the script negated them once more.
+:Fix:     The margin is VDS - VDSAT for both device types.
+
+1.3 Planted start-up fault read as a bench error
+-----------------------------------------------
+
+:Symptom: With the start-up turn-off device's gate tied to VSS, the six
+          startup runs "gave no value", and the sign-off fault check found no
+          item that went from pass to fail.
+:Cause:   The measurement returned no settling time when the start-up branch
+          was still on. A missing figure reads as a bench that could not run,
+          which is an error, not a failed row.
+:Fix:     A start-up branch that carries 1 % or more of the master current at
+          the end gives the whole run after the ramp as its figure, a lower
+          bound that fails the 10 us row, and the post script says why.
+
+1.4 Repeated time stamps in a two-tone record
+---------------------------------------------
+
+:Symptom: Three points of the injection sweep stopped with "time does not
+          increase".
+:Cause:   wrdata prints nine digits, so two simulator points less than 1 fs
+          apart at an LO breakpoint print the same time.
+:Fix:     The window keeps the later of two equal time stamps and still fails
+          on time that goes back.
+
+1.5 Stand-alone runs in the wrong simulator mode
+------------------------------------------------
+
+:Symptom: The injection sweep read +2.5 dBm at the bias block's own IB_INJ,
+          where the sign-off twotone run of the same deck reads +5.6 dBm.
+:Cause:   The sweep and the gm/ID generator ran plain ngspice, with no
+          compatibility mode. The sign-off runs in HSPICE mode (hsa), for
+          which the kit's models are written; a 10 um nfet_01v8 drew 12 %
+          more drain current without it.
+:Fix:     Both tools write a .spiceinit with ngbehavior=hsa into each run
+          folder. The gm/ID tables were rebuilt; the sizes in ip/ were
+          checked against the new tables at M1 and M7 and their comments
+          still hold to within 10 %.
+
+2. Transconductor and quad
+==========================
+
+2.1 Tail margin at ff_hot
+-------------------------
+
+:Symptom: The headroom bench gave 25 mV at MT at ff_hot.
+:Cause:   CS was set at about 0.27 V by the M1 gate replica, while MT's
+          VDSAT rises to 0.18 V at ff_hot.
+:Fix:     The replica source resistor went from 15 to 18 kohm, so CS sits
+          about 0.33 V. The M1 drain target is stacked on CS, so M1 keeps its
+          margin. Least margin is now 77 mV at ff_hot.
+
+3. TIA
+======
+
+3.1 Floating OTA bias
+---------------------
+
+:Symptom: The OTA outputs railed in the first operating point.
+:Cause:   The ION and IOP pins were left unconnected inside the OTA, because
+          the reference gate lines had internal names.
+:Fix:     The pins are the reference diode nodes.
+
+3.2 Tail current 8 to 10 % high
+-------------------------------
+
+:Symptom: An 80 mV common-mode offset at the OTA output.
+:Cause:   The model bin is chosen by total width, so 3.2 um references sat in
+          another bin than the wide devices they set.
+:Fix:     Every reference device is at least 7 um wide.
+
+3.3 CMFB offset of 70 to 80 mV
+------------------------------
+
+:Symptom: The output common mode sat 70 to 80 mV from VCM.
+:Cause:   CMI controlled only half of the bottom sinks, which halved the
+          CMFB transconductance.
+:Fix:     CMI drives every sink. The offset is about 2 mV.
+
+3.4 Loop gain short at ff_hot
+-----------------------------
+
+:Symptom: 18.5 dB of loop gain at 20 MHz at ff_hot.
+:Cause:   With the real quad (about 1.5 kohm per side) the OTA is limited by
+          its resistive load, with a DC loop gain near 20 dB.
+:Fix:     0.7 mA per input device, 0.9 mA folding sources, a 250 um input
+          pair and 150 kohm sense resistors. ff_hot reads 20.5 dB.
+
+3.5 CMFB pair margin at ss_cold
+-------------------------------
+
+:Symptom: 36 mV of VDS - VDSAT at the CMFB pair at ss_cold.
+:Cause:   The L = 0.5 um PMOS diode loads need 1.35 V of a 1.7 V supply.
+:Fix:     L = 0.25 um loads. The pair keeps 163 mV.
+
+3.6 Bleeder reference pin at 0.1 to 0.3 V
+-----------------------------------------
+
+:Symptom: The IBL pin sat too low for the sink in the bias block.
+:Cause:   The bleeders run at 0.45 V of overdrive, so a plain diode puts the
+          pin 0.1 to 0.3 V above VSS, below the compliance of the sink.
+:Fix:     A follower holds the pin one VGS above the bleeder gate, with
+          1.8 pF for its dominant pole.
