@@ -18,12 +18,18 @@ NAMES  = ["rfin", "ifout", "supply", "current"]
 MODES  = {"": "conversion_normal.txt", "_test": "conversion_test.txt"}
 
 
-def gain_and_power(time, vectors, start=START, stop=STOP):
-    """Pin-to-output voltage gain in dB and supply power in mW."""
+def pin_gain(time, vectors, start, stop):
+    """Differential IF amplitude over the differential RF amplitude at the
+    pins, both from the same run."""
     rf = spectrum.phasor(time, vectors["rfin"], F_RF, start, stop)
     output = spectrum.phasor(time, vectors["ifout"], F_IF, start, stop)
+    return abs(output) / abs(rf)
+
+
+def gain_and_power(time, vectors, start=START, stop=STOP):
+    """Pin-to-output voltage gain in dB and supply power in mW."""
     power = spectrum.mean(time, vectors["supply"] * vectors["current"], start, stop)
-    return spectrum.db(abs(output) / abs(rf)), 1e3 * power
+    return spectrum.db(pin_gain(time, vectors, start, stop)), 1e3 * power
 
 
 def measure(folder):

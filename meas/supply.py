@@ -4,15 +4,13 @@
 import sys
 
 from meas import spectrum
+from meas.conversion import pin_gain
 from meas.rawio import emit, read_wrdata, run_folder
 
 # ============================================================================
 # Bench settings
 # ============================================================================
 F_SUPPLY = 1e6
-F_LO     = 2.4e9
-F_IF     = 10e6
-F_RF     = F_LO + F_IF
 START    = 0.2e-6
 STOP     = 1.2e-6
 NAMES    = ["rfin", "ifout", "supply", "tia_cm"]
@@ -21,11 +19,9 @@ FILE     = "supply.txt"
 
 def rejection(time, vectors, start=START, stop=STOP):
     """Supply rejection referred to the RF pins by the gain of the same run."""
-    rf = spectrum.phasor(time, vectors["rfin"], F_RF, start, stop)
-    output = spectrum.phasor(time, vectors["ifout"], F_IF, start, stop)
+    gain = pin_gain(time, vectors, start, stop)
     tone = spectrum.phasor(time, vectors["supply"], F_SUPPLY, start, stop)
     leak = spectrum.phasor(time, vectors["ifout"], F_SUPPLY, start, stop)
-    gain = abs(output) / abs(rf)
     return {"psrr_db": spectrum.db(abs(tone) * gain / abs(leak)),
             "gain_db": spectrum.db(gain),
             "tia_in_cm_v": spectrum.mean(time, vectors["tia_cm"], start, stop)}

@@ -42,10 +42,7 @@ def test_missing_mode_fails(folder):
 
 
 def test_garbled_file_fails(folder):
-    path = folder / "conversion_normal.txt"
-    lines = path.read_text().splitlines()
-    lines[100] = lines[100].replace("e", "x", 1)
-    path.write_text("\n".join(lines))
+    standin.garble(folder / "conversion_normal.txt", 100)
     with pytest.raises(MeasurementError):
         conversion.measure(folder)
 

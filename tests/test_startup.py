@@ -137,10 +137,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_garbled_file_fails(tmp_path):
-    path = write_run(tmp_path, 1e-6, from_above(3.2e-6)) / startup.FILE
-    lines = path.read_text().splitlines()
-    lines[500] = lines[500].replace("e", "x", 1)
-    path.write_text("\n".join(lines))
+    standin.garble(write_run(tmp_path, 1e-6, from_above(3.2e-6)) / startup.FILE, 500)
     with pytest.raises(MeasurementError):
         startup.measure(tmp_path)
 

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from cases import standin
-from meas import supply
+from meas import conversion, supply
 from meas.rawio import MeasurementError
 
 GAIN = 4.0
@@ -15,8 +15,8 @@ LEAK = 2e-4
 @pytest.fixture
 def folder(tmp_path):
     time = standin.uneven_time(190e-9, 1.201e-6, 4e-12)
-    rf = 7e-3 * np.cos(2 * np.pi * supply.F_RF * time - 0.5)
-    output = (0.02 + GAIN * 7e-3 * np.cos(2 * np.pi * supply.F_IF * time + 2.0)
+    rf = 7e-3 * np.cos(2 * np.pi * conversion.F_RF * time - 0.5)
+    output = (0.02 + GAIN * 7e-3 * np.cos(2 * np.pi * conversion.F_IF * time + 2.0)
               + LEAK * np.sin(2 * np.pi * supply.F_SUPPLY * time + 1.0))
     rail = 1.8 + 10e-3 * np.sin(2 * np.pi * supply.F_SUPPLY * time)
     level = 0.93 + 5e-3 * np.sin(2 * np.pi * supply.F_SUPPLY * time)

@@ -99,3 +99,10 @@ def uneven_time(start, stop, step, seed=1):
     steps = step * np.random.default_rng(seed).uniform(0.5, 1.5, int(1.2 * (stop - start) / step) + 10)
     time = start + np.concatenate(([0.0], np.cumsum(steps)))
     return np.append(time[time < stop], stop)
+
+
+def garble(path, line):
+    """Turn the first 'e' of one line of a wrdata file into 'x'."""
+    lines = path.read_text().splitlines()
+    lines[line] = lines[line].replace("e", "x", 1)
+    path.write_text("\n".join(lines))
