@@ -20,8 +20,10 @@ REAM two-tone IIP3 with the phase pair
 .param tedge = 25p
 .param tlo   = {1/flo}
 .param tmax  = 2p
+.param reltol = 1e-5
 
-.options reltol=1e-5
+* The tolerance is handed to the control block, so a record can halve it.
+.csparam rtol = {reltol}
 
 * ============================================================================
 * Sources
@@ -60,6 +62,7 @@ rif    ifp    ifn 40k
 
 .control
 set num_threads=1
+option reltol=$&rtol
 save v(ifp) v(ifn)
 
 run

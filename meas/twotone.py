@@ -1,6 +1,7 @@
 # -----------------------------------------------------------------------------
 # twotone.py  IIP3 from the two-tone phase pair
 # -----------------------------------------------------------------------------
+import os
 import sys
 
 import numpy as np
@@ -55,10 +56,36 @@ def intercepts(levels, p_in_dbm=P_IN_DBM):
     return {"iip3_dbm": min(low, high), "iip3_low_dbm": low, "iip3_high_dbm": high}
 
 
+def input_level():
+    """Tone level in dBm: the deck's default, or the one a row's `at` sets."""
+    text = os.environ.get("SIGNOFF_PTONE")
+    if text is None:
+        return P_IN_DBM
+    try:
+        level = float(text)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_PTONE is not a number: {text!r}") from None
+    if not np.isfinite(level):
+        raise MeasurementError(f"SIGNOFF_PTONE is not finite: {text!r}")
+    return level
+
+
+def unpaired(time, diff, start=START, stop=STOP):
+    """Products of the tone-1-at-0-degree run alone, beat and harmonic kept."""
+    return {"tone1": abs(spectrum.phasor(time, diff, F_TONE1, start, stop)),
+            "tone2": abs(spectrum.phasor(time, diff, F_TONE2, start, stop)),
+            "low":   abs(spectrum.phasor(time, diff, F_LOW, start, stop)),
+            "high":  abs(spectrum.phasor(time, diff, F_HIGH, start, stop))}
+
+
 def measure(folder):
+    level = input_level()
     runs = [read_wrdata(folder / name, NAMES) for name in RUNS]
     diffs = [(time, vectors["ifp"] - vectors["ifn"]) for time, vectors in runs]
-    figures = intercepts(products(*diffs[0], *diffs[1]))
+    figures = intercepts(products(*diffs[0], *diffs[1]), level)
+
+    # One run alone, for the record of what the pair removes
+    figures["iip3_unpaired_dbm"] = intercepts(unpaired(*diffs[0]), level)["iip3_dbm"]
     for side in NAMES:
         figures[f"peak_{side}_v"] = max(spectrum.peak_excursion(time, vectors[side], START, STOP)
                                         for time, vectors in runs)

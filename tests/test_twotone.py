@@ -111,3 +111,34 @@ def test_deck_on_standin(tmp_path, inj, test_mode):
     assert figures["iip3_high_dbm"] == pytest.approx(known, abs=0.1)
     amplitude = standin.gain(test_mode) * standin.PIN_SHARE * spectrum.dbm_amplitude(-27)
     assert figures["peak_ifp_v"] == pytest.approx(amplitude, rel=0.3)
+
+
+# ============================================================================
+# Input level and the unpaired reading
+# ============================================================================
+def test_level_from_row(tmp_path, monkeypatch):
+    low, high = 3e-5, 2e-5
+    write_pair(tmp_path, low, high)
+    monkeypatch.setenv("SIGNOFF_PTONE", "-33")
+    figures = twotone.measure(tmp_path)
+    assert figures["iip3_low_dbm"] == pytest.approx(expected(low, high)[0] - 6, abs=0.01)
+
+
+def test_garbled_level_fails(tmp_path, monkeypatch):
+    write_pair(tmp_path, 3e-5, 2e-5)
+    monkeypatch.setenv("SIGNOFF_PTONE", "-2x7")
+    with pytest.raises(MeasurementError):
+        twotone.measure(tmp_path)
+
+
+def test_unpaired_reads_the_beat(tmp_path):
+    low, high = 3e-5, 2e-5
+    write_pair(tmp_path, low, high)
+    clean = twotone.measure(tmp_path)
+    assert clean["iip3_unpaired_dbm"] == pytest.approx(clean["iip3_dbm"], abs=0.01)
+
+    # A beat in phase with the 5 MHz product adds to it in one run alone
+    write_pair(tmp_path, low, high, beat=1e-4)
+    polluted = twotone.measure(tmp_path)
+    assert polluted["iip3_dbm"] == pytest.approx(clean["iip3_dbm"], abs=0.01)
+    assert abs(polluted["iip3_unpaired_dbm"] - clean["iip3_dbm"]) > 3
