@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/ream.toml
 
-.PHONY: all conversion gmid signoff test requirements injection-sweep clean
+.PHONY: all conversion gmid signoff test requirements injection-sweep crossings linearity-records clean
 
 # conversion figures at tt
 all: conversion
@@ -34,6 +34,14 @@ requirements:
 # injection null against IB_INJ, both modes, tt
 injection-sweep:
 	$(PYTHON) tools/injection_sweep.py --out build/injection_sweep --doc doc/injection_sweep.rst
+
+# shortest bench of each block at the crossings of the ranges
+crossings: requirements
+	$(PYTHON) tools/records.py crossings --doc doc/crossings.rst
+
+# two-tone level sweep, half reltol, mismatch with and without the pair
+linearity-records: requirements
+	$(PYTHON) tools/records.py linearity --doc doc/linearity_records.rst
 
 clean:
 	rm -rf build spec
