@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/ream.toml
 
-.PHONY: all conversion gmid signoff test requirements injection-sweep clean
+.PHONY: all conversion gmid signoff test requirements injection-sweep layout png core-levels clean
 
 # conversion figures at tt
 all: conversion
@@ -21,8 +21,9 @@ build/gmid/.done: tools/gmid.py
 	touch $@
 
 # whole sign-off run
-signoff: gmid
+signoff: gmid layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/ream_core.toml
 	cat signoff/pending
 
 test: requirements
@@ -34,6 +35,30 @@ requirements:
 # injection null against IB_INJ, both modes, tt
 injection-sweep:
 	$(PYTHON) tools/injection_sweep.py --out build/injection_sweep --doc doc/injection_sweep.rst
+
+# ============================================================================
+# Drawn core
+# ============================================================================
+GDS := build/gds/ream_core.gds
+PNG := doc/ream_core_layout.png
+
+# core GDS from the ip/ netlists' sizes
+layout: requirements
+	$(PYTHON) layout/ream_core.py --out $(GDS)
+
+# layout picture for doc/
+png: layout
+	klayout -zz -r layout/render_png.py -rd gds=$(GDS) -rd png=$(PNG)
+
+# quad gate and TIA input levels of the mixer schematic, the vq and vtia of signoff/ream_core.toml
+core-levels:
+	mkdir -p build/core_levels
+	sed 's#^include = .*#include = "signoff/ream.limits.toml"#' $(CONFIG) > build/core_levels/levels.toml
+	printf '\n[[bench]]\nname = "levels"\ndeck = "bench/core_levels.sp"\n' >> build/core_levels/levels.toml
+	for corner in tt ss_cold ff_hot; do \
+	    $(SIGNOFF) sim build/core_levels/levels.toml levels --corner $$corner > /dev/null 2>&1; \
+	    echo "$$corner" $$(grep -h '^v[a-z]* *=' build/signoff/levels.sim.levels/spec/levels/$$corner/run.log); \
+	done
 
 clean:
 	rm -rf build spec

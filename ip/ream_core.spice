@@ -8,8 +8,4 @@
 xgm   DP DN GP GN JP JN VBG VBJ CS IGT VSS ream_gm
 xquad DP DN QP QN OP ON VSS ream_quad
 
-* est. wire loads
-CDP DP VSS 20f
-CDN DN VSS 20f
-CCS CS VSS 20f
 .ends ream_core

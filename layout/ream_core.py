@@ -1,0 +1,616 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# ream_core.py  gdstk layout of the REAM core
+# -----------------------------------------------------------------------------
+import argparse
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ============================================================================
+# Layers (sky130A layer map)
+# ============================================================================
+DIFF    = (65, 20)
+TAP     = (65, 44)
+NSDM    = (93, 44)
+PSDM    = (94, 20)
+LVTN    = (125, 44)
+POLY    = (66, 20)
+LICON   = (66, 44)
+NPC     = (95, 20)
+RPM     = (86, 20)
+POLYRES = (66, 13)
+LI      = (67, 20)
+MCON    = (67, 44)
+MET1    = (68, 20)
+VIA1    = (68, 44)
+MET2    = (69, 20)
+VIA2    = (69, 44)
+MET3    = (70, 20)
+VIA3    = (70, 44)
+MET4    = (71, 20)
+CAPM    = (89, 44)
+MET3TXT = (70, 5)
+MET3PIN = (70, 16)
+
+# ============================================================================
+# Drawing pitches, um
+# ============================================================================
+GRID        = 0.005
+STRIP       = 0.45    # source/drain strip between gates
+PAD_GAP     = 0.30    # diffusion edge to gate contact pad
+BUS_WIDTH   = 0.30
+BUS_PITCH   = 0.60
+BUS_GAP     = 0.60    # row content to first bus
+RING        = 0.50    # tap ring width
+RING_GAP    = 0.60    # content to ring
+ISLAND_GAP  = 1.20
+TRUNK       = 0.40
+TRUNK_PITCH = 0.90
+
+PORTS = ["OP", "ON", "GP", "GN", "JP", "JN", "QP", "QN", "VBG", "VBJ", "CS", "IGT", "VSS"]
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(cell, layer, x0, y0, x1, y1):
+    x0, x1 = sorted((snap(x0), snap(x1)))
+    y0, y1 = sorted((snap(y0), snap(y1)))
+    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+
+def cuts(cell, layer, x0, y0, x1, y1, size, space):
+    """Array of square cuts centred in a box."""
+    count_x = max(1, int((x1 - x0 - size) // (size + space)) + 1)
+    count_y = max(1, int((y1 - y0 - size) // (size + space)) + 1)
+    span_x = count_x * size + (count_x - 1) * space
+    span_y = count_y * size + (count_y - 1) * space
+    start_x = snap((x0 + x1 - span_x) / 2)
+    start_y = snap((y0 + y1 - span_y) / 2)
+    for i in range(count_x):
+        for j in range(count_y):
+            x = start_x + i * (size + space)
+            y = start_y + j * (size + space)
+            rect(cell, layer, x, y, x + size, y + size)
+
+
+# ============================================================================
+# Netlist sizes
+# ============================================================================
+def read_devices(*paths):
+    """Instances of the ip/ subcircuits, by name, with nodes, model and sizes."""
+    devices = {}
+    for path in paths:
+        text = Path(path).read_text()
+        for line in text.splitlines():
+            line = line.split("$")[0].strip()
+            if not line or line[0] not in "xX":
+                continue
+            words = line.split()
+            params = {}
+            nodes = []
+            model = None
+            for word in words[1:]:
+                if "=" in word:
+                    key, value = word.split("=", 1)
+                    params[key.lower()] = float(value)
+                elif word.startswith("sky130_fd_pr__"):
+                    model = word
+                elif model is None:
+                    nodes.append(word.upper())
+            if model is None:
+                continue
+            devices[words[0].upper()] = {"nodes": nodes, "model": model, "params": params}
+    return devices
+
+
+# ============================================================================
+# Via stacks
+# ============================================================================
+def via1(cell, x, y):
+    rect(cell, VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    rect(cell, MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    rect(cell, MET2, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+
+
+def via2(cell, x, y):
+    rect(cell, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rect(cell, MET2, x - 0.185, y - 0.14, x + 0.185, y + 0.14)
+    rect(cell, MET3, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
+def via3(cell, x, y):
+    rect(cell, VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rect(cell, MET3, x - 0.16, y - 0.19, x + 0.16, y + 0.19)
+    rect(cell, MET4, x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
+def licon_column(cell, x, y0, y1):
+    """Licon, li, mcon and met1 stack on a strip between y0 and y1."""
+    count = max(1, int((y1 - y0 - 0.17) // 0.34) + 1)
+    span = count * 0.17 + (count - 1) * 0.17
+    start = snap((y0 + y1 - span) / 2)
+    for i in range(count):
+        y = start + i * 0.34
+        rect(cell, LICON, x - 0.085, y, x + 0.085, y + 0.17)
+    li_bottom = start - 0.08
+    li_top = start + span + 0.08
+    rect(cell, LI, x - 0.085, li_bottom, x + 0.085, li_top)
+    count = max(1, int((li_top - li_bottom - 0.17) // 0.36) + 1)
+    span = count * 0.17 + (count - 1) * 0.19
+    start = snap((li_bottom + li_top - span) / 2)
+    for i in range(count):
+        y = start + i * 0.36
+        rect(cell, MCON, x - 0.085, y, x + 0.085, y + 0.17)
+    return start - 0.06, start + span + 0.06
+
+
+# ============================================================================
+# Finger transistors
+# ============================================================================
+def fingers(device):
+    """Finger list (source, gate, drain, width, length, model) of one device."""
+    drain, gate, source, _ = device["nodes"]
+    params = device["params"]
+    count = int(round(params.get("nf", 1)))
+    width = params["w"] / count
+    return [(source, gate, drain, width, params["l"], device["model"])] * count
+
+
+def islands(finger_list, dummies=True, start="source"):
+    """Chain fingers on shared strips, starting each island on a source
+    (or a drain).
+    A finger that shares no net with the last strip starts a new island.
+    Dummies tie gate, source and drain to the end strip's net, so that LVS
+    drops them as shorted devices."""
+    result = []
+    current = None
+    for source, gate, drain, width, length, model in finger_list:
+        key = (width, length, model)
+        if current is not None and current["key"] == key:
+            last = current["strips"][-1]
+            if last == source:
+                current["strips"].append(drain)
+                current["gates"].append(gate)
+                continue
+            if last == drain:
+                current["strips"].append(source)
+                current["gates"].append(gate)
+                continue
+        first, second = (source, drain) if start == "source" else (drain, source)
+        current = {"key": key, "strips": [first, second], "gates": [gate]}
+        result.append(current)
+    if dummies:
+        for island in result:
+            first, last = island["strips"][0], island["strips"][-1]
+            island["strips"] = [first] + island["strips"] + [last]
+            island["gates"] = [first] + island["gates"] + [last]
+    return result
+
+
+def draw_island(cell, x0, y0, island):
+    """One diffusion with its gates. Returns strip points, gate points and width."""
+    width, length, model = island["key"]
+    strips, gates = island["strips"], island["gates"]
+    pitch = STRIP + length
+    right = x0 + len(strips) * STRIP + len(gates) * length
+    top = y0 + width
+    rect(cell, DIFF, x0, y0, right, top)
+    rect(cell, NSDM, x0 - 0.125, y0 - 0.125, right + 0.125, top + 0.125)
+    if "lvt" in model:
+        rect(cell, LVTN, x0 - 0.18, y0 - 0.18, right + 0.18, top + 0.18)
+
+    ups = []
+    for i, net in enumerate(strips):
+        x = x0 + i * pitch + STRIP / 2
+        bottom, _ = licon_column(cell, x, y0 + 0.04, top - 0.04)
+        ups.append((x, bottom, net))
+
+    downs = []
+    pad_top = y0 - PAD_GAP
+    pad_width = max(length, 0.33)
+    for i, net in enumerate(gates):
+        x = x0 + STRIP + i * pitch + length / 2
+        rect(cell, POLY, x - length / 2, pad_top, x + length / 2, top + 0.13)
+        rect(cell, POLY, x - pad_width / 2, pad_top - 0.27, x + pad_width / 2, pad_top)
+        centre = pad_top - 0.135
+        rect(cell, LICON, x - 0.085, centre - 0.085, x + 0.085, centre + 0.085)
+        rect(cell, LI, x - 0.085, centre - 0.185, x + 0.085, centre + 0.185)
+        rect(cell, MCON, x - 0.085, centre - 0.085, x + 0.085, centre + 0.085)
+        downs.append((x, centre + 0.145, net))
+    rect(cell, NPC, x0, pad_top - 0.37, right, pad_top + 0.1)
+    return ups, downs, right - x0
+
+
+# ============================================================================
+# Poly resistors and MIM capacitors
+# ============================================================================
+def poly_resistor(cell, x0, y0, device):
+    """Horizontal poly resistor. Body from x0 to x0 + l; returns terminal points."""
+    first, second = device["nodes"][:2]
+    width, length = device["params"]["w"], device["params"]["l"]
+    x1 = x0 + length
+    y1 = y0 + width
+    ups = []
+    if "high_po" in device["model"]:
+        reach = 2.2
+        rect(cell, POLY, x0 - reach, y0, x1 + reach, y1)
+        rect(cell, POLYRES, x0, y0, x1, y1)
+        grow = max(0.2, (1.27 - width) / 2)
+        rect(cell, RPM, x0 - reach - 0.2, y0 - grow, x1 + reach + 0.2, y1 + grow)
+        rect(cell, PSDM, x0 - reach - 0.11, y0 - 0.11, x1 + reach + 0.11, y1 + 0.11)
+        rect(cell, NPC, x0 - reach - 0.095, y0 - 0.095, x1 + reach + 0.095, y1 + 0.095)
+        middle = (y0 + y1) / 2
+        for net, start, stop in ((first, x0 - 2.1, x0 - 0.1), (second, x1 + 0.1, x1 + 2.1)):
+            rect(cell, LICON, start, middle - 0.095, stop, middle + 0.095)
+            rect(cell, LI, start - 0.08, middle - 0.095, stop + 0.08, middle + 0.095)
+            count = int((stop - start + 0.16 - 0.17) // 0.36) + 1
+            span = count * 0.17 + (count - 1) * 0.19
+            left = snap((start + stop - span) / 2)
+            for i in range(count):
+                rect(cell, MCON, left + i * 0.36, middle - 0.085, left + i * 0.36 + 0.17, middle + 0.085)
+            rect(cell, MET1, left - 0.06, middle - 0.145, left + span + 0.06, middle + 0.145)
+            ups.append((snap((start + stop) / 2), middle + 0.145, net))
+        return ups, (x0 - reach - 0.2, y0 - 0.2, x1 + reach + 0.2, y1 + 0.2)
+
+    reach = 0.55
+    rect(cell, POLY, x0 - reach, y0, x1 + reach, y1)
+    rect(cell, POLYRES, x0, y0, x1, y1)
+    for net, start in ((first, x0 - reach + 0.08), (second, x1 + 0.3)):
+        stop = start + 0.17
+        count = max(1, int((width - 0.16 - 0.17) // 0.34) + 1)
+        span = count * 0.17 + (count - 1) * 0.17
+        bottom = snap((y0 + y1 - span) / 2)
+        for i in range(count):
+            rect(cell, LICON, start, bottom + i * 0.34, stop, bottom + i * 0.34 + 0.17)
+        rect(cell, NPC, start - 0.1, bottom - 0.1, stop + 0.1, bottom + span + 0.1)
+        rect(cell, LI, start, bottom - 0.08, stop, bottom + span + 0.08)
+        low = snap((y0 + y1) / 2 - (count * 0.36 - 0.19) / 2)
+        for i in range(count):
+            rect(cell, MCON, start, low + i * 0.36, stop, low + i * 0.36 + 0.17)
+        high = low + count * 0.36 - 0.19
+        rect(cell, MET1, start - 0.045, low - 0.06, stop + 0.045, high + 0.06)
+        ups.append((snap((start + stop) / 2), high + 0.06, net))
+    return ups, (x0 - reach, y0, x1 + reach, y1)
+
+
+def mim_capacitor(cell, x0, y0, device):
+    """MIM capacitor with its lower left capm corner at x0, y0. The top
+    plate (first node) is met4, the bottom plate met3."""
+    width, length = device["params"]["w"], device["params"]["l"]
+    x1, y1 = x0 + width, y0 + length
+    rect(cell, CAPM, x0, y0, x1, y1)
+    rect(cell, MET3, x0 - 0.5, y0 - 0.5, x1 + 0.5, y1 + 0.5)
+    rect(cell, MET4, x0, y0, x1, y1)
+    cuts(cell, VIA3, x0 + 0.3, y0 + 0.3, x1 - 0.3, y1 - 0.3, 0.2, 1.3)
+    return (x0 - 0.5, y0 - 0.5, x1 + 0.5, y1 + 0.5)
+
+
+# ============================================================================
+# Tap rings
+# ============================================================================
+class TapRings:
+    """Substrate tap rings on tap, li and met1. Rings of neighbouring blocks
+    share their edges, so the cuts are placed once, at the end, on one grid:
+    full length on the horizontal edges and clear of them on the vertical
+    ones, to avoid two rings' cuts landing next to each other."""
+
+    def __init__(self):
+        self.edges = []
+
+    def add(self, cell, x0, y0, x1, y1):
+        for bx0, by0, bx1, by1 in ((x0, y0, x1, y0 + RING), (x0, y1 - RING, x1, y1),
+                                   (x0, y0, x0 + RING, y1), (x1 - RING, y0, x1, y1)):
+            rect(cell, TAP, bx0, by0, bx1, by1)
+            rect(cell, LI, bx0, by0, bx1, by1)
+            rect(cell, MET1, bx0, by0, bx1, by1)
+            rect(cell, PSDM, bx0 - 0.125, by0 - 0.125, bx1 + 0.125, by1 + 0.125)
+            self.edges.append((snap(bx0), snap(by0), snap(bx1), snap(by1)))
+
+    def cuts(self, cell):
+        horizontal = [e for e in self.edges if e[2] - e[0] > e[3] - e[1]]
+        vertical = [e for e in self.edges if e not in horizontal]
+        for layer, pitch in ((LICON, 0.34), (MCON, 0.36)):
+            places = set()
+            for x0, y0, x1, y1 in horizontal:
+                y = snap((y0 + y1) / 2 - 0.085)
+                first = int((x0 + 0.3) / pitch) + 1
+                for k in range(first, int((x1 - 0.47) / pitch) + 1):
+                    places.add((snap(k * pitch), y))
+            for x0, y0, x1, y1 in vertical:
+                x = snap((x0 + x1) / 2 - 0.085)
+                for k in range(int((y0 + 0.3) / pitch) + 1, int((y1 - 0.47) / pitch) + 1):
+                    y = snap(k * pitch)
+                    clear = all(not (hx0 - 0.4 < x + 0.17 and x < hx1 + 0.4
+                                     and hy0 - 0.4 < y + 0.17 and y < hy1 + 0.4)
+                                for hx0, hy0, hx1, hy1 in horizontal)
+                    if clear:
+                        places.add((x, y))
+            for x, y in places:
+                rect(cell, layer, x, y, x + 0.17, y + 0.17)
+
+
+# ============================================================================
+# Rows
+# ============================================================================
+PAIRS = [("DP", "DN"), ("OP", "ON"), ("QP", "QN"), ("GP", "GN"), ("JP", "JN")]
+TRUNK_ORDER = ["VSS", "JP", "GP", "QP", "DP", "OP", "CS", "ON", "DN", "QN", "GN", "JN",
+               "D78", "VBT", "IGT", "VBJ", "VBG", "SR"]
+
+
+def partner(net):
+    for first, second in PAIRS:
+        if net == first:
+            return second
+        if net == second:
+            return first
+    return None
+
+
+class Row:
+    """Devices in one tap ring, with met2 buses above (strips, resistor
+    ends) and below (gates)."""
+
+    def __init__(self, name, items):
+        self.name = name
+        self.items = items
+        self.height = 0.0
+
+    def nets(self):
+        top, bottom = [], []
+        for kind, item in self.items:
+            if kind == "island":
+                top += item["strips"]
+                bottom += item["gates"]
+            else:
+                top += item["nodes"][:2]
+        order = lambda nets: sorted(set(nets), key=lambda n: TRUNK_ORDER.index(n))
+        return order(top), order(bottom)
+
+    def content_width(self):
+        width = 0.0
+        for kind, item in self.items:
+            if kind == "island":
+                w, length, _ = item["key"]
+                width += len(item["strips"]) * STRIP + len(item["gates"]) * length
+            elif "high_po" in item["model"]:
+                width += item["params"]["l"] + 4.8
+            else:
+                width += item["params"]["l"] + 1.5
+            width += ISLAND_GAP
+        return width - ISLAND_GAP
+
+    def layout(self):
+        top, bottom = self.nets()
+        self.top_nets, self.bottom_nets = top, bottom
+        inner = RING + RING_GAP
+        self.bottom_bus = {net: inner + BUS_WIDTH / 2 + i * BUS_PITCH for i, net in enumerate(bottom)}
+        base = inner + (len(bottom) * BUS_PITCH + BUS_GAP + 0.67 if bottom else 0.6)
+        self.base = base
+        tallest = 0.0
+        for kind, item in self.items:
+            if kind == "island":
+                tallest = max(tallest, item["key"][0] + 0.13)
+            else:
+                tallest = max(tallest, item["params"]["w"] + 0.2)
+        first = base + tallest + BUS_GAP + BUS_WIDTH / 2
+        self.top_bus = {net: first + i * BUS_PITCH for i, net in enumerate(top)}
+        self.height = first + (len(top) - 1) * BUS_PITCH + BUS_WIDTH / 2 + RING_GAP + RING
+
+    def draw(self, cell, rings, left, right, y0, trunk_x):
+        ups, downs = [], []
+        x = left + RING + RING_GAP + 0.3
+        for kind, item in self.items:
+            if kind == "island":
+                u, d, width = draw_island(cell, x, y0 + self.base, item)
+                ups += u
+                downs += d
+                x += width + ISLAND_GAP
+            else:
+                reach = 2.4 if "high_po" in item["model"] else 0.75
+                u, box = poly_resistor(cell, x + reach, y0 + self.base + 0.1, item)
+                ups += u
+                x = box[2] + ISLAND_GAP
+
+        buses = {}
+        for px, py, net in ups:
+            by = y0 + self.top_bus[net]
+            rect(cell, MET1, px - 0.13, py, px + 0.13, by)
+            via1(cell, px, by)
+            buses.setdefault(("top", net), []).append(px)
+        for px, py, net in downs:
+            by = y0 + self.bottom_bus[net]
+            rect(cell, MET1, px - 0.13, by, px + 0.13, py)
+            via1(cell, px, by)
+            buses.setdefault(("bottom", net), []).append(px)
+
+        spans = {}
+        for (side, net), xs in buses.items():
+            spans[(side, net)] = [min(xs), max(trunk_x[net], max(xs))]
+        for (side, net), span in spans.items():
+            mate = spans.get((side, partner(net)))
+            if mate:
+                span[0] = min(span[0], mate[0])
+                span[1] = max(span[1], mate[1])
+
+        taps = []
+        for (side, net), (x0, x1) in spans.items():
+            by = y0 + (self.top_bus if side == "top" else self.bottom_bus)[net]
+            if net == "VSS":
+                x0 = left + RING / 2
+                via1(cell, left + RING / 2, by)
+                via1(cell, right - RING / 2, by)
+            rect(cell, MET2, x0 - 0.16, by - BUS_WIDTH / 2, x1 + 0.2, by + BUS_WIDTH / 2)
+            via2(cell, trunk_x[net], by)
+            taps.append((net, by))
+
+        rings.add(cell, left, y0, right, y0 + self.height)
+        return taps
+
+
+# ============================================================================
+# Core
+# ============================================================================
+def quad_fingers(devices, order):
+    """Half of each quad device, in the given order, for one row."""
+    result = []
+    for name, half in order:
+        finger_list = fingers(devices[name])
+        count = len(finger_list)
+        first = (count + 1) // 2
+        result += finger_list[:first] if half == 0 else finger_list[first:]
+    return result
+
+
+def interdigitate(first, second):
+    """Two-finger units of two devices in A B B A order (mirrored halves);
+    an odd unit count alternates instead."""
+    units_a = [first[i:i + 2] for i in range(0, len(first), 2)]
+    units_b = [second[i:i + 2] for i in range(0, len(second), 2)]
+    order = []
+    half = (len(units_a) + len(units_b)) // 2
+    head = []
+    for i in range(half):
+        head.append("A" if i % 2 == 0 else "B")
+    if len(units_a) % 2 == 0:
+        order = head + head[::-1]
+    else:
+        order = head + ["B" if u == "A" else "A" for u in head[::-1]]
+    result = []
+    for unit in order:
+        source = units_a if unit == "A" else units_b
+        if source:
+            result += source.pop(0)
+    for leftover in units_a + units_b:
+        result += leftover
+    return result
+
+
+def build(gm_path, quad_path):
+    devices = read_devices(gm_path, quad_path)
+    f = lambda name: fingers(devices[name])
+
+    rows = [
+        Row("bias resistors", [("resistor", devices["XRS"])]),
+        Row("tail resistor", [("resistor", devices["XRT"])]),
+        Row("injection resistor", [("resistor", devices["XRP"])]),
+        Row("bias devices", [("island", i) for i in islands(f("XM7D") + f("XM1R"), dummies=False)]),
+        Row("tail", [("island", i) for i in islands(f("XMT"))]
+            + [("island", i) for i in islands(f("XMTD"), dummies=False)]),
+        Row("injection pair", [("island", i) for i in islands(interdigitate(f("XM7"), f("XM8")))]),
+        Row("rf pair", [("island", i) for i in islands(interdigitate(f("XM1"), f("XM2")))]),
+        Row("quad lower", [("island", i) for i in islands(quad_fingers(
+            devices, [("XMQ4", 0), ("XMQ2", 0), ("XMQ3", 0), ("XMQ1", 0)]), start="drain")]),
+        Row("quad upper", [("island", i) for i in islands(quad_fingers(
+            devices, [("XMQ1", 1), ("XMQ3", 1), ("XMQ2", 1), ("XMQ4", 1)]), start="drain")]),
+    ]
+    for row in rows:
+        row.layout()
+
+    library = gdstk.Library(unit=1e-6, precision=5e-9)
+    cell = library.new_cell("ream_core")
+
+    width = max(row.content_width() for row in rows) + 2 * (RING + RING_GAP) + 0.6
+    left, right = 0.0, snap(width)
+    channel = right + 1.2
+    trunk_x = {net: snap(channel + i * TRUNK_PITCH) for i, net in enumerate(TRUNK_ORDER)}
+
+    rings = TapRings()
+    taps = []
+    y = 0.0
+    row_y = {}
+    for row in rows:
+        row_y[row.name] = y
+        taps += row.draw(cell, rings, left, right, y, trunk_x)
+        y = snap(y + row.height - RING)
+    column_top = y + RING
+
+    # capacitors beside the column, sharing its ring edge
+    caps = []
+    ct, cs = devices["XCT"], devices["XCS"]
+    cap_right = left + RING
+    for device, anchor in ((ct, 0.0), (cs, row_y["tail"])):
+        width_c, length_c = device["params"]["w"], device["params"]["l"]
+        box_x1 = cap_right
+        box_x0 = snap(box_x1 - width_c - 2 * (RING + 1.6) - 1.5)
+        box_y0 = snap(anchor)
+        box_y1 = snap(box_y0 + length_c + 2 * (RING + 1.6))
+        caps.append((device, box_x0, box_y0, box_x1, box_y1))
+    # stack the two capacitor blocks on a shared ring edge when they are close
+    (d0, a0, b0, c0, e0), (d1, a1, b1, c1, e1) = caps
+    if b1 < e0 + 2.0:
+        shift = snap(e0 - RING - b1)
+        caps[1] = (d1, a1, b1 + shift, c1, e1 + shift)
+
+    for device, x0, y0, x1, y1 in caps:
+        rings.add(cell, x0, y0, x1, y1)
+        capm_x0 = x0 + RING + 1.6 + 1.5
+        capm_y0 = y0 + RING + 1.6
+        plate = mim_capacitor(cell, capm_x0, capm_y0, device)
+
+        # bottom plate to the ring through a met2 band
+        rect(cell, MET3, x0, plate[1], plate[0] + 0.1, plate[3])
+        rect(cell, MET2, x0, plate[1], x0 + 1.6, plate[3])
+        for yy in [plate[1] + 0.4 + i * 0.6 for i in range(int((plate[3] - plate[1] - 0.8) / 0.6))]:
+            via1(cell, x0 + RING / 2, yy)
+            via2(cell, x0 + 1.2, yy)
+
+        # top plate to its trunk on met4
+        net = device["nodes"][0]
+        strap_y = snap((capm_y0 + capm_y0 + device["params"]["l"]) / 2)
+        tx = trunk_x[net]
+        rect(cell, MET4, capm_x0 + 1.0, strap_y - 0.6, tx + 0.3, strap_y + 0.6)
+        via3(cell, tx, strap_y - 0.25)
+        via3(cell, tx, strap_y + 0.25)
+        taps.append((net, strap_y - 0.45))
+        taps.append((net, strap_y + 0.45))
+
+    rings.cuts(cell)
+
+    # trunks, pairs with equal extents
+    extent = {}
+    for net, ty in taps:
+        low, high = extent.get(net, (ty, ty))
+        extent[net] = (min(low, ty), max(high, ty))
+    for first, second in PAIRS:
+        if first in extent and second in extent:
+            low = min(extent[first][0], extent[second][0])
+            high = max(extent[first][1], extent[second][1])
+            extent[first] = extent[second] = (low, high)
+    for net in PORTS:
+        low, high = extent[net]
+        extent[net] = (low, max(high, column_top + 1.0))
+    for net, (low, high) in extent.items():
+        tx = trunk_x[net]
+        rect(cell, MET3, tx - TRUNK / 2, low - 0.3, tx + TRUNK / 2, high + 0.3)
+
+    # port labels at the trunk tops
+    for net in PORTS:
+        tx = trunk_x[net]
+        high = extent[net][1] + 0.3
+        rect(cell, MET3PIN, tx - TRUNK / 2, high - 0.8, tx + TRUNK / 2, high)
+        cell.add(gdstk.Label(net, (tx, high - 0.4), layer=MET3TXT[0], texttype=MET3TXT[1]))
+
+    return library, cell
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write the ream_core GDS from the ip/ netlists.")
+    parser.add_argument("--gm", default=ROOT / "ip" / "ream_gm.spice")
+    parser.add_argument("--quad", default=ROOT / "ip" / "ream_quad.spice")
+    parser.add_argument("--out", default=ROOT / "build" / "gds" / "ream_core.gds")
+    args = parser.parse_args()
+    library, cell = build(args.gm, args.quad)
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(out)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"{out}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+
+
+if __name__ == "__main__":
+    main()
