@@ -56,8 +56,9 @@ core-levels:
 	sed 's#^include = .*#include = "signoff/ream.limits.toml"#' $(CONFIG) > build/core_levels/levels.toml
 	printf '\n[[bench]]\nname = "levels"\ndeck = "bench/core_levels.sp"\n' >> build/core_levels/levels.toml
 	for corner in tt ss_cold ff_hot; do \
-	    $(SIGNOFF) sim build/core_levels/levels.toml levels --corner $$corner > /dev/null 2>&1; \
-	    echo "$$corner" $$(grep -h '^v[a-z]* *=' build/signoff/levels.sim.levels/spec/levels/$$corner/run.log); \
+	    $(SIGNOFF) sim build/core_levels/levels.toml levels --corner $$corner > build/core_levels/$$corner.log 2>&1 || exit 1; \
+	    levels=$$(grep -h '^v[a-z]* *=' build/signoff/levels.sim.levels/spec/levels/$$corner/run.log) || exit 1; \
+	    echo $$corner $$levels; \
 	done
 
 clean:

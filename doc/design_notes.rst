@@ -78,6 +78,53 @@ why, and what changed.
           about 0.33 V. The M1 drain target is stacked on CS, so M1 keeps its
           margin. Least margin is now 77 mV at ff_hot.
 
+2.2 Dummies counted as devices in LVS
+-------------------------------------
+
+:Symptom: The first extraction of ream_core held 16 device classes against
+          the schematic's 12, with extra source/drain terminals on CS, DP
+          and DN.
+:Cause:   The end dummies had their gates on VSS and both diffusions on the
+          strip's net. LVS drops only dummies whose gate, source and drain
+          all sit on one net.
+:Fix:     Every dummy ties its gate to the net of the strip beside it.
+
+2.3 Contact spacing on shared tap rings
+---------------------------------------
+
+:Symptom: KLayout and Magic reported licon.2, ct.2 and ct.1_b errors along
+          the tap rings, and psdm.1 between the two capacitor rings.
+:Cause:   Neighbouring rings share an edge, and each ring centred its own
+          cut array on it, so two arrays landed 0.0 to 0.17 um apart. The
+          capacitor rings were stacked with a gap under the implant spacing.
+:Fix:     The cuts of all rings are placed once, at the end, on one grid,
+          and the capacitor rings share an edge when they are close.
+
+2.4 Implant width of the 0.35 um resistors
+------------------------------------------
+
+:Symptom: rpm.1a in the KLayout deck at XRT and XRS.
+:Cause:   RPM drawn 0.2 um around a 0.35 um resistor is 0.75 um wide, under
+          the 1.27 um minimum.
+:Fix:     RPM is drawn at least 1.27 um wide across the resistor.
+
+2.5 Core transconductance lost to the quad's source diffusion
+-------------------------------------------------------------
+
+:Symptom: The first layout read 2.001 mS of conversion transconductance at
+          tt against 2.117 mS for the schematic
+          (``signoff sim signoff/ream_core.toml core_gm --corner tt``, with
+          and without ``--schematic``).
+:Cause:   The quad halves had their sources outside with dummies on DP and
+          DN, so each of DP and DN carried 24.75 um2 of diffusion against
+          4.2 um2 in the schematic, and the DP and DN buses ran side by
+          side with 15.7 fF between them.
+:Fix:     The quad halves are drawn with drains outside, MQ1 and MQ3
+          sharing OP and MQ2 and MQ4 sharing ON, so the dummies sit on the
+          TIA inputs. The bus order puts OP, ON or CS between DP and DN.
+          The same run now reads 2.093 mS, with 11.25 um2 on each of DP and
+          DN and 0.6 fF between them.
+
 3. TIA
 ======
 

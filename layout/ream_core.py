@@ -437,7 +437,7 @@ class Row:
                 span[0] = min(span[0], mate[0])
                 span[1] = max(span[1], mate[1])
 
-        taps = []
+        drops = []
         for (side, net), (x0, x1) in spans.items():
             by = y0 + (self.top_bus if side == "top" else self.bottom_bus)[net]
             if net == "VSS":
@@ -446,10 +446,10 @@ class Row:
                 via1(cell, right - RING / 2, by)
             rect(cell, MET2, x0 - 0.16, by - BUS_WIDTH / 2, x1 + 0.2, by + BUS_WIDTH / 2)
             via2(cell, trunk_x[net], by)
-            taps.append((net, by))
+            drops.append((net, by))
 
         rings.add(cell, left, y0, right, y0 + self.height)
-        return taps
+        return drops
 
 
 # ============================================================================
@@ -471,11 +471,8 @@ def interdigitate(first, second):
     an odd unit count alternates instead."""
     units_a = [first[i:i + 2] for i in range(0, len(first), 2)]
     units_b = [second[i:i + 2] for i in range(0, len(second), 2)]
-    order = []
     half = (len(units_a) + len(units_b)) // 2
-    head = []
-    for i in range(half):
-        head.append("A" if i % 2 == 0 else "B")
+    head = ["A" if i % 2 == 0 else "B" for i in range(half)]
     if len(units_a) % 2 == 0:
         order = head + head[::-1]
     else:
@@ -520,12 +517,12 @@ def build(gm_path, quad_path):
     trunk_x = {net: snap(channel + i * TRUNK_PITCH) for i, net in enumerate(TRUNK_ORDER)}
 
     rings = TapRings()
-    taps = []
+    drops = []
     y = 0.0
     row_y = {}
     for row in rows:
         row_y[row.name] = y
-        taps += row.draw(cell, rings, left, right, y, trunk_x)
+        drops += row.draw(cell, rings, left, right, y, trunk_x)
         y = snap(y + row.height - RING)
     column_top = y + RING
 
@@ -541,10 +538,11 @@ def build(gm_path, quad_path):
         box_y1 = snap(box_y0 + length_c + 2 * (RING + 1.6))
         caps.append((device, box_x0, box_y0, box_x1, box_y1))
     # stack the two capacitor blocks on a shared ring edge when they are close
-    (d0, a0, b0, c0, e0), (d1, a1, b1, c1, e1) = caps
-    if b1 < e0 + 2.0:
-        shift = snap(e0 - RING - b1)
-        caps[1] = (d1, a1, b1 + shift, c1, e1 + shift)
+    ct_top = caps[0][4]
+    device, x0, y0, x1, y1 = caps[1]
+    if y0 < ct_top + 2.0:
+        shift = snap(ct_top - RING - y0)
+        caps[1] = (device, x0, y0 + shift, x1, y1 + shift)
 
     for device, x0, y0, x1, y1 in caps:
         rings.add(cell, x0, y0, x1, y1)
@@ -555,9 +553,9 @@ def build(gm_path, quad_path):
         # bottom plate to the ring through a met2 band
         rect(cell, MET3, x0, plate[1], plate[0] + 0.1, plate[3])
         rect(cell, MET2, x0, plate[1], x0 + 1.6, plate[3])
-        for yy in [plate[1] + 0.4 + i * 0.6 for i in range(int((plate[3] - plate[1] - 0.8) / 0.6))]:
-            via1(cell, x0 + RING / 2, yy)
-            via2(cell, x0 + 1.2, yy)
+        for i in range(int((plate[3] - plate[1] - 0.8) / 0.6)):
+            via1(cell, x0 + RING / 2, plate[1] + 0.4 + i * 0.6)
+            via2(cell, x0 + 1.2, plate[1] + 0.4 + i * 0.6)
 
         # top plate to its trunk on met4
         net = device["nodes"][0]
@@ -566,14 +564,14 @@ def build(gm_path, quad_path):
         rect(cell, MET4, capm_x0 + 1.0, strap_y - 0.6, tx + 0.3, strap_y + 0.6)
         via3(cell, tx, strap_y - 0.25)
         via3(cell, tx, strap_y + 0.25)
-        taps.append((net, strap_y - 0.45))
-        taps.append((net, strap_y + 0.45))
+        drops.append((net, strap_y - 0.45))
+        drops.append((net, strap_y + 0.45))
 
     rings.cuts(cell)
 
     # trunks, pairs with equal extents
     extent = {}
-    for net, ty in taps:
+    for net, ty in drops:
         low, high = extent.get(net, (ty, ty))
         extent[net] = (min(low, ty), max(high, ty))
     for first, second in PAIRS:
