@@ -5,7 +5,8 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/ream.toml
 
-.PHONY: all conversion gmid signoff test requirements injection-sweep crossings linearity-records clean
+.PHONY: all conversion gmid signoff test requirements injection-sweep crossings linearity-records \
+        layout png core-levels clean
 
 # conversion figures at tt
 all: conversion
@@ -21,8 +22,9 @@ build/gmid/.done: tools/gmid.py
 	touch $@
 
 # whole sign-off run
-signoff: gmid
+signoff: gmid layout
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/ream_core.toml
 	cat signoff/pending
 
 test: requirements
@@ -42,6 +44,31 @@ crossings: requirements
 # two-tone level sweep, half reltol, mismatch with and without the pair
 linearity-records: requirements
 	$(PYTHON) tools/records.py linearity --doc doc/linearity_records.rst
+
+# ============================================================================
+# Drawn core
+# ============================================================================
+GDS := build/gds/ream_core.gds
+PNG := doc/ream_core_layout.png
+
+# core GDS from the ip/ netlists' sizes
+layout: requirements
+	$(PYTHON) layout/ream_core.py --out $(GDS)
+
+# layout picture for doc/
+png: layout
+	klayout -zz -r layout/render_png.py -rd gds=$(GDS) -rd png=$(PNG)
+
+# quad gate and TIA input levels of the mixer schematic, the vq and vtia of signoff/ream_core.toml
+core-levels:
+	mkdir -p build/core_levels
+	sed 's#^include = .*#include = "signoff/ream.limits.toml"#' $(CONFIG) > build/core_levels/levels.toml
+	printf '\n[[bench]]\nname = "levels"\ndeck = "bench/core_levels.sp"\n' >> build/core_levels/levels.toml
+	for corner in tt ss_cold ff_hot; do \
+	    $(SIGNOFF) sim build/core_levels/levels.toml levels --corner $$corner > build/core_levels/$$corner.log 2>&1 || exit 1; \
+	    levels=$$(grep -h '^v[a-z]* *=' build/signoff/levels.sim.levels/spec/levels/$$corner/run.log) || exit 1; \
+	    echo $$corner $$levels; \
+	done
 
 clean:
 	rm -rf build spec
