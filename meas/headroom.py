@@ -5,9 +5,7 @@ import sys
 
 import numpy as np
 
-from meas.rawio import MeasurementError, emit, read_wrdata, run_folder
-
-LO_DEVICES = ["xcore.xgm.xmt", "xcore.xgm.xm1", "xcore.xgm.xm2", "xcore.xgm.xm7"]
+from meas.rawio import MeasurementError, emit, run_folder
 
 
 def read_table(path, columns):
@@ -47,11 +45,18 @@ def operating_margins(path):
     return margins
 
 
-def period_margins(path, devices):
-    names = [f"{device}_{part}" for device in devices for part in ("vds", "vdsat")]
-    _, vectors = read_wrdata(path, names)
-    return {device: float(np.min(vectors[f"{device}_vds"] - vectors[f"{device}_vdsat"]))
-            for device in devices}
+def period_margins(path):
+    """Least VDS - VDSAT of each device over the LO period, as the deck
+    writes it ('name margin')."""
+    margins = {}
+    for name, value in read_table(path, 2):
+        try:
+            margins[name] = float(value)
+        except ValueError:
+            raise MeasurementError(f"{path}: unparsed value for {name}") from None
+        if not np.isfinite(margins[name]):
+            raise MeasurementError(f"{path}: non-finite margin for {name}")
+    return margins
 
 
 def switch_overdrive(path):
@@ -70,7 +75,7 @@ def worst(margins):
 def main(argv):
     folder = run_folder(argv)
     margins = operating_margins(folder / "headroom_op.txt")
-    for device, value in period_margins(folder / "headroom_lo.txt", LO_DEVICES).items():
+    for device, value in period_margins(folder / "headroom_lo.txt").items():
         margins[f"{device}@lo"] = value
     for device in sorted(margins, key=margins.get):
         print(f"# {device:24s} {1e3 * margins[device]:8.1f} mV")

@@ -1,7 +1,6 @@
 # -----------------------------------------------------------------------------
 # test_headroom.py  headroom margins and worst-case pick
 # -----------------------------------------------------------------------------
-import numpy as np
 import pytest
 
 from meas import headroom
@@ -12,14 +11,8 @@ def write_op(path, rows):
     path.write_text("# device type vds vdsat\n" + "".join(f"{n} {k} {a} {b}\n" for n, k, a, b in rows))
 
 
-def write_lo(path, devices, margins):
-    time = np.linspace(30e-9, 30.4e-9, 50)
-    columns = []
-    for device in devices:
-        vds = 0.4 + 0.05 * np.sin(2 * np.pi * 2.4e9 * time)
-        vdsat = vds - margins[device] - 0.05 * (1 + np.sin(2 * np.pi * 2.4e9 * time))
-        columns += [time, vds, time, vdsat]
-    np.savetxt(path, np.column_stack(columns))
+def write_lo(path, margins):
+    path.write_text("# device least_margin\n" + "".join(f"{n} {m}\n" for n, m in margins.items()))
 
 
 def test_margin_known_values(tmp_path):
@@ -36,17 +29,27 @@ def test_worst_either_order(order):
     assert headroom.worst(margins) == ("low", 0.021)
 
 
-def test_period_minimum(tmp_path):
-    devices = ["x.m1", "x.m2"]
-    write_lo(tmp_path / "lo.txt", devices, {"x.m1": 0.080, "x.m2": 0.030})
-    margins = headroom.period_margins(tmp_path / "lo.txt", devices)
-    assert margins["x.m1"] == pytest.approx(0.080, abs=2e-3)
-    assert margins["x.m2"] == pytest.approx(0.030, abs=2e-3)
+@pytest.mark.parametrize("order", [("x.m1", "x.m2"), ("x.m2", "x.m1")])
+def test_period_margins(tmp_path, order):
+    values = {"x.m1": 0.080, "x.m2": 0.030}
+    write_lo(tmp_path / "lo.txt", {name: values[name] for name in order})
+    margins = headroom.period_margins(tmp_path / "lo.txt")
+    assert margins == pytest.approx(values)
+    assert headroom.worst(margins) == ("x.m2", 0.030)
+
+
+def test_period_garbled(tmp_path):
+    (tmp_path / "lo.txt").write_text("# device least_margin\nx.m1 nan\n")
+    with pytest.raises(MeasurementError):
+        headroom.period_margins(tmp_path / "lo.txt")
+    (tmp_path / "lo.txt").write_text("# device least_margin\n")
+    with pytest.raises(MeasurementError):
+        headroom.period_margins(tmp_path / "lo.txt")
 
 
 def test_main_prints_least_margin(tmp_path, capsys):
     write_op(tmp_path / "headroom_op.txt", [("x.a", "n", 0.30, 0.25), ("x.b", "n", 0.50, 0.10)])
-    write_lo(tmp_path / "headroom_lo.txt", headroom.LO_DEVICES, {d: 0.2 for d in headroom.LO_DEVICES})
+    write_lo(tmp_path / "headroom_lo.txt", {"x.a": 0.2, "x.c": 0.07})
     (tmp_path / "headroom_switch.txt").write_text("# switch vgs vth\nsw 1.8 0.7\n")
     assert headroom.main(["headroom", str(tmp_path)]) == 0
     out = capsys.readouterr().out

@@ -1,0 +1,104 @@
+# -----------------------------------------------------------------------------
+# test_im3_split.py  IM3 split measurement and deck preparation
+# -----------------------------------------------------------------------------
+import sys
+
+import numpy as np
+import pytest
+
+from cases import standin
+from meas import im3_split, spectrum, twotone
+from meas.rawio import MeasurementError
+
+sys.path.insert(0, str(standin.ROOT / "tools"))
+import im3_split as tool  # noqa: E402
+
+FUNDAMENTAL = 4e-4
+
+
+def write_pair(folder, low, high, names=twotone.RUNS, tone1=FUNDAMENTAL, tone2=FUNDAMENTAL, offset=6e-4):
+    """Output currents of the pair, the products in phase with their tones."""
+    time = standin.uneven_time(190e-9, 401e-9, 2e-12)
+    for turn, name in zip((0, np.pi), names):
+        first, second = 0.2 + turn, -0.5
+        diff = (tone1 * np.cos(2 * np.pi * 10e6 * time + first)
+                + tone2 * np.cos(2 * np.pi * 15e6 * time + second)
+                + low * np.cos(2 * np.pi * 5e6 * time + 2 * first - second)
+                + high * np.cos(2 * np.pi * 20e6 * time + 2 * second - first))
+        standin.write_wrdata(folder / name, time, [offset + diff / 2, offset - diff / 2])
+
+
+def expected(fundamental, product):
+    return -27 + (spectrum.db(fundamental) - spectrum.db(product)) / 2
+
+
+# ============================================================================
+# Measurement
+# ============================================================================
+@pytest.mark.parametrize("low, high", [(2e-7, 5e-8), (5e-8, 2e-7)])
+def test_intercepts_of_currents(tmp_path, low, high):
+    write_pair(tmp_path, low, high)
+    figures = im3_split.measure(tmp_path)
+    assert figures["iip3_low_dbm"] == pytest.approx(expected(FUNDAMENTAL, low), abs=0.01)
+    assert figures["iip3_high_dbm"] == pytest.approx(expected(FUNDAMENTAL, high), abs=0.01)
+    assert figures["iip3_dbm"] == pytest.approx(expected(FUNDAMENTAL, max(low, high)), abs=0.01)
+
+
+def test_swing_per_tone(tmp_path):
+    write_pair(tmp_path, 2e-7, 5e-8)
+    write_pair(tmp_path, 1e-6, 1e-6, names=im3_split.SWING_RUNS, tone1=0.018, tone2=0.012, offset=1.1)
+    figures = im3_split.measure(tmp_path, swing=True)
+    assert figures["tone1_diff_v"] == pytest.approx(0.018, rel=1e-3)
+    assert figures["tone2_diff_v"] == pytest.approx(0.012, rel=1e-3)
+
+
+def test_missing_swing_fails(tmp_path):
+    write_pair(tmp_path, 2e-7, 5e-8)
+    with pytest.raises(MeasurementError):
+        im3_split.measure(tmp_path, swing=True)
+
+
+def test_missing_run_fails(tmp_path):
+    write_pair(tmp_path, 2e-7, 5e-8)
+    (tmp_path / twotone.RUNS[1]).unlink()
+    with pytest.raises(MeasurementError):
+        im3_split.measure(tmp_path)
+
+
+def test_garbled_run_fails(tmp_path):
+    write_pair(tmp_path, 2e-7, 5e-8)
+    standin.garble(tmp_path / twotone.RUNS[0], 3)
+    with pytest.raises(MeasurementError):
+        im3_split.measure(tmp_path)
+
+
+# ============================================================================
+# Deck preparation
+# ============================================================================
+def test_deck_paths_and_mode():
+    text = tool.deck_text("core", "test", 1.05)
+    assert f".lib {tool.LIBRARY} tt" in text
+    assert f".include {standin.ROOT / 'ip' / 'ream_core.spice'}" in text
+    assert "../ip/" not in text
+    assert ".param inj = 0" in text
+    assert ".param vtia = 1.0500" in text
+
+
+def test_chain_probes_tia_input():
+    text = tool.deck_text("chain", "normal", 1.1)
+    assert ".param inj = 1" in text
+    assert "save v(ifp) v(ifn) v(xdut.tp) v(xdut.tn)" in text
+    assert "wrdata tia_in_0.txt v(xdut.tp) v(xdut.tn)" in text
+    assert "wrdata tia_in_180.txt v(xdut.tp) v(xdut.tn)" in text
+
+
+def test_missing_deck_fails(monkeypatch):
+    monkeypatch.setitem(tool.PARTS, "tia", ("bench/no_such_deck.sp", "missing"))
+    with pytest.raises(tool.SplitError, match="does not exist"):
+        tool.deck_text("tia", "normal", 1.1)
+
+
+def test_deck_without_lib_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    with pytest.raises(tool.SplitError, match=".lib"):
+        tool.localise("title\n.include ../ip/ream.spice\n", deck)

@@ -1,0 +1,289 @@
+#!/usr/bin/env python3
+# -----------------------------------------------------------------------------
+# im3_split.py  IIP3 of the core, the TIA and the chain
+# -----------------------------------------------------------------------------
+import argparse
+import concurrent.futures
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from meas import im3_split  # noqa: E402
+
+PDK_ROOT  = os.environ.get("PDK_ROOT", "/opt/pdk")
+LIBRARY   = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
+SPICEINIT = "set ngbehavior=hsa\n"
+CORNER    = "tt"
+TIMEOUT_S = 3600
+
+MODES = {"normal": 1, "test": 0}
+
+# part: deck, description
+PARTS = {
+    "core":  ("bench/im3_core.sp", "Core alone into DC sources at the TIA input level"),
+    "copy":  ("bench/im3_copy.sp", "TIA driven by a controlled copy of the core current"),
+    "tia":   ("bench/im3_tia.sp",  "TIA alone, linear two-tone current through the core's output impedance"),
+    "chain": ("bench/twotone.sp",  "Whole chain (twotone bench)"),
+}
+
+
+class SplitError(RuntimeError):
+    pass
+
+
+# ============================================================================
+# Decks
+# ============================================================================
+def localise(text, deck):
+    """Absolute kit and include paths, so the deck runs from any folder."""
+    text, count = re.subn(r"^\.lib\s+\S+\s+\w+\s*$", f".lib {LIBRARY} {CORNER}", text, flags=re.M)
+    if count != 1:
+        raise SplitError(f"{deck}: expected one .lib line, found {count}")
+
+    def absolute(match):
+        return f".include {(deck.parent / match.group(1)).resolve()}"
+
+    text, count = re.subn(r"^\.include\s+(\S+)\s*$", absolute, text, flags=re.M)
+    if count == 0:
+        raise SplitError(f"{deck}: no .include line")
+    return text
+
+
+def set_param(text, name, value, deck):
+    text, count = re.subn(rf"^\.param\s+{name}\s*=.*$", f".param {name} = {value}", text, flags=re.M)
+    if count != 1:
+        raise SplitError(f"{deck}: parameter {name} not found")
+    return text
+
+
+def add_swing_probe(text, deck):
+    """Save the TIA inputs of the chain next to each wrdata of the IF."""
+    text, count = re.subn(r"^save v\(ifp\) v\(ifn\)$", "save v(ifp) v(ifn) v(xdut.tp) v(xdut.tn)", text, flags=re.M)
+    if count != 1:
+        raise SplitError(f"{deck}: save line not found")
+
+    def probe(match):
+        return f"{match.group(0)}\nwrdata tia_in_{match.group(1)}.txt v(xdut.tp) v(xdut.tn)"
+
+    text, count = re.subn(r"^wrdata twotone_(\d+)\.txt .*$", probe, text, flags=re.M)
+    if count != 2:
+        raise SplitError(f"{deck}: expected two wrdata lines, found {count}")
+    return text
+
+
+def deck_text(part, mode, level):
+    deck = ROOT / PARTS[part][0]
+    if not deck.exists():
+        raise SplitError(f"{PARTS[part][0]} does not exist, so the {part} part cannot run")
+    text = localise(deck.read_text(), deck)
+    text = set_param(text, "inj", MODES[mode], deck)
+    if re.search(r"^\.param\s+vtia\s*=", text, flags=re.M):
+        text = set_param(text, "vtia", f"{level:.4f}", deck)
+    if part == "chain":
+        text = add_swing_probe(text, deck)
+    return text
+
+
+def force_injection_bias(text, current_ua, deck):
+    """Feed VBJ from a bench current source and park the bias block's own
+    IB_INJ output on a voltage source near its usual level."""
+    text, count = re.subn(r"^(xbias\s+vdd\s+0\s+igt\s+vbg\s+)vbj(\s)", r"\1ibj_parked\2", text, flags=re.M)
+    if count != 1:
+        raise SplitError(f"{deck}: bias block instance not found")
+    return text + f"vibj   ibj_parked 0 0.7\niinj   vdd vbj {current_ua:.3f}u\n.end\n"
+
+
+def run(folder, name, text):
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.glob("*.txt"):
+        stale.unlink()
+    (folder / name).write_text(text)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    try:
+        result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True,
+                                text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise SplitError(f"ngspice timed out after {TIMEOUT_S} s in {folder}") from None
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SplitError(f"ngspice failed in {folder} (see run.log)")
+
+
+# ============================================================================
+# TIA input level
+# ============================================================================
+LEVEL_DECK = """REAM TIA input level
+.lib {library} {corner}
+.include {mixer}
+vdd    vdd    0  1.8
+rinj   vdd    inj_en 1k
+vrfp   rfp    0  0
+vrfn   rfn    0  0
+vlop   lop    0  0
+vlon   lon    0  0
+xdut   rfp rfn lop lon ifp ifn inj_en vdd 0 ream
+cifp   ifp    0  1p
+cifn   ifn    0  1p
+rif    ifp    ifn 40k
+.control
+set num_threads=1
+op
+let level = (v(xdut.tp) + v(xdut.tn))/2
+echo "level_v = $&level" > level.txt
+.endc
+.end
+"""
+
+
+def tia_input_level(out):
+    """Mean TIA input level of the mixer's operating point, LO at its midpoint."""
+    folder = out / "level"
+    run(folder, "level.sp", LEVEL_DECK.format(library=LIBRARY, corner=CORNER,
+                                              mixer=ROOT / "ip" / "ream.spice"))
+    path = folder / "level.txt"
+    fields = path.read_text().split("=") if path.exists() else []
+    if len(fields) != 2 or fields[0].strip() != "level_v":
+        raise SplitError(f"{path}: no TIA input level")
+    level = float(fields[1])
+    if not 0.3 < level < 1.7:
+        raise SplitError(f"TIA input level {level:.3f} V is outside any working range")
+    return level
+
+
+# ============================================================================
+# Runs and record
+# ============================================================================
+def run_part(out, part, mode, level, injection_ua=None):
+    text = deck_text(part, mode, level)
+    folder = out / f"{part}_{mode}"
+    if injection_ua is not None:
+        text = force_injection_bias(re.sub(r"^\.end\s*$", "", text, flags=re.M), injection_ua, PARTS[part][0])
+        folder = out / f"{part}_{mode}_ib{injection_ua:g}u"
+    run(folder, Path(PARTS[part][0]).name, text)
+    return im3_split.measure(folder, swing=(part == "chain"))
+
+
+def sweep(out, level, currents, jobs):
+    """Core alone in normal mode against IB_INJ, printed only."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {current: pool.submit(run_part, out, "core", "normal", level, current) for current in currents}
+        results = {current: outcome(futures[current]) for current in currents}
+    for current, result in results.items():
+        if isinstance(result, Exception):
+            print(f"IB_INJ {current:g} uA: failed: {result}")
+        else:
+            print(f"IB_INJ {current:g} uA: iip3 {result['iip3_dbm']:.2f} dBm "
+                  f"({result['iip3_low_dbm']:.2f} / {result['iip3_high_dbm']:.2f})")
+    return 1 if any(isinstance(result, Exception) for result in results.values()) else 0
+
+
+def outcome(future):
+    try:
+        return future.result()
+    except Exception as error:  # kept in the record, and the exit status says so
+        return error
+
+
+def cell(result, key="iip3_dbm"):
+    if isinstance(result, Exception):
+        return f"failed: {result}"
+    return f"{result[key]:.2f}"
+
+
+def write_doc(path, level, results):
+    lines = [
+        "=================================",
+        "REAM IM3 split",
+        "=================================",
+        "",
+        ".. Generated by tools/im3_split.py (make im3-split). Do not edit.",
+        "",
+        "Two-tone IIP3 of each part of the chain at tt, in normal mode (INJ_EN",
+        "high) and in test mode (INJ_EN low). Every deck follows the twotone",
+        "bench: tones at f_LO + 10 and 15 MHz, -27 dBm each into the 100 ohm",
+        "differential source, the phase pair, window 200 to 400 ns, ngspice in",
+        "HSPICE compatibility mode. The figure is the lower of the two products.",
+        f"The core works into DC sources at {level:.3f} V, the mean TIA input",
+        "level of the mixer's operating point at tt with the LO at its midpoint.",
+        "",
+        "The table lists the intercepts in dBm.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Part",
+        "     - Deck",
+        "     - Normal",
+        "     - Normal, 2f1-f2 / 2f2-f1",
+        "     - Test",
+        "     - Test, 2f1-f2 / 2f2-f1",
+        "     - Improvement (dB)",
+    ]
+    for part, (deck, about) in PARTS.items():
+        normal, test = results[(part, "normal")], results[(part, "test")]
+        both = not isinstance(normal, Exception) and not isinstance(test, Exception)
+        lines += [f"   * - {about}", f"     - {deck}"]
+        for result in (normal, test):
+            lines.append(f"     - {cell(result)}")
+            lines.append("     - " + ("" if isinstance(result, Exception) else
+                                      f"{result['iip3_low_dbm']:.2f} / {result['iip3_high_dbm']:.2f}"))
+        lines.append(f"     - {normal['iip3_dbm'] - test['iip3_dbm']:.2f}" if both else "     -")
+
+    swing = [results[("chain", mode)] for mode in MODES]
+    lines += ["", "The TIA input swing of the whole chain is the amplitude of each tone",
+              "at the TIA inputs, half the differential amplitude per side.", "",
+              ".. list-table::", "   :header-rows: 1", "",
+              "   * - Mode", "     - Tone 1, per side (mV)", "     - Tone 2, per side (mV)"]
+    for mode, result in zip(MODES, swing):
+        lines.append(f"   * - {mode}")
+        for tone in ("tone1", "tone2"):
+            lines.append("     - " + (cell(result) if isinstance(result, Exception)
+                                      else f"{500 * result[f'{tone}_diff_v']:.2f}"))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="build/im3_split")
+    parser.add_argument("--doc", default="doc/im3_split.rst")
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--parts", nargs="*", default=list(PARTS), choices=list(PARTS))
+    parser.add_argument("--ib-inj", type=float, nargs="*", metavar="UA",
+                        help="sweep IB_INJ on the core alone in normal mode instead")
+    args = parser.parse_args()
+    if not 1 <= args.jobs <= 3:
+        parser.error("--jobs must be 1 to 3")
+    out = Path(args.out).resolve()
+
+    level = tia_input_level(out)
+    print(f"TIA input level {level:.4f} V")
+    if args.ib_inj:
+        return sweep(out, level, args.ib_inj, args.jobs)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        # longest runs first
+        order = sorted(args.parts, key=["chain", "copy", "core", "tia"].index)
+        futures = {(part, mode): pool.submit(run_part, out, part, mode, level)
+                   for part in order for mode in MODES}
+        results = {(part, mode): outcome(futures[(part, mode)]) for part in args.parts for mode in MODES}
+
+    failed = 0
+    for (part, mode), result in results.items():
+        if isinstance(result, Exception):
+            failed += 1
+            print(f"{part} {mode}: failed: {result}")
+        else:
+            print(f"{part} {mode}: iip3 {result['iip3_dbm']:.2f} dBm")
+    if set(args.parts) == set(PARTS):
+        write_doc(Path(args.doc), level, results)
+    else:
+        print("partial run, so the record is not written")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
