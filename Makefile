@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/ream.toml
 
-.PHONY: all conversion gmid signoff test requirements injection-sweep clean
+.PHONY: all conversion gmid signoff test requirements injection-sweep im3-split clean
 
 # conversion figures at tt
 all: conversion
@@ -34,6 +34,10 @@ requirements:
 # injection null against IB_INJ, both modes, tt
 injection-sweep:
 	$(PYTHON) tools/injection_sweep.py --out build/injection_sweep --doc doc/injection_sweep.rst
+
+# IIP3 of the core, the TIA and the chain, both modes, tt
+im3-split:
+	$(PYTHON) tools/im3_split.py --out build/im3_split --doc doc/im3_split.rst
 
 clean:
 	rm -rf build spec

@@ -84,6 +84,20 @@ foreach dev $tia_pfet $bias_pfet
   echo "$dev p $&vds $&vdsat" >> headroom_op.txt
 end
 
+* stack levels, for doc/stack.rst
+let cs = v(xdut.cs)
+let drain = v(xdut.xcore.dp)
+let replica = v(xdut.xcouple.qt)
+let gate = v(xdut.iqr)
+let tia = v(xdut.tp)
+let supply = v(vdd)
+echo "cs $&cs" > headroom_levels.txt
+echo "m1_drain $&drain" >> headroom_levels.txt
+echo "replica_source $&replica" >> headroom_levels.txt
+echo "quad_gate $&gate" >> headroom_levels.txt
+echo "tia_input $&tia" >> headroom_levels.txt
+echo "vdd $&supply" >> headroom_levels.txt
+
 * injection switch overdrive
 let vgs = @m.xdut.xcouple.xswp.msky130_fd_pr__nfet_01v8[vgs]
 let vth = @m.xdut.xcouple.xswp.msky130_fd_pr__nfet_01v8[vth]

@@ -33,7 +33,7 @@ XMI2N SW ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 
 XMI2P SW ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * lo coupling
-XCQP LOP QP sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                 $ 1 pF against 40 fF of quad gate
+XCQP LOP QP sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                 $ 1 pF against about 0.2 pF of quad gate
 XCQN LON QN sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XRQP IQR QP VSS sky130_fd_pr__res_high_po w=0.35 l=20                            $ 20 kohm, 20 ns with CQP
 XRQN IQR QN VSS sky130_fd_pr__res_high_po w=0.35 l=20

@@ -4,13 +4,13 @@
 .subckt ream_gm DP DN GP GN JP JN VBG VBJ CS IGT VSS
 
 * rf pair
-XM1 DP GP CS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.18 pd=11.2 ps=16.7 $ gm/ID 5, 0.66 mA, gm 3.4 mS
+XM1 DP GP CS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.18 pd=11.2 ps=16.7 $ gm/ID 5.2, 0.67 mA, gm 3.5 mS, overdrive 0.27 V
 XM2 DN GN CS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.18 pd=11.2 ps=16.7 $ as M1
 
 * tail
 * The reference diode is cascoded by a copy of the M1 gate replica, so its
 * drain sits near CS as MT's does and the ratio holds at MT's own VDS.
-XMT CS VBT VSS VSS sky130_fd_pr__nfet_01v8 w=374 l=0.5 nf=58 ad=54.2 as=56.1 pd=391 ps=404 $ gm/ID 14, 1.16 mA, Vdsat 0.11 V, so CS can sit at 0.26 V
+XMT CS VBT VSS VSS sky130_fd_pr__nfet_01v8 w=374 l=0.5 nf=58 ad=54.2 as=56.1 pd=391 ps=404 $ gm/ID 14, 1.15 mA, Vdsat 0.12 V at ff_hot, so CS can sit at 0.25 V
 XMTD NT IGT VSS VSS sky130_fd_pr__nfet_01v8 w=6.45 l=0.5 nf=1 ad=1.87 as=1.87 pd=13.5 ps=13.5  $ 20 uA from IGT, one MT finger, 1/58 of MT
 XMTC IGT VBG NT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4  $ M1 current per W/L, holds NT at the CS level
 XRT IGT VBT VSS sky130_fd_pr__res_high_po w=0.35 l=20                                       $ 19 kohm, tail gate filter with XCT
@@ -22,14 +22,14 @@ XCS CS VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45                                 
 * injection pair
 * The reference is cascoded like the tail's, because M7 at L = 0.15 um moves
 * 30 % in current between its diode's VDS and its own.
-XM7 D78 JP VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.7 ps=34.3 $ gm/ID 18, 72 uA, moderate inversion
+XM7 D78 JP VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.7 ps=34.3 $ gm/ID 17, 0.10 mA, moderate inversion
 XM8 D78 JN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.7 ps=34.3 $ as M7
-XRP CS D78 sky130_fd_pr__res_generic_po w=1 l=4                                            $ 200 ohm, RP*I78 30 mV
+XRP CS D78 sky130_fd_pr__res_generic_po w=1 l=4                                            $ 200 ohm, RP*I78 41 mV (31 mV ff_hot)
 XM7D N7 VBJ VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6    $ IB_INJ reference, 1/6 of M7 in width
 XM7C VBJ VBG N7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4  $ as XMTC, M7D drain at the M7 drain level
 
 * rf gate bias replica
-XM1R VBG VBG SR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4 $ 20 uA reference, gm/ID 6
-XRS SR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=14.4                                      $ 14 kohm, sets CS about 0.26 V (0.30 V ss_cold)
+XM1R VBG VBG SR VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=4 ad=0.24 as=0.37 pd=2.8 ps=4.2 $ 20 uA reference, four fingers for a quarter of the mismatch variance
+XRS SR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20.8                                      $ 20 kohm, sets CS about 0.25 V (0.30 V ss_cold)
 
 .ends ream_gm

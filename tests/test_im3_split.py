@@ -75,17 +75,27 @@ def test_garbled_run_fails(tmp_path):
 # ============================================================================
 # Deck preparation
 # ============================================================================
+LEVELS = {"vtia": 1.05, "vcs": 0.25, "idc": 6.7e-4, "gm1": 3.5e-3}
+
+
 def test_deck_paths_and_mode():
-    text = tool.deck_text("core", "test", 1.05)
+    text = tool.deck_text("core", "test", LEVELS)
     assert f".lib {tool.LIBRARY} tt" in text
     assert f".include {standin.ROOT / 'ip' / 'ream_core.spice'}" in text
     assert "../ip/" not in text
     assert ".param inj = 0" in text
-    assert ".param vtia = 1.0500" in text
+    assert ".param vtia = 1.05" in text
+
+
+def test_quad_deck_takes_pair_levels():
+    text = tool.deck_text("quad", "normal", LEVELS)
+    assert ".param idc = 0.00067" in text
+    assert ".param gm1 = 0.0035" in text
+    assert ".param vcs = 0.25" in text
 
 
 def test_chain_probes_tia_input():
-    text = tool.deck_text("chain", "normal", 1.1)
+    text = tool.deck_text("chain", "normal", LEVELS)
     assert ".param inj = 1" in text
     assert "save v(ifp) v(ifn) v(xdut.tp) v(xdut.tn)" in text
     assert "wrdata tia_in_0.txt v(xdut.tp) v(xdut.tn)" in text
@@ -95,10 +105,33 @@ def test_chain_probes_tia_input():
 def test_missing_deck_fails(monkeypatch):
     monkeypatch.setitem(tool.PARTS, "tia", ("bench/no_such_deck.sp", "missing"))
     with pytest.raises(tool.SplitError, match="does not exist"):
-        tool.deck_text("tia", "normal", 1.1)
+        tool.deck_text("tia", "normal", LEVELS)
 
 
 def test_deck_without_lib_fails(tmp_path):
     deck = tmp_path / "deck.sp"
     with pytest.raises(tool.SplitError, match=".lib"):
         tool.localise("title\n.include ../ip/ream.spice\n", deck)
+
+
+def test_operating_point_read(tmp_path):
+    path = tmp_path / "level.txt"
+    path.write_text("vtia = 1.0926\nvcs = 0.2446\nidc = 0.000666\ngm1 = 0.00347\n")
+    assert tool.read_operating_point(path) == pytest.approx(
+        {"vtia": 1.0926, "vcs": 0.2446, "idc": 6.66e-4, "gm1": 3.47e-3})
+
+
+@pytest.mark.parametrize("text", ["vtia = 1.09\nvcs = 0.24\nidc = 0.00066\n",
+                                  "vtia = 1.09\nvcs = 0.24\nidc = 0.00066\ngm1 = x\n",
+                                  "vtia = 1.09\nvcs = 0.24\nidc = -0.00066\ngm1 = 0.0035\n",
+                                  ""])
+def test_operating_point_bad(tmp_path, text):
+    path = tmp_path / "level.txt"
+    path.write_text(text)
+    with pytest.raises(tool.SplitError):
+        tool.read_operating_point(path)
+
+
+def test_operating_point_missing(tmp_path):
+    with pytest.raises(tool.SplitError):
+        tool.read_operating_point(tmp_path / "level.txt")

@@ -26,6 +26,7 @@ MODES = {"normal": 1, "test": 0}
 # part: deck, description
 PARTS = {
     "core":  ("bench/im3_core.sp", "Core alone into DC sources at the TIA input level"),
+    "quad":  ("bench/im3_quad.sp", "Quad alone on a linear transconductor, into DC sources"),
     "copy":  ("bench/im3_copy.sp", "TIA driven by a controlled copy of the core current"),
     "tia":   ("bench/im3_tia.sp",  "TIA alone, linear two-tone current through the core's output impedance"),
     "chain": ("bench/twotone.sp",  "Whole chain (twotone bench)"),
@@ -76,14 +77,15 @@ def add_swing_probe(text, deck):
     return text
 
 
-def deck_text(part, mode, level):
+def deck_text(part, mode, levels):
     deck = ROOT / PARTS[part][0]
     if not deck.exists():
         raise SplitError(f"{PARTS[part][0]} does not exist, so the {part} part cannot run")
     text = localise(deck.read_text(), deck)
     text = set_param(text, "inj", MODES[mode], deck)
-    if re.search(r"^\.param\s+vtia\s*=", text, flags=re.M):
-        text = set_param(text, "vtia", f"{level:.4f}", deck)
+    for name, value in levels.items():
+        if re.search(rf"^\.param\s+{name}\s*=", text, flags=re.M):
+            text = set_param(text, name, f"{value:.5g}", deck)
     if part == "chain":
         text = add_swing_probe(text, deck)
     return text
@@ -115,7 +117,7 @@ def run(folder, name, text):
 
 
 # ============================================================================
-# TIA input level
+# Operating point
 # ============================================================================
 LEVEL_DECK = """REAM TIA input level
 .lib {library} {corner}
@@ -134,32 +136,52 @@ rif    ifp    ifn 40k
 set num_threads=1
 op
 let level = (v(xdut.tp) + v(xdut.tn))/2
-echo "level_v = $&level" > level.txt
+let cs = v(xdut.cs)
+let idc = @m.xdut.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8[id]
+let gm1 = @m.xdut.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8[gm]
+echo "vtia = $&level" > level.txt
+echo "vcs = $&cs" >> level.txt
+echo "idc = $&idc" >> level.txt
+echo "gm1 = $&gm1" >> level.txt
 .endc
 .end
 """
 
 
-def tia_input_level(out):
-    """Mean TIA input level of the mixer's operating point, LO at its midpoint."""
+OPERATING_POINT = {"vtia": (0.3, 1.7), "vcs": (0.05, 0.8), "idc": (1e-4, 3e-3), "gm1": (5e-4, 2e-2)}
+
+
+def read_operating_point(path):
+    """The levels that the split decks take from the mixer, each in its range."""
+    values = {}
+    for line in path.read_text().splitlines() if path.exists() else []:
+        name, _, value = line.partition("=")
+        try:
+            values[name.strip()] = float(value)
+        except ValueError:
+            raise SplitError(f"{path}: unparsed line '{line}'") from None
+    for name, (low, high) in OPERATING_POINT.items():
+        if name not in values:
+            raise SplitError(f"{path}: no {name}")
+        if not low < values[name] < high:
+            raise SplitError(f"{path}: {name} = {values[name]:g} is outside {low:g} to {high:g}")
+    return values
+
+
+def operating_point(out):
+    """TIA input level, CS and the RF pair's current and gm of the mixer's
+    operating point, LO at its midpoint."""
     folder = out / "level"
     run(folder, "level.sp", LEVEL_DECK.format(library=LIBRARY, corner=CORNER,
                                               mixer=ROOT / "ip" / "ream.spice"))
-    path = folder / "level.txt"
-    fields = path.read_text().split("=") if path.exists() else []
-    if len(fields) != 2 or fields[0].strip() != "level_v":
-        raise SplitError(f"{path}: no TIA input level")
-    level = float(fields[1])
-    if not 0.3 < level < 1.7:
-        raise SplitError(f"TIA input level {level:.3f} V is outside any working range")
-    return level
+    return read_operating_point(folder / "level.txt")
 
 
 # ============================================================================
 # Runs and record
 # ============================================================================
-def run_part(out, part, mode, level, injection_ua=None):
-    text = deck_text(part, mode, level)
+def run_part(out, part, mode, levels, injection_ua=None):
+    text = deck_text(part, mode, levels)
     folder = out / f"{part}_{mode}"
     if injection_ua is not None:
         text = force_injection_bias(re.sub(r"^\.end\s*$", "", text, flags=re.M), injection_ua, PARTS[part][0])
@@ -168,10 +190,10 @@ def run_part(out, part, mode, level, injection_ua=None):
     return im3_split.measure(folder, swing=(part == "chain"))
 
 
-def sweep(out, level, currents, jobs):
+def sweep(out, levels, currents, jobs):
     """Core alone in normal mode against IB_INJ, printed only."""
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {current: pool.submit(run_part, out, "core", "normal", level, current) for current in currents}
+        futures = {current: pool.submit(run_part, out, "core", "normal", levels, current) for current in currents}
         results = {current: outcome(futures[current]) for current in currents}
     for current, result in results.items():
         if isinstance(result, Exception):
@@ -195,7 +217,7 @@ def cell(result, key="iip3_dbm"):
     return f"{result[key]:.2f}"
 
 
-def write_doc(path, level, results):
+def write_doc(path, levels, results):
     lines = [
         "=================================",
         "REAM IM3 split",
@@ -208,8 +230,11 @@ def write_doc(path, level, results):
         "bench: tones at f_LO + 10 and 15 MHz, -27 dBm each into the 100 ohm",
         "differential source, the phase pair, window 200 to 400 ns, ngspice in",
         "HSPICE compatibility mode. The figure is the lower of the two products.",
-        f"The core works into DC sources at {level:.3f} V, the mean TIA input",
+        f"The core works into DC sources at {levels['vtia']:.3f} V, the mean TIA input",
         "level of the mixer's operating point at tt with the LO at its midpoint.",
+        "The quad-alone deck replaces M1/M2 by their DC current",
+        f"({1e3 * levels['idc']:.3f} mA) and a linear transconductance ({1e3 * levels['gm1']:.2f} mS)",
+        f"from the same operating point, with CS held at {levels['vcs']:.3f} V.",
         "",
         "The table lists the intercepts in dBm.",
         "",
@@ -260,14 +285,14 @@ def main():
         parser.error("--jobs must be 1 to 3")
     out = Path(args.out).resolve()
 
-    level = tia_input_level(out)
-    print(f"TIA input level {level:.4f} V")
+    levels = operating_point(out)
+    print("operating point: " + ", ".join(f"{name} {value:.4g}" for name, value in levels.items()))
     if args.ib_inj:
-        return sweep(out, level, args.ib_inj, args.jobs)
+        return sweep(out, levels, args.ib_inj, args.jobs)
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         # longest runs first
-        order = sorted(args.parts, key=["chain", "copy", "core", "tia"].index)
-        futures = {(part, mode): pool.submit(run_part, out, part, mode, level)
+        order = sorted(args.parts, key=["chain", "copy", "core", "quad", "tia"].index)
+        futures = {(part, mode): pool.submit(run_part, out, part, mode, levels)
                    for part in order for mode in MODES}
         results = {(part, mode): outcome(futures[(part, mode)]) for part in args.parts for mode in MODES}
 
@@ -279,7 +304,7 @@ def main():
         else:
             print(f"{part} {mode}: iip3 {result['iip3_dbm']:.2f} dBm")
     if set(args.parts) == set(PARTS):
-        write_doc(Path(args.doc), level, results)
+        write_doc(Path(args.doc), levels, results)
     else:
         print("partial run, so the record is not written")
     return 1 if failed else 0
