@@ -65,6 +65,19 @@ why, and what changed.
           checked against the new tables at M1 and M7 and their comments
           still hold to within 10 %.
 
+1.6 Bias sources missing from the headroom figure
+-------------------------------------------------
+
+:Symptom: An operating point of the first build at ss_cold put the bias
+          block's quad gate source XMQR at VSD 85 mV against VSDAT 104 mV,
+          while the headroom bench reported 78 mV as its least margin.
+:Cause:   The bench probed only the core and the OTA, so the bias block's
+          output sources and the quad gate replica were never judged.
+:Fix:     The bench probes every output source of ream_bias (XMGT, XMGG,
+          XMGI, XMQR, XMON, XMCM, XMVC, XMOP, XMBL) and the replica XMQR of
+          ream_couple. Its probe lists sit at the top of the control block,
+          so the core names can follow the extracted netlist.
+
 2. Transconductor and quad
 ==========================
 
@@ -77,6 +90,86 @@ why, and what changed.
 :Fix:     The replica source resistor went from 15 to 18 kohm, so CS sits
           about 0.33 V. The M1 drain target is stacked on CS, so M1 keeps its
           margin. Least margin is now 77 mV at ff_hot.
+
+2.2 M1 drain headroom
+---------------------
+
+:Symptom: M1/M2 at VDS - VDSAT of 0.10 V at tt and gm/gds of 5.5, with the
+          TIA input swing reaching the drains through the quad.
+:Cause:   The replica resistor XRT put the M1 drain target only 0.29 V above
+          CS.
+:Fix:     XRT is 17.7 kohm, so the target is CS + 0.36 V. M1 keeps 0.16 V at
+          tt and 0.12 V at ff_hot, and gm/gds rises to 7.4 at tt.
+
+2.3 Quad gate stack at ss_cold
+------------------------------
+
+:Symptom: The bias block's XMQR had VSD 85 mV against VSDAT 104 mV at
+          ss_cold, and the higher M1 drain target raised the quad gate
+          common mode by a further 0.06 V.
+:Cause:   A regular-threshold quad with its body at VSS needs about 0.98 V of
+          gate to source at the LO midpoint at ss_cold, on top of CS
+          (0.36 V) and the M1 drain target.
+:Fix:     LVT quad and replica, the quad widened to 60 um per device so it
+          sits at gm/ID 19 at the LO midpoint, and CS lowered to 0.30 V at
+          ss_cold. CS could only come down because MT moved to gm/ID 14
+          (VDSAT 0.12 V at ff_hot). XMQR keeps 81 mV over its limit at
+          ss_cold. The stack is in doc/stack.rst.
+
+2.4 Tail mirror error
+---------------------
+
+:Symptom: MT carried 3.6 % more than 58 times its reference at tt and 9 %
+          more at ss_cold, and the difference reached the TIA input as a
+          common-mode error through the feedback resistors.
+:Cause:   The reference diode MTD sat at VDS 0.80 V while MT sat at CS
+          (0.32 V), and its 2.5 um finger sat in another width bin than
+          MT's 5 um fingers.
+:Fix:     XMTC, gated from VBG at the M1 current per W/L, cascodes MTD and
+          holds its drain near CS, and MT is built of 58 fingers equal to
+          MTD. The ratio
+          is within 1.5 % of 58 at tt and ss_cold and 3.1 % low at ff_hot,
+          where NT sits 44 mV above CS.
+
+2.5 Injection current at ff_hot
+-------------------------------
+
+:Symptom: With CS lowered, M7 carried 0.66 times its tt current at ff_hot,
+          outside the 0.7 to 1.4 window of the bias currents.
+:Cause:   M7 at L = 0.15 um sat at VDS 0.18 V while its diode M7D sat at
+          0.64 V, and the drain-induced threshold shift moved the ratio by
+          30 %.
+:Fix:     XM7C cascodes M7D as XMTC does MTD. M7 now carries 0.76 to 1.26
+          times its tt current over the corners.
+
+2.6 CS spread over mismatch samples
+-----------------------------------
+
+:Symptom: With CS at 0.19 V at ff_hot, two of the six headroom samples
+          there left MT 4 to 5 mV above VDSAT.
+:Cause:   CS is VBG less VGS(M1), and VBG came from a single 0.42 x 0.15 um
+          replica XM1R, whose threshold mismatch put CS anywhere from 0.13
+          to 0.23 V over the samples.
+:Fix:     XM1R has four such fingers, and XRS went to 20 kohm to keep the
+          level. CS is 0.21 V at ff_hot and the least sample margin there is
+          55 mV, at MT.
+
+2.7 The quad limits the core two-tone
+-------------------------------------
+
+:Symptom: The core alone into DC sources read +9.4 dBm in normal mode at
+          tt with a 30 um quad, and a sweep of IB_INJ from 8 to 32 uA moved
+          it only between +7.2 and +9.6 dBm.
+:Cause:   The quad by itself, fed by an ideal linear transconductor with the
+          same DC current, reads +9.4 dBm (diagnostic deck, quad 4 x 30 um
+          LVT). Its IM3 lies in quadrature with the transconductor's, so the
+          injection, which only moves the in-phase part, cannot cancel it.
+          200 fF more at the M1 drains cost 3 dB in the same deck, so the
+          charge moved at the quad's common source node at each LO edge is
+          the likely source.
+:Fix:     The quad went to 60 um per device, which gains about 0.8 dB.
+          The core still misses +14 dBm, and the record is
+          doc/attempts/01_core_iip3.rst.
 
 3. TIA
 ======

@@ -135,3 +135,12 @@ def test_operating_point_bad(tmp_path, text):
 def test_operating_point_missing(tmp_path):
     with pytest.raises(tool.SplitError):
         tool.read_operating_point(tmp_path / "level.txt")
+
+
+def test_injection_bias_forced():
+    text = tool.deck_text("core", "normal", LEVELS).replace(".end\n", "")
+    forced = tool.force_injection_bias(text, 12.5, "core")
+    assert "xbias   vdd 0 igt vbg ibj_parked iqr" in forced
+    assert "iinj   vdd vbj 12.500u" in forced
+    with pytest.raises(tool.SplitError):
+        tool.force_injection_bias("no bias here\n", 12.5, "core")

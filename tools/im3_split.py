@@ -261,14 +261,16 @@ def write_doc(path, levels, results):
 
     swing = [results[("chain", mode)] for mode in MODES]
     lines += ["", "The TIA input swing of the whole chain is the amplitude of each tone",
-              "at the TIA inputs, half the differential amplitude per side.", "",
+              "at the TIA inputs, differential and per side.", "",
               ".. list-table::", "   :header-rows: 1", "",
-              "   * - Mode", "     - Tone 1, per side (mV)", "     - Tone 2, per side (mV)"]
+              "   * - Mode", "     - Tone 1, differential (mV)", "     - Tone 2, differential (mV)",
+              "     - Tone 1, per side (mV)", "     - Tone 2, per side (mV)"]
     for mode, result in zip(MODES, swing):
         lines.append(f"   * - {mode}")
-        for tone in ("tone1", "tone2"):
-            lines.append("     - " + (cell(result) if isinstance(result, Exception)
-                                      else f"{500 * result[f'{tone}_diff_v']:.2f}"))
+        for scale in (1000, 500):
+            for tone in ("tone1", "tone2"):
+                lines.append("     - " + (cell(result) if isinstance(result, Exception)
+                                          else f"{scale * result[f'{tone}_diff_v']:.2f}"))
     path.write_text("\n".join(lines) + "\n")
 
 
