@@ -8,8 +8,8 @@ XM1 DP GP CS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.18 pd=11.
 XM2 DN GN CS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4 ad=1.45 as=2.18 pd=11.2 ps=16.7 $ as M1
 
 * tail
-* The reference diode is cascoded by a copy of the M1 gate replica, so its
-* drain sits near CS as MT's does and the ratio holds at MT's own VDS.
+* The reference diode is cascoded by XMTC, gated from VBG, so its drain sits
+* near CS as MT's does and the ratio holds at MT's own VDS.
 XMT CS VBT VSS VSS sky130_fd_pr__nfet_01v8 w=374 l=0.5 nf=58 ad=54.2 as=56.1 pd=391 ps=404 $ gm/ID 14, 1.15 mA, Vdsat 0.12 V at ff_hot, so CS can sit at 0.25 V
 XMTD NT IGT VSS VSS sky130_fd_pr__nfet_01v8 w=6.45 l=0.5 nf=1 ad=1.87 as=1.87 pd=13.5 ps=13.5  $ 20 uA from IGT, one MT finger, 1/58 of MT
 XMTC IGT VBG NT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4  $ M1 current per W/L, holds NT at the CS level
