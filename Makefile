@@ -5,8 +5,8 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/ream.toml
 
-.PHONY: all conversion gmid signoff test requirements injection-sweep crossings linearity-records \
-        layout png core-levels clean
+.PHONY: all conversion gmid signoff test requirements injection-sweep im3-split crossings \
+        linearity-records layout png core-levels clean
 
 # conversion figures at tt
 all: conversion
@@ -36,6 +36,10 @@ requirements:
 # injection null against IB_INJ, both modes, tt
 injection-sweep:
 	$(PYTHON) tools/injection_sweep.py --out build/injection_sweep --doc doc/injection_sweep.rst
+
+# IIP3 of the core, the TIA and the chain, both modes, tt
+im3-split:
+	$(PYTHON) tools/im3_split.py --out build/im3_split --doc doc/im3_split.rst
 
 # shortest bench of each block at the crossings of the ranges
 crossings: requirements

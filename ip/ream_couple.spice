@@ -33,13 +33,13 @@ XMI2N SW ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 
 XMI2P SW ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.6 ps=2.6
 
 * lo coupling
-XCQP LOP QP sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                 $ 1 pF against 40 fF of quad gate
+XCQP LOP QP sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                 $ 1 pF against about 0.2 pF of quad gate
 XCQN LON QN sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XRQP IQR QP VSS sky130_fd_pr__res_high_po w=0.35 l=20                            $ 20 kohm, 20 ns with CQP
 XRQN IQR QN VSS sky130_fd_pr__res_high_po w=0.35 l=20
 
 * quad gate replica
-XMQR IQR IQR QT VSS sky130_fd_pr__nfet_01v8 w=1.15 l=0.15 nf=1 ad=0.33 as=0.33 pd=2.6 ps=2.6 $ 1/17 of a quad device, at its LO-midpoint density
-XRT QT CS VSS sky130_fd_pr__res_high_po w=0.35 l=14                             $ 14 kohm, M1 drain target CS + 0.29 V
+XMQR IQR IQR QT VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.15 nf=1 ad=1.04 as=1.04 pd=7.8 ps=7.8 $ 1/17 of a quad device, at its LO-midpoint density
+XRT QT CS VSS sky130_fd_pr__res_high_po w=0.35 l=17.7                           $ 17.7 kohm, M1 drain target CS + 0.35 V
 XCQG IQR VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30                               $ 1.8 pF, decouples the quad gate bias
 .ends ream_couple
