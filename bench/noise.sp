@@ -41,7 +41,7 @@ xcouple rfp rfn lop lon inj_en gp gn jp jn qpb qnb vbg vbj cs iqr vdd 0 ream_cou
 vholdp  qp qpb {hold}
 vholdn  qn qnb {-hold}
 xcore   qop qon gp gn jp jn qp qn vbg vbj cs igt 0 ream_core
-xtia    tp tn ifp ifn ifp ifn cm cm ion iop icm ibl ivc vdd 0 ream_tia
+xtia    tp tn ifp ifn ifp ifn cm cm ion iop icm ibl ivc vdd 0 bg bg tr tr ream_tia
 xbias   vdd 0 igt vbg vbj iqr ion iop icm ibl ivc ream_bias
 
 * quad output currents, read as voltages

@@ -56,12 +56,13 @@ rif    ifp    ifn 40k
 
 .control
 set num_threads=1
-save v(rfp) v(rfn) v(ifp) v(ifn) v(vdd) v(xdut.tp) v(xdut.tn)
+save v(rfp) v(rfn) v(ifp) v(ifn) v(vdd) v(xdut.tp) v(xdut.tn) v(xdut.ivc)
 run
 let rfin = v(rfp) - v(rfn)
 let ifout = v(ifp) - v(ifn)
 let supply = v(vdd)
 let tia_cm = (v(xdut.tp) + v(xdut.tn))/2
-wrdata supply.txt rfin ifout supply tia_cm
+let vcm = v(xdut.ivc)
+wrdata supply.txt rfin ifout supply tia_cm vcm
 .endc
 .end

@@ -11,19 +11,19 @@ XCSN  SN S sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                   
 
 * tail
 XMCR  ICM ICM VSS VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.5 nf=2 ad=1.04 as=2.09 pd=7.78 ps=15.6      $ unit of the OTA tail, 20 uA
-XMCT  CT ICM VSS VSS sky130_fd_pr__nfet_01v8 w=43.2 l=0.5 nf=12 ad=6.26 as=7.31 pd=46.7 ps=54.5     $ 6 x ICM, 112 uA, Vds-Vdsat 0.17 V at ff_hot
+XMCT  CT ICM VSS VSS sky130_fd_pr__nfet_01v8 w=21.6 l=0.5 nf=6 ad=3.13 as=4.18 pd=23.3 ps=31.1      $ 3 x ICM, 56 uA
 
 * error pair
-XMC1  D1 S CT VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7     $ gm/ID 17, 56 uA, OTA pair current density
-XMC2  D2 VCM CT VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.35 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7   $ as XMC1
+XMC1  D1 S CT VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2      $ gm/ID 17, 28 uA, OTA pair current density
+XMC2  D2 VCM CT VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2    $ as XMC1
 
 * loads
-XMCL1 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=28.8 l=0.25 nf=6 ad=4.18 as=5.57 pd=30.5 ps=40.7     $ gm/ID 12, short for pair headroom at 1.7 V
-XMCL2 D2 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=28.8 l=0.25 nf=6 ad=4.18 as=5.57 pd=30.5 ps=40.7     $ as XMCL1, keeps the pair balanced
+XMCL1 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=14.4 l=0.25 nf=3 ad=2.78 as=2.78 pd=20.3 ps=20.3     $ gm/ID 12, short for pair headroom at 1.7 V
+XMCL2 D2 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=14.4 l=0.25 nf=3 ad=2.78 as=2.78 pd=20.3 ps=20.3     $ as XMCL1, keeps the pair balanced
 
 * output mirror
-XMCM  CMO D1 VDD VDD sky130_fd_pr__pfet_01v8 w=57.6 l=0.25 nf=12 ad=8.35 as=9.74 pd=61.1 ps=71.3   $ 2 x XMCL1, 114 uA
-XMCD  CMO CMO VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=10 ad=5.22 as=6.26 pd=38.9 ps=46.7     $ half of each OTA sink, gm/ID 15
+XMCM  CMO D1 VDD VDD sky130_fd_pr__pfet_01v8 w=28.8 l=0.25 nf=6 ad=4.18 as=5.57 pd=30.5 ps=40.7    $ 2 x XMCL1, 56 uA
+XMCD  CMO CMO VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=5 ad=3.13 as=3.13 pd=23.3 ps=23.3      $ 1/6.8 of each OTA sink, gm/ID 15
 
 * est. wire loads
 CS    S   VSS 10f                                                                     $ est. wire load

@@ -4,27 +4,49 @@
 .subckt ream_ota INP INN OP ON CMI ION IOP VDD VSS
 
 * input pair
-XM1   FA INP T VSS sky130_fd_pr__nfet_01v8_lvt w=250 l=0.35 nf=50 ad=36.2 as=37.7 pd=264 ps=275  $ gm/ID 18, 0.69 mA, gm 12 mS for 20 dB at 20 MHz
-XM2   FB INN T VSS sky130_fd_pr__nfet_01v8_lvt w=250 l=0.35 nf=50 ad=36.2 as=37.7 pd=264 ps=275  $ as XM1
+XM1   FA INP T VSS sky130_fd_pr__nfet_01v8_lvt w=620 l=0.35 nf=124
++ ad=89.9 as=91.35
++ pd=657.2 ps=667.8                           $ gm/ID 19, 1.32 mA, gm 25 mS for 60 ohm at the input
+XM2   FB INN T VSS sky130_fd_pr__nfet_01v8_lvt w=620 l=0.35 nf=124
++ ad=89.9 as=91.35
++ pd=657.2 ps=667.8                           $ as XM1
 
 * tail
-XMT   T ION VSS VSS sky130_fd_pr__nfet_01v8 w=504 l=0.5 nf=140 ad=73.1 as=74.1 pd=545 ps=552    $ 70 x ION, 1.4 mA, gm/ID 15, Vds-Vdsat 0.19 V at ff_hot
+XMT   T ION VSS VSS sky130_fd_pr__nfet_01v8 w=972 l=0.5 nf=270
++ ad=140.4 as=141.44
++ pd=1050.3 ps=1058.1                           $ 135 x ION, 2.7 mA, gm/ID 15, Vds-Vdsat 0.19 V at ff_hot
 
 * folding sources
-XMP1  FA IOP VDD VDD sky130_fd_pr__pfet_01v8 w=450 l=0.5 nf=45 ad=66.7 as=66.7 pd=473 ps=473      $ 45 x IOP, 0.9 mA, gm/ID 10, Vds-Vdsat 83 mV at ss_cold
-XMP2  FB IOP VDD VDD sky130_fd_pr__pfet_01v8 w=450 l=0.5 nf=45 ad=66.7 as=66.7 pd=473 ps=473      $ as XMP1
+XMP1  FA IOP VDD VDD sky130_fd_pr__pfet_01v8 w=880 l=0.5 nf=88
++ ad=127.6 as=130.5
++ pd=906.4 ps=927                           $ 88 x IOP, 1.76 mA, gm/ID 10, Vds-Vdsat 86 mV at ss_cold
+XMP2  FB IOP VDD VDD sky130_fd_pr__pfet_01v8 w=880 l=0.5 nf=88
++ ad=127.6 as=130.5
++ pd=906.4 ps=927                           $ as XMP1
 
 * pmos cascodes
-XMC1  OP VCP FA VDD sky130_fd_pr__pfet_01v8 w=90 l=0.25 nf=20 ad=13 as=14.4 pd=95.8 ps=105       $ gm/ID 12, 0.21 mA, fold pole above 1 GHz
-XMC2  ON VCP FB VDD sky130_fd_pr__pfet_01v8 w=90 l=0.25 nf=20 ad=13 as=14.4 pd=95.8 ps=105       $ as XMC1
+XMC1  OP VCP FA VDD sky130_fd_pr__pfet_01v8 w=252 l=0.25 nf=56
++ ad=36.4 as=37.7
++ pd=268.8 ps=278.4                             $ gm/ID 12, 0.43 mA, over four times the two-tone peak
+XMC2  ON VCP FB VDD sky130_fd_pr__pfet_01v8 w=252 l=0.25 nf=56
++ ad=36.4 as=37.7
++ pd=268.8 ps=278.4                             $ as XMC1
 
 * nmos cascodes
-XMN1  OP VCN SA VSS sky130_fd_pr__nfet_01v8 w=18.4 l=0.25 nf=4 ad=2.67 as=4 pd=19.6 ps=29.3      $ gm/ID 12, 0.21 mA
-XMN2  ON VCN SB VSS sky130_fd_pr__nfet_01v8 w=18.4 l=0.25 nf=4 ad=2.67 as=4 pd=19.6 ps=29.3      $ as XMN1
+XMN1  OP VCN SA VSS sky130_fd_pr__nfet_01v8 w=36.8 l=0.25 nf=8
++ ad=5.32 as=6.65
++ pd=39.2 ps=49                             $ gm/ID 12, 0.43 mA
+XMN2  ON VCN SB VSS sky130_fd_pr__nfet_01v8 w=36.8 l=0.25 nf=8
++ ad=5.32 as=6.65
++ pd=39.2 ps=49                             $ as XMN1
 
 * sinks
-XMQ1  SA CMI VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=20 ad=10.4 as=11.5 pd=77.8 ps=85.6     $ 2 x CMFB diode, 0.21 mA, gm/ID 15
-XMQ2  SB CMI VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=0.5 nf=20 ad=10.4 as=11.5 pd=77.8 ps=85.6     $ as XMQ1
+XMQ1  SA CMI VSS VSS sky130_fd_pr__nfet_01v8 w=122.4 l=0.5 nf=34
++ ad=17.68 as=18.72
++ pd=132.26 ps=140.04                           $ 6.8 x CMFB diode, 0.43 mA, gm/ID 15
+XMQ2  SB CMI VSS VSS sky130_fd_pr__nfet_01v8 w=122.4 l=0.5 nf=34
++ ad=17.68 as=18.72
++ pd=132.26 ps=140.04                           $ as XMQ1
 
 * nmos reference
 XMNR  NR ION VSS VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.5 nf=2 ad=1.04 as=2.09 pd=7.78 ps=15.6     $ unit of tail and sinks, 20 uA, same W bin
@@ -43,9 +65,9 @@ XMBP  VCP ION VSS VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.5 nf=2 ad=1.04 as=2.09 p
 XMDP  VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=4.4 l=1 nf=1 ad=1.28 as=1.28 pd=9.38 ps=9.38       $ narrow diode, VSG of cascode plus source margin
 
 * est. wire loads
-CFA   FA  VSS 10f                                                                     $ est. wire load
-CFB   FB  VSS 10f                                                                     $ est. wire load
+CFA   FA  VSS 20f                                                                     $ est. wire load
+CFB   FB  VSS 20f                                                                     $ est. wire load
 COP   OP  VSS 20f                                                                     $ est. wire load
 CON   ON  VSS 20f                                                                     $ est. wire load
-CT    T   VSS 10f                                                                     $ est. wire load
+CT    T   VSS 20f                                                                     $ est. wire load
 .ends ream_ota

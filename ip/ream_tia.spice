@@ -4,11 +4,7 @@
 .include ream_ota.spice
 .include ream_cmfb.spice
 
-.subckt ream_tia INP INN OP ON FP FN CMO CMI ION IOP ICM IBL IVC VDD VSS
-
-* Bleeder to reference finger ratio. It is trimmed at integration against the
-* Gm tail, and every bleeder size below follows from it.
-.param bleed = 35
+.subckt ream_tia INP INN OP ON FP FN CMO CMI ION IOP ICM IBL IVC VDD VSS BGO BGI TRO TRI
 
 * The IVC pin node is VCM, so it is also the CMFB reference.
 xota  INP INN OP ON CMI ION IOP VDD VSS ream_ota
@@ -25,21 +21,44 @@ XCIP  INP VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7                          
 XCIN  INN VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7                                $ as XCIP
 
 * bleeders
-XMBP  INP G VDD VDD sky130_fd_pr__pfet_01v8 w={7.2*bleed} l=3 nf={bleed}
-+ ad={floor((bleed+1)/2)*2.09} as={floor((bleed+2)/2)*2.09}
-+ pd={floor((bleed+1)/2)*15} ps={floor((bleed+2)/2)*15}                               $ 0.7 mA, overdrive 0.48 V, Vds-Vdsat 0.19 V at ss_cold
-XMBN  INN G VDD VDD sky130_fd_pr__pfet_01v8 w={7.2*bleed} l=3 nf={bleed}
-+ ad={floor((bleed+1)/2)*2.09} as={floor((bleed+2)/2)*2.09}
-+ pd={floor((bleed+1)/2)*15} ps={floor((bleed+2)/2)*15}                               $ as XMBP
+* The bleeders carry about 80 % of the core current at tt. The input
+* common-mode loop supplies the rest through XMTP and XMTN, and the share
+* moves from 10 to 30 % over the corners.
+XMBP  INP BGI VDD VDD sky130_fd_pr__pfet_01v8 w=187.2 l=3 nf=26
++ ad=27.17 as=29.26
++ pd=195 ps=210                               $ 26 x XMBR, 0.53 mA, overdrive 0.48 V
+XMBN  INN BGI VDD VDD sky130_fd_pr__pfet_01v8 w=187.2 l=3 nf=26
++ ad=27.17 as=29.26
++ pd=195 ps=210                               $ as XMBP
 
 * bleeder reference
 * The reference drain is not tied to its gate. A follower holds the gate one
 * VGS below the IBL pin, so the pin stays near 1 V for the sink in the bias
 * block and the reference drain sits near the bleeder drain voltage.
-XMBR  IBL G VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=3 nf=1 ad=2.09 as=2.09 pd=15 ps=15             $ one bleeder finger, 20 uA, same W bin
-XMBF  VDD IBL G VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ level shift, 5 to 23 uA
-XRBG  G VSS VSS sky130_fd_pr__res_high_po w=0.5 l=30                                  $ 20 kohm follower load
-XCBL  IBL VDD sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                    $ 1.8 pF, dominant pole of the follower loop
+XMBR  IBL BGI VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=3 nf=1 ad=2.09 as=2.09 pd=15 ps=15           $ one bleeder finger, 20 uA, same W bin
+XMBF  VDD IBL BGO VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ level shift, 5 to 23 uA
+XRBG  BGO VSS VSS sky130_fd_pr__res_high_po w=0.5 l=30                                $ 20 kohm follower load
+XCBL  IBL VDD sky130_fd_pr__cap_mim_m3_1 w=42 l=42                                    $ 3.5 pF, dominant pole of the follower loop
+
+* input common-mode sense
+XRSP  INP SI VSS sky130_fd_pr__res_high_po w=0.5 l=153                                $ 100 kohm, 2.5 % of the Rf noise power
+XRSN  INN SI VSS sky130_fd_pr__res_high_po w=0.5 l=153                                $ as XRSP
+
+* input common-mode error amplifier
+XMET  ET ICM VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.5 nf=1 ad=1.04 as=1.04 pd=7.78 ps=7.78       $ half of the CMFB tail unit, 10 uA
+XMEA  EA SI ET VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ gm/ID 9, 5 uA, low gm for the loop bandwidth
+XMEB  TRO IVC ET VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ as XMEA
+XMLA  EA EA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.6 l=1 nf=1 ad=1.04 as=1.04 pd=7.78 ps=7.78       $ half trim unit, low VT keeps TRO inside the pair range
+XMLB  TRO EA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.6 l=1 nf=1 ad=1.04 as=1.04 pd=7.78 ps=7.78      $ as XMLA
+XCTR  TRO VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50                          $ dominant pole of the input common-mode loop
+
+* trim sources
+XMTP  INP TRI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=46.8 l=1 nf=13
++ ad=7.28 as=7.28
++ pd=54.46 ps=54.46                           $ 7 x trim unit, 70 uA at balance, about 10 % of the core current
+XMTN  INN TRI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=46.8 l=1 nf=13
++ ad=7.28 as=7.28
++ pd=54.46 ps=54.46                           $ as XMTP
 
 * vcm replica
 XMV   IVC IVC X VSS sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.35 nf=1 ad=2.09 as=2.09 pd=15 ps=15        $ OTA pair current density, 20 uA
@@ -50,4 +69,6 @@ CINP  INP VSS 20f                                                               
 CINN  INN VSS 20f                                                                     $ est. wire load
 CFP   FP  VSS 20f                                                                     $ est. wire load
 CFN   FN  VSS 20f                                                                     $ est. wire load
+CSI   SI  VSS 10f                                                                     $ est. wire load
+CTR   TRO VSS 10f                                                                     $ est. wire load
 .ends ream_tia

@@ -16,8 +16,13 @@ import numpy as np
 from meas.rawio import MeasurementError, emit, read_complex_wrdata, run_folder
 
 DIFF_NAMES = ["op", "on", "fp", "fn", "ip", "in"]
-CMFB_NAMES = ["cmo", "cmi", "ic"]
-SPOT_HZ = 20e6
+STATES     = ["mid", "held"]
+SPOT_HZ    = 20e6
+
+# single-ended loops: driver side, load side, probe current
+SINGLE = {"cmfb":  ["cmo", "cmi", "ic"],
+          "bleed": ["bgo", "bgi", "ib"],
+          "icm":   ["tro", "tri", "it"]}
 
 
 def tian(returned, driven, probe_current, injected=1.0):
@@ -78,9 +83,9 @@ def same_sweep(first, second):
         raise MeasurementError("voltage and current runs differ in frequency")
 
 
-def differential_loop(folder):
-    frequency, voltage = read_complex_wrdata(folder / "diff_voltage.txt", DIFF_NAMES)
-    check, current = read_complex_wrdata(folder / "diff_current.txt", DIFF_NAMES)
+def differential_loop(folder, state):
+    frequency, voltage = read_complex_wrdata(folder / f"diff_voltage_{state}.txt", DIFF_NAMES)
+    check, current = read_complex_wrdata(folder / f"diff_current_{state}.txt", DIFF_NAMES)
     same_sweep(frequency, check)
 
     # each half takes half of the injection, so the sums are per unit
@@ -90,26 +95,39 @@ def differential_loop(folder):
     return frequency, tian(returned, driven, probe)
 
 
-def common_mode_loop(folder):
-    frequency, voltage = read_complex_wrdata(folder / "cmfb_voltage.txt", CMFB_NAMES)
-    check, current = read_complex_wrdata(folder / "cmfb_current.txt", CMFB_NAMES)
+def single_loop(folder, name, state):
+    driver, load, probe = SINGLE[name]
+    frequency, voltage = read_complex_wrdata(folder / f"{name}_voltage_{state}.txt", SINGLE[name])
+    check, current = read_complex_wrdata(folder / f"{name}_current_{state}.txt", SINGLE[name])
     same_sweep(frequency, check)
-    return frequency, tian(voltage["cmo"], voltage["cmi"], current["ic"])
+    return frequency, tian(voltage[driver], voltage[load], current[probe])
+
+
+def figures(folder):
+    """Margins of every loop in both quad states; each margin figure is the
+    lower of the two states."""
+    result = {}
+    for state in STATES:
+        frequency, gain = differential_loop(folder, state)
+        unity, phase_margin = margin(frequency, gain)
+        result[f"diff_pm_{state}_deg"] = phase_margin
+        result[f"diff_ugf_{state}_mhz"] = unity / 1e6
+        result[f"diff_gain_20mhz_{state}_db"] = gain_at(frequency, gain, SPOT_HZ)
+        for name in SINGLE:
+            frequency, gain = single_loop(folder, name, state)
+            unity, phase_margin = margin(frequency, gain)
+            result[f"{name}_pm_{state}_deg"] = phase_margin
+            result[f"{name}_ugf_{state}_mhz"] = unity / 1e6
+
+    for name in ["diff"] + list(SINGLE):
+        result[f"{name}_pm_deg"] = min(result[f"{name}_pm_{state}_deg"] for state in STATES)
+    result["diff_gain_20mhz_db"] = result["diff_gain_20mhz_mid_db"]
+    return result
 
 
 def main(argv):
-    folder = run_folder(argv)
-
-    frequency, gain = differential_loop(folder)
-    unity, phase_margin = margin(frequency, gain)
-    emit("diff_pm_deg", phase_margin)
-    emit("diff_ugf_mhz", unity / 1e6)
-    emit("diff_gain_20mhz_db", gain_at(frequency, gain, SPOT_HZ))
-
-    frequency, gain = common_mode_loop(folder)
-    unity, phase_margin = margin(frequency, gain)
-    emit("cmfb_pm_deg", phase_margin)
-    emit("cmfb_ugf_mhz", unity / 1e6)
+    for name, value in figures(run_folder(argv)).items():
+        emit(name, value)
     return 0
 
 

@@ -46,18 +46,33 @@ def write_columns(path, vectors):
     np.savetxt(path, np.column_stack(columns))
 
 
-def write_run(folder, diff_gain, cmfb_gain, sign=1.0):
+def write_single(folder, name, state, gain, sign=1.0):
+    returned, driven, into_driver, junction = probe_runs(gain, sign)
+    write_columns(folder / f"{name}_voltage_{state}.txt", [returned, driven, -driven / LOAD_OHM])
+    write_columns(folder / f"{name}_current_{state}.txt", [junction, junction, into_driver])
+
+
+def write_state(folder, state, diff_gain, single_gains, sign=1.0):
     returned, driven, into_driver, junction = probe_runs(diff_gain, sign)
 
     # each half holds half of the injection, in antiphase
     voltage = [returned / 2, -returned / 2, driven / 2, -driven / 2, -driven / 2 / LOAD_OHM, -driven / 2 / LOAD_OHM]
     current = [junction / 2, -junction / 2, junction / 2, -junction / 2, into_driver / 2, into_driver / 2]
-    write_columns(folder / "diff_voltage.txt", voltage)
-    write_columns(folder / "diff_current.txt", current)
+    write_columns(folder / f"diff_voltage_{state}.txt", voltage)
+    write_columns(folder / f"diff_current_{state}.txt", current)
+    for name, gain in single_gains.items():
+        write_single(folder, name, state, gain, sign)
 
-    returned, driven, into_driver, junction = probe_runs(cmfb_gain, sign)
-    write_columns(folder / "cmfb_voltage.txt", [returned, driven, -driven / LOAD_OHM])
-    write_columns(folder / "cmfb_current.txt", [junction, junction, into_driver])
+
+def write_run(folder, diff_gain, cmfb_gain, sign=1.0, held=None):
+    """Both quad states; held, if given, replaces the margins of the held
+    state as (diff, cmfb, bleed, icm)."""
+    margins = {"cmfb": cmfb_gain, "bleed": two_pole(75.0), "icm": two_pole(80.0)}
+    write_state(folder, "mid", diff_gain, margins, sign)
+    if held is not None:
+        diff_gain = two_pole(held[0])
+        margins = dict(zip(["cmfb", "bleed", "icm"], [two_pole(margin) for margin in held[1:]]))
+    write_state(folder, "held", diff_gain, margins, sign)
 
 
 def figures(capsys):
@@ -91,7 +106,9 @@ def test_bench_figures(tmp_path, capsys):
     printed = figures(capsys)
     assert printed["diff_pm_deg"] == pytest.approx(60.0, abs=0.5)
     assert printed["cmfb_pm_deg"] == pytest.approx(70.0, abs=0.5)
-    assert printed["diff_ugf_mhz"] == pytest.approx(100.0, rel=0.02)
+    assert printed["diff_ugf_mid_mhz"] == pytest.approx(100.0, rel=0.02)
+    assert printed["bleed_pm_deg"] == pytest.approx(75.0, abs=0.5)
+    assert printed["icm_pm_deg"] == pytest.approx(80.0, abs=0.5)
     spot = 20 * np.log10(abs(two_pole(60.0, 20e6)))
     assert printed["diff_gain_20mhz_db"] == pytest.approx(spot, abs=0.1)
 
@@ -102,6 +119,38 @@ def test_loops_are_kept_apart(tmp_path, capsys):
     printed = figures(capsys)
     assert printed["diff_pm_deg"] == pytest.approx(70.0, abs=0.5)
     assert printed["cmfb_pm_deg"] == pytest.approx(60.0, abs=0.5)
+
+
+@pytest.mark.parametrize("state", ["mid", "held"])
+def test_margin_is_lower_state(tmp_path, capsys, state):
+    # one state at 50 deg on every loop, the other at the defaults above
+    write_run(tmp_path, two_pole(60.0), two_pole(70.0))
+    worse = {"cmfb": two_pole(50.0), "bleed": two_pole(50.0), "icm": two_pole(50.0)}
+    write_state(tmp_path, state, two_pole(50.0), worse)
+    loop.main(["loop", str(tmp_path)])
+    printed = figures(capsys)
+    for name in ["diff", "cmfb", "bleed", "icm"]:
+        assert printed[f"{name}_pm_deg"] == pytest.approx(50.0, abs=0.5)
+        assert printed[f"{name}_pm_{state}_deg"] == pytest.approx(50.0, abs=0.5)
+
+
+def test_gain_spot_from_midpoint(tmp_path, capsys):
+    write_run(tmp_path, 0.5 * two_pole(60.0), two_pole(70.0), held=(60.0, 70.0, 75.0, 80.0))
+    loop.main(["loop", str(tmp_path)])
+    printed = figures(capsys)
+    spot = 20 * np.log10(abs(0.5 * two_pole(60.0, 20e6)))
+    assert printed["diff_gain_20mhz_db"] == pytest.approx(spot, abs=0.1)
+    assert printed["diff_gain_20mhz_held_db"] == pytest.approx(spot + 20 * np.log10(2), abs=0.1)
+
+
+def test_loops_named_apart(tmp_path, capsys):
+    write_run(tmp_path, two_pole(60.0), two_pole(70.0), held=(62.0, 72.0, 56.0, 66.0))
+    loop.main(["loop", str(tmp_path)])
+    printed = figures(capsys)
+    assert printed["bleed_pm_deg"] == pytest.approx(56.0, abs=0.5)
+    assert printed["icm_pm_deg"] == pytest.approx(66.0, abs=0.5)
+    assert printed["diff_pm_deg"] == pytest.approx(60.0, abs=0.5)
+    assert printed["cmfb_pm_deg"] == pytest.approx(70.0, abs=0.5)
 
 
 # ============================================================================
@@ -137,14 +186,14 @@ def test_several_crossings_fail():
 
 def test_missing_file_fails(tmp_path):
     write_run(tmp_path, two_pole(60.0), two_pole(60.0))
-    (tmp_path / "cmfb_current.txt").unlink()
+    (tmp_path / "icm_current_held.txt").unlink()
     with pytest.raises(MeasurementError, match="missing"):
         loop.main(["loop", str(tmp_path)])
 
 
 def test_garbled_file_fails(tmp_path):
     write_run(tmp_path, two_pole(60.0), two_pole(60.0))
-    path = tmp_path / "diff_voltage.txt"
+    path = tmp_path / "bleed_voltage_mid.txt"
     path.write_text(path.read_text().replace("e", "x", 5))
     with pytest.raises(MeasurementError):
         loop.main(["loop", str(tmp_path)])
@@ -152,7 +201,7 @@ def test_garbled_file_fails(tmp_path):
 
 def test_short_row_fails(tmp_path):
     write_run(tmp_path, two_pole(60.0), two_pole(60.0))
-    path = tmp_path / "diff_current.txt"
+    path = tmp_path / "diff_current_held.txt"
     lines = path.read_text().splitlines()
     lines[10] = " ".join(lines[10].split()[:-3])
     path.write_text("\n".join(lines) + "\n")
@@ -162,7 +211,7 @@ def test_short_row_fails(tmp_path):
 
 def test_mismatched_sweeps_fail(tmp_path):
     write_run(tmp_path, two_pole(60.0), two_pole(60.0))
-    path = tmp_path / "cmfb_current.txt"
+    path = tmp_path / "cmfb_current_mid.txt"
     path.write_text("\n".join(path.read_text().splitlines()[:-5]) + "\n")
     with pytest.raises(MeasurementError, match="differ"):
         loop.main(["loop", str(tmp_path)])

@@ -30,7 +30,7 @@ CURRENTS_UA = [10, 12.5, 15, 17.5, 20, 25, 30, 40]
 # the current that the M7D diode really carries.
 BLOCKS = """xcouple rfp rfn lop lon inj_en gp gn jp jn qp qn vbg vbj cs iqr vdd 0 ream_couple
 xcore   tp tn gp gn jp jn qp qn vbg vbj cs igt 0 ream_core
-xtia    tp tn ifp ifn ifp ifn cm cm ion iop icm ibl ivc vdd 0 ream_tia
+xtia    tp tn ifp ifn ifp ifn cm cm ion iop icm ibl ivc vdd 0 bg bg tr tr ream_tia
 xbias   vdd 0 igt vbg vbj iqr ion iop icm ibl ivc ream_bias
 iinj    vdd vbj {ibadd}
 """

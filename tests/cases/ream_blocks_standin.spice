@@ -48,7 +48,7 @@ xgm DP DN GP GN JP JN VBG VBJ CS IGT VSS standin_gm
 xquad DP DN QP QN OP ON VSS standin_quad
 .ends ream_core
 
-.subckt ream_tia INP INN OP ON FP FN CMO CMI ION IOP ICM IBL IVC VDD VSS params: rf=2.5k ibias=0.5m gain=1e5
+.subckt ream_tia INP INN OP ON FP FN CMO CMI ION IOP ICM IBL IVC VDD VSS BGO BGI TRO TRI params: rf=2.5k ibias=0.5m gain=1e5
 * bleeders feed the quad current, so the outputs sit at the reference
 ibp VDD INP {ibias}
 ibn VDD INN {ibias}
@@ -64,6 +64,10 @@ riop IOP VSS 1meg
 ricm ICM VSS 1meg
 ribl IBL VSS 1meg
 rivc IVC VSS 1meg
+rbgo BGO VSS 1meg
+rbgi BGI VSS 1meg
+rtro TRO VSS 1meg
+rtri TRI VSS 1meg
 .ends ream_tia
 
 .subckt ream_bias VDD VSS IGT IGG IGI IQR ION IOP ICM IBL IVC

@@ -38,6 +38,10 @@ btn TN VSS V = 0.5*v(VDD) - 10m
 rtp TP VSS 1meg
 rtn TN VSS 1meg
 
+* VCM replica level
+bivc IVC VSS V = vcm - 20m
+rivc IVC VSS 1meg
+
 * supply current
 bidd VDD VSS I = idd_test + (idd_normal - idd_test)*v(mode)
 .ends ream
