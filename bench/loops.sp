@@ -64,6 +64,9 @@ IPRB  0   BGI dc 0 ac 0
 VPRT  TRI TRO dc 0 ac 0
 IPRT  0   TRI dc 0 ac 0
 
+* differential test current into tp and out of tn, for the input impedance
+IZIN  TN  TP  dc 0 ac 0
+
 * ============================================================================
 * Analyses
 * ============================================================================
@@ -79,6 +82,19 @@ foreach held 0 1
   reset
   op
   print v(op) v(on) v(cmo) v(tp) v(tn) v(ivc) v(bgo) v(tro)
+  let tail = @m.xtia.xota.xmt.msky130_fd_pr__nfet_01v8[id]
+  let cascode = @m.xtia.xota.xmc1.msky130_fd_pr__pfet_01v8[id]
+  echo "tail $&tail" > ota_op_{$state}.txt
+  echo "cascode $&cascode" >> ota_op_{$state}.txt
+
+  * closed-loop input impedance and the fold nodes, loops closed
+  alter @izin[acmag] = 1
+  ac lin 1 20meg 20meg
+  let zin = (v(tp) - v(tn))/2
+  wrdata zin_{$state}.txt zin
+  ac dec 40 1meg 10g
+  wrdata fold_{$state}.txt v(tp) v(tn) v(xtia.xota.fa) v(xtia.xota.fb)
+  alter @izin[acmag] = 0
 
   * differential, voltage then current
   alter @vprp[acmag] = 0.5

@@ -1,13 +1,17 @@
 * -----------------------------------------------------------------------------
 * ream_cmfb.spice  resistive common-mode sense and error amplifier
 * -----------------------------------------------------------------------------
-.subckt ream_cmfb SP SN VCM CMO ICM VDD VSS
+.subckt ream_cmfb SP SN IP IN VCM CMO ICM VDD VSS
 
 * common-mode sense
-XRSP  SP S VSS sky130_fd_pr__res_high_po w=0.5 l=230                                  $ 150 kohm, light beside the 40 kohm load
-XRSN  SN S VSS sky130_fd_pr__res_high_po w=0.5 l=230                                  $ as XRSP
-XCSP  SP S sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                         $ 0.1 pF, cancels the sense pole at the pair gate
-XCSN  SN S sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                         $ as XCSP
+* The resistors sense the outputs below about 0.5 MHz and the capacitors the
+* inputs above it. The input level at the IF beat (5 MHz) then sees a few
+* hundred ohms instead of Rf, which keeps the IM2 beat of the core off the
+* quad and the M1 drains.
+XRSP  SP S VSS sky130_fd_pr__res_high_po w=0.5 l=920                                  $ 600 kohm, input weight 0.9 at 5 MHz
+XRSN  SN S VSS sky130_fd_pr__res_high_po w=0.5 l=920                                  $ as XRSP
+XCIP  IP S sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                       $ 0.5 pF, crossover near 0.5 MHz
+XCIN  IN S sky130_fd_pr__cap_mim_m3_1 w=16 l=16                                       $ as XCIP
 
 * tail
 XMCR  ICM ICM VSS VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.5 nf=2 ad=1.04 as=2.09 pd=7.78 ps=15.6      $ unit of the OTA tail, 20 uA
@@ -22,8 +26,8 @@ XMCL1 D1 D1 VDD VDD sky130_fd_pr__pfet_01v8 w=14.4 l=0.25 nf=3 ad=2.78 as=2.78 p
 XMCL2 D2 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=14.4 l=0.25 nf=3 ad=2.78 as=2.78 pd=20.3 ps=20.3     $ as XMCL1, keeps the pair balanced
 
 * output mirror
-XMCM  CMO D1 VDD VDD sky130_fd_pr__pfet_01v8 w=28.8 l=0.25 nf=6 ad=4.18 as=5.57 pd=30.5 ps=40.7    $ 2 x XMCL1, 56 uA
-XMCD  CMO CMO VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=5 ad=3.13 as=3.13 pd=23.3 ps=23.3      $ 1/6.8 of each OTA sink, gm/ID 15
+XMCM  CMO D1 VDD VDD sky130_fd_pr__pfet_01v8 w=14.4 l=0.25 nf=3 ad=2.78 as=2.78 pd=20.3 ps=20.3    $ as XMCL1, 28 uA
+XMCD  CMO CMO VSS VSS sky130_fd_pr__nfet_01v8 w=7.2 l=0.5 nf=2 ad=1.04 as=2.09 pd=7.78 ps=15.6     $ 1/17 of each OTA sink, for CMFB gain at the IF beat
 
 * est. wire loads
 CS    S   VSS 10f                                                                     $ est. wire load

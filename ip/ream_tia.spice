@@ -8,7 +8,7 @@
 
 * The IVC pin node is VCM, so it is also the CMFB reference.
 xota  INP INN OP ON CMI ION IOP VDD VSS ream_ota
-xcmfb FP FN IVC CMO ICM VDD VSS ream_cmfb
+xcmfb FP FN INP INN IVC CMO ICM VDD VSS ream_cmfb
 
 * feedback
 XRFP  INP FP VSS sky130_fd_pr__res_high_po w=2 l=14.2                                 $ 2.5 kohm, wide for matching
@@ -45,17 +45,20 @@ XRSP  INP SI VSS sky130_fd_pr__res_high_po w=0.5 l=153                          
 XRSN  INN SI VSS sky130_fd_pr__res_high_po w=0.5 l=153                                $ as XRSP
 
 * input common-mode error amplifier
-XMET  ET ICM VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.5 nf=1 ad=1.04 as=1.04 pd=7.78 ps=7.78       $ half of the CMFB tail unit, 10 uA
-XMEA  EA SI ET VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ gm/ID 9, 5 uA, low gm for the loop bandwidth
-XMEB  TRO IVC ET VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ as XMEA
-XMLA  EA EA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.6 l=1 nf=1 ad=1.04 as=1.04 pd=7.78 ps=7.78       $ half trim unit, low VT keeps TRO inside the pair range
+* The loop crosses over near 0.1 MHz, below the 0.5 MHz where the CMFB starts
+* sensing the inputs, because two loops acting on the input level in the same
+* band leave this one with under 45 deg of margin.
+XMET  ET ICM VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.5 nf=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48       $ 1.25 uA, a sixteenth of the CMFB tail unit
+XMEA  EA SI ET VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ 1.25 uA, low gm for a slow loop
+XMEB  TRO IVC ET VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ as XMEA
+XMLA  EA EA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.6 l=1 nf=1 ad=1.04 as=1.04 pd=7.78 ps=7.78       $ trim unit, low VT keeps TRO inside the pair range
 XMLB  TRO EA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.6 l=1 nf=1 ad=1.04 as=1.04 pd=7.78 ps=7.78      $ as XMLA
-XCTR  TRO VDD sky130_fd_pr__cap_mim_m3_1 w=50 l=50                          $ dominant pole of the input common-mode loop
+XCTR  TRO VDD sky130_fd_pr__cap_mim_m3_1 w=70 l=70                          $ 9.8 pF, dominant pole of the input common-mode loop
 
 * trim sources
 XMTP  INP TRI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=46.8 l=1 nf=13
 + ad=7.28 as=7.28
-+ pd=54.46 ps=54.46                           $ 7 x trim unit, 70 uA at balance, about 10 % of the core current
++ pd=54.46 ps=54.46                           $ 13 x trim unit, 70 to 190 uA over the corners
 XMTN  INN TRI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=46.8 l=1 nf=13
 + ad=7.28 as=7.28
 + pd=54.46 ps=54.46                           $ as XMTP

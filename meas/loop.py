@@ -13,6 +13,7 @@ import sys
 
 import numpy as np
 
+from meas import tia_ac
 from meas.rawio import MeasurementError, emit, read_complex_wrdata, run_folder
 
 DIFF_NAMES = ["op", "on", "fp", "fn", "ip", "in"]
@@ -119,9 +120,16 @@ def figures(folder):
             result[f"{name}_pm_{state}_deg"] = phase_margin
             result[f"{name}_ugf_{state}_mhz"] = unity / 1e6
 
+        result[f"zin_{state}_ohm"] = tia_ac.impedance(folder / f"zin_{state}.txt")
+        result[f"fold_pole_{state}_mhz"] = tia_ac.fold_pole(folder / f"fold_{state}.txt") / 1e6
+        currents = tia_ac.operating_point(folder / f"ota_op_{state}.txt", ["tail", "cascode"])
+        result[f"tail_{state}_ma"] = 1e3 * currents["tail"]
+        result[f"cascode_{state}_ma"] = 1e3 * currents["cascode"]
+
     for name in ["diff"] + list(SINGLE):
         result[f"{name}_pm_deg"] = min(result[f"{name}_pm_{state}_deg"] for state in STATES)
     result["diff_gain_20mhz_db"] = result["diff_gain_20mhz_mid_db"]
+    result["zin_ohm"] = result["zin_held_ohm"]
     return result
 
 

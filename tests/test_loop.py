@@ -12,6 +12,9 @@ POLE_HZ = 1e6
 UNITY_HZ = 100e6
 DRIVER_OHM = 20e3
 LOAD_OHM = 5e3
+ZIN      = {"mid": 40.0, "held": 55.0}
+FOLD_HZ  = {"mid": 1.2e9, "held": 0.9e9}
+TAIL     = {"mid": 2.6e-3, "held": 2.7e-3}
 
 
 def two_pole(margin_deg, frequency=FREQUENCY):
@@ -63,6 +66,12 @@ def write_state(folder, state, diff_gain, single_gains, sign=1.0):
     for name, gain in single_gains.items():
         write_single(folder, name, state, gain, sign)
 
+    # input impedance, fold nodes and OTA currents of the same state
+    (folder / f"zin_{state}.txt").write_text(f" 2.0e7 {ZIN[state]} 5.0 \n")
+    response = 4.0 / (1 + 1j * FREQUENCY / FOLD_HZ[state])
+    write_columns(folder / f"fold_{state}.txt", [np.ones_like(response), -np.ones_like(response), -response, response])
+    (folder / f"ota_op_{state}.txt").write_text(f"tail {TAIL[state]}\ncascode 4.3e-4\n")
+
 
 def write_run(folder, diff_gain, cmfb_gain, sign=1.0, held=None):
     """Both quad states; held, if given, replaces the margins of the held
@@ -109,6 +118,12 @@ def test_bench_figures(tmp_path, capsys):
     assert printed["diff_ugf_mid_mhz"] == pytest.approx(100.0, rel=0.02)
     assert printed["bleed_pm_deg"] == pytest.approx(75.0, abs=0.5)
     assert printed["icm_pm_deg"] == pytest.approx(80.0, abs=0.5)
+    assert printed["zin_ohm"] == pytest.approx(abs(55.0 + 5.0j), rel=1e-6)
+    assert printed["zin_mid_ohm"] == pytest.approx(abs(40.0 + 5.0j), rel=1e-6)
+    assert printed["fold_pole_held_mhz"] == pytest.approx(900.0, rel=0.01)
+    assert printed["fold_pole_mid_mhz"] == pytest.approx(1200.0, rel=0.01)
+    assert printed["tail_held_ma"] == pytest.approx(2.7, rel=1e-6)
+    assert printed["cascode_mid_ma"] == pytest.approx(0.43, rel=1e-6)
     spot = 20 * np.log10(abs(two_pole(60.0, 20e6)))
     assert printed["diff_gain_20mhz_db"] == pytest.approx(spot, abs=0.1)
 
