@@ -65,6 +65,27 @@ why, and what changed.
           checked against the new tables at M1 and M7 and their comments
           still hold to within 10 %.
 
+1.6 Fold-node pole read from the magnitude
+------------------------------------------
+
+:Symptom: The fold-node response of the OTA fell 3 dB by 520 MHz at tt,
+          where the operating point put the pole near 1 GHz.
+:Cause:   The fold-node voltage per volt of input sags about 2 dB below
+          100 MHz, because the cascode's input resistance follows the
+          output impedance that it drives, which falls with frequency.
+:Fix:     The loops bench reads the pole where the phase of that response
+          lags its low-frequency value by 45 degrees (1.07 GHz at tt).
+
+1.7 Subcircuit parameters in the sign-off netlist
+-------------------------------------------------
+
+:Symptom: signoff sim stopped with "Mismatch: 6 formal but 0 actual
+          params" when ream_ota carried its finger counts on .param lines.
+          A stand-alone run of the same files worked.
+:Cause:   Not isolated. The sign-off netlist defines every cell twice, and
+          ream_ota is placed inside ream_tia.
+:Fix:     Sizes in ip/ are written out as numbers.
+
 2. Transconductor and quad
 ==========================
 
@@ -129,3 +150,76 @@ why, and what changed.
           pin 0.1 to 0.3 V above VSS, below the compliance of the sink.
 :Fix:     A follower holds the pin one VGS above the bleeder gate, with
           1.8 pF for its dominant pole.
+
+3.7 TIA input impedance and two-tone short of the budget
+--------------------------------------------------------
+
+:Symptom: The TIA alone read +10.3 dBm input-referred and 116 ohm per side
+          at 20 MHz with the quad held (bench/im3_tia.sp at tt).
+:Cause:   A single-stage OTA sits on its input-impedance floor of about
+          1.25/gm, and the 11 mS pair put it at 116 ohm. The 0.19 mA output
+          branches carried the feedback current of two -27 dBm tones with
+          little room.
+:Fix:     1.32 mA per input device (25 mS) and 0.43 mA cascodes. The TIA
+          alone reads +18.2 dBm and 57 ohm at tt.
+
+3.8 Two-tone of the TIA set by its output branches
+--------------------------------------------------
+
+:Symptom: With the pair doubled but 0.3 mA cascodes the TIA alone read
+          +15.6 dBm. A wider pair at the same currents made it worse.
+:Cause:   The output branches carry the feedback current and the load
+          current at once, and 0.3 mA is under four times their peak.
+:Fix:     0.43 mA cascodes (+18.0 dBm). The folding sources grew to
+          1.76 mA, inside the 3.9 mA of the TIA.
+
+3.9 Input common-mode loop out of range at ff_hot
+-------------------------------------------------
+
+:Symptom: With 29 bleeder fingers the trim sources were off at ff_hot, the
+          input sat 20 mV above VCM, and the loop gain was under unity.
+:Cause:   The bleeders carry 82 % of the core current at ss_cold and 98 %
+          at ff_hot, because the bleeder reference and the Gm tail come
+          from different bias outputs.
+:Fix:     26 bleeder fingers (80 % at tt) and 13 trim units, so the trim
+          share runs from about 10 to 30 % over the corners.
+
+3.10 Bleeder follower margin at ss_cold
+---------------------------------------
+
+:Symptom: The follower loop of the bleeder reference had 51 deg of margin
+          at ss_cold (58 deg at tt).
+:Cause:   Its second pole at the bleeder gates falls to 3 to 4 MHz at
+          ss_cold, where the follower current is lowest.
+:Fix:     XCBL from 1.8 to 3.5 pF. The loop keeps 67 deg at ss_cold.
+
+3.11 Whole-chain IIP3 fell with the TIA input at VCM
+----------------------------------------------------
+
+:Symptom: With the input common-mode loop holding the TIA inputs at VCM,
+          the twotone bench read +4.2 dBm at tt in normal mode and
+          +3.8 dBm in test mode. Held 0.135 V above VCM, the first build's
+          level, the same TIA read +7.3 and +3.8 dBm.
+:Cause:   The IM2 beat of the core at 5 MHz leaves the quad as a
+          common-mode current and met about 2.4 kohm per side (Rf to the
+          output common mode), which put 6.8 mV of common-mode swing on the
+          quad and the M1 drains. An ideal 100 ohm common-mode load at the
+          inputs in a diagnostic run gave +9.7 dBm.
+:Fix:     The CMFB senses the TIA inputs through 0.5 pF above 0.5 MHz and
+          the outputs through 600 kohm below it, and its output stage gain
+          went up 2.5 times. The inputs see about 300 ohm of common-mode
+          impedance at 5 MHz. A CMFB that sensed the inputs at DC as well
+          fought the input common-mode loop: each loop then had positive
+          feedback at DC with the other closed.
+
+3.12 Input common-mode loop margin
+----------------------------------
+
+:Symptom: The input common-mode loop had 43 deg of margin at ss_cold,
+          first with a 5 pF compensation capacitor, and again once the CMFB
+          sensed the inputs.
+:Cause:   The loop crossed over near 10 MHz, close to the input
+          common-mode pole, and later near 1 MHz, where the CMFB takes over
+          the input level and removes the loop's own gain.
+:Fix:     An error pair of 1 x 2 um at 1.25 uA per side and 9.8 pF at TRO.
+          The loop crosses over near 0.3 MHz and keeps 60 deg at ss_cold.

@@ -19,7 +19,7 @@ XMT   T ION VSS VSS sky130_fd_pr__nfet_01v8 w=972 l=0.5 nf=270
 * folding sources
 XMP1  FA IOP VDD VDD sky130_fd_pr__pfet_01v8 w=880 l=0.5 nf=88
 + ad=127.6 as=130.5
-+ pd=906.4 ps=927                           $ 88 x IOP, 1.76 mA, gm/ID 10, Vds-Vdsat 86 mV at ss_cold
++ pd=906.4 ps=927                           $ 88 x IOP, 1.76 mA, gm/ID 10, Vds-Vdsat 0.1 V at ss_cold
 XMP2  FB IOP VDD VDD sky130_fd_pr__pfet_01v8 w=880 l=0.5 nf=88
 + ad=127.6 as=130.5
 + pd=906.4 ps=927                           $ as XMP1

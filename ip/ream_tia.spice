@@ -45,9 +45,9 @@ XRSP  INP SI VSS sky130_fd_pr__res_high_po w=0.5 l=153                          
 XRSN  INN SI VSS sky130_fd_pr__res_high_po w=0.5 l=153                                $ as XRSP
 
 * input common-mode error amplifier
-* The loop crosses over near 0.1 MHz, below the 0.5 MHz where the CMFB starts
-* sensing the inputs, because two loops acting on the input level in the same
-* band leave this one with under 45 deg of margin.
+* The loop is kept slow, crossing over near 0.3 MHz, because the CMFB takes
+* over the input level above about 0.5 MHz and a faster loop lost its margin
+* there.
 XMET  ET ICM VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.5 nf=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48       $ 1.25 uA, a sixteenth of the CMFB tail unit
 XMEA  EA SI ET VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ 1.25 uA, low gm for a slow loop
 XMEB  TRO IVC ET VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ as XMEA
