@@ -4,33 +4,33 @@
 .subckt ream_ota INP INN OP ON CMI ION IOP VDD VSS
 
 * input pair
-XM1   FA INP T VSS sky130_fd_pr__nfet_01v8_lvt w=620 l=0.35 nf=124
-+ ad=89.9 as=91.35
-+ pd=657.2 ps=667.8                           $ gm/ID 19, 1.32 mA, gm 25 mS for 60 ohm at the input
-XM2   FB INN T VSS sky130_fd_pr__nfet_01v8_lvt w=620 l=0.35 nf=124
-+ ad=89.9 as=91.35
-+ pd=657.2 ps=667.8                           $ as XM1
+XM1   FA INP T VSS sky130_fd_pr__nfet_01v8_lvt w=680 l=0.35 nf=136
++ ad=98.6 as=100.05
++ pd=720.8 ps=731.4                           $ gm/ID 19, 1.35 mA, gm 26 mS for 60 ohm at the input
+XM2   FB INN T VSS sky130_fd_pr__nfet_01v8_lvt w=680 l=0.35 nf=136
++ ad=98.6 as=100.05
++ pd=720.8 ps=731.4                           $ as XM1
 
 * tail
-XMT   T ION VSS VSS sky130_fd_pr__nfet_01v8 w=972 l=0.5 nf=270
-+ ad=140.4 as=141.44
-+ pd=1050.3 ps=1058.1                           $ 135 x ION, 2.7 mA, gm/ID 15, Vds-Vdsat 0.19 V at ff_hot
+XMT   T ION VSS VSS sky130_fd_pr__nfet_01v8 w=993.6 l=0.5 nf=276
++ ad=143.52 as=144.56
++ pd=1073.6 ps=1081.4                           $ 138 x ION, 2.76 mA, gm/ID 15, Vds-Vdsat 0.19 V at ff_hot
 
 * folding sources
-XMP1  FA IOP VDD VDD sky130_fd_pr__pfet_01v8 w=880 l=0.5 nf=88
-+ ad=127.6 as=130.5
-+ pd=906.4 ps=927                           $ 88 x IOP, 1.76 mA, gm/ID 10, Vds-Vdsat 0.1 V at ss_cold
-XMP2  FB IOP VDD VDD sky130_fd_pr__pfet_01v8 w=880 l=0.5 nf=88
-+ ad=127.6 as=130.5
-+ pd=906.4 ps=927                           $ as XMP1
+XMP1  FA IOP VDD VDD sky130_fd_pr__pfet_01v8 w=900 l=0.5 nf=90
++ ad=130.5 as=133.4
++ pd=927 ps=947.6                           $ 90 x IOP, 1.8 mA, gm/ID 10, Vds-Vdsat 0.1 V at ss_cold
+XMP2  FB IOP VDD VDD sky130_fd_pr__pfet_01v8 w=900 l=0.5 nf=90
++ ad=130.5 as=133.4
++ pd=927 ps=947.6                           $ as XMP1
 
 * pmos cascodes
-XMC1  OP VCP FA VDD sky130_fd_pr__pfet_01v8 w=252 l=0.25 nf=56
-+ ad=36.4 as=37.7
-+ pd=268.8 ps=278.4                             $ gm/ID 12, 0.43 mA, over four times the two-tone peak
-XMC2  ON VCP FB VDD sky130_fd_pr__pfet_01v8 w=252 l=0.25 nf=56
-+ ad=36.4 as=37.7
-+ pd=268.8 ps=278.4                             $ as XMC1
+XMC1  OP VCP FA VDD sky130_fd_pr__pfet_01v8 w=324 l=0.25 nf=72
++ ad=46.8 as=48.1
++ pd=345.6 ps=355.2                             $ gm/ID 14, 0.43 mA, over four times the two-tone peak
+XMC2  ON VCP FB VDD sky130_fd_pr__pfet_01v8 w=324 l=0.25 nf=72
++ ad=46.8 as=48.1
++ pd=345.6 ps=355.2                             $ as XMC1
 
 * nmos cascodes
 XMN1  OP VCN SA VSS sky130_fd_pr__nfet_01v8 w=36.8 l=0.25 nf=8
