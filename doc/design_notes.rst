@@ -160,8 +160,8 @@ why, and what changed.
           1.25/gm, and the 11 mS pair put it at 116 ohm. The 0.19 mA output
           branches carried the feedback current of two -27 dBm tones with
           little room.
-:Fix:     1.32 mA per input device (25 mS) and 0.43 mA cascodes. The TIA
-          alone reads +18.2 dBm and 57 ohm at tt.
+:Fix:     1.35 mA per input device (26 mS) and 0.45 mA cascodes. The TIA
+          alone reads +18.5 dBm and 55 ohm at tt.
 
 3.8 Two-tone of the TIA set by its output branches
 --------------------------------------------------
@@ -171,7 +171,7 @@ why, and what changed.
 :Cause:   The output branches carry the feedback current and the load
           current at once, and 0.3 mA is under four times their peak.
 :Fix:     0.43 mA cascodes (+18.0 dBm). The folding sources grew to
-          1.76 mA, inside the 3.9 mA of the TIA.
+          1.8 mA, inside the 3.9 mA of the TIA.
 
 3.9 Input common-mode loop out of range at ff_hot
 -------------------------------------------------
@@ -208,9 +208,10 @@ why, and what changed.
 :Fix:     The CMFB senses the TIA inputs through 0.5 pF above 0.5 MHz and
           the outputs through 600 kohm below it, and its output stage gain
           went up 2.5 times. The inputs see about 300 ohm of common-mode
-          impedance at 5 MHz. A CMFB that sensed the inputs at DC as well
-          fought the input common-mode loop: each loop then had positive
-          feedback at DC with the other closed.
+          impedance at 5 MHz, and the twotone bench reads +9.3 dBm in normal
+          mode and +4.0 dBm in test mode at tt. A CMFB that sensed the inputs
+          at DC as well fought the input common-mode loop. Each loop then
+          had positive feedback at DC with the other closed.
 
 3.12 Input common-mode loop margin
 ----------------------------------
@@ -221,5 +222,5 @@ why, and what changed.
 :Cause:   The loop crossed over near 10 MHz, close to the input
           common-mode pole, and later near 1 MHz, where the CMFB takes over
           the input level and removes the loop's own gain.
-:Fix:     An error pair of 1 x 2 um at 1.25 uA per side and 9.8 pF at TRO.
+:Fix:     An error pair of 1 x 2 um on a 1.25 uA tail and 9.8 pF at TRO.
           The loop crosses over near 0.3 MHz and keeps 60 deg at ss_cold.

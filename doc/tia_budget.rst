@@ -6,10 +6,10 @@ REAM TIA budget
 =========
 
 The TIA is a fully differential folded-cascode OTA with Rf (2.5 kohm) and
-Cf (2.47 pF) in feedback. Its input pair carries 1.32 mA per device
-(25 mS at tt), twice the current of the first build, because the input
+Cf (2.47 pF) in feedback. Its input pair carries 1.35 mA per device
+(26 mS at tt), twice the current of the first build, because the input
 impedance of a single-stage OTA cannot fall below about 1.25/gm whatever its
-loop gain. The output branches carry 0.43 mA at tt, more than four times the
+loop gain. The output branches carry 0.45 mA at tt, more than four times the
 80 uA peak of two -27 dBm tones, which sets the TIA's own IM3.
 
 The bleeders supply about 80 % of the core current at tt. An input
@@ -20,7 +20,9 @@ inputs sit at VCM. It is slow on purpose and crosses over near 0.3 MHz.
 The CMFB senses the outputs through 600 kohm below about 0.5 MHz and the
 inputs through 0.5 pF above it. The IM2 beat of the core at f2 - f1 leaves
 the quad as a common-mode current, and with the inputs sensed the TIA
-presents about 300 ohm per side to it at 5 MHz instead of about 2.4 kohm.
+presents about 300 ohm per side to it at 5 MHz instead of about 2.4 kohm
+(an AC run of the mixer at tt with the quad at the LO midpoint and a
+common-mode test current at the TIA inputs).
 
 2. Loops and break ports
 ========================
@@ -54,13 +56,14 @@ its low-frequency phase by 45 deg. Every figure comes from
 Corner     Tail (mA)  Cascode (mA)  Fold (MHz)   Zin (Ω)   Gain (dB)   PM (deg)
 =========  =========  ============  ===========  ========  ==========  ==========
 Budget     2.3-2.8    > 0.24        --           <= 60     >= 20       >= 55
-tt         2.64       0.43          1070         57.3      25.7        61.6
-ss_cold    2.72       0.36          1065         50.8      27.5        58.7
-ff_hot     2.67       0.50          1101         61.3      22.7        63.9
+tt         2.70       0.45          1039         55.1      26.0        60.5
+ss_cold    2.79       0.38          1043         48.7      27.7        57.6
+ff_hot     2.73       0.52          1064         59.0      23.0        63.0
 =========  =========  ============  ===========  ========  ==========  ==========
 
-The input impedance misses by 1.3 ohm at ff_hot, where the pair's gm/ID
-falls with temperature (doc/attempts/01_tia_input_impedance.rst).
+The input impedance is highest at ff_hot, where the pair's gm/ID falls with
+temperature. A first sizing missed there by 1.3 ohm
+(doc/attempts/01_tia_input_impedance.rst).
 
 The margins of the other loops, the lower of the two quad states, are given
 below from the same runs.
@@ -69,9 +72,9 @@ below from the same runs.
 Corner     CMFB (deg)   Bleeder      Input CM
                         (deg)        (deg)
 =========  ===========  ===========  ===========
-tt         66.5         72.8         66.8
-ss_cold    67.7         66.7         59.5
-ff_hot     66.8         75.5         76.0
+tt         68.7         72.8         66.9
+ss_cold    70.1         66.7         59.6
+ff_hot     68.9         75.5         76.2
 =========  ===========  ===========  ===========
 
 4. Linearity
@@ -89,13 +92,13 @@ its .lib line, followed by ``python3 -m meas.twotone`` and
 Corner     TIA alone IIP3 (dBm)   Zin at 20 MHz (Ω)
 =========  =====================  ===================
 Budget     >= +16                 <= 60
-tt         +18.2                  57.3
-ss_cold    +16.5                  50.8
-ff_hot     +19.0                  61.3
+tt         +18.5                  55.1
+ss_cold    +16.8                  48.7
+ff_hot     +19.2                  59.0
 =========  =====================  ===================
 
 The first build read +10.3 dBm and 116 ohm in the same deck at tt. The whole
-chain reads +9.2 dBm in normal mode and +4.0 dBm in test mode at tt
+chain reads +9.3 dBm in normal mode and +4.0 dBm in test mode at tt
 (``signoff sim signoff/ream.toml twotone --corner tt``, and the same with
 ``--at inj=0``), against +5.7 and +3.1 dBm for the first build.
 
@@ -103,9 +106,31 @@ chain reads +9.2 dBm in normal mode and +4.0 dBm in test mode at tt
 ==========
 
 The OTA, the CMFB, the input common-mode amplifier and the references of the
-TIA draw 3.75 mA at tt against 3.9 mA. This is the current of the TIA's VDD
+TIA draw 3.84 mA at tt against 3.9 mA. This is the current of the TIA's VDD
 pin less the bleeders and trim sources, which carry the core current, plus
 the three 20 uA bias currents sourced into it (ION, ICM, IVC), from the
 operating point with the quad at the LO midpoint. The whole mixer draws
-9.38 mW at tt (``signoff sim signoff/ream.toml conversion --corner tt``,
+9.53 mW at tt (``signoff sim signoff/ream.toml conversion --corner tt``,
 figure ``power_mw``).
+
+6. Input level and offset
+=========================
+
+The supply bench runs the whole mixer with the LO and an RF tone running and
+prints the TIA input common mode less VCM and the differential output offset,
+both averaged over its 1 us window. The table below gives the range over the
+six fixed-seed mismatch samples from
+``signoff sim signoff/ream.toml supply --corner CORNER --samples 6``
+(figures ``tia_cm_error_mv`` and ``offset_mv``). The input level must stay
+within 50 mV of VCM.
+
+=========  ======================  =================  ====================
+Corner     Input level error (mV)  Offset (mV)        Supply rejection (dB)
+=========  ======================  =================  ====================
+tt         13.3 to 28.8            1.1 to 8.0         53.1 to 63.9
+ss_cold    13.8 to 27.2            0.5 to 13.9        52.5 to 66.0
+ff_hot     14.1 to 35.0            0.3 to 4.6         49.6 to 61.3
+=========  ======================  =================  ====================
+
+The operating point with the LO at its midpoint puts the inputs 6 to 8 mV
+below VCM. The rest of the error appears only with the LO switching.

@@ -27,7 +27,7 @@ XMP2  FB IOP VDD VDD sky130_fd_pr__pfet_01v8 w=900 l=0.5 nf=90
 * pmos cascodes
 XMC1  OP VCP FA VDD sky130_fd_pr__pfet_01v8 w=324 l=0.25 nf=72
 + ad=46.8 as=48.1
-+ pd=345.6 ps=355.2                             $ gm/ID 14, 0.43 mA, over four times the two-tone peak
++ pd=345.6 ps=355.2                             $ gm/ID 14, 0.45 mA, over four times the two-tone peak
 XMC2  ON VCP FB VDD sky130_fd_pr__pfet_01v8 w=324 l=0.25 nf=72
 + ad=46.8 as=48.1
 + pd=345.6 ps=355.2                             $ as XMC1
@@ -35,7 +35,7 @@ XMC2  ON VCP FB VDD sky130_fd_pr__pfet_01v8 w=324 l=0.25 nf=72
 * nmos cascodes
 XMN1  OP VCN SA VSS sky130_fd_pr__nfet_01v8 w=36.8 l=0.25 nf=8
 + ad=5.32 as=6.65
-+ pd=39.2 ps=49                             $ gm/ID 12, 0.43 mA
++ pd=39.2 ps=49                             $ gm/ID 12, 0.45 mA
 XMN2  ON VCN SB VSS sky130_fd_pr__nfet_01v8 w=36.8 l=0.25 nf=8
 + ad=5.32 as=6.65
 + pd=39.2 ps=49                             $ as XMN1
@@ -43,7 +43,7 @@ XMN2  ON VCN SB VSS sky130_fd_pr__nfet_01v8 w=36.8 l=0.25 nf=8
 * sinks
 XMQ1  SA CMI VSS VSS sky130_fd_pr__nfet_01v8 w=122.4 l=0.5 nf=34
 + ad=17.68 as=18.72
-+ pd=132.26 ps=140.04                           $ 6.8 x CMFB diode, 0.43 mA, gm/ID 15
++ pd=132.26 ps=140.04                           $ 17 x CMFB diode, 0.45 mA, gm/ID 15
 XMQ2  SB CMI VSS VSS sky130_fd_pr__nfet_01v8 w=122.4 l=0.5 nf=34
 + ad=17.68 as=18.72
 + pd=132.26 ps=140.04                           $ as XMQ1

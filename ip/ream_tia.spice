@@ -49,7 +49,7 @@ XRSN  INN SI VSS sky130_fd_pr__res_high_po w=0.5 l=153                          
 * over the input level above about 0.5 MHz and a faster loop lost its margin
 * there.
 XMET  ET ICM VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.5 nf=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48       $ 1.25 uA, a sixteenth of the CMFB tail unit
-XMEA  EA SI ET VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ 1.25 uA, low gm for a slow loop
+XMEA  EA SI ET VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ 0.6 uA, low gm for a slow loop
 XMEB  TRO IVC ET VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ as XMEA
 XMLA  EA EA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.6 l=1 nf=1 ad=1.04 as=1.04 pd=7.78 ps=7.78       $ trim unit, low VT keeps TRO inside the pair range
 XMLB  TRO EA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.6 l=1 nf=1 ad=1.04 as=1.04 pd=7.78 ps=7.78      $ as XMLA

@@ -25,15 +25,18 @@ Input pair and currents                          tt (Ω)   ss_cold   ff_hot
 ===============================================  =======  ========  ========
 500 um, 1.3 mA, 0.3 mA cascodes                  65.1     --        --
 550 um, 1.32 mA, 0.42 mA cascodes                60.4     54.1      64.2
-620 um, 1.32 mA, 0.43 mA cascodes (kept)         57.3     50.8      61.3
+620 um, 1.32 mA, 0.43 mA cascodes                57.3     50.8      61.3
 700 um, 1.32 mA, 0.43 mA cascodes                57.0     50.6      60.9
+680 um, 1.35 mA, 0.45 mA, 324 um cascodes (kept)  55.1     48.7      59.0
 ===============================================  =======  ========  ========
 
-3. Why it falls short
-=====================
+3. Outcome
+==========
 
-The floor is about 1.25/gm, and gm/ID of the pair falls at 85 C. A wider pair
-buys under half an ohm per 80 um and lowers the TIA's own IIP3 at ss_cold
-(+16.0 dBm at 700 um against +16.5 dBm). More pair current would meet it,
-but the TIA already draws close to its 3.9 mA at tt, and the folding sources
-must grow with the pair.
+The 620 um sizing missed at ff_hot. The floor is about 1.25/gm, and gm/ID of
+the pair falls at 85 C. A wider pair alone buys under half an ohm per 80 um
+and lowers the TIA's own IIP3 at ss_cold (+16.0 dBm at 700 um against
++16.5 dBm). The kept sizing adds 2 % of tail current, 2 % of folding current
+and a wider PMOS cascode, whose higher gm loses less of the pair's current
+into the folding sources. It meets 60 ohm at every corner with the TIA at
+3.84 mA against its 3.9 mA.
