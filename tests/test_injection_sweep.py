@@ -1,0 +1,43 @@
+# -----------------------------------------------------------------------------
+# test_injection_sweep.py  placement of the injection scale
+# -----------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+
+import injection_sweep  # noqa: E402
+
+
+def table(values):
+    """values[scale] = IIP3 at tt, ss_cold, ff_hot."""
+    return {(corner, scale): {"iip3_dbm": iip3, "ib_inj_ua": 19.0}
+            for scale, row in values.items() for corner, iip3 in zip(injection_sweep.CORNERS, row)}
+
+
+@pytest.mark.parametrize("first, second", [((9.0, 4.0, 7.0), (8.0, 6.0, 7.5)),
+                                           ((8.0, 7.5, 6.0), (9.0, 7.0, 4.0))])
+def test_worst_corner_decides(first, second):
+    scales = [0.8, 1.2]
+    scale, worst = injection_sweep.best_scale(table({0.8: first, 1.2: second}), scales)
+    expected = 0.8 if min(first) > min(second) else 1.2
+    assert scale == expected
+    assert worst == pytest.approx(max(min(first), min(second)))
+
+
+def test_failed_corner_drops_its_scale():
+    cells = table({0.8: (9.0, 8.0, 8.5), 1.2: (7.0, 6.0, 6.5)})
+    cells[("ss_cold", 0.8)] = "no iip3_dbm"
+    assert injection_sweep.best_scale(cells, [0.8, 1.2]) == (1.2, 6.0)
+
+
+def test_missing_run_is_a_reason(tmp_path):
+    assert isinstance(injection_sweep.point(tmp_path, "tt", 1.0), str)
+    folder = tmp_path / "spec" / "injection" / "tt_ibscale_1.0"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("iip3_dbm = 9.1\n")
+    assert injection_sweep.point(tmp_path, "tt", 1.0) == "no ib_inj_ua"
+    (folder / "run.log").write_text("ib_inj_ua = 19.1\n")
+    assert injection_sweep.point(tmp_path, "tt", 1.0) == {"iip3_dbm": 9.1, "ib_inj_ua": 19.1}
