@@ -341,6 +341,10 @@ PAIRS = [("DP", "DN"), ("OP", "ON"), ("QP", "QN"), ("GP", "GN"), ("JP", "JN")]
 TRUNK_ORDER = ["VSS", "JP", "GP", "QP", "DP", "OP", "CS", "ON", "DN", "QN", "GN", "JN",
                "D78", "VBT", "IGT", "VBJ", "VBG", "SR"]
 
+# cascode nodes stay inside their row, on a bus with no trunk
+LOCAL = ["NT", "N7"]
+BUS_ORDER = TRUNK_ORDER + LOCAL
+
 
 def partner(net):
     for first, second in PAIRS:
@@ -355,9 +359,11 @@ class Row:
     """Devices in one tap ring, with met2 buses above (strips, resistor
     ends) and below (gates)."""
 
-    def __init__(self, name, items):
+    def __init__(self, name, items, mirror=False, unequal=()):
         self.name = name
         self.items = items
+        self.mirror = mirror
+        self.unequal = unequal
         self.height = 0.0
 
     def nets(self):
@@ -368,7 +374,8 @@ class Row:
                 bottom += item["gates"]
             else:
                 top += item["nodes"][:2]
-        order = lambda nets: sorted(set(nets), key=lambda n: TRUNK_ORDER.index(n))
+        place = lambda n: BUS_ORDER.index(partner(n) if self.mirror and partner(n) else n)
+        order = lambda nets: sorted(set(nets), key=place)
         return order(top), order(bottom)
 
     def content_width(self):
@@ -430,10 +437,11 @@ class Row:
 
         spans = {}
         for (side, net), xs in buses.items():
-            spans[(side, net)] = [min(xs), max(trunk_x[net], max(xs))]
+            reach = trunk_x[net] if net in trunk_x else max(xs)
+            spans[(side, net)] = [min(xs), max(reach, max(xs))]
         for (side, net), span in spans.items():
             mate = spans.get((side, partner(net)))
-            if mate:
+            if mate and net not in self.unequal:
                 span[0] = min(span[0], mate[0])
                 span[1] = max(span[1], mate[1])
 
@@ -444,6 +452,9 @@ class Row:
                 x0 = left + RING / 2
                 via1(cell, left + RING / 2, by)
                 via1(cell, right - RING / 2, by)
+            if net in LOCAL:
+                rect(cell, MET2, x0 - 0.16, by - BUS_WIDTH / 2, x1 + 0.16, by + BUS_WIDTH / 2)
+                continue
             rect(cell, MET2, x0 - 0.16, by - BUS_WIDTH / 2, x1 + 0.2, by + BUS_WIDTH / 2)
             via2(cell, trunk_x[net], by)
             drops.append((net, by))
@@ -491,19 +502,30 @@ def build(gm_path, quad_path):
     devices = read_devices(gm_path, quad_path)
     f = lambda name: fingers(devices[name])
 
+    # tail folded over two rows to keep the column narrow
+    tail = f("XMT")
+    split = (len(tail) + 1) // 2
+
     rows = [
         Row("bias resistors", [("resistor", devices["XRS"])]),
         Row("tail resistor", [("resistor", devices["XRT"])]),
         Row("injection resistor", [("resistor", devices["XRP"])]),
-        Row("bias devices", [("island", i) for i in islands(f("XM7D") + f("XM1R"), dummies=False)]),
-        Row("tail", [("island", i) for i in islands(f("XMT"))]
-            + [("island", i) for i in islands(f("XMTD"), dummies=False)]),
+        Row("bias devices", [("island", i) for i in islands(
+            f("XM7D") + f("XM7C") + f("XM1R"), dummies=False)]),
+        Row("tail", [("island", i) for i in islands(tail[:split])]
+            + [("island", i) for i in islands(f("XMTD") + f("XMTC"), dummies=False)]),
+        Row("tail upper", [("island", i) for i in islands(tail[split:])]),
         Row("injection pair", [("island", i) for i in islands(interdigitate(f("XM7"), f("XM8")))]),
         Row("rf pair", [("island", i) for i in islands(interdigitate(f("XM1"), f("XM2")))]),
+        # The DP and DN buses start at their own first column, so only the
+        # columns of the far island cross the lower one. The upper row has
+        # the P and N buses exchanged, which evens out the lengths.
         Row("quad lower", [("island", i) for i in islands(quad_fingers(
-            devices, [("XMQ4", 0), ("XMQ2", 0), ("XMQ3", 0), ("XMQ1", 0)]), start="drain")]),
+            devices, [("XMQ4", 0), ("XMQ2", 0), ("XMQ3", 0), ("XMQ1", 0)]), start="drain")],
+            unequal=("DP", "DN")),
         Row("quad upper", [("island", i) for i in islands(quad_fingers(
-            devices, [("XMQ1", 1), ("XMQ3", 1), ("XMQ2", 1), ("XMQ4", 1)]), start="drain")]),
+            devices, [("XMQ1", 1), ("XMQ3", 1), ("XMQ2", 1), ("XMQ4", 1)]), start="drain")],
+            mirror=True, unequal=("DP", "DN")),
     ]
     for row in rows:
         row.layout()
