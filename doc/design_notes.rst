@@ -272,3 +272,27 @@ why, and what changed.
           TIA inputs. The bus order puts OP, ON or CS between DP and DN.
           The same run now reads 2.093 mS, with 11.25 um2 on each of DP and
           DN and 0.6 fF between them.
+
+4.5 Cascode nodes missing from the bus order
+--------------------------------------------
+
+:Symptom: ``make layout`` stopped with "'N7' is not in list" after the
+          cascodes XMTC and XM7C were added to ream_gm.
+:Cause:   The script ordered every row's buses by the trunk list, which
+          held no entry for the new internal nets NT and N7.
+:Fix:     NT and N7 are drawn on a met2 bus inside their row with no trunk,
+          and each cascode stands beside the diode it serves.
+
+4.6 DP to DN coupling with the 12-finger quad
+---------------------------------------------
+
+:Symptom: The first layout of the redesigned core read 1.14 fF between DP
+          and DN against 0.6 fF before (extracted netlist of ``signoff run
+          signoff/ream_core.toml``).
+:Cause:   With six fingers per quad half, each quad row has six source
+          columns of the upper one of DP and DN, and every one of them
+          crossed the lower bus, which was drawn to its mate's full length.
+:Fix:     In the quad rows the DP and DN buses start at their own first
+          column, so only the three columns of the far island cross the
+          lower bus, and the upper quad row has its buses in the exchanged
+          order to even out the lengths. The same run now reads 0.70 fF.
