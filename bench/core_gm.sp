@@ -9,8 +9,8 @@ REAM core conversion transconductance at 10 MHz IF
 * Settings
 * ============================================================================
 .param vdd   = 1.8
-.param vq    = 1.299
-.param vtia  = 1.091
+.param vq    = 1.298
+.param vtia  = 0.954
 .param flo   = 2.4g
 .param fif   = 10meg
 .param frf   = {flo + fif}
