@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/ream.toml
 
 .PHONY: all conversion gmid signoff test requirements injection-sweep im3-split crossings \
-        linearity-records layout png core-levels clean
+        linearity-records noise-check layout png core-levels clean
 
 # conversion figures at tt
 all: conversion
@@ -48,6 +48,14 @@ crossings: requirements
 # two-tone level sweep, half reltol, mismatch with and without the pair
 linearity-records: requirements
 	$(PYTHON) tools/records.py linearity --doc doc/linearity_records.rst
+
+# transconductance and transimpedance behind the noise source term, tt
+noise-check:
+	rm -rf build/noise_check && mkdir -p build/noise_check
+	echo "set ngbehavior=hsa" > build/noise_check/.spiceinit
+	sed 's#^\.include \.\./ip/#.include ../../ip/#' bench/noise_check.sp > build/noise_check/noise_check.sp
+	cd build/noise_check && ngspice -b noise_check.sp > run.log 2>&1
+	grep -E '^(gm1|gate_share|gm_rf|transimpedance) ' build/noise_check/run.log
 
 # ============================================================================
 # Drawn core
