@@ -48,32 +48,24 @@ rif    ifp    ifn 40k
 set num_threads=1
 
 * probe lists
-* The core devices are renumbered once ream_core is extracted, so their
-* names are kept here and nowhere else.
-set core_nfet = ( xcore.xgm.xmt xcore.xgm.xm1 xcore.xgm.xm2 xcore.xgm.xm7 xcore.xgm.xm8 )
-set core_lo   = ( xcore.xgm.xmt xcore.xgm.xm1 xcore.xgm.xm2 xcore.xgm.xm7 )
-set quad      = ( xcore.xquad.xmq1 xcore.xquad.xmq2 xcore.xquad.xmq3 xcore.xquad.xmq4 xcouple.xmqr )
-set quad_model = sky130_fd_pr__nfet_01v8_lvt
+* The core's fingers are listed by meas.headroom from the netlist that is
+* simulated, in place of the two marker lines below.
 set tia_nfet  = ( xtia.xota.xmt xtia.xota.xmn1 xtia.xota.xmn2 xtia.xota.xmq1 xtia.xota.xmq2 )
 set tia_lvt   = ( xtia.xota.xm1 xtia.xota.xm2 )
 set tia_pfet  = ( xtia.xota.xmp1 xtia.xota.xmp2 xtia.xota.xmc1 xtia.xota.xmc2 xtia.xmbp xtia.xmbn )
 set bias_pfet = ( xbias.xmgt xbias.xmgg xbias.xmgi xbias.xmqr xbias.xmon xbias.xmcm xbias.xmvc )
 set bias_nfet = ( xbias.xmop xbias.xmbl )
+set replica   = ( xcouple.xmqr )
 
 * operating point
 op
 echo "# device type vds vdsat" > headroom_op.txt
-foreach dev $core_nfet $tia_nfet $bias_nfet
+foreach dev $tia_nfet $bias_nfet
   let vds = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds]
   let vdsat = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
   echo "$dev n $&vds $&vdsat" >> headroom_op.txt
 end
-foreach dev $quad
-  let vds = @m.xdut.{$dev}.m{$quad_model}[vds]
-  let vdsat = @m.xdut.{$dev}.m{$quad_model}[vdsat]
-  echo "$dev n $&vds $&vdsat" >> headroom_op.txt
-end
-foreach dev $tia_lvt
+foreach dev $tia_lvt $replica
   let vds = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vds]
   let vdsat = @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
   echo "$dev n $&vds $&vdsat" >> headroom_op.txt
@@ -83,6 +75,9 @@ foreach dev $tia_pfet $bias_pfet
   let vdsat = @m.xdut.{$dev}.msky130_fd_pr__pfet_01v8[vdsat]
   echo "$dev p $&vds $&vdsat" >> headroom_op.txt
 end
+
+* core fingers at the operating point
+* CORE_OP
 
 * stack levels, for doc/stack.rst
 let cs = v(xdut.cs)
@@ -105,14 +100,6 @@ echo "# switch vgs vth" > headroom_switch.txt
 echo "xcouple.xswp $&vgs $&vth" >> headroom_switch.txt
 
 * one LO period after 30 ns with the LO and an RF tone running
-foreach dev $core_lo
-  save @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds] @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat]
-end
-tran 1p 30.417n 30n 2p
-echo "# device least_margin" > headroom_lo.txt
-foreach dev $core_lo
-  let margin = vecmin(@m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.{$dev}.msky130_fd_pr__nfet_01v8[vdsat])
-  echo "$dev $&margin" >> headroom_lo.txt
-end
+* CORE_LO
 .endc
 .end
