@@ -78,6 +78,28 @@ why, and what changed.
           ream_couple. Its probe lists sit at the top of the control block,
           so the core names can follow the extracted netlist.
 
+1.7 Headroom bench on the extracted core
+----------------------------------------
+
+:Symptom: With ream_core given its layout in signoff/ream.toml, the headroom
+          bench stopped with "no such device" at
+          ``@m.xdut.xcore.xgm.xmt.msky130_fd_pr__nfet_01v8[vds]``.
+:Cause:   The extracted core is flat, one device per finger (X0, X1, ...),
+          numbered anew by each extraction. About half the fingers come out
+          with drain and source exchanged, dummies tie gate, drain and
+          source to one net, and inner nets read ``xgm_d78`` for
+          ``xgm/D78``. A fixed list of core device names can't follow that.
+:Fix:     The bench is a command (``python3 -m meas.headroom``) that reads
+          the netlist that the run simulates, flattens ream_core, drops the
+          dummies and groups the remaining fingers by model, gate and
+          drain-source pair. Each group takes the name of the schematic
+          device on the same nets (``xgm.xm1`` for the fingers between DP and
+          CS gated by GP), and its margin is the least |VDS| - VDSAT over its
+          fingers, so an exchanged finger reads right. MT, M1, M2 and M7 keep
+          the LO-period margin, the least over their fingers. The other
+          blocks stay on the probe lists of bench/headroom.sp, which is now
+          the template of the deck that the command writes.
+
 2. Transconductor and quad
 ==========================
 
@@ -170,6 +192,45 @@ why, and what changed.
 :Fix:     The quad went to 60 um per device, which gains about 0.8 dB.
           The core still misses +14 dBm, and the record is
           doc/attempts/01_core_iip3.rst.
+
+2.8 CS level of the drawn core at the corners
+---------------------------------------------
+
+:Symptom: On the extracted core of the redesigned layout, the headroom
+          bench gave 51.6 mV at MT at ff_hot against 78.0 mV on the
+          schematic, and CS sat at 0.181 V against 0.206 V. At ss_cold CS
+          sat 26 mV higher than on the schematic. At tt the two agree within
+          0.5 mV (``signoff sim signoff/ream.toml headroom --corner ff_hot``,
+          and the same with ``--schematic``).
+:Cause:   At the ss and ff corners the kit's models give a multi-finger
+          instance other currents than the same fingers drawn as separate
+          devices, most of all for narrow fingers. The schematic's XM1R is
+          one 1.68 um instance with nf=4, and the layout draws four 0.42 um
+          devices. A diagnostic deck with 20 uA into each form put their VGS
+          33 mV apart at ss_cold and 32 mV apart at ff_hot, in the direction
+          of the CS shift, and equal at tt. The high-resistance poly of XRS
+          reads the same in both forms, and wiring capacitance plays no part
+          in an operating point.
+:Fix:     None in the bench, which judges the extracted netlist. The
+          schematic matches the layout at the corners only once its
+          narrow multi-finger devices are written as one instance per
+          drawn finger, and CS must then be centred again for the
+          ff_hot margin.
+
+2.9 Wire load at the M1 drains
+------------------------------
+
+:Symptom: The least margin of M1 and M2 over one LO period reads 239 mV on
+          the extracted core at tt and 207 mV on the schematic, while their
+          operating points agree within 0.1 mV (headroom bench at tt, with
+          and without ``--schematic``).
+:Cause:   The extracted DP and DN carry 46 and 47 fF of wiring, 28 fF of it
+          to OP and ON, and the schematic of ream_core estimates none. This
+          capacitance holds the drains up through the LO crossing. The
+          schematic deck with 45 fF added from DP and from DN to ground read
+          238 mV.
+:Fix:     None in the bench. The ream_core schematic needs an estimated
+          wire load of about 45 fF on DP and DN.
 
 3. TIA
 ======
