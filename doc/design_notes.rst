@@ -201,7 +201,9 @@ why, and what changed.
           schematic, and CS sat at 0.181 V against 0.206 V. At ss_cold CS
           sat 26 mV higher than on the schematic. At tt the two agree within
           0.5 mV (``signoff sim signoff/ream.toml headroom --corner ff_hot``,
-          and the same with ``--schematic``).
+          and the same with ``--schematic``). With ``--samples 6`` at ff_hot
+          the extracted core reads 0.4 to 79.9 mV at MT, with CS from 0.138
+          to 0.210 V, and the schematic 55.4 to 99.2 mV.
 :Cause:   At the ss and ff corners the kit's models give a multi-finger
           instance other currents than the same fingers drawn as separate
           devices, most of all for narrow fingers. The schematic's XM1R is
@@ -215,7 +217,8 @@ why, and what changed.
           schematic matches the layout at the corners only once its
           narrow multi-finger devices are written as one instance per
           drawn finger, and CS must then be centred again for the
-          ff_hot margin.
+          ff_hot margin. The wider CS spread of the extracted core over
+          mismatch samples is not explained yet.
 
 2.9 Wire load at the M1 drains
 ------------------------------
