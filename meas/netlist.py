@@ -8,7 +8,7 @@ from pathlib import Path
 from meas.rawio import MeasurementError
 
 KIT_PREFIX = "sky130_fd_pr__"
-MOS_MODEL  = re.compile(r"sky130_fd_pr__([np])fet_\w+$")
+MOS_MODEL  = re.compile(r"sky130_fd_pr__(?:\w+_)?([np])fet_\w+$")
 
 Finger = namedtuple("Finger", "path model kind drain gate source")
 
