@@ -256,6 +256,22 @@ why, and what changed.
 :Fix:     None in the bench. The ream_core schematic needs an estimated
           wire load of about 45 fF on DP and DN.
 
+2.10 Tail margin of the drawn core at ff_hot
+--------------------------------------------
+
+:Symptom: With the extracted core, the headroom bench read 51.6 mV at MT
+          at ff_hot, and 4 of 6 mismatch samples fell under 50 mV.
+:Cause:   The RF gate replica XM1R was four 0.42 um fingers at 20 uA. The
+          kit's corner shifts for that width differ from those of M1's
+          2.5 um fingers by about 33 mV of VGS at ss and ff, so CS moved
+          25 mV from its schematic level on the drawn core, and the small
+          replica added to the spread over the samples.
+:Fix:     XM1R is two 2.5 um fingers, as M1's, fed 80 uA by a fourfold
+          XMGG, with XRS at 5.4 kohm. The least sample margin is 55.5 mV at
+          ff_hot (M7), 75.8 mV at ss_cold and 100 mV at tt
+          (``signoff sim signoff/ream.toml headroom --corner
+          tt,ss_cold,ff_hot``, extracted core, six samples each).
+
 3. TIA
 ======
 

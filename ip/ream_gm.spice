@@ -29,7 +29,7 @@ XM7D N7 VBJ VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8
 XM7C VBJ VBG N7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4  $ as XMTC, M7D drain at the M7 drain level
 
 * rf gate bias replica
-XM1R VBG VBG SR VSS sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=4 ad=0.24 as=0.37 pd=2.8 ps=4.2 $ 20 uA reference, four fingers for a quarter of the mismatch variance
-XRS SR VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20.8                                      $ 20 kohm, sets CS about 0.25 V (0.30 V ss_cold)
+XM1R VBG VBG SR VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16   $ 80 uA, two M1-width fingers, so it bins and mismatches as M1 does
+XRS SR VSS VSS sky130_fd_pr__res_high_po w=0.69 l=11.3                                      $ 5.4 kohm, sets CS about 0.28 V (0.33 V ss_cold)
 
 .ends ream_gm
