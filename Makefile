@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/ream.toml
 
 .PHONY: all conversion gmid signoff test requirements injection-sweep im3-split crossings \
-        linearity-records noise-check layout png core-levels clean
+        linearity-records noise-check stack layout png core-levels clean
 
 # conversion figures at tt
 all: conversion
@@ -48,6 +48,10 @@ crossings: requirements
 # two-tone level sweep, half reltol, mismatch with and without the pair
 linearity-records: requirements
 	$(PYTHON) tools/records.py linearity --doc doc/linearity_records.rst
+
+# drain and gate stack of the core at the extreme corners
+stack: requirements layout
+	$(PYTHON) tools/stack.py --doc doc/stack.rst
 
 # transconductance and transimpedance behind the noise source term, tt
 noise-check:
