@@ -48,15 +48,18 @@ that will bring the covering run.
      - M1 overdrive of at least 0.22 V at ss_cold, bias currents within
        0.7 to 1.4 times tt, IB_INJ generated to hold k_act/k_need within
        10 %.
-     - startup and headroom benches at every corner. Model row ``iip3`` and
-       the corner two-tone record are pending.
+     - startup and headroom benches at every corner. The transistor
+       two-tone runs at ss_cold and ff_hot in CI (project row
+       ``iip3_corners``), and ``make injection-sweep`` places the null
+       at all three corners. Model row ``iip3`` is pending with the model.
    * - R4
      - The model had no quad or TIA distortion, so its agreement with the
        transistors and the 6 dB improvement could not both hold.
      - serious
      - The model carries third-order terms of the quad and TIA. The TIA
        alone must reach +14 dBm input-referred.
-     - Pending with the model (block two-tone of the TIA, goal
+     - ``make im3-split`` records the TIA alone (bench/im3_tia.sp) and the
+       TIA on a copy of the core current. The model and its goal
        ``model_error_db``).
    * - R5
      - A fixed quad gate common mode leaves M1/M2 in triode at ss_cold,
@@ -91,16 +94,18 @@ that will bring the covering run.
        second harmonic of tone 1, so the lower IIP3 reads a polluted bin.
      - serious
      - Phase pair of two-tone runs, tone 1 at 0 and 180 degrees.
-     - twotone bench at tt. The mismatch run with and without the pair is
-       pending.
+     - twotone bench at tt, which also prints ``iip3_unpaired_dbm``.
+       ``make linearity-records`` runs mismatch samples with and without
+       the pair (doc/linearity_records.rst).
    * - R9
      - At -20 dBm per tone the outputs leave the swing budget, and at
        -26 dBm the IM3 sits below the default tolerances.
      - minor
      - -27 dBm per tone, reltol 1e-5, tmax 2 ps in CI. Level sweep and a
        rerun at half the reltol outside CI.
-     - twotone prints the peak output per side. Level sweep and reltol
-       rerun are pending.
+     - twotone prints the peak output per side. ``make
+       linearity-records`` records the level sweep and the rerun at half
+       the reltol (doc/linearity_records.rst).
    * - R10
      - A .noise at 10 MHz drives the RF port where the coupling network
        dominates, and bleeders at low overdrive set the noise figure.
@@ -142,7 +147,10 @@ with their status in the design.
      - serious
      - A configuration of kind analog for ream_core runs the whole-mixer
        conversion bench with the extracted core at every corner.
-     - Pending with the layout of ream_core.
+     - signoff/ream.toml gives ream_core its layout key, so the
+       ``conversion_gain`` row and every other bench run on the extracted
+       core. signoff/ream_core.toml judges DRC, LVS and the core's
+       transconductance (row ``core_transconductance``).
    * - S3
      - The gain's input reference was undefined. Referred to the available
        source voltage it reads 6 dB above the gain from the RF pins.
@@ -151,3 +159,119 @@ with their status in the design.
        amplitude simulated at RFP/RFN in the same run. The supply bench
        refers its output by that gain.
      - conversion and supply benches, and their tests in tests/.
+
+3. Review of the first build
+============================
+
+The first build was read as netlists and operating points, with split
+runs of its two-tone beside the project's benches. The table keeps each
+finding with its fix and the row or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Injection raised the whole chain by only 2.6 dB (+5.7 against
+       +3.1 dBm at tt). The TIA added its own IM3 near +10 dBm and let its
+       input swing 9 mV per tone into the quad and the M1 drains.
+     - serious
+     - TIA with a 26 mS input pair (60 ohm per side), CMFB that senses the
+       TIA inputs at the IF beat, M1 drain target raised, null placed at
+       all three corners.
+     - Project row ``iip3_test_mode`` (stretch), goal
+       ``transistor_improvement_db`` and row ``iip3_corners``;
+       ``make im3-split`` and ``make injection-sweep``. The goal is still
+       unmet and stands in signoff/pending with its best figure; the three
+       attempts are in doc/attempts/.
+   * - B2
+     - The TIA input common mode spread from 0.91 to 1.29 V over six
+       samples, and headroom was judged on the nominal netlist only.
+     - serious
+     - Tail reference cascoded to MT's VDS, and an input common-mode loop
+       on a trim share of the bleeder current.
+     - Project row ``tia_input_level`` (supply bench, six samples, every
+       corner) and the ``headroom`` row with six samples.
+   * - B3
+     - The loops bench judged only the LO-midpoint state.
+     - serious
+     - The loops bench runs the midpoint and one held state, and each
+       margin is the lower of the two.
+     - Locked rows ``tia_phase_margin`` and ``cmfb_phase_margin``.
+   * - B4
+     - The conversion gain row binds on the extracted core, and the core
+       was not drawn.
+     - serious
+     - ream_core drawn by layout/ream_core.py and given its layout key.
+     - ``conversion_gain`` on the extracted core at every corner, and
+       signoff/ream_core.toml (DRC, LVS, ``core_transconductance``,
+       planted fault ``quad_half_swap``).
+   * - B5
+     - The noise bench drives both RF sources while .noise names one, and
+       its source term had not been compared with a hand calculation.
+     - minor
+     - None needed. The source term comes from the output noise of the
+       two 50 ohm source resistors, which does not depend on the AC values
+       of the sources, and the named source only scales the input-referred
+       spectrum, which the script reads in the IF run alone.
+     - ``make noise-check`` gives at tt a differential quad current of
+       3.303 mS per volt of source EMF at 2.41 GHz and 2.280 kohm per side
+       at 10 MHz, so 2 (2/pi)^2 (Gm Rt)^2 4kT 100 ohm is 8.73 nV/rtHz,
+       equal to the noise bench's ``noise_source_nv`` of 8.73 nV/rtHz on
+       the same netlist. With M1's own gm and the gate share (3.63 mS) the
+       term would read 0.8 dB higher, the RF current lost at the M1 drains.
+
+4. Review of the revised plan
+=============================
+
+The revised plan was read against the first build's netlists by hand
+calculation. Each finding is kept below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - 40 ohm of TIA input impedance cannot be bought with loop gain,
+       because a single-stage OTA's input swings i/gm.
+     - serious
+     - Budget of 60 ohm per side at 20 MHz with the quad held, reached
+       with 2.76 mA of OTA tail. Tail, cascode current, fold pole and
+       margins are tabled in doc/tia_budget.rst.
+     - Project rows ``tia_input_impedance`` and ``tia_loop_gain``, the
+       loops bench in both quad states at every corner, and the locked
+       ``power`` row.
+   * - C2
+     - The quad gate stack did not fit 1.7 V at ss_cold, leaving the bias
+       block's XMQR under its VSDAT.
+     - serious
+     - LVT quad and replica, CS lowered with a wider tail, cascoded tail
+       and injection references.
+     - ``headroom`` row (every bias output source, XMQR included, six
+       samples, every corner) and doc/stack.rst (``make stack``).
+   * - C3
+     - The bleeder reference is a feedback loop of its own with no
+       measured margin, and a loop that drives the bleeder gate has no
+       room at ss_cold.
+     - serious
+     - The input common-mode loop steers a trim share of the bleeder
+       current. Both loops have break ports.
+     - Project rows ``bleeder_loop_margin`` and
+       ``input_level_loop_margin`` (loops bench, both quad states, every
+       corner).
+   * - C4
+     - A window of 0.1 V on the TIA input common mode fails at ff_hot and
+       fast-hot 1.7 V.
+     - serious
+     - Window of 0.05 V, and the stack written per extreme corner.
+     - Project row ``tia_input_level`` and doc/stack.rst.
