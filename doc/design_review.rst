@@ -60,7 +60,7 @@ that will bring the covering run.
        alone must reach +14 dBm input-referred.
      - ``make im3-split`` records the TIA alone (bench/im3_tia.sp) and the
        TIA on a copy of the core current. The model and its goal
-       ``model_error_db``).
+       ``model_error_db`` are pending.
    * - R5
      - A fixed quad gate common mode leaves M1/M2 in triode at ss_cold,
        because the quad threshold with body effect is near 0.9 V there.
