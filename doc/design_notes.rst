@@ -121,6 +121,20 @@ why, and what changed.
           blocks stay on the probe lists of bench/headroom.sp, which is now
           the template of the deck that the command writes.
 
+1.10 Held quad counted with the Gm stage on the drawn core
+---------------------------------------------------------
+
+:Symptom: The noise bench read 12.97 dB at tt on the extracted core, and
+          7.9 % of its Gm-stage density came from core fingers of the LVT
+          quad.
+:Cause:   The extracted core is flat, so the quad's fingers lost the xquad
+          segment by which the script sets the held quad apart from the Gm
+          stage (the quad counts through the switching term).
+:Fix:     The script takes the quad fingers from the simulated netlist, as
+          the core devices gated by QP or QN, and fails on a flat core
+          device when no netlist is there. The same run reads 12.80 dB
+          (``signoff sim signoff/ream.toml noise --corner tt``).
+
 2. Transconductor and quad
 ==========================
 

@@ -79,24 +79,51 @@ def devices(table):
     return totals
 
 
-def block(device):
+def quad_fingers(netlist):
+    """Instance names of the drawn core's devices gated by the LO (QP, QN).
+
+    An extracted ream_core is flat, so its quad fingers are known only by
+    their gate nets. A schematic core gives an empty set.
+    """
+    netlist = Path(netlist)
+    if not netlist.exists():
+        return frozenset()
+    names, inside = set(), False
+    for line in netlist.read_text().lower().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == ".subckt":
+            inside = len(fields) > 1 and fields[1] == "ream_core"
+        elif fields[0] == ".ends":
+            inside = False
+        elif inside and fields[0].startswith("x") and len(fields) > 3 and fields[2] in ("qp", "qn"):
+            names.add(fields[0])
+    return frozenset(names)
+
+
+def block(device, quad=frozenset()):
     """The block that a device of the noise deck belongs to."""
     segments = device.lower().split(".")
     if segments in (["rrfp"], ["rrfn"]):
         return "source"
     if "xcore" in segments:
         after = segments[segments.index("xcore") + 1:]
-        return "quad" if after and after[0] == "xquad" else "gm"
+        if after and after[0] in ("xquad", "xgm"):
+            return "quad" if after[0] == "xquad" else "gm"
+        if not quad:
+            raise MeasurementError(f"{device}: a flat core device, and no netlist names the quad")
+        return "quad" if after and after[0] in quad else "gm"
     for name, group in (("xcouple", "gm"), ("xtia", "tia"), ("xbias", "bias")):
         if name in segments:
             return group
     return "bench"
 
 
-def grouped(totals):
+def grouped(totals, quad=frozenset()):
     groups = dict.fromkeys(("source", "gm", "quad", "tia", "bias", "bench"), 0.0)
     for device, density in totals.items():
-        groups[block(device)] += density
+        groups[block(device, quad)] += density
     return groups
 
 
@@ -138,7 +165,8 @@ def measure(folder, temperature):
     if not intermediate.get("inoise_spectrum", 0) > 0:
         raise MeasurementError("IF run has no input-referred noise")
     transimpedance = intermediate["onoise_spectrum"] / intermediate["inoise_spectrum"] / 2
-    at_rf, at_if = grouped(devices(rf)), grouped(devices(intermediate))
+    quad = quad_fingers(folder / "cells.spice")
+    at_rf, at_if = grouped(devices(rf), quad), grouped(devices(intermediate), quad)
     terms = combine(at_rf["source"], at_rf["gm"] + at_rf["bias"], at_if["tia"] + at_if["bias"],
                     transimpedance, quad_current, temperature)
     return {"nf_dsb_db":          terms["nf_dsb_db"],

@@ -121,3 +121,33 @@ def test_deck_on_standin(tmp_path):
     assert figures["nf_dsb_db"] == pytest.approx(10 * np.log10(sum(known.values()) / known["source"]), abs=0.01)
     assert figures["transimpedance_kohm"] == pytest.approx(standin.RF / 1e3, rel=1e-3)
     assert figures["quad_current_ma"] == pytest.approx(standin.QUAD_CURRENT * 1e3, rel=1e-6)
+
+
+# ============================================================================
+# Extracted core
+# ============================================================================
+CORE = """* extracted stand-in
+.subckt ream_core OP ON GP GN JP JN QP QN VBG VBJ CS IGT VSS
+X0 dn QP ON VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+X1 CS GP dp VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15
+X2 OP QN dn VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15
+.ends
+.subckt ream_couple A B
+X0 A QP B B sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends
+"""
+
+
+def test_flat_core_fingers_grouped_by_gate(tmp_path):
+    (tmp_path / "cells.spice").write_text(CORE)
+    quad = noise.quad_fingers(tmp_path / "cells.spice")
+    assert quad == {"x0", "x2"}
+    assert noise.block("m.xcore.x0.msky130_fd_pr__nfet_01v8_lvt", quad) == "quad"
+    assert noise.block("m.xcore.x1.msky130_fd_pr__nfet_01v8", quad) == "gm"
+    assert noise.block("m.xcouple.x0.msky130_fd_pr__nfet_01v8", quad) == "gm"
+
+
+def test_flat_core_without_netlist_fails(tmp_path):
+    assert noise.quad_fingers(tmp_path / "cells.spice") == frozenset()
+    with pytest.raises(MeasurementError):
+        noise.block("m.xcore.x1.msky130_fd_pr__nfet_01v8")
