@@ -28,7 +28,7 @@ vdd    vdd    0    {vdd}
 
 * bias currents as ream_bias delivers them
 iigt   vdd    igt  20u
-ivbg   vdd    vbg  20u
+ivbg   vdd    vbg  80u
 ivbj   vdd    vbj  19.1u
 
 * RF, 100 ohm differential, coupled to gates biased from VBG
