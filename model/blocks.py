@@ -1,0 +1,207 @@
+# -----------------------------------------------------------------------------
+# blocks.py  model parameters from the block runs
+# -----------------------------------------------------------------------------
+from pathlib import Path
+
+import numpy as np
+
+from meas import spectrum
+from meas.rawio import MeasurementError
+from model import volterra
+
+# ============================================================================
+# Run settings
+# ============================================================================
+SWEEP_V    = 60e-3
+FIT_DEGREE = 5
+LEAST_FIT  = 21
+F_TONE1    = 10e6
+F_TONE2    = 15e6
+F_LOW      = 2 * F_TONE1 - F_TONE2
+F_HIGH     = 2 * F_TONE2 - F_TONE1
+START      = 100e-9
+STOP       = 300e-9
+TIA_FREQUENCIES = (5e6, 10e6, 15e6, 20e6)
+
+
+# ============================================================================
+# Result files
+# ============================================================================
+def read_named(path):
+    """A wrdata file written with wr_vecnames: each vector after its scale,
+    as one column (real) or two (complex, the name repeated). Returns the
+    scale and the vectors by name."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasurementError(f"{path} missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise MeasurementError(f"{path}: no data")
+    header, rows = lines[0], lines[1:]
+    layout, position = [], 0
+    while position < len(header):
+        if position + 1 >= len(header):
+            raise MeasurementError(f"{path}: header ends after a scale")
+        name = header[position + 1]
+        width = 3 if position + 2 < len(header) and header[position + 2] == name else 2
+        layout.append((name, position, width))
+        position += width
+    try:
+        table = np.array([[float(field) for field in row] for row in rows])
+    except ValueError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    if table.ndim != 2 or table.shape[1] != len(header):
+        raise MeasurementError(f"{path}: {len(header)} names for rows of another width")
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: non-finite values")
+    vectors = {}
+    for name, start, width in layout:
+        if name in vectors:
+            raise MeasurementError(f"{path}: {name} repeated")
+        column = table[:, start + 1]
+        vectors[name] = column + 1j * table[:, start + 2] if width == 3 else column
+    return table[:, 0], vectors
+
+
+def read_sweep(path):
+    """A DC sweep written without names: gate step and current."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasurementError(f"{path} missing")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    if table.shape[1] != 2 or table.shape[0] < LEAST_FIT:
+        raise MeasurementError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns")
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: non-finite values")
+    return table[:, 0], table[:, 1]
+
+
+def read_transient(path):
+    """A transient of one vector written without names."""
+    return read_sweep(path)
+
+
+def single(path, name):
+    _, vectors = read_named(path)
+    if name not in vectors:
+        raise MeasurementError(f"{path}: no vector {name}")
+    return vectors[name][0]
+
+
+# ============================================================================
+# DC sweeps
+# ============================================================================
+def taylor(step, current):
+    """First three Taylor coefficients of a current against a gate step
+    about zero, from a least-squares polynomial."""
+    if np.min(step) > -0.5 * SWEEP_V or np.max(step) < 0.5 * SWEEP_V:
+        raise MeasurementError("the sweep does not straddle the operating point")
+    coefficients = np.polynomial.polynomial.polyfit(step, current, FIT_DEGREE)
+    return coefficients[1], coefficients[2], coefficients[3]
+
+
+def pair_from_sweeps(folder, step_v):
+    """M1's gm, g'm/2, g''m/6, its gm moved by CS and by the drain, and M7's
+    even-order coefficient, from the sweeps of model_dc.sp."""
+    folder = Path(folder)
+    g1, g2, g3 = taylor(*read_sweep(folder / "model_m1.txt"))
+    cs_low, _, _ = taylor(*read_sweep(folder / "model_m1_cs_low.txt"))
+    cs_high, _, _ = taylor(*read_sweep(folder / "model_m1_cs_high.txt"))
+    drain_low, _, _ = taylor(*read_sweep(folder / "model_m1_drain_low.txt"))
+    drain_high, _, _ = taylor(*read_sweep(folder / "model_m1_drain_high.txt"))
+    _, a2, _ = taylor(*read_sweep(folder / "model_m7.txt"))
+    if g1 <= 0:
+        raise MeasurementError(f"M1 transconductance {g1:g} S is not positive")
+    return volterra.Pair(g1=g1, g2=g2, g3=g3,
+                         y_gs=(cs_high - cs_low) / (2 * step_v),
+                         y_gt=(drain_high - drain_low) / (2 * step_v),
+                         a2=a2)
+
+
+# ============================================================================
+# AC runs
+# ============================================================================
+def network(folder, mode):
+    """Transimpedances to CS and the drain common mode. The channel test
+    current is one ampere on each side, so two in all."""
+    folder = Path(folder)
+
+    def pick(kind, band):
+        _, vectors = read_named(folder / f"model_{kind}_{mode}_{band}.txt")
+        for name in ("source", "drain"):
+            if name not in vectors or not np.iscomplexobj(vectors[name]):
+                raise MeasurementError(f"model_{kind}_{mode}_{band}.txt: no complex {name}")
+        share = 2 if kind == "ch" else 1
+        return vectors["source"][0] / share, vectors["drain"][0] / share
+
+    z_ch_low, t_ch_low = pick("ch", "low")
+    z_ch_high, t_ch_high = pick("ch", "high")
+    z_dr_low, t_dr_low = pick("dr", "low")
+    z_dr_high, t_dr_high = pick("dr", "high")
+    return volterra.Network(z_ch_low, z_ch_high, z_dr_low, z_dr_high,
+                            t_ch_low, t_ch_high, t_dr_low, t_dr_high)
+
+
+def rf_transfers(folder, mode):
+    """Gate drive per EMF, injection coupling ratio, RF current into the TIA
+    per pin voltage, at f_RF."""
+    _, vectors = read_named(Path(folder) / f"model_rf_{mode}.txt")
+    for name in ("gate", "drive", "iquad", "pin"):
+        if name not in vectors:
+            raise MeasurementError(f"model_rf_{mode}.txt: no {name}")
+    gate = vectors["gate"][0]
+    if abs(gate) == 0 or abs(vectors["pin"][0]) == 0:
+        raise MeasurementError(f"model_rf_{mode}.txt: no RF at the gates")
+    return {"gate_gain": gate,
+            "coupling": vectors["drive"][0] / gate,
+            "rf_current_per_pin": vectors["iquad"][0] / vectors["pin"][0]}
+
+
+def tia_transfers(folder):
+    frequency, vectors = read_named(Path(folder) / "model_tia_ac.txt")
+    table = {}
+    for target in TIA_FREQUENCIES:
+        index = np.argmin(abs(frequency - target))
+        if abs(frequency[index] - target) > 1e-6 * target:
+            raise MeasurementError(f"model_tia_ac.txt: no point at {target:g} Hz")
+        table[target] = vectors["zt"][index]
+    impedance = vectors["zin"][np.argmin(abs(frequency - F_TONE1))]
+    return table, impedance
+
+
+def transresistance(folder):
+    """Differential output per ampere of input current difference, at 1 kHz.
+    The test current goes into one input and out of the other, so the
+    difference is twice it."""
+    _, vectors = read_named(Path(folder) / "model_tia_dc.txt")
+    if "zt" not in vectors:
+        raise MeasurementError("model_tia_dc.txt: no zt")
+    return vectors["zt"][0] / 2
+
+
+def operating_point(folder):
+    _, vectors = read_named(Path(folder) / "model_op.txt")
+    names = ("quad_p", "quad_n", "v_tp", "v_tn", "v_cs", "v_gp", "v_jp", "v_iqr", "v_igt", "v_vbg",
+             "v_vbj", "v_bg", "v_tr", "v_out")
+    missing = [name for name in names if name not in vectors]
+    if missing:
+        raise MeasurementError(f"model_op.txt: no {', '.join(missing)}")
+    return {name: float(vectors[name][0]) for name in names}
+
+
+# ============================================================================
+# Two-tone block runs
+# ============================================================================
+def tone_ratios(time, signal):
+    """Fundamentals and the r of each IM3 product of a block's two-tone."""
+    def at(frequency):
+        return spectrum.phasor(time, signal, frequency, START, STOP)
+    tone1, tone2, low, high = at(F_TONE1), at(F_TONE2), at(F_LOW), at(F_HIGH)
+    if abs(tone1) == 0 or abs(tone2) == 0:
+        raise MeasurementError("a fundamental is missing")
+    return {"tone1": tone1, "tone2": tone2,
+            "low":   low * tone2 / tone1 ** 2,
+            "high":  high * tone1 / tone2 ** 2}

@@ -1,0 +1,204 @@
+# -----------------------------------------------------------------------------
+# volterra.py  REAM mixer kernels, IIP3, gain and offset
+# -----------------------------------------------------------------------------
+"""Weakly nonlinear model of the REAM mixer.
+
+The RF pair M1/M2 is taken per device as
+
+    i1 = g1*vg + g2*vg**2 + g3*vg**3 + y_gs*vg*vs + y_gt*vg*vt
+
+with vg its gate, vs the common source node CS and vt the drain side (the
+TIA input, through the held switch), all as small signals. The injection
+pair M7/M8 draws a2*(vj1**2 + vj2**2) out of CS, with vj = +-c*vd/2 and c the
+coupling ratio from the RF gates to the injection gates (small in test mode).
+
+For a differential gate drive vd the pair's own even-order current is
+g2*vd**2/2 made in the channels, and the injection draws a2*c**2*vd**2/2 out
+of CS. The two reach CS through different transimpedances (z_ch for current
+made in the channels, z_dr for current drawn at CS), because the channel
+current also returns through the drains. CS and the drains then carry the
+second-order kernels
+
+    Ks(w) = z_ch(w)*g2/2 + z_dr(w)*a2*cc/2
+    Kt(w) = t_ch(w)*g2/2 + t_dr(w)*a2*cc/2
+
+with cc = |c|**2 at f2 - f1 and c**2 at 2 f_RF. The third-order differential
+current at 2 f1 - f2 is V1**2*conj(V2)*B with
+
+    B = 3*g3/16 + y_gs*(Ks(f2 - f1)/2 + Ks(2 f1)/4) + y_gt*(Kt(f2 - f1)/2 + Kt(2 f1)/4)
+
+(A High IIP2 and IIP3 CMOS Down-Conversion Active Mixer, Section II, for
+the injected interaction term). Each block's third-order term is carried as
+r = P*F2/F1**2, its IM3 phasor P against its fundamentals F1 and F2, which is
+phase-free for a memoryless block and adds over a cascade of weak
+nonlinearities. IIP3 = P_tone - 10*log10(|r|).
+"""
+import math
+from dataclasses import dataclass
+
+# ============================================================================
+# Units and the bench's source
+# ============================================================================
+SOURCE_OHM = 100.0
+
+
+def emf_per_tone(p_tone_dbm):
+    """Differential EMF amplitude of one tone, for its available power into
+    the 100 ohm differential source."""
+    return math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (p_tone_dbm / 10))
+
+
+def intercept_dbm(p_tone_dbm, ratio):
+    if not ratio or not math.isfinite(abs(ratio)):
+        raise ValueError(f"third-order ratio {ratio} has no intercept")
+    return p_tone_dbm - 10 * math.log10(abs(ratio))
+
+
+# ============================================================================
+# Transconductor with injection
+# ============================================================================
+@dataclass
+class Pair:
+    """M1/M2 per device and M7/M8 per device, from DC sweeps in place."""
+    g1:   float
+    g2:   float
+    g3:   float
+    y_gs: float
+    y_gt: float
+    a2:   float
+
+
+@dataclass
+class Network:
+    """Transimpedances to CS (z) and to the drain common mode (t), for current
+    made in the pair's channels (ch) and drawn at CS (dr), at f2 - f1 (low)
+    and 2 f_RF (high), as volts per ampere of total current. Current drawn
+    at CS pulls it down, so z_dr is near -z_ch at the beat."""
+    z_ch_low:  complex
+    z_ch_high: complex
+    z_dr_low:  complex
+    z_dr_high: complex
+    t_ch_low:  complex
+    t_ch_high: complex
+    t_dr_low:  complex
+    t_dr_high: complex
+
+
+def second_order(pair, z_ch, z_dr, cc):
+    return z_ch * pair.g2 / 2 + z_dr * pair.a2 * cc / 2
+
+
+def kernels(pair, network, coupling):
+    """CS and drain kernels at f2 - f1 and 2 f_RF."""
+    beat, double = abs(coupling) ** 2, coupling ** 2
+    return {"source_low":  second_order(pair, network.z_ch_low, network.z_dr_low, beat),
+            "source_high": second_order(pair, network.z_ch_high, network.z_dr_high, double),
+            "drain_low":   second_order(pair, network.t_ch_low, network.t_dr_low, beat),
+            "drain_high":  second_order(pair, network.t_ch_high, network.t_dr_high, double)}
+
+
+def third_order(pair, network, coupling, product="low"):
+    """The bracket B of the differential third-order current. The upper
+    product (2 f2 - f1) sees the beat turned over."""
+    k = kernels(pair, network, coupling)
+    source, drain = k["source_low"], k["drain_low"]
+    if product == "high":
+        source, drain = source.conjugate(), drain.conjugate()
+    elif product != "low":
+        raise ValueError(f"unknown product {product}")
+    return (3 * pair.g3 / 16
+            + pair.y_gs * (source / 2 + k["source_high"] / 4)
+            + pair.y_gt * (drain / 2 + k["drain_high"] / 4))
+
+
+def core_ratio(pair, network, coupling, gate_amplitude, product="low"):
+    """r of the transconductor for a differential gate amplitude per tone."""
+    if pair.g1 <= 0:
+        raise ValueError("transconductance must be positive")
+    return third_order(pair, network, coupling, product) * gate_amplitude ** 2 / pair.g1
+
+
+def injection_ratio(pair, network, coupling):
+    """k_act/k_need: the injection present over the injection that brings B
+    nearest zero. B is linear in the injection strength s (a2*|c|**2 scaled),
+    B(s) = B(0) + s*(B(1) - B(0)), and the best real s is the least-squares one."""
+    bare = third_order(pair, network, 0.0)
+    step = third_order(pair, network, coupling) - bare
+    if abs(step) == 0:
+        raise ValueError("the injection does not reach the third-order term")
+    need = -(bare * step.conjugate()).real / abs(step) ** 2
+    if need == 0:
+        raise ValueError("no injection is needed, so the ratio is undefined")
+    return 1 / need
+
+
+# ============================================================================
+# Cascade
+# ============================================================================
+def follower_factor(transimpedance, product="low"):
+    """What a block's r becomes behind the TIA: T(im3) T(far tone) / T(near tone)^2,
+    with T at 5, 10, 15 and 20 MHz."""
+    t5, t10, t15, t20 = (transimpedance[f] for f in (5e6, 10e6, 15e6, 20e6))
+    if product == "low":
+        return t5 * t15 / t10 ** 2
+    return t20 * t10 / t15 ** 2
+
+
+def chain_ratio(core, quad, tia, follower):
+    return (core + quad) * follower + tia
+
+
+@dataclass
+class Chain:
+    """Everything that IIP3 at one tone level needs."""
+    p_tone_dbm:  float
+    gate_gain:   complex       # differential gate per differential EMF at f_RF
+    coupling:    complex       # injection gate drive per gate drive at f_RF
+    pair:        Pair
+    network:     Network
+    quad_ratio:  dict          # r of the quad alone, by product, at block_dbm
+    tia_ratio:   dict          # r of the TIA alone, by product, at block_dbm
+    transimpedance: dict       # TIA differential transimpedance by frequency
+    block_dbm:   float         # tone level of the quad and TIA block runs
+
+    def scaled(self, ratio):
+        """Block ratios grow as the tone power."""
+        return ratio * 10 ** ((self.p_tone_dbm - self.block_dbm) / 10)
+
+    def gate_amplitude(self):
+        return abs(self.gate_gain) * emf_per_tone(self.p_tone_dbm)
+
+    def ratios(self, product):
+        core = core_ratio(self.pair, self.network, self.coupling, self.gate_amplitude(), product)
+        follower = follower_factor(self.transimpedance, product)
+        quad, tia = self.scaled(self.quad_ratio[product]), self.scaled(self.tia_ratio[product])
+        return {"core":  core * follower,
+                "quad":  quad * follower,
+                "tia":   tia,
+                "chain": chain_ratio(core, quad, tia, follower)}
+
+    def iip3(self):
+        """Chain IIP3 (the lower product) and each part's alone, in dBm."""
+        low, high = self.ratios("low"), self.ratios("high")
+        parts = {}
+        for name in low:
+            # A part with no third-order term at all has no intercept.
+            if name != "chain" and low[name] == 0 and high[name] == 0:
+                parts[name] = math.inf
+                continue
+            parts[name] = min(intercept_dbm(self.p_tone_dbm, low[name]),
+                              intercept_dbm(self.p_tone_dbm, high[name]))
+        return parts
+
+
+# ============================================================================
+# Gain and offset
+# ============================================================================
+def conversion_gain_db(rf_current_per_pin, quad_conversion, transimpedance_if):
+    """IF differential voltage over RF differential pin voltage."""
+    return 20 * math.log10(abs(rf_current_per_pin) * quad_conversion * abs(transimpedance_if))
+
+
+def offset_sigma(contributions):
+    """Output offset sigma from independent (sigma, gain) pairs."""
+    return math.sqrt(sum((sigma * gain) ** 2 for sigma, gain in contributions))

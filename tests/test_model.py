@@ -1,0 +1,183 @@
+# -----------------------------------------------------------------------------
+# test_model.py  Volterra model and its block readers
+# -----------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from meas.rawio import MeasurementError
+from model import blocks, volterra
+
+G1 = 3.5e-3
+
+
+def quiet_network(value=0.0):
+    return volterra.Network(*([complex(value)] * 8))
+
+
+def chain(pair, network, coupling=0.0, gate_gain=1.0, quad=0.0, tia=0.0, flat=True):
+    transimpedance = {f: 1000.0 for f in blocks.TIA_FREQUENCIES}
+    if not flat:
+        transimpedance = {5e6: 1000.0, 10e6: 900.0 - 100j, 15e6: 800.0 - 200j, 20e6: 700.0 - 300j}
+    return volterra.Chain(p_tone_dbm=-27, gate_gain=gate_gain, coupling=coupling, pair=pair,
+                          network=network, quad_ratio={"low": quad, "high": quad},
+                          tia_ratio={"low": tia, "high": tia}, transimpedance=transimpedance,
+                          block_dbm=-27)
+
+
+# ============================================================================
+# Closed forms
+# ============================================================================
+def test_pure_cubic_pair_meets_closed_form():
+    g3 = -5.8e-3
+    pair = volterra.Pair(g1=G1, g2=0.0, g3=g3, y_gs=0.0, y_gt=0.0, a2=0.0)
+    # i1 - i2 = g1 vd + (g3/4) vd^3, so A^2 = (4/3) g1 / (g3/4) at the gates
+    amplitude_squared = 16 / 3 * abs(G1 / g3)
+    expected = 10 * math.log10(amplitude_squared / (8 * 100) / 1e-3)
+    assert chain(pair, quiet_network()).iip3()["chain"] == pytest.approx(expected, abs=0.1)
+
+
+def test_gate_gain_of_two_lowers_iip3_by_6db():
+    pair = volterra.Pair(g1=G1, g2=0.0, g3=-5.8e-3, y_gs=0.0, y_gt=0.0, a2=0.0)
+    unity = chain(pair, quiet_network()).iip3()["chain"]
+    doubled = chain(pair, quiet_network(), gate_gain=2.0).iip3()["chain"]
+    assert unity - doubled == pytest.approx(20 * math.log10(2), abs=0.01)
+
+
+def test_interaction_term_by_hand():
+    pair = volterra.Pair(g1=G1, g2=2.4e-3, g3=-5.8e-3, y_gs=-5.7e-3, y_gt=1.7e-4, a2=1.07e-2)
+    network = volterra.Network(z_ch_low=100 + 5j, z_ch_high=7 - 7j, z_dr_low=-103 + 8j,
+                               z_dr_high=-0.6 + 7.5j, t_ch_low=-20 + 7j, t_ch_high=-0.7 + 7.6j,
+                               t_dr_low=-97 + 86j, t_dr_high=0.46 - 0.07j)
+    c = 0.9 - 0.05j
+    source_low = (100 + 5j) * 2.4e-3 / 2 + (-103 + 8j) * 1.07e-2 * abs(c) ** 2 / 2
+    source_high = (7 - 7j) * 2.4e-3 / 2 + (-0.6 + 7.5j) * 1.07e-2 * c ** 2 / 2
+    drain_low = (-20 + 7j) * 2.4e-3 / 2 + (-97 + 86j) * 1.07e-2 * abs(c) ** 2 / 2
+    drain_high = (-0.7 + 7.6j) * 2.4e-3 / 2 + (0.46 - 0.07j) * 1.07e-2 * c ** 2 / 2
+    expected = (3 * -5.8e-3 / 16 - 5.7e-3 * (source_low / 2 + source_high / 4)
+                + 1.7e-4 * (drain_low / 2 + drain_high / 4))
+    assert volterra.third_order(pair, network, c) == pytest.approx(expected, rel=1e-12)
+
+
+def test_drawn_current_opposes_channel_current():
+    # Equal and opposite transimpedances and a2 |c|^2 = g2 cancel the beat.
+    pair = volterra.Pair(g1=G1, g2=2.4e-3, g3=0.0, y_gs=-5.0e-3, y_gt=0.0, a2=2.4e-3)
+    network = volterra.Network(100, 0, -100, 0, 0, 0, 0, 0)
+    assert abs(volterra.third_order(pair, network, 1.0)) < 1e-15
+    assert abs(volterra.third_order(pair, network, 0.0)) > 1e-4
+
+
+# ============================================================================
+# Injection null
+# ============================================================================
+def test_injection_at_the_null_cancels_the_third_order_term():
+    pair = volterra.Pair(g1=G1, g2=2.4e-3, g3=-5.8e-3, y_gs=-5.7e-3, y_gt=0.0, a2=1.0e-2)
+    network = volterra.Network(100, 0, -100, 0, 0, 0, 0, 0)
+    # B(c) = 3 g3/16 + y_gs (100 g2/2 - 100 a2 c^2/2)/2 = 0
+    bare = 3 * pair.g3 / 16 + pair.y_gs * 100 * pair.g2 / 4
+    c = math.sqrt(bare / (pair.y_gs * 100 * pair.a2 / 4))
+    assert abs(volterra.third_order(pair, network, c)) < 1e-15
+    assert volterra.injection_ratio(pair, network, c) == pytest.approx(1.0, rel=1e-9)
+    assert volterra.injection_ratio(pair, network, c / math.sqrt(2)) == pytest.approx(0.5, rel=1e-9)
+
+
+def test_injection_that_cannot_reach_fails():
+    pair = volterra.Pair(g1=G1, g2=2.4e-3, g3=-5.8e-3, y_gs=-5.7e-3, y_gt=0.0, a2=0.0)
+    with pytest.raises(ValueError):
+        volterra.injection_ratio(pair, quiet_network(), 0.9)
+
+
+# ============================================================================
+# Cascade
+# ============================================================================
+def test_quadrature_parts_add_in_power():
+    pair = volterra.Pair(g1=G1, g2=0.0, g3=-5.8e-3, y_gs=0.0, y_gt=0.0, a2=0.0)
+    alone = chain(pair, quiet_network()).ratios("low")["core"]
+    both = chain(pair, quiet_network(), quad=1j * alone).iip3()
+    assert both["core"] - both["chain"] == pytest.approx(10 * math.log10(math.sqrt(2)), abs=1e-9)
+    opposed = chain(pair, quiet_network(), quad=-0.5 * alone).iip3()
+    assert opposed["chain"] - opposed["core"] == pytest.approx(10 * math.log10(2), abs=1e-9)
+
+
+def test_block_ratios_scale_with_tone_power():
+    pair = volterra.Pair(g1=G1, g2=0.0, g3=-5.8e-3, y_gs=0.0, y_gt=0.0, a2=0.0)
+    model = chain(pair, quiet_network(), quad=1e-3, tia=2e-3)
+    reference = model.iip3()
+    model.p_tone_dbm = -37
+    assert model.iip3()["quad"] == pytest.approx(reference["quad"], abs=1e-9)
+    assert model.iip3()["chain"] == pytest.approx(reference["chain"], abs=1e-9)
+
+
+def test_follower_factor_of_a_flat_tia_is_one():
+    flat = {f: 1000.0 + 200j for f in blocks.TIA_FREQUENCIES}
+    assert volterra.follower_factor(flat, "low") == pytest.approx(1.0)
+    assert volterra.follower_factor(flat, "high") == pytest.approx(1.0)
+
+
+def test_higher_tone_level_lowers_no_intercept_but_zero_ratio_fails():
+    with pytest.raises(ValueError):
+        volterra.intercept_dbm(-27, 0.0)
+
+
+# ============================================================================
+# Block results
+# ============================================================================
+def cubic_tones(a1, a3, amplitude):
+    time = np.linspace(0, 300e-9, 60001)
+    x = amplitude * (np.cos(2 * np.pi * 10e6 * time) + np.cos(2 * np.pi * 15e6 * time))
+    return time, a1 * x + a3 * x ** 3
+
+
+def test_tone_ratio_of_a_cubic():
+    a1, a3, amplitude = 2.0, -0.5, 0.1
+    ratios = blocks.tone_ratios(*cubic_tones(a1, a3, amplitude))
+    # the fundamental carries the cubic's own 9/4 a3 A^3
+    expected = 3 / 4 * a3 * amplitude ** 3 / (a1 * amplitude + 9 / 4 * a3 * amplitude ** 3)
+    assert ratios["low"] == pytest.approx(expected, rel=1e-4)
+    assert ratios["high"] == pytest.approx(expected, rel=1e-4)
+    turned = blocks.tone_ratios(*cubic_tones(a1, -a3, amplitude))
+    assert turned["low"].real > 0 > ratios["low"].real
+
+
+def test_taylor_of_a_known_polynomial():
+    step = np.linspace(-60e-3, 60e-3, 61)
+    current = 6.7e-4 + 3.5e-3 * step + 2.4e-3 * step ** 2 - 5.8e-3 * step ** 3
+    g1, g2, g3 = blocks.taylor(step, current)
+    assert (g1, g2, g3) == pytest.approx((3.5e-3, 2.4e-3, -5.8e-3), rel=1e-6)
+
+
+def test_sweep_off_the_operating_point_fails():
+    step = np.linspace(0, 60e-3, 61)
+    with pytest.raises(MeasurementError):
+        blocks.taylor(step, step)
+
+
+def test_missing_block_result_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        blocks.pair_from_sweeps(tmp_path, 10e-3)
+    with pytest.raises(MeasurementError):
+        blocks.network(tmp_path, "normal")
+
+
+def test_garbled_block_result_fails(tmp_path):
+    (tmp_path / "model_op.txt").write_text(" vdd quad_p vdd quad_n\n 1.8 6.7e-4 1.8 oops\n")
+    with pytest.raises(MeasurementError):
+        blocks.operating_point(tmp_path)
+    (tmp_path / "model_m1.txt").write_text("-0.06 1e-4\n-0.05\n")
+    with pytest.raises(MeasurementError):
+        blocks.read_sweep(tmp_path / "model_m1.txt")
+
+
+def test_named_complex_and_real_columns(tmp_path):
+    path = tmp_path / "model_tia_ac.txt"
+    path.write_text(" frequency zt zt frequency zin zin\n"
+                    " 5e6 -4.7e3 9.6e2 5e6 50 2.4\n"
+                    " 1e7 -4.2e3 1.7e3 1e7 51 4.4\n")
+    scale, vectors = blocks.read_named(path)
+    assert scale[1] == 1e7
+    assert vectors["zt"][1] == complex(-4.2e3, 1.7e3)
+    assert vectors["zin"][0] == complex(50, 2.4)
+    path.write_text(" vdd quad_p vdd quad_n\n 1.8 6.7e-4 1.8 6.6e-4\n")
+    _, vectors = blocks.read_named(path)
+    assert vectors["quad_n"][0] == 6.6e-4
