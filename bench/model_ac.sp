@@ -15,6 +15,16 @@ REAM model block runs: operating point, AC transfers and noise, quad held
 .param ach  = 0
 .param adr  = 0
 .param atia = 0
+.param flo  = 2.4g
+.param fif  = 10meg
+
+* analysis frequencies handed to the control block: the products and tones
+* at the IF, the RF tone, the beat and the sum frequency
+.csparam f_im_low  = {fif - 5meg}
+.csparam f_im_high = {fif + 10meg}
+.csparam f_tone    = {fif}
+.csparam f_rf      = {flo + fif}
+.csparam f_sum     = {2*(flo + fif)}
 
 * KLU gives wrong .noise results.
 .options sparse
@@ -92,20 +102,20 @@ let v_out = v(ifp) - v(ifn)
 wrdata model_op.txt quad_p quad_n v_tp v_tn v_cs v_gp v_jp v_iqr v_igt v_vbg v_vbj v_bg v_tr v_out
 wrdata noise_op.txt quad_p quad_n
 
-* noise, Gm stage at f_LO + 10 MHz and TIA at 10 MHz
+* noise, Gm stage at the RF tone and TIA at the IF
 alterparam ars = 1
 reset
-noise v(quadp, quadn) vrfp lin 1 2.41g 2.41g 1
+noise v(quadp, quadn) vrfp lin 1 $&f_rf $&f_rf 1
 wrdata noise_rf.txt all
 alterparam ars = 0
 alterparam atia = 1
 reset
-noise v(ifp, ifn) itia lin 1 10meg 10meg 1
+noise v(ifp, ifn) itia lin 1 $&f_tone $&f_tone 1
 wrdata noise_if.txt all
 destroy all
 
 * TIA transimpedance and input impedance
-ac lin 4 5meg 20meg
+ac lin 4 $&f_im_low $&f_im_high
 let zt = v(ifp) - v(ifn)
 let zin = (v(tp) - v(tn))/2
 wrdata model_tia_ac.txt zt zin
@@ -119,7 +129,7 @@ alterparam atia = 0
 * RF transfers in both modes
 alterparam ars = 1
 reset
-ac lin 1 2.41g 2.41g
+ac lin 1 $&f_rf $&f_rf
 let gate = v(gp) - v(gn)
 let drive = v(jp) - v(jn)
 let iquad = i(vquadp) - i(vquadn)
@@ -128,7 +138,7 @@ wrdata model_rf_normal.txt gate drive iquad pin
 destroy all
 alterparam inj = 0
 reset
-ac lin 1 2.41g 2.41g
+ac lin 1 $&f_rf $&f_rf
 let gate = v(gp) - v(gn)
 let drive = v(jp) - v(jn)
 let iquad = i(vquadp) - i(vquadn)
@@ -146,7 +156,7 @@ let source = v(cs)
 let drain = (v(tp) + v(tn))/2
 wrdata model_ch_normal_low.txt source drain
 destroy all
-ac lin 1 4.82g 4.82g
+ac lin 1 $&f_sum $&f_sum
 let source = v(cs)
 let drain = (v(tp) + v(tn))/2
 wrdata model_ch_normal_high.txt source drain
@@ -159,7 +169,7 @@ let source = v(cs)
 let drain = (v(tp) + v(tn))/2
 wrdata model_dr_normal_low.txt source drain
 destroy all
-ac lin 1 4.82g 4.82g
+ac lin 1 $&f_sum $&f_sum
 let source = v(cs)
 let drain = (v(tp) + v(tn))/2
 wrdata model_dr_normal_high.txt source drain
@@ -171,7 +181,7 @@ let source = v(cs)
 let drain = (v(tp) + v(tn))/2
 wrdata model_dr_test_low.txt source drain
 destroy all
-ac lin 1 4.82g 4.82g
+ac lin 1 $&f_sum $&f_sum
 let source = v(cs)
 let drain = (v(tp) + v(tn))/2
 wrdata model_dr_test_high.txt source drain
@@ -184,7 +194,7 @@ let source = v(cs)
 let drain = (v(tp) + v(tn))/2
 wrdata model_ch_test_low.txt source drain
 destroy all
-ac lin 1 4.82g 4.82g
+ac lin 1 $&f_sum $&f_sum
 let source = v(cs)
 let drain = (v(tp) + v(tn))/2
 wrdata model_ch_test_high.txt source drain

@@ -22,8 +22,9 @@ REAM model block runs: quad two-tone on a linear pair
 .param gm1   = 3.49m
 .param rin   = 51
 .param flo   = 2.4g
-.param f1    = {flo + 10meg}
-.param f2    = {flo + 15meg}
+.param fif   = 10meg
+.param f1    = {flo + fif}
+.param f2    = {flo + fif + 5meg}
 .param ptone = -27
 .param atone = {sqrt(0.8*pow(10, ptone/10))/2}
 .param alo   = 0.3

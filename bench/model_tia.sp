@@ -12,8 +12,9 @@ REAM model block runs: TIA two-tone on a linear current drive
 * from the model's quad run at the same corner.
 .param vdd   = 1.8
 .param inj   = 1
-.param f1    = 10meg
-.param f2    = 15meg
+.param fif   = 10meg
+.param f1    = {fif}
+.param f2    = {fif + 5meg}
 .param itone = 40u
 .param hold  = 0.3
 .param tmax  = 50p

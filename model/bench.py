@@ -19,6 +19,7 @@ BENCH = ROOT / "bench"
 P_TONE_DBM = -27
 MODES      = {"normal": 1, "test": 0}
 DC_STEP_V  = 10e-3
+BIAS_LINE  = "xbias   vdd 0 igt vbg vbj iqr"
 
 
 # ============================================================================
@@ -60,7 +61,7 @@ def deck_text(template, header, cells, values, inserts=None):
                 line = f".param {name} = {values[name]:.6g}"
                 found.add(name)
         lines.append(line)
-    missing = (set(values) - found) | (set(inserts) - placed)
+    missing = (set(values) - found - overridden) | (set(inserts) - placed)
     if missing:
         raise MeasurementError(f"{template.name}: no parameter or place {', '.join(sorted(missing))}")
     return "\n".join(lines) + "\n"
@@ -83,13 +84,27 @@ def simulate(folder, name, text):
 # ============================================================================
 # Block runs
 # ============================================================================
-def block_runs(folder, header, cells, p_tone_dbm=P_TONE_DBM):
+def scale_injection(text, scale):
+    """A bench current-controlled source adds (scale - 1) times the bias
+    block's IB_INJ at VBJ, as in bench/injection.sp. Records only."""
+    if text.count(BIAS_LINE) != 1:
+        raise MeasurementError("model_ac: bias block instance not found")
+    text = text.replace(BIAS_LINE, BIAS_LINE.replace(" vbj ", " igi "))
+    return text.replace("\n.end\n", f"\nvsense  igi    vbj 0\nfscale  vdd    vbj vsense {scale - 1:.6g}\n.end\n")
+
+
+def block_runs(folder, header, cells, settings):
     """Operating point, AC and noise; DC sweeps at that point; then the quad
     and TIA two-tones at the chain's own levels."""
-    def run(name, values, inserts=None):
-        simulate(folder, name, deck_text(BENCH / f"{name}.sp", header, cells, values, inserts))
+    f_if = settings["f_if"]
 
-    run("model_ac", {})
+    def run(name, values, inserts=None, scale=1.0):
+        text = deck_text(BENCH / f"{name}.sp", header, cells, values, inserts)
+        if scale != 1.0:
+            text = scale_injection(text, scale)
+        simulate(folder, name, text)
+
+    run("model_ac", {"fif": f_if}, scale=settings["ib_scale"])
     point = blocks.operating_point(folder)
     level = (point["v_tp"] + point["v_tn"]) / 2
 
@@ -101,35 +116,45 @@ def block_runs(folder, header, cells, p_tone_dbm=P_TONE_DBM):
         {"* OFFSET_DEVICES": devices, "* OFFSET_PROBES": probes})
     pair = blocks.pair_from_sweeps(folder, DC_STEP_V)
 
-    _, impedance = blocks.tia_transfers(folder)
+    _, impedance = blocks.tia_transfers(folder, f_if)
     bias = {**levels, "idc": point["quad_p"], "gm1": pair.g1, "rin": impedance.real,
-            "ptone": p_tone_dbm}
+            "ptone": settings["p_tone_dbm"], "fif": f_if}
     run("model_quad", bias)
     time, current = blocks.read_transient(folder / "model_quad.txt")
-    quad = blocks.tone_ratios(time, current)
+    quad = blocks.tone_ratios(time, current, f_if)
 
     # Each side carries half the differential current.
-    run("model_tia", {"itone": abs(quad["tone1"]) / 2})
+    run("model_tia", {"itone": abs(quad["tone1"]) / 2, "fif": f_if})
     time, voltage = blocks.read_transient(folder / "model_tia.txt")
-    tia = blocks.tone_ratios(time, voltage)
+    tia = blocks.tone_ratios(time, voltage, f_if)
     return point, pair, quad, tia
 
 
 # ============================================================================
 # Model
 # ============================================================================
-def evaluate(folder, cells, point, pair, quad, tia, temperature, p_tone_dbm=P_TONE_DBM):
-    transimpedance, impedance = blocks.tia_transfers(folder)
-    figures, chains = {}, {}
+def chains(folder, pair, quad, tia, settings, p_tone_dbm=None):
+    """The model in both modes, at the block runs' level or another."""
+    transimpedance, _ = blocks.tia_transfers(folder, settings["f_if"])
+    built = {}
     for mode in MODES:
         rf = blocks.rf_transfers(folder, mode)
-        chains[mode] = volterra.Chain(p_tone_dbm=p_tone_dbm, gate_gain=rf["gate_gain"],
-                                      coupling=rf["coupling"], pair=pair,
-                                      network=blocks.network(folder, mode),
-                                      quad_ratio={"low": quad["low"], "high": quad["high"]},
-                                      tia_ratio={"low": tia["low"], "high": tia["high"]},
-                                      transimpedance=transimpedance, block_dbm=p_tone_dbm)
-    normal, test = chains["normal"].iip3(), chains["test"].iip3()
+        built[mode] = volterra.Chain(p_tone_dbm=settings["p_tone_dbm"] if p_tone_dbm is None else p_tone_dbm,
+                                     gate_gain=rf["gate_gain"],
+                                     coupling=rf["coupling"], pair=pair,
+                                     network=blocks.network(folder, mode),
+                                     quad_ratio={"low": quad["low"], "high": quad["high"]},
+                                     tia_ratio={"low": tia["low"], "high": tia["high"]},
+                                     transimpedance=transimpedance,
+                                     block_dbm=settings["p_tone_dbm"])
+    return built
+
+
+def evaluate(folder, cells, point, pair, quad, tia, temperature, settings):
+    transimpedance, impedance = blocks.tia_transfers(folder, settings["f_if"])
+    figures = {}
+    model = chains(folder, pair, quad, tia, settings)
+    normal, test = model["normal"].iip3(), model["test"].iip3()
 
     figures["iip3_dbm"] = normal["chain"]
     figures["iip3_test_dbm"] = test["chain"]
@@ -138,16 +163,16 @@ def evaluate(folder, cells, point, pair, quad, tia, temperature, p_tone_dbm=P_TO
     figures["iip3_core_test_dbm"] = test["core"]
     figures["iip3_quad_dbm"] = normal["quad"]
     figures["iip3_tia_dbm"] = normal["tia"]
-    figures["k_ratio"] = volterra.injection_ratio(pair, chains["normal"].network, chains["normal"].coupling)
+    figures["k_ratio"] = volterra.injection_ratio(pair, model["normal"].network, model["normal"].coupling)
 
     rf = blocks.rf_transfers(folder, "normal")
-    gate_current = pair.g1 * abs(rf["gate_gain"]) * volterra.emf_per_tone(p_tone_dbm)
+    gate_current = pair.g1 * abs(rf["gate_gain"]) * volterra.emf_per_tone(settings["p_tone_dbm"])
     conversion = abs(quad["tone1"]) / gate_current
     figures["quad_conversion"] = conversion
     # The TIA test current enters one input and leaves the other, so the
     # transimpedance per ampere of differential current is half the AC run's.
     figures["gain_db"] = volterra.conversion_gain_db(rf["rf_current_per_pin"], conversion,
-                                                     transimpedance[blocks.F_TONE1] / 2)
+                                                     transimpedance["tone1"] / 2)
     figures["tia_zin_ohm"] = abs(impedance)
     sigma, _ = offset.output_sigma(cells, offset.read_replicas(folder / "model_offset.txt"),
                                    blocks.transresistance(folder))
@@ -157,6 +182,33 @@ def evaluate(folder, cells, point, pair, quad, tia, temperature, p_tone_dbm=P_TO
         if not math.isfinite(value):
             raise MeasurementError(f"{name} is not finite")
     return figures
+
+
+def number(name, default):
+    text = os.environ.get(name)
+    if text is None:
+        return default
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"{name} is not a number: {text!r}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise MeasurementError(f"{name} must be positive: {text!r}")
+    return value
+
+
+def settings_from_environment():
+    """IF, IB_INJ scale and tone level; a row's `at` or a record sets them."""
+    p_tone = os.environ.get("SIGNOFF_PTONE")
+    try:
+        p_tone_dbm = P_TONE_DBM if p_tone is None else float(p_tone)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_PTONE is not a number: {p_tone!r}") from None
+    settings = {"f_if": number("SIGNOFF_FIF", blocks.F_IF), "ib_scale": number("SIGNOFF_IBSCALE", 1.0),
+                "p_tone_dbm": p_tone_dbm}
+    if settings["f_if"] < 2 * blocks.SPACING or settings["f_if"] % blocks.SPACING:
+        raise MeasurementError(f"IF {settings['f_if']:g} Hz must be a multiple of 5 MHz from 10 MHz up")
+    return settings
 
 
 def environment():
@@ -174,8 +226,9 @@ def environment():
 def main():
     folder, header, cells = environment()
     temperature = noise.corner_temperature()
-    point, pair, quad, tia = block_runs(folder, header, cells)
-    for name, value in evaluate(folder, cells, point, pair, quad, tia, temperature).items():
+    settings = settings_from_environment()
+    point, pair, quad, tia = block_runs(folder, header, cells, settings)
+    for name, value in evaluate(folder, cells, point, pair, quad, tia, temperature, settings).items():
         emit(name, value)
 
 

@@ -15,13 +15,15 @@ from model import volterra
 SWEEP_V    = 60e-3
 FIT_DEGREE = 5
 LEAST_FIT  = 21
-F_TONE1    = 10e6
-F_TONE2    = 15e6
-F_LOW      = 2 * F_TONE1 - F_TONE2
-F_HIGH     = 2 * F_TONE2 - F_TONE1
+F_IF       = 10e6
+SPACING    = 5e6
 START      = 100e-9
 STOP       = 300e-9
-TIA_FREQUENCIES = (5e6, 10e6, 15e6, 20e6)
+
+
+def tones(f_if=F_IF):
+    """IF tones and third-order products by role."""
+    return {"low": f_if - SPACING, "tone1": f_if, "tone2": f_if + SPACING, "high": f_if + 2 * SPACING}
 
 
 # ============================================================================
@@ -160,16 +162,17 @@ def rf_transfers(folder, mode):
             "rf_current_per_pin": vectors["iquad"][0] / vectors["pin"][0]}
 
 
-def tia_transfers(folder):
+def tia_transfers(folder, f_if=F_IF):
+    """TIA transimpedance at the products and tones, and its input
+    impedance per side at the first tone."""
     frequency, vectors = read_named(Path(folder) / "model_tia_ac.txt")
-    table = {}
-    for target in TIA_FREQUENCIES:
+    table, indices = {}, {}
+    for role, target in tones(f_if).items():
         index = np.argmin(abs(frequency - target))
         if abs(frequency[index] - target) > 1e-6 * target:
             raise MeasurementError(f"model_tia_ac.txt: no point at {target:g} Hz")
-        table[target] = vectors["zt"][index]
-    impedance = vectors["zin"][np.argmin(abs(frequency - F_TONE1))]
-    return table, impedance
+        table[role], indices[role] = vectors["zt"][index], index
+    return table, vectors["zin"][indices["tone1"]]
 
 
 def transresistance(folder):
@@ -195,11 +198,13 @@ def operating_point(folder):
 # ============================================================================
 # Two-tone block runs
 # ============================================================================
-def tone_ratios(time, signal):
+def tone_ratios(time, signal, f_if=F_IF):
     """Fundamentals and the r of each IM3 product of a block's two-tone."""
     def at(frequency):
         return spectrum.phasor(time, signal, frequency, START, STOP)
-    tone1, tone2, low, high = at(F_TONE1), at(F_TONE2), at(F_LOW), at(F_HIGH)
+    frequencies = tones(f_if)
+    tone1, tone2 = at(frequencies["tone1"]), at(frequencies["tone2"])
+    low, high = at(frequencies["low"]), at(frequencies["high"])
     if abs(tone1) == 0 or abs(tone2) == 0:
         raise MeasurementError("a fundamental is missing")
     return {"tone1": tone1, "tone2": tone2,

@@ -136,12 +136,13 @@ def injection_ratio(pair, network, coupling):
 # Cascade
 # ============================================================================
 def follower_factor(transimpedance, product="low"):
-    """What a block's r becomes behind the TIA: T(im3) T(far tone) / T(near tone)^2,
-    with T at 5, 10, 15 and 20 MHz."""
-    t5, t10, t15, t20 = (transimpedance[f] for f in (5e6, 10e6, 15e6, 20e6))
+    """What a block's r becomes behind the TIA, T(product) T(far tone) / T(near tone)**2,
+    with T by role: the products low and high and the tones tone1 and tone2."""
     if product == "low":
-        return t5 * t15 / t10 ** 2
-    return t20 * t10 / t15 ** 2
+        return transimpedance["low"] * transimpedance["tone2"] / transimpedance["tone1"] ** 2
+    if product == "high":
+        return transimpedance["high"] * transimpedance["tone1"] / transimpedance["tone2"] ** 2
+    raise ValueError(f"unknown product {product}")
 
 
 def chain_ratio(core, quad, tia, follower):
@@ -158,7 +159,7 @@ class Chain:
     network:     Network
     quad_ratio:  dict          # r of the quad alone, by product, at block_dbm
     tia_ratio:   dict          # r of the TIA alone, by product, at block_dbm
-    transimpedance: dict       # TIA differential transimpedance by frequency
+    transimpedance: dict       # TIA transimpedance at the products and tones
     block_dbm:   float         # tone level of the quad and TIA block runs
 
     def scaled(self, ratio):

@@ -17,9 +17,9 @@ def quiet_network(value=0.0):
 
 
 def chain(pair, network, coupling=0.0, gate_gain=1.0, quad=0.0, tia=0.0, flat=True):
-    transimpedance = {f: 1000.0 for f in blocks.TIA_FREQUENCIES}
+    transimpedance = dict.fromkeys(("low", "tone1", "tone2", "high"), 1000.0)
     if not flat:
-        transimpedance = {5e6: 1000.0, 10e6: 900.0 - 100j, 15e6: 800.0 - 200j, 20e6: 700.0 - 300j}
+        transimpedance = {"low": 1000.0, "tone1": 900.0 - 100j, "tone2": 800.0 - 200j, "high": 700.0 - 300j}
     return volterra.Chain(p_tone_dbm=-27, gate_gain=gate_gain, coupling=coupling, pair=pair,
                           network=network, quad_ratio={"low": quad, "high": quad},
                           tia_ratio={"low": tia, "high": tia}, transimpedance=transimpedance,
@@ -110,12 +110,20 @@ def test_block_ratios_scale_with_tone_power():
 
 
 def test_follower_factor_of_a_flat_tia_is_one():
-    flat = {f: 1000.0 + 200j for f in blocks.TIA_FREQUENCIES}
+    flat = dict.fromkeys(("low", "tone1", "tone2", "high"), 1000.0 + 200j)
     assert volterra.follower_factor(flat, "low") == pytest.approx(1.0)
     assert volterra.follower_factor(flat, "high") == pytest.approx(1.0)
 
 
-def test_higher_tone_level_lowers_no_intercept_but_zero_ratio_fails():
+def test_follower_factor_of_a_tilted_tia():
+    tilted = {"low": 1000.0, "tone1": 900.0 - 100j, "tone2": 800.0 - 200j, "high": 700.0 - 300j}
+    expected = 1000.0 * (800.0 - 200j) / (900.0 - 100j) ** 2
+    assert volterra.follower_factor(tilted, "low") == pytest.approx(expected)
+    with pytest.raises(ValueError):
+        volterra.follower_factor(tilted, "middle")
+
+
+def test_zero_ratio_has_no_intercept():
     with pytest.raises(ValueError):
         volterra.intercept_dbm(-27, 0.0)
 
@@ -123,9 +131,9 @@ def test_higher_tone_level_lowers_no_intercept_but_zero_ratio_fails():
 # ============================================================================
 # Block results
 # ============================================================================
-def cubic_tones(a1, a3, amplitude):
+def cubic_tones(a1, a3, amplitude, f_if=10e6):
     time = np.linspace(0, 300e-9, 60001)
-    x = amplitude * (np.cos(2 * np.pi * 10e6 * time) + np.cos(2 * np.pi * 15e6 * time))
+    x = amplitude * (np.cos(2 * np.pi * f_if * time) + np.cos(2 * np.pi * (f_if + 5e6) * time))
     return time, a1 * x + a3 * x ** 3
 
 
@@ -138,6 +146,8 @@ def test_tone_ratio_of_a_cubic():
     assert ratios["high"] == pytest.approx(expected, rel=1e-4)
     turned = blocks.tone_ratios(*cubic_tones(a1, -a3, amplitude))
     assert turned["low"].real > 0 > ratios["low"].real
+    moved = blocks.tone_ratios(*cubic_tones(a1, a3, amplitude, 30e6), 30e6)
+    assert moved["low"] == pytest.approx(expected, rel=1e-4)
 
 
 def test_taylor_of_a_known_polynomial():
