@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/ream.toml
 
 .PHONY: all conversion gmid signoff test requirements injection-sweep im3-split crossings \
-        linearity-records noise-check stack layout png core-levels clean
+        linearity-records noise-check stack layout png core-levels model-sweeps clean
 
 # conversion figures at tt
 all: conversion
@@ -48,6 +48,10 @@ crossings: requirements
 # two-tone level sweep, half reltol, mismatch with and without the pair
 linearity-records: requirements
 	$(PYTHON) tools/records.py linearity --doc doc/linearity_records.rst
+
+# model against IB_INJ, IF and level, with transistor points
+model-sweeps: requirements layout
+	$(PYTHON) tools/model_sweeps.py --out build/model_sweeps --doc doc/model_sweeps.rst --plots doc/plots
 
 # drain and gate stack of the core at the extreme corners
 stack: requirements layout

@@ -485,3 +485,52 @@ why, and what changed.
           column, so only the three columns of the far island cross the
           lower bus, and the upper quad row has its buses in the exchanged
           order to even out the lengths. The same run now reads 0.70 fF.
+
+5. Model
+========
+
+5.1 Gmin stepping at every point of the DC sweeps
+-------------------------------------------------
+
+:Symptom: The first DC deck of the model took three minutes at tt, and its
+          log held "Dynamic gmin stepping failed" for every sweep point.
+:Cause:   The deck kept ream_bias with its start-up branch and follower
+          loops, and every ``dc`` restarts from an operating point that
+          the bias loops reach only through gmin stepping at reltol 1e-6.
+:Fix:     The DC deck holds VBG, VBJ, IGT and IQR at the levels of the
+          model's operating point in place of ream_bias. The whole model
+          bench now runs in about 40 s per corner
+          (``signoff sim signoff/ream.toml model --corner tt``).
+
+5.2 No quad subcircuit in the extracted core
+--------------------------------------------
+
+:Symptom: The quad two-tone of the model stopped with "unknown subckt
+          ream_quad" in the sign-off run.
+:Cause:   The extracted ream_core is flat, so the netlist that signoff
+          hands to a bench defines ream_core alone.
+:Fix:     The quad deck includes ip/ream_quad.spice wherever the netlist
+          does not define ream_quad. The quad's own third-order term is
+          therefore taken on its schematic, and the model says so.
+
+5.3 Injection that added to the pair's own term
+-----------------------------------------------
+
+:Symptom: The hand-calculation test of the third-order bracket and the
+          null test disagreed with the kernel code on the sign of the
+          injected term.
+:Cause:   The AC run gives z_dr as CS volts per ampere drawn out of CS,
+          which is already negative, and the code subtracted it again.
+:Fix:     The injected term enters as ``+ z_dr*a2*cc/2``; the test
+          ``test_drawn_current_opposes_channel_current`` holds the sign.
+
+5.4 Conversion gain 6 dB high
+-----------------------------
+
+:Symptom: The model read 19.2 dB of conversion gain at tt against about
+          13.5 dB from the conversion bench.
+:Cause:   The TIA test current of the AC run enters one input and leaves
+          the other, so the differential current is twice the source, and
+          the transimpedance was taken per ampere of source.
+:Fix:     The transimpedance per ampere of differential current is half the
+          AC run's; the model now reads 13.16 dB at tt.

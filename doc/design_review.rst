@@ -30,8 +30,7 @@ that will bring the covering run.
        transimpedances to CS.
      - ``make injection-sweep`` (doc/injection_sweep.rst), whose normal-mode
        IIP3 peaks near 17 uA. The bias block gives 19.1 uA at tt. The
-       model's transimpedance run and the three-step comparison are pending
-       with the model.
+       model bench measures both transimpedances (section 5).
    * - R2
      - A switch at the M7/M8 gate bias level has almost no overdrive at
        ss_cold, so normal mode silently turns into test mode.
@@ -39,8 +38,10 @@ that will bring the covering run.
      - Two series capacitors with the switch channel held at VSS by a
        resistor, so the switch gate sees the full supply. M7/M8 keep their
        bias in test mode.
-     - headroom bench prints ``switch_vov_mv`` at every corner. The AC
-       coupling run for the model is pending with the model.
+     - headroom bench prints ``switch_vov_mv`` at every corner. The model
+       bench's AC run from RFP to the M7 gate at every corner gives the
+       coupling ratio it uses (0.89 in normal and 0.048 in test mode at
+       tt).
    * - R3
      - Bias tuned at tt only. A constant-gm bias moves currents by 0.36 to
        2.4 times over the corners, and the worst-corner IIP3 misses +1 dBm.
@@ -51,7 +52,7 @@ that will bring the covering run.
      - startup and headroom benches at every corner. The transistor
        two-tone runs at ss_cold and ff_hot in CI (project row
        ``iip3_corners``), and ``make injection-sweep`` places the null
-       at all three corners. Model row ``iip3`` is pending with the model.
+       at all three corners. Model row ``iip3`` (section 5).
    * - R4
      - The model had no quad or TIA distortion, so its agreement with the
        transistors and the 6 dB improvement could not both hold.
@@ -60,7 +61,7 @@ that will bring the covering run.
        alone must reach +14 dBm input-referred.
      - ``make im3-split`` records the TIA alone (bench/im3_tia.sp) and the
        TIA on a copy of the core current. The model and its goal
-       ``model_error_db`` are pending.
+       ``model_error_db`` (section 5).
    * - R5
      - A fixed quad gate common mode leaves M1/M2 in triode at ss_cold,
        because the quad threshold with body effect is near 0.9 V there.
@@ -138,8 +139,8 @@ with their status in the design.
      - The conversion bench runs both modes and prints their difference.
        The injection sweep runs the two-tone in both modes.
      - project row ``test_mode_gain`` (conversion bench, every corner) and
-       ``make injection-sweep``. The model's coupling run in both modes is
-       pending with the model.
+       ``make injection-sweep``. The model bench's AC run in both modes
+       and its row ``iip3_model_test_mode`` (section 5).
    * - S2
      - The conversion gain row judged the schematic, while the
        specification binds it on the extracted core. Drain parasitics of
@@ -275,3 +276,42 @@ calculation. Each finding is kept below.
      - serious
      - Window of 0.05 V, and the stack written per extreme corner.
      - Project row ``tia_input_level`` and doc/stack.rst.
+
+5. Cases covered by the model
+=============================
+
+The model bench (``model``, model/bench.py) covers four of the cases above.
+Each line names the run that now covers it. The figures are those of
+``signoff sim signoff/ream.toml model --corner tt``, ``--corner ss_cold``
+and ``--corner ff_hot`` on the netlists of this revision, the drawn core
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - No.
+     - Covered by
+   * - R1
+     - The model bench measures both transimpedances to CS (channel-made and
+       CS-drawn current) at f2 - f1 and 2 f_RF at every corner and takes
+       M1's gm-VDS term from DC sweeps in place. At tt the two are
+       100.6 and -103 ohm at 5 MHz. ``make model-sweeps``
+       (doc/model_sweeps.rst) sets the model beside the transistor two-tone
+       at each IB_INJ step of doc/injection_sweep.rst.
+   * - R3
+     - Model row ``iip3`` at every corner, with k_act/k_need printed at
+       each and gated at tt by row ``injection_ratio_typical``. IIP3 reads
+       +8.96, +8.77 and +6.76 dBm (tt, ss_cold, ff_hot), and k_act/k_need
+       0.95, 1.08 and 0.58. The ±10 % window of R3 is missed at ff_hot
+       (stretch row ``injection_ratio``), which stands in signoff/pending.
+   * - R4
+     - The model carries the quad's third-order term (quad two-tone on a
+       linear pair, its schematic) and the TIA's (IF two-tone through the
+       core's output impedance) from block runs at the corner. Goal
+       ``model_error_db`` compares it with the transistors at tt.
+   * - B1
+     - The model prints IIP3 in both modes; row ``iip3_improvement``
+       reads 4.72 dB at tt, short of 6 dB as the transistors are, and
+       goal ``model_test_mode_error_db`` holds the model's test mode
+       within 2 dB of the transistor row ``iip3_test_mode``.
