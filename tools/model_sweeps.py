@@ -96,10 +96,13 @@ def transistor_injection_points():
         if match:
             scale, column = float(match.group(1)), 0
             continue
+        if scale is None or not re.match(r"\s+- ", line) or column >= len(CORNERS):
+            continue
+        # a failed cell keeps its column and gives no point
         match = re.match(r"\s*- ([-0-9.]+) at [0-9.]+ uA\s*$", line)
-        if match and scale is not None:
+        if match:
             points[(CORNERS[column], scale)] = float(match.group(1))
-            column += 1
+        column += 1
     if not points:
         raise SweepError(f"{INJECTION_DOC}: no points")
     return points
