@@ -148,8 +148,8 @@ def network(folder, mode):
 
 
 def rf_transfers(folder, mode):
-    """Gate drive per EMF, injection coupling ratio, RF current into the TIA
-    per pin voltage, at f_RF."""
+    """Gate drive and pin voltage per EMF (the AC run's EMF is 1 V),
+    injection coupling ratio, RF current into the TIA per pin voltage, at f_RF."""
     _, vectors = read_named(Path(folder) / f"model_rf_{mode}.txt")
     for name in ("gate", "drive", "iquad", "pin"):
         if name not in vectors:
@@ -158,6 +158,7 @@ def rf_transfers(folder, mode):
     if abs(gate) == 0 or abs(vectors["pin"][0]) == 0:
         raise MeasurementError(f"model_rf_{mode}.txt: no RF at the gates")
     return {"gate_gain": gate,
+            "pin_gain": vectors["pin"][0],
             "coupling": vectors["drive"][0] / gate,
             "rf_current_per_pin": vectors["iquad"][0] / vectors["pin"][0]}
 
