@@ -48,9 +48,13 @@ def simulate(out, bench_name, corners, at, jobs):
     for name, values in at.items():
         command += ["--at", f"{name}=" + ",".join(f"{value:g}" for value in values)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    text = done.stdout + done.stderr
     (out.parent / f"{out.name}.log").parent.mkdir(parents=True, exist_ok=True)
-    (out.parent / f"{out.name}.log").write_text(done.stdout + done.stderr)
-    return " ".join(command), done.stdout + done.stderr
+    (out.parent / f"{out.name}.log").write_text(text)
+    # A missed row is a result; a sweep that did not run is not.
+    if "SIGNOFF ERROR" in text or not re.search(rf"^{re.escape(bench_name)} \S+", text, re.MULTILINE):
+        raise SweepError(f"{' '.join(command)} ran nothing:\n{text[-2000:]}")
+    return " ".join(command), text
 
 
 def printed(text, bench_name):
