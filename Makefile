@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/ream.toml
 
 .PHONY: all conversion gmid signoff test requirements injection-sweep im3-split crossings \
-        linearity-records noise-check stack layout png core-levels clean
+        linearity-records noise-check stack layout png core-levels plots clean
 
 # conversion figures at tt
 all: conversion
@@ -60,6 +60,10 @@ noise-check:
 	sed 's#^\.include \.\./ip/#.include ../../ip/#' bench/noise_check.sp > build/noise_check/noise_check.sp
 	cd build/noise_check && ngspice -b noise_check.sp > run.log 2>&1
 	grep -E '^(gm1|gate_share|gm_rf|transimpedance) ' build/noise_check/run.log
+
+# loop gains and supply rejection at tt for the datasheet
+plots: requirements layout
+	$(PYTHON) tools/plots.py --out build/plots --doc doc/plots
 
 # ============================================================================
 # Drawn core
