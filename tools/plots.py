@@ -173,7 +173,7 @@ def plot_samples(values, limit, run, path):
     axis.set_ylabel("supply rejection, input-referred (dB)")
     axis.legend(fontsize=8, loc="lower right")
     axis.grid(True, axis="y", linewidth=0.3)
-    axis.set_title(f"Rejection of a 1 MHz, 10 mV VDD tone, {CORNER}\n{run}", fontsize=9)
+    axis.set_title(f"Rejection of a 1 MHz VDD tone of 10 mV peak, {CORNER}\n{run}", fontsize=9)
     figure.tight_layout()
     figure.savefig(path, dpi=90, metadata={"Software": None})
     plt.close(figure)
