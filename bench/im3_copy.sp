@@ -59,7 +59,7 @@ vtn    tn     0  {vtia}
 * draws from its source, DC included, so the bleeders see their usual load.
 fcp    inp    0  vtp -1
 fcn    inn    0  vtn -1
-xtia   inp inn ifp ifn ifp ifn cm cm ion iop icm ibl ivc vdd 0 ream_tia
+xtia   inp inn ifp ifn ifp ifn cm cm ion iop icm ibl ivc vdd 0 bg bg tr tr ream_tia
 
 cifp   ifp    0  1p
 cifn   ifn    0  1p
