@@ -144,3 +144,60 @@ def test_injection_bias_forced():
     assert "iinj   vdd vbj 12.500u" in forced
     with pytest.raises(tool.SplitError):
         tool.force_injection_bias("no bias here\n", 12.5, "core")
+
+
+# ============================================================================
+# Budget
+# ============================================================================
+def figure(value):
+    return {"iip3_dbm": value, "iip3_low_dbm": value, "iip3_high_dbm": value + 1}
+
+
+def split_results(core=15.0, tia=17.0, normal=10.0, test=3.0):
+    results = {(part, mode): figure(0.0) for part in tool.PARTS for mode in tool.MODES}
+    results[("core", "normal")] = figure(core)
+    results[("tia", "normal")] = figure(tia)
+    results[("chain", "normal")] = figure(normal)
+    results[("chain", "test")] = figure(test)
+    return results
+
+
+def test_budget_met():
+    rows = tool.budget_rows(split_results())
+    assert [row[3] for row in rows] == ["met"] * 4
+    assert rows[3][2] == "7.00"
+
+
+def test_budget_missed():
+    rows = tool.budget_rows(split_results(core=10.4, tia=15.0, normal=8.7, test=4.1))
+    assert [row[3] for row in rows] == ["missed by 3.60 dB", "missed by 1.00 dB",
+                                        "missed by 0.30 dB", "missed by 1.40 dB"]
+
+
+def test_improvement_sign():
+    # test mode above normal mode is a negative improvement
+    rows = tool.budget_rows(split_results(normal=9.5, test=12.0))
+    assert rows[2][3] == "met"
+    assert rows[3][2] == "-2.50"
+    assert rows[3][3] == "missed by 8.50 dB"
+
+
+def test_failed_part_is_not_met():
+    results = split_results()
+    results[("chain", "test")] = tool.SplitError("ngspice failed")
+    results[("tia", "normal")] = tool.SplitError("ngspice failed")
+    rows = tool.budget_rows(results)
+    assert [row[3] for row in rows] == ["met", "failed", "met", "failed"]
+
+
+def test_doc_names_command_and_netlists(tmp_path):
+    path = tmp_path / "im3_split.rst"
+    swing = {"tone1_diff_v": 0.009, "tone2_diff_v": 0.0095}
+    results = split_results()
+    for mode in tool.MODES:
+        results[("chain", mode)] = {**results[("chain", mode)], **swing}
+    tool.write_doc(path, LEVELS, results, "python3 tools/im3_split.py --out build/im3_split")
+    text = path.read_text()
+    assert "``python3 tools/im3_split.py --out build/im3_split``" in text
+    assert "schematic netlists of ip/" in text
+    assert "   * - Core alone, normal mode\n     - at least +14 dBm\n     - +15.00\n     - met" in text

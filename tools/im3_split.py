@@ -6,6 +6,7 @@ import argparse
 import concurrent.futures
 import os
 import re
+import shlex
 import subprocess
 import sys
 from pathlib import Path
@@ -31,6 +32,13 @@ PARTS = {
     "tia":   ("bench/im3_tia.sp",  "TIA alone, linear two-tone current through the core's output impedance"),
     "chain": ("bench/twotone.sp",  "Whole chain (twotone bench)"),
 }
+
+
+# linearity budget at tt (architecture section 4), in dBm and dB
+BUDGET_CORE        = 14.0
+BUDGET_TIA         = 16.0
+BUDGET_CHAIN       = 9.0
+BUDGET_IMPROVEMENT = 6.0
 
 
 class SplitError(RuntimeError):
@@ -217,7 +225,37 @@ def cell(result, key="iip3_dbm"):
     return f"{result[key]:.2f}"
 
 
-def write_doc(path, levels, results):
+def verdict(value, floor):
+    return "met" if value >= floor else f"missed by {floor - value:.2f} dB"
+
+
+def budget_rows(results):
+    """Budget item, limit, figure and verdict. A part that failed to run
+    is reported as failed, never as met."""
+    rows = []
+
+    def single(item, key, floor, unit="dBm"):
+        result = results[key]
+        if isinstance(result, Exception):
+            rows.append((item, f"at least {floor:+.0f} {unit}", "failed to run", "failed"))
+        else:
+            rows.append((item, f"at least {floor:+.0f} {unit}", f"{result['iip3_dbm']:+.2f}",
+                         verdict(result["iip3_dbm"], floor)))
+
+    single("Core alone, normal mode", ("core", "normal"), BUDGET_CORE)
+    single("TIA alone, normal mode", ("tia", "normal"), BUDGET_TIA)
+    single("Whole chain, normal mode", ("chain", "normal"), BUDGET_CHAIN)
+    normal, test = results[("chain", "normal")], results[("chain", "test")]
+    item, limit = "Whole chain, normal above test mode", f"at least {BUDGET_IMPROVEMENT:.0f} dB"
+    if isinstance(normal, Exception) or isinstance(test, Exception):
+        rows.append((item, limit, "failed to run", "failed"))
+    else:
+        gain = normal["iip3_dbm"] - test["iip3_dbm"]
+        rows.append((item, limit, f"{gain:.2f}", verdict(gain, BUDGET_IMPROVEMENT)))
+    return rows
+
+
+def write_doc(path, levels, results, command):
     lines = [
         "=================================",
         "REAM IM3 split",
@@ -235,6 +273,10 @@ def write_doc(path, levels, results):
         "The quad-alone deck replaces M1/M2 by their DC current",
         f"({1e3 * levels['idc']:.3f} mA) and a linear transconductance ({1e3 * levels['gm1']:.2f} mS)",
         f"from the same operating point, with CS held at {levels['vcs']:.3f} V.",
+        "",
+        f"The record was made by ``{command}`` (make im3-split). Every deck",
+        "includes the schematic netlists of ip/, so the core is simulated as",
+        "a schematic with its estimated wire loads, not as the extracted layout.",
         "",
         "The table lists the intercepts in dBm.",
         "",
@@ -271,6 +313,12 @@ def write_doc(path, levels, results):
             for tone in ("tone1", "tone2"):
                 lines.append("     - " + (cell(result) if isinstance(result, Exception)
                                           else f"{scale * result[f'{tone}_diff_v']:.2f}"))
+
+    lines += ["", "The linearity budget of the architecture at tt is compared below.", "",
+              ".. list-table::", "   :header-rows: 1", "",
+              "   * - Item", "     - Budget", "     - Figure", "     - Verdict"]
+    for item, limit, figure, outcome_text in budget_rows(results):
+        lines += [f"   * - {item}", f"     - {limit}", f"     - {figure}", f"     - {outcome_text}"]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -306,7 +354,7 @@ def main():
         else:
             print(f"{part} {mode}: iip3 {result['iip3_dbm']:.2f} dBm")
     if set(args.parts) == set(PARTS):
-        write_doc(Path(args.doc), levels, results)
+        write_doc(Path(args.doc), levels, results, shlex.join(["python3", *sys.argv]))
     else:
         print("partial run, so the record is not written")
     return 1 if failed else 0
