@@ -9,13 +9,12 @@ REAM TIA two-tone IIP3 with a linear current drive
 * Settings
 * ============================================================================
 * gconv is the IF current per side at the TIA inputs per volt of differential
-* RF source EMF, both as amplitudes. It was taken from a transient of the
-* mixer at tt with the TIA replaced by DC sources at VCM (0.962 V), the LO
-* running and a -40 dBm tone at f_LO + 10 MHz: 9.00 uA per side for 8.94 mV
-* of EMF, 1.006 mS.
+* RF source EMF, both as amplitudes. tools/im3_split.py sets it from the
+* core-alone run of the same mode. The default is that run's normal-mode
+* figure at tt (1.076 mS).
 .param vdd   = 1.8
 .param inj   = 1
-.param gconv = 1.006m
+.param gconv = 1.076m
 .param f1    = 10meg
 .param f2    = 15meg
 .param ptone = -27

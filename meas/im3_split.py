@@ -1,6 +1,7 @@
 # -----------------------------------------------------------------------------
 # im3_split.py  IIP3 of one part of the chain, TIA input swing
 # -----------------------------------------------------------------------------
+import math
 import sys
 
 from meas import spectrum, twotone
@@ -33,6 +34,15 @@ def tone_swing(folder, runs=SWING_RUNS):
                       for time, diff in pair]
         swing[f"{label}_diff_v"] = sum(amplitudes) / len(amplitudes)
     return swing
+
+
+def conversion(folder, level_dbm):
+    """IF current amplitude per side per volt of differential source EMF,
+    the mean of both tones over the pair, from a deck that saves the
+    output currents. The source is 100 ohm differential."""
+    swing = tone_swing(folder, twotone.RUNS)
+    emf = math.sqrt(0.8 * 10 ** (level_dbm / 10))
+    return (swing["tone1_diff_v"] + swing["tone2_diff_v"]) / 4 / emf
 
 
 def measure(folder, swing=False):

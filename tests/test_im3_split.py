@@ -155,7 +155,9 @@ def figure(value):
 
 def split_results(core=15.0, tia=17.0, normal=10.0, test=3.0):
     results = {(part, mode): figure(0.0) for part in tool.PARTS for mode in tool.MODES}
-    results[("core", "normal")] = figure(core)
+    for mode in tool.MODES:
+        results[("core", mode)]["gconv"] = 1.05e-3
+    results[("core", "normal")] = {**figure(core), "gconv": 1.076e-3}
     results[("tia", "normal")] = figure(tia)
     results[("chain", "normal")] = figure(normal)
     results[("chain", "test")] = figure(test)
@@ -201,3 +203,43 @@ def test_doc_names_command_and_netlists(tmp_path):
     assert "``python3 tools/im3_split.py --out build/im3_split``" in text
     assert "schematic netlists of ip/" in text
     assert "   * - Core alone, normal mode\n     - at least +14 dBm\n     - +15.00\n     - met" in text
+    assert "normal mode 1.076 mS, test mode 1.050 mS" in text
+
+
+def test_conversion_of_known_current(tmp_path):
+    # 43 uA per side for each tone at -27 dBm, whose EMF is 39.95 mV
+    write_pair(tmp_path, 2e-7, 5e-8, tone1=86e-6, tone2=86e-6)
+    assert im3_split.conversion(tmp_path, -27) == pytest.approx(43e-6 / 0.039953, rel=1e-3)
+    assert im3_split.conversion(tmp_path, -21) == pytest.approx(43e-6 / 0.079716, rel=1e-3)
+
+
+def test_conversion_missing_run_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        im3_split.conversion(tmp_path, -27)
+
+
+class Done:
+    def __init__(self, value=None, error=None):
+        self.value, self.error = value, error
+
+    def result(self):
+        if self.error:
+            raise self.error
+        return self.value
+
+
+def test_tia_takes_core_conversion(monkeypatch):
+    seen = {}
+    monkeypatch.setattr(tool, "run_part", lambda out, part, mode, levels: seen.update(levels) or {"part": part})
+    tool.run_tia(None, "test", LEVELS, Done({"gconv": 1.08e-3}))
+    assert seen["gconv"] == 1.08e-3
+    text = tool.deck_text("tia", "test", seen)
+    assert ".param gconv = 0.00108" in text
+
+
+@pytest.mark.parametrize("core", [Done(error=tool.SplitError("ngspice failed")),
+                                  Done({"gconv": 1.08e-6}), Done({"gconv": 0.2})])
+def test_tia_without_core_level_fails(monkeypatch, core):
+    monkeypatch.setattr(tool, "run_part", lambda *args: pytest.fail("ran without a drive level"))
+    with pytest.raises(tool.SplitError):
+        tool.run_tia(None, "normal", LEVELS, core)

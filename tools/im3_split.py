@@ -20,6 +20,7 @@ PDK_ROOT  = os.environ.get("PDK_ROOT", "/opt/pdk")
 LIBRARY   = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
 SPICEINIT = "set ngbehavior=hsa\n"
 CORNER    = "tt"
+TONE_DBM  = -27
 TIMEOUT_S = 3600
 
 MODES = {"normal": 1, "test": 0}
@@ -195,7 +196,21 @@ def run_part(out, part, mode, levels, injection_ua=None):
         text = force_injection_bias(re.sub(r"^\.end\s*$", "", text, flags=re.M), injection_ua, PARTS[part][0])
         folder = out / f"{part}_{mode}_ib{injection_ua:g}u"
     run(folder, Path(PARTS[part][0]).name, text)
-    return im3_split.measure(folder, swing=(part == "chain"))
+    figures = im3_split.measure(folder, swing=(part == "chain"))
+    if part == "core":
+        figures["gconv"] = im3_split.conversion(folder, TONE_DBM)
+    return figures
+
+
+def run_tia(out, mode, levels, core):
+    """TIA alone, driven at the conversion transconductance that the core
+    alone gave in the same mode."""
+    result = outcome(core)
+    if isinstance(result, Exception):
+        raise SplitError(f"the core-alone run in {mode} mode failed, so the TIA has no drive level")
+    if not 2e-4 < result["gconv"] < 5e-3:
+        raise SplitError(f"conversion transconductance {result['gconv']:g} S is outside 0.2 to 5 mS")
+    return run_part(out, "tia", mode, {**levels, "gconv": result["gconv"]})
 
 
 def sweep(out, levels, currents, jobs):
@@ -255,6 +270,15 @@ def budget_rows(results):
     return rows
 
 
+def conversion_text(results):
+    words = []
+    for mode in MODES:
+        result = results[("core", mode)]
+        words.append(f"{mode} mode " + ("failed" if isinstance(result, Exception)
+                                          else f"{1e3 * result['gconv']:.3f} mS"))
+    return ", ".join(words)
+
+
 def write_doc(path, levels, results, command):
     lines = [
         "=================================",
@@ -273,6 +297,10 @@ def write_doc(path, levels, results, command):
         "The quad-alone deck replaces M1/M2 by their DC current",
         f"({1e3 * levels['idc']:.3f} mA) and a linear transconductance ({1e3 * levels['gm1']:.2f} mS)",
         f"from the same operating point, with CS held at {levels['vcs']:.3f} V.",
+        "The TIA-alone deck drives the TIA inputs with two linear tone currents",
+        "of the conversion transconductance of the core-alone run in the same",
+        f"mode ({conversion_text(results)}, IF current per side per volt of",
+        "differential source EMF), so its IIP3 is referred to the RF input.",
         "",
         f"The record was made by ``{command}`` (make im3-split). Every deck",
         "includes the schematic netlists of ip/, so the core is simulated as",
@@ -339,11 +367,19 @@ def main():
     print("operating point: " + ", ".join(f"{name} {value:.4g}" for name, value in levels.items()))
     if args.ib_inj:
         return sweep(out, levels, args.ib_inj, args.jobs)
+    if "tia" in args.parts and "core" not in args.parts:
+        parser.error("the tia part takes its drive level from the core part")
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        # longest runs first
+        # Longest runs first. The TIA runs are queued last, so the core runs
+        # that they wait for have already started when a worker takes them.
         order = sorted(args.parts, key=["chain", "copy", "core", "quad", "tia"].index)
-        futures = {(part, mode): pool.submit(run_part, out, part, mode, levels)
-                   for part in order for mode in MODES}
+        futures = {}
+        for part in order:
+            for mode in MODES:
+                if part == "tia":
+                    futures[(part, mode)] = pool.submit(run_tia, out, mode, levels, futures[("core", mode)])
+                else:
+                    futures[(part, mode)] = pool.submit(run_part, out, part, mode, levels)
         results = {(part, mode): outcome(futures[(part, mode)]) for part in args.parts for mode in MODES}
 
     failed = 0
