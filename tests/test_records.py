@@ -101,11 +101,12 @@ def products_at(level, iip3):
 
 
 def linearity_record(half, nominal=8.0, pair=None):
-    sweep = [(level, nominal, products_at(level, nominal)) for level in records.LEVELS]
+    sweep = [(level, 8.0, products_at(level, 8.0)) for level in records.LEVELS]
     return {"sweep": {"command": "signoff sim sweep", "netlists": "Extracted netlists", "sweep": sweep},
             "half": {"command": "signoff sim half", "netlists": "Extracted netlists", "iip3": half},
             "pair": pair or {"command": "signoff sim pair", "netlists": "Extracted netlists",
-                             "pair": [("tt_inj_1.0", 8.0, 6.5), ("tt_inj_1.0_sample_1", 7.6, 5.9)]}}
+                             "pair": [("tt_inj_1.0", nominal, 6.5), ("tt_inj_1.0_sample_1", 7.6, 5.9),
+                                      ("tt_inj_1.0_sample_2", 8.4, 6.1)]}}
 
 
 def test_linearity_met(tmp_path):
@@ -121,6 +122,23 @@ def test_linearity_met(tmp_path):
 def test_reltol_change_either_sign_misses(tmp_path, half, nominal):
     verdicts = records.write_linearity(tmp_path / "doc.rst", linearity_record(half, nominal), "x")
     assert verdicts[2][1].startswith("missed")
+
+
+def test_half_reltol_needs_plain_run(tmp_path):
+    record = linearity_record(8.1)
+    record["pair"]["pair"] = record["pair"]["pair"][1:]
+    verdicts = records.write_linearity(tmp_path / "doc.rst", record, "x")
+    assert verdicts[2] == ("Half reltol, IIP3 change", "failed")
+
+
+def test_sweep_deck_follows_twotone():
+    # The sweep deck may differ from the twotone bench only in its title,
+    # banner and the spelling of the tone amplitude.
+    def body(name):
+        lines = (records.ROOT / name).read_text().splitlines()[4:]
+        return [line.replace(" ", "") for line in lines if not line.startswith("*")]
+    assert body("bench/twotone.sp") == body(records.SWEEP_DECK)
+    assert ".param atone = {sqrt(0.8*pow(10,ptone/10))/2}" in (records.ROOT / records.SWEEP_DECK).read_text()
 
 
 def test_failed_record_stays_in_doc(tmp_path):

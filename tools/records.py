@@ -21,15 +21,17 @@ sys.path.insert(0, str(ROOT))
 from meas import spectrum, twotone  # noqa: E402
 from meas.rawio import MeasurementError, read_wrdata  # noqa: E402
 
-CONFIG    = "records/records.toml"
-CROSSINGS = ["ff_hot_lowv", "ss_rc_low", "ff_rc_high", "ss_cold_highv"]
-BENCHES   = ["startup", "loops", "headroom", "conversion"]
-LEVELS    = [-36, -33, -30, -27, -24, -21, -18]
-HALF_TOL  = "5e-6"
-SLOPE     = 3.0
-SLOPE_TOL = 0.1
-RELTOL_DB = 0.2
-MAX_JOBS  = 3
+CONFIG     = "records/records.toml"
+CROSSINGS  = ["ff_hot_lowv", "ss_rc_low", "ff_rc_high", "ss_cold_highv"]
+BENCHES    = ["startup", "loops", "headroom", "conversion"]
+LEVELS     = [-36, -33, -30, -27, -24, -21, -18]
+SWEEP      = "twotone_levels"
+SWEEP_DECK = "bench/im3_levels.sp"
+HALF_TOL   = "5e-6"
+SLOPE      = 3.0
+SLOPE_TOL  = 0.1
+RELTOL_DB  = 0.2
+MAX_JOBS   = 3
 
 CROSSING_TEXT = {
     "ff_hot_lowv":   "ff, 1.7 V, 85 C, passives typical",
@@ -211,10 +213,9 @@ def guarded(step):
 
 def level_sweep(jobs):
     out = ROOT / "build" / "records" / "level_sweep"
-    command, text = simulate(out, ["twotone"], "tt",
-                             ["--samples", "0", "--at", "inj=1",
-                              "--at", "ptone=" + ",".join(str(level) for level in LEVELS)], jobs)
-    folders = run_folders(out, "twotone")
+    command, text = simulate(out, [SWEEP], "tt",
+                             ["--samples", "0", "--at", "ptone=" + ",".join(str(level) for level in LEVELS)], jobs)
+    folders = run_folders(out, SWEEP)
     sweep = []
     for level in LEVELS:
         matches = [folder for folder in folders if re.search(rf"ptone_{level}(\.0)?$", folder.name)]
@@ -271,6 +272,14 @@ def linearity(jobs):
         return {"sweep": sweep.result(), "half": half, "pair": pair}
 
 
+def plain_run(pair):
+    """IIP3 of the mismatch record's run without a sample, or None."""
+    if "error" in pair:
+        return None
+    plain = [paired for name, paired, _ in pair["pair"] if "sample" not in name]
+    return plain[0] if len(plain) == 1 else None
+
+
 def slope_verdict(value):
     deviation = value - SLOPE
     return "met" if abs(deviation) <= SLOPE_TOL else f"missed, {deviation:+.2f} from {SLOPE:.0f}"
@@ -296,6 +305,8 @@ def write_linearity(doc, record, command):
         high = slope(inputs, [values["high"] for _, _, values in rows])
         fundamental = slope(inputs, [values["tone1"] for _, _, values in rows])
         lines += [f"The sweep ran as ``{sweep['command']}``. Netlists: {sweep['netlists']}.",
+                  f"Its deck ({SWEEP_DECK}) is bench/twotone.sp with the tone amplitude",
+                  "written without spaces, so that signoff sim accepts a sweep of ptone.",
                   "Output levels are dB of the differential output amplitude in volts.", "",
                   ".. list-table::", "   :header-rows: 1", "",
                   "   * - Tone level (dBm)", "     - IIP3 (dBm)", "     - Tone 1 (dBV)",
@@ -309,21 +320,21 @@ def write_linearity(doc, record, command):
         verdicts.append(("Level sweep, slope of 2f1 - f2", slope_verdict(low)))
         verdicts.append(("Level sweep, slope of 2f2 - f1", slope_verdict(high)))
 
-    half = record["half"]
-    nominal = None if "error" in sweep else dict((level, iip3) for level, iip3, _ in sweep["sweep"]).get(-27)
+    half, pair = record["half"], record["pair"]
+    nominal = plain_run(pair)
     lines += ["2. Half the relative tolerance", "==============================", ""]
     if "error" in half or nominal is None:
-        lines += [f"The half-reltol record failed: {half.get('error', 'the level sweep has no -27 dBm run')}", ""]
+        lines += [f"The half-reltol record failed: {half.get('error', 'the mismatch record has no run without a sample')}", ""]
         verdicts.append(("Half reltol, IIP3 change", "failed"))
     else:
         change = half["iip3"] - nominal
         lines += [f"The bench at reltol {HALF_TOL} (``{half['command']}``) gives",
                   f"{half['iip3']:.2f} dBm against {nominal:.2f} dBm at the bench's 1e-5 in the",
-                  f"level sweep, a difference of {change:+.2f} dB. Netlists: {half['netlists']}.", ""]
+                  f"run without mismatch of section 3, a difference of {change:+.2f} dB.",
+                  f"Netlists: {half['netlists']}.", ""]
         verdicts.append(("Half reltol, IIP3 change", "met" if abs(change) <= RELTOL_DB
                          else f"missed, {change:+.2f} dB against {RELTOL_DB} dB"))
 
-    pair = record["pair"]
     lines += ["3. Mismatch and the phase pair", "==============================", ""]
     if "error" in pair:
         lines += [f"The mismatch record failed: {pair['error']}", ""]
