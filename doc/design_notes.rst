@@ -135,6 +135,61 @@ why, and what changed.
           device when no netlist is there. The same run reads 12.80 dB
           (``signoff sim signoff/ream.toml noise --corner tt``).
 
+1.11 Copy-driven TIA deck behind the TIA's ports
+------------------------------------------------
+
+:Symptom: bench/im3_copy.sp instantiated ream_tia with 15 nodes, while the
+          subcircuit has 19 since the bleeder gate and trim ports (BGO, BGI,
+          TRO, TRI) were brought out. This was found by comparing the deck
+          with ip/ream_tia.spice before make im3-split was run.
+:Cause:   The split decks are not run in CI, so the port change reached
+          only the decks that signoff runs.
+:Fix:     The deck closes the ports as ream does (``BG BG TR TR``).
+
+1.12 TIA-alone drive from an old core
+-------------------------------------
+
+:Symptom: bench/im3_tia.sp drove the TIA at a fixed conversion
+          transconductance of 1.006 mS per side. The core-alone run of
+          make im3-split on the final schematics gives 1.076 mS in normal
+          mode and 1.080 mS in test mode, so the TIA-alone IIP3 read about
+          0.6 dB high.
+:Cause:   The constant was taken from a transient of the core before the
+          headroom rebuild.
+:Fix:     tools/im3_split.py measures the conversion transconductance in
+          the core-alone run (IF tone current per side over the source EMF)
+          and drives the TIA-alone run of the same mode with it. The TIA
+          alone then reads +17.83 dBm at tt (make im3-split).
+
+1.13 Records read a missed row as a failed run
+----------------------------------------------
+
+:Symptom: tools/records.py dropped every figure of a crossing when one row
+          missed there, ran four simulations at once, and its level sweep
+          asked for 28 twotone runs where 7 were meant.
+:Cause:   signoff sim exits with 1 for a missed row as well as for a failed
+          run. Without ``--samples 0`` the two-sample mismatch row of
+          records/records.toml ran at every level, and the test-mode row
+          ran at every level too.
+:Fix:     A run is finished when signoff sim prints its closing
+          ``Not a sign-off.`` line. Failed runs and missed rows are listed
+          apart in the record. The sweep and the half-reltol run take
+          ``--samples 0`` and run normal mode only, and at most three
+          simulations run at once.
+
+1.14 Level sweep refused by signoff
+-----------------------------------
+
+:Symptom: ``signoff sim records/records.toml twotone --at ptone=-36,...``
+          stopped with "the deck of bench twotone never uses {ptone}".
+:Cause:   signoff sim reads the expression after an equals sign only up to
+          the first space, and bench/twotone.sp writes
+          ``{sqrt(0.8*pow(10, ptone/10))/2}``.
+:Fix:     The sweep runs bench/im3_levels.sp, the twotone deck with that
+          expression written without spaces, as bench twotone_levels of
+          records/records.toml. A test holds the two decks equal apart from
+          spaces and comments.
+
 2. Transconductor and quad
 ==========================
 
