@@ -24,6 +24,15 @@ def test_figures_from_logs(tmp_path):
     assert records.figures(tmp_path) == {"settle_us": 0.05, "gain_db": 13.3, "power_mw": -6.75}
 
 
+def test_command_bench_figures(tmp_path):
+    run = tmp_path / "spec" / "headroom" / "ss_rc_low"
+    run.mkdir(parents=True)
+    (run / "cells.spice").write_text("* netlist\n")
+    (run / "command.log").write_text("margin_mv = 61.5\n")
+    assert records.run_folders(tmp_path, "headroom") == [run]
+    assert records.figures(run) == {"margin_mv": 61.5}
+
+
 def test_garbled_figure_is_not_read(tmp_path):
     (tmp_path / "post.log").write_text("gain_db = 1x3\n")
     assert "gain_db" not in records.figures(tmp_path)

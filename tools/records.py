@@ -71,7 +71,7 @@ def netlists_of(text):
 def figures(folder):
     """'name = value' lines that the deck and its post script printed."""
     values = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = folder / log
         if not path.exists():
             continue
@@ -86,7 +86,9 @@ def figures(folder):
 
 
 def run_folders(out, bench):
-    folders = sorted(path.parent for path in (out / "spec" / bench).glob("*/run.sp"))
+    """Every run folder of the bench. signoff writes cells.spice into each,
+    for a deck and for a command bench alike."""
+    folders = sorted(path.parent for path in (out / "spec" / bench).glob("*/cells.spice"))
     if not folders:
         raise MeasurementError(f"no runs of {bench} under {out}")
     return folders
