@@ -467,6 +467,22 @@ why, and what changed.
 :Fix:     An error pair of 1 x 2 um on a 1.25 uA tail and 9.8 pF at TRO.
           The loop crosses over near 0.3 MHz and keeps 60 deg at ss_cold.
 
+3.13 Input impedance and power at the crossings
+-----------------------------------------------
+
+:Symptom: At the crossings of make crossings (doc/crossings.rst) the TIA
+          input impedance per side at 20 MHz with the quad held read
+          70.6 ohm at ff_hot_lowv and 80.3 ohm at ff_rc_high, against at
+          most 60 ohm. Power read 12.38 mW at ss_rc_low, against at most
+          12 mW.
+:Cause:   The bias reference is a threshold over a poly resistor, so every
+          mirrored current follows the resistor corner. The OTA tail falls
+          to 2.29 mA at ff_hot_lowv and 1.98 mA at ff_rc_high, under the
+          2.3 to 2.8 mA that 60 ohm needs, and rises to 3.78 mA at
+          ss_rc_low, where the threshold is highest and the resistor low.
+:Fix:     None in this pass, since the design is frozen. Both cases are
+          listed in doc/crossings.rst for the TIA and bias owners.
+
 4. Core layout
 ==============
 
