@@ -475,13 +475,15 @@ why, and what changed.
           70.6 ohm at ff_hot_lowv and 80.3 ohm at ff_rc_high, against at
           most 60 ohm. Power read 12.38 mW at ss_rc_low, against at most
           12 mW.
-:Cause:   The bias reference is a threshold over a poly resistor, so every
-          mirrored current follows the resistor corner. The OTA tail falls
+:Cause:   The bias reference is a threshold over a poly resistor. At the
+          sign-off corners the two move together, but at the crossings the
+          process and the resistor corner pull apart, and every mirrored
+          current follows the ratio. The OTA tail falls
           to 2.29 mA at ff_hot_lowv and 1.98 mA at ff_rc_high, under the
           2.3 to 2.8 mA that 60 ohm needs, and rises to 3.78 mA at
           ss_rc_low, where the threshold is highest and the resistor low.
 :Fix:     None in this pass, since the design is frozen. Both cases are
-          listed in doc/crossings.rst for the TIA and bias owners.
+          listed in doc/crossings.rst.
 
 4. Core layout
 ==============
