@@ -190,6 +190,23 @@ why, and what changed.
           records/records.toml. A test holds the two decks equal apart from
           spaces and comments.
 
+1.15 Two-tone products off the third-order slope
+------------------------------------------------
+
+:Symptom: In the level sweep of make linearity-records on the extracted
+          core (doc/linearity_records.rst) the 2f1 - f2 product fell only
+          2.72 dB per dB over -36 to -18 dBm and the 2f2 - f1 product
+          3.22 dB per dB. The IIP3 holds within 0.3 dB from -30 to -21 dBm
+          (+7.82 to +8.15 dBm) and falls to +4.01 dBm at -36 dBm and
+          +6.53 dBm at -18 dBm.
+:Cause:   Below -30 dBm the 5 MHz product lies more than 90 dB under the
+          fundamental and stops falling with the input, which points to a
+          floor in that bin (the beat that the phase pair removes shares
+          it). At -18 dBm the output swing is past the linear range. Neither
+          was confirmed by a separate run in this pass.
+:Fix:     None. The bench level of -27 dBm lies on the flat part, and half
+          the reltol moves its IIP3 by under 0.01 dB.
+
 2. Transconductor and quad
 ==========================
 
