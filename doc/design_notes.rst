@@ -202,7 +202,8 @@ why, and what changed.
 :Cause:   Below -30 dBm the 5 MHz product lies more than 90 dB under the
           fundamental and stops falling with the input, which points to a
           floor in that bin (the beat that the phase pair removes shares
-          it). At -18 dBm the output swing is past the linear range. Neither
+          it). At -18 dBm the outputs swing 0.56 V peak per side, past the
+          0.3 V of the swing budget (0.20 V at -27 dBm). Neither
           was confirmed by a separate run in this pass.
 :Fix:     None. The bench level of -27 dBm lies on the flat part, and half
           the reltol moves its IIP3 by under 0.01 dB.
