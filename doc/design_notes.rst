@@ -135,6 +135,79 @@ why, and what changed.
           device when no netlist is there. The same run reads 12.80 dB
           (``signoff sim signoff/ream.toml noise --corner tt``).
 
+1.11 Copy-driven TIA deck behind the TIA's ports
+------------------------------------------------
+
+:Symptom: bench/im3_copy.sp instantiated ream_tia with 15 nodes, while the
+          subcircuit has 19 since the bleeder gate and trim ports (BGO, BGI,
+          TRO, TRI) were brought out. This was found by comparing the deck
+          with ip/ream_tia.spice before make im3-split was run.
+:Cause:   The split decks are not run in CI, so the port change reached
+          only the decks that signoff runs.
+:Fix:     The deck closes the ports as ream does (``BG BG TR TR``).
+
+1.12 TIA-alone drive from an old core
+-------------------------------------
+
+:Symptom: bench/im3_tia.sp drove the TIA at a fixed conversion
+          transconductance of 1.006 mS per side. The core-alone run of
+          make im3-split on the final schematics gives 1.076 mS in normal
+          mode and 1.080 mS in test mode, so the TIA-alone IIP3 read about
+          0.6 dB high.
+:Cause:   The constant was taken from a transient of the core before the
+          headroom rebuild.
+:Fix:     tools/im3_split.py measures the conversion transconductance in
+          the core-alone run (IF tone current per side over the source EMF)
+          and drives the TIA-alone run of the same mode with it. The TIA
+          alone then reads +17.83 dBm at tt (make im3-split).
+
+1.13 Records read a missed row as a failed run
+----------------------------------------------
+
+:Symptom: tools/records.py dropped every figure of a crossing when one row
+          missed there, ran four simulations at once, and its level sweep
+          asked for 28 twotone runs where 7 were meant.
+:Cause:   signoff sim exits with 1 for a missed row as well as for a failed
+          run. Without ``--samples 0`` the two-sample mismatch row of
+          records/records.toml ran at every level, and the test-mode row
+          ran at every level too.
+:Fix:     A run is finished when signoff sim prints its closing
+          ``Not a sign-off.`` line. Failed runs and missed rows are listed
+          apart in the record. The sweep and the half-reltol run take
+          ``--samples 0`` and run normal mode only, and at most three
+          simulations run at once.
+
+1.14 Level sweep refused by signoff
+-----------------------------------
+
+:Symptom: ``signoff sim records/records.toml twotone --at ptone=-36,...``
+          stopped with "the deck of bench twotone never uses {ptone}".
+:Cause:   signoff sim reads the expression after an equals sign only up to
+          the first space, and bench/twotone.sp writes
+          ``{sqrt(0.8*pow(10, ptone/10))/2}``.
+:Fix:     The sweep runs bench/im3_levels.sp, the twotone deck with that
+          expression written without spaces, as bench twotone_levels of
+          records/records.toml. A test holds the two decks equal apart from
+          spaces and comments.
+
+1.15 Two-tone products off the third-order slope
+------------------------------------------------
+
+:Symptom: In the level sweep of make linearity-records on the extracted
+          core (doc/linearity_records.rst) the 2f1 - f2 product fell only
+          2.72 dB per dB over -36 to -18 dBm and the 2f2 - f1 product
+          3.22 dB per dB. The IIP3 holds within 0.3 dB from -30 to -21 dBm
+          (+7.82 to +8.15 dBm) and falls to +4.01 dBm at -36 dBm and
+          +6.53 dBm at -18 dBm.
+:Cause:   Below -30 dBm the 5 MHz product lies more than 90 dB under the
+          fundamental and stops falling with the input, which points to a
+          floor in that bin (the beat that the phase pair removes shares
+          it). At -18 dBm the outputs swing 0.56 V peak per side, past the
+          0.3 V of the swing budget (0.20 V at -27 dBm). Neither
+          was confirmed by a separate run in this pass.
+:Fix:     None. The bench level of -27 dBm lies on the flat part, and half
+          the reltol moves its IIP3 by under 0.01 dB.
+
 2. Transconductor and quad
 ==========================
 
@@ -411,6 +484,24 @@ why, and what changed.
           the input level and removes the loop's own gain.
 :Fix:     An error pair of 1 x 2 um on a 1.25 uA tail and 9.8 pF at TRO.
           The loop crosses over near 0.3 MHz and keeps 60 deg at ss_cold.
+
+3.13 Input impedance and power at the crossings
+-----------------------------------------------
+
+:Symptom: At the crossings of make crossings (doc/crossings.rst) the TIA
+          input impedance per side at 20 MHz with the quad held read
+          70.6 ohm at ff_hot_lowv and 80.3 ohm at ff_rc_high, against at
+          most 60 ohm. Power read 12.38 mW at ss_rc_low, against at most
+          12 mW.
+:Cause:   The bias reference is a threshold over a poly resistor. At the
+          sign-off corners the two move together, but at the crossings the
+          process and the resistor corner pull apart, and every mirrored
+          current follows the ratio. The OTA tail falls
+          to 2.29 mA at ff_hot_lowv and 1.98 mA at ff_rc_high, under the
+          2.3 to 2.8 mA that 60 ohm needs, and rises to 3.78 mA at
+          ss_rc_low, where the threshold is highest and the resistor low.
+:Fix:     None in this pass, since the design is frozen. Both cases are
+          listed in doc/crossings.rst.
 
 4. Core layout
 ==============

@@ -144,3 +144,102 @@ def test_injection_bias_forced():
     assert "iinj   vdd vbj 12.500u" in forced
     with pytest.raises(tool.SplitError):
         tool.force_injection_bias("no bias here\n", 12.5, "core")
+
+
+# ============================================================================
+# Budget
+# ============================================================================
+def figure(value):
+    return {"iip3_dbm": value, "iip3_low_dbm": value, "iip3_high_dbm": value + 1}
+
+
+def split_results(core=15.0, tia=17.0, normal=10.0, test=3.0):
+    results = {(part, mode): figure(0.0) for part in tool.PARTS for mode in tool.MODES}
+    for mode in tool.MODES:
+        results[("core", mode)]["gconv"] = 1.05e-3
+    results[("core", "normal")] = {**figure(core), "gconv": 1.076e-3}
+    results[("tia", "normal")] = figure(tia)
+    results[("chain", "normal")] = figure(normal)
+    results[("chain", "test")] = figure(test)
+    return results
+
+
+def test_budget_met():
+    rows = tool.budget_rows(split_results())
+    assert [row[3] for row in rows] == ["met"] * 4
+    assert rows[3][2] == "7.00"
+
+
+def test_budget_missed():
+    rows = tool.budget_rows(split_results(core=10.4, tia=15.0, normal=8.7, test=4.1))
+    assert [row[3] for row in rows] == ["missed by 3.60 dB", "missed by 1.00 dB",
+                                        "missed by 0.30 dB", "missed by 1.40 dB"]
+
+
+def test_improvement_sign():
+    # test mode above normal mode is a negative improvement
+    rows = tool.budget_rows(split_results(normal=9.5, test=12.0))
+    assert rows[2][3] == "met"
+    assert rows[3][2] == "-2.50"
+    assert rows[3][3] == "missed by 8.50 dB"
+
+
+def test_failed_part_is_not_met():
+    results = split_results()
+    results[("chain", "test")] = tool.SplitError("ngspice failed")
+    results[("tia", "normal")] = tool.SplitError("ngspice failed")
+    rows = tool.budget_rows(results)
+    assert [row[3] for row in rows] == ["met", "failed", "met", "failed"]
+
+
+def test_doc_names_command_and_netlists(tmp_path):
+    path = tmp_path / "im3_split.rst"
+    swing = {"tone1_diff_v": 0.009, "tone2_diff_v": 0.0095}
+    results = split_results()
+    for mode in tool.MODES:
+        results[("chain", mode)] = {**results[("chain", mode)], **swing}
+    tool.write_doc(path, LEVELS, results, "python3 tools/im3_split.py --out build/im3_split")
+    text = path.read_text()
+    assert "``python3 tools/im3_split.py --out build/im3_split``" in text
+    assert "schematic netlists of ip/" in text
+    assert "   * - Core alone, normal mode\n     - at least +14 dBm\n     - +15.00\n     - met" in text
+    assert "normal mode 1.076 mS, test mode 1.050 mS" in text
+
+
+def test_conversion_of_known_current(tmp_path):
+    # 43 uA per side for each tone at -27 dBm, whose EMF is 39.95 mV
+    write_pair(tmp_path, 2e-7, 5e-8, tone1=86e-6, tone2=86e-6)
+    assert im3_split.conversion(tmp_path, -27) == pytest.approx(43e-6 / 0.039953, rel=1e-3)
+    assert im3_split.conversion(tmp_path, -21) == pytest.approx(43e-6 / 0.079716, rel=1e-3)
+
+
+def test_conversion_missing_run_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        im3_split.conversion(tmp_path, -27)
+
+
+class Done:
+    def __init__(self, value=None, error=None):
+        self.value, self.error = value, error
+
+    def result(self):
+        if self.error:
+            raise self.error
+        return self.value
+
+
+def test_tia_takes_core_conversion(monkeypatch):
+    seen = {}
+    monkeypatch.setattr(tool, "run_part", lambda out, part, mode, levels: seen.update(levels) or {"part": part})
+    tool.run_tia(None, "test", LEVELS, Done({"gconv": 1.08e-3}))
+    assert seen["gconv"] == 1.08e-3
+    text = tool.deck_text("tia", "test", seen)
+    assert ".param gconv = 0.00108" in text
+
+
+@pytest.mark.parametrize("core", [Done(error=tool.SplitError("ngspice failed")),
+                                  Done({"gconv": 1.08e-6}), Done({"gconv": 0.2})])
+def test_tia_without_core_level_fails(monkeypatch, core):
+    monkeypatch.setattr(tool, "run_part", lambda *args: pytest.fail("ran without a drive level"))
+    with pytest.raises(tool.SplitError):
+        tool.run_tia(None, "normal", LEVELS, core)

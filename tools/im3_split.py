@@ -6,6 +6,7 @@ import argparse
 import concurrent.futures
 import os
 import re
+import shlex
 import subprocess
 import sys
 from pathlib import Path
@@ -19,6 +20,7 @@ PDK_ROOT  = os.environ.get("PDK_ROOT", "/opt/pdk")
 LIBRARY   = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
 SPICEINIT = "set ngbehavior=hsa\n"
 CORNER    = "tt"
+TONE_DBM  = -27
 TIMEOUT_S = 3600
 
 MODES = {"normal": 1, "test": 0}
@@ -31,6 +33,13 @@ PARTS = {
     "tia":   ("bench/im3_tia.sp",  "TIA alone, linear two-tone current through the core's output impedance"),
     "chain": ("bench/twotone.sp",  "Whole chain (twotone bench)"),
 }
+
+
+# linearity budget at tt (architecture section 4), in dBm and dB
+BUDGET_CORE        = 14.0
+BUDGET_TIA         = 16.0
+BUDGET_CHAIN       = 9.0
+BUDGET_IMPROVEMENT = 6.0
 
 
 class SplitError(RuntimeError):
@@ -187,7 +196,21 @@ def run_part(out, part, mode, levels, injection_ua=None):
         text = force_injection_bias(re.sub(r"^\.end\s*$", "", text, flags=re.M), injection_ua, PARTS[part][0])
         folder = out / f"{part}_{mode}_ib{injection_ua:g}u"
     run(folder, Path(PARTS[part][0]).name, text)
-    return im3_split.measure(folder, swing=(part == "chain"))
+    figures = im3_split.measure(folder, swing=(part == "chain"))
+    if part == "core":
+        figures["gconv"] = im3_split.conversion(folder, TONE_DBM)
+    return figures
+
+
+def run_tia(out, mode, levels, core):
+    """TIA alone, driven at the conversion transconductance that the core
+    alone gave in the same mode."""
+    result = outcome(core)
+    if isinstance(result, Exception):
+        raise SplitError(f"the core-alone run in {mode} mode failed, so the TIA has no drive level")
+    if not 2e-4 < result["gconv"] < 5e-3:
+        raise SplitError(f"conversion transconductance {result['gconv']:g} S is outside 0.2 to 5 mS")
+    return run_part(out, "tia", mode, {**levels, "gconv": result["gconv"]})
 
 
 def sweep(out, levels, currents, jobs):
@@ -217,7 +240,46 @@ def cell(result, key="iip3_dbm"):
     return f"{result[key]:.2f}"
 
 
-def write_doc(path, levels, results):
+def verdict(value, floor):
+    return "met" if value >= floor else f"missed by {floor - value:.2f} dB"
+
+
+def budget_rows(results):
+    """Budget item, limit, figure and verdict. A part that failed to run
+    is reported as failed, never as met."""
+    rows = []
+
+    def single(item, key, floor, unit="dBm"):
+        result = results[key]
+        if isinstance(result, Exception):
+            rows.append((item, f"at least {floor:+.0f} {unit}", "failed to run", "failed"))
+        else:
+            rows.append((item, f"at least {floor:+.0f} {unit}", f"{result['iip3_dbm']:+.2f}",
+                         verdict(result["iip3_dbm"], floor)))
+
+    single("Core alone, normal mode", ("core", "normal"), BUDGET_CORE)
+    single("TIA alone, normal mode", ("tia", "normal"), BUDGET_TIA)
+    single("Whole chain, normal mode", ("chain", "normal"), BUDGET_CHAIN)
+    normal, test = results[("chain", "normal")], results[("chain", "test")]
+    item, limit = "Whole chain, normal above test mode", f"at least {BUDGET_IMPROVEMENT:.0f} dB"
+    if isinstance(normal, Exception) or isinstance(test, Exception):
+        rows.append((item, limit, "failed to run", "failed"))
+    else:
+        gain = normal["iip3_dbm"] - test["iip3_dbm"]
+        rows.append((item, limit, f"{gain:.2f}", verdict(gain, BUDGET_IMPROVEMENT)))
+    return rows
+
+
+def conversion_text(results):
+    words = []
+    for mode in MODES:
+        result = results[("core", mode)]
+        words.append(f"{mode} mode " + ("failed" if isinstance(result, Exception)
+                                          else f"{1e3 * result['gconv']:.3f} mS"))
+    return ", ".join(words)
+
+
+def write_doc(path, levels, results, command):
     lines = [
         "=================================",
         "REAM IM3 split",
@@ -235,6 +297,14 @@ def write_doc(path, levels, results):
         "The quad-alone deck replaces M1/M2 by their DC current",
         f"({1e3 * levels['idc']:.3f} mA) and a linear transconductance ({1e3 * levels['gm1']:.2f} mS)",
         f"from the same operating point, with CS held at {levels['vcs']:.3f} V.",
+        "The TIA-alone deck drives the TIA inputs with two linear tone currents",
+        "of the conversion transconductance of the core-alone run in the same",
+        f"mode ({conversion_text(results)}, IF current per side per volt of",
+        "differential source EMF), so its IIP3 is referred to the RF input.",
+        "",
+        f"The record was made by ``{command}`` (make im3-split). Every deck",
+        "includes the schematic netlists of ip/, so the core is simulated as",
+        "a schematic with its estimated wire loads, not as the extracted layout.",
         "",
         "The table lists the intercepts in dBm.",
         "",
@@ -271,6 +341,12 @@ def write_doc(path, levels, results):
             for tone in ("tone1", "tone2"):
                 lines.append("     - " + (cell(result) if isinstance(result, Exception)
                                           else f"{scale * result[f'{tone}_diff_v']:.2f}"))
+
+    lines += ["", "The linearity budget of the architecture at tt is compared below.", "",
+              ".. list-table::", "   :header-rows: 1", "",
+              "   * - Item", "     - Budget", "     - Figure", "     - Verdict"]
+    for item, limit, figure, outcome_text in budget_rows(results):
+        lines += [f"   * - {item}", f"     - {limit}", f"     - {figure}", f"     - {outcome_text}"]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -291,11 +367,19 @@ def main():
     print("operating point: " + ", ".join(f"{name} {value:.4g}" for name, value in levels.items()))
     if args.ib_inj:
         return sweep(out, levels, args.ib_inj, args.jobs)
+    if "tia" in args.parts and "core" not in args.parts:
+        parser.error("the tia part takes its drive level from the core part")
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        # longest runs first
+        # Longest runs first. The TIA runs are queued last, so the core runs
+        # that they wait for have already started when a worker takes them.
         order = sorted(args.parts, key=["chain", "copy", "core", "quad", "tia"].index)
-        futures = {(part, mode): pool.submit(run_part, out, part, mode, levels)
-                   for part in order for mode in MODES}
+        futures = {}
+        for part in order:
+            for mode in MODES:
+                if part == "tia":
+                    futures[(part, mode)] = pool.submit(run_tia, out, mode, levels, futures[("core", mode)])
+                else:
+                    futures[(part, mode)] = pool.submit(run_part, out, part, mode, levels)
         results = {(part, mode): outcome(futures[(part, mode)]) for part in args.parts for mode in MODES}
 
     failed = 0
@@ -306,7 +390,7 @@ def main():
         else:
             print(f"{part} {mode}: iip3 {result['iip3_dbm']:.2f} dBm")
     if set(args.parts) == set(PARTS):
-        write_doc(Path(args.doc), levels, results)
+        write_doc(Path(args.doc), levels, results, shlex.join(["python3", *sys.argv]))
     else:
         print("partial run, so the record is not written")
     return 1 if failed else 0
