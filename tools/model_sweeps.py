@@ -26,6 +26,7 @@ from meas.rawio import read_wrdata  # noqa: E402
 from model import bench, blocks, volterra  # noqa: E402
 
 CONFIG    = "signoff/ream.toml"
+RECORDS   = "records/records.toml"
 CORNERS   = ["tt", "ss_cold", "ff_hot"]
 SCALES    = [0.5, 0.75, 1.0, 1.25, 1.5, 1.75, 2.0]
 IFS_MHZ   = [10, 20, 30, 40, 50]
@@ -42,8 +43,8 @@ class SweepError(RuntimeError):
 # ============================================================================
 # Runs
 # ============================================================================
-def simulate(out, bench_name, corners, at, jobs):
-    command = ["signoff", "sim", CONFIG, bench_name, "--corner", ",".join(corners), "--out", str(out),
+def simulate(out, bench_name, corners, at, jobs, config=CONFIG):
+    command = ["signoff", "sim", config, bench_name, "--corner", ",".join(corners), "--out", str(out),
                "-j", str(jobs)]
     for name, values in at.items():
         command += ["--at", f"{name}=" + ",".join(f"{value:g}" for value in values)]
@@ -311,12 +312,13 @@ def main():
                                            {"fif": [f * 1e6 for f in IFS_MHZ]}, args.jobs)
     frequency = printed(text, "model")
     commands["level"], _ = simulate(out / "level", "model", ["tt"], {}, 1)
-    commands["transistor"], text = simulate(out / "twotone", "twotone", ["tt"],
-                                            {"ptone": POINTS, "inj": [1, 0]}, args.jobs)
+    commands["transistor"], text = simulate(out / "twotone", "twotone_levels", ["tt"],
+                                            {"ptone": POINTS, "inj": [1, 0]}, args.jobs,
+                                            config=RECORDS)
     _, conversion_text = simulate(out / "conversion", "conversion", ["tt"], {}, 1)
 
     transistor, levels = {}, {}
-    for folder in sorted((out / "twotone" / "spec" / "twotone").glob("tt*")):
+    for folder in sorted((out / "twotone" / "spec" / "twotone_levels").glob("tt*")):
         match = re.search(r"ptone_(-?[0-9.]+).*inj_([01])", folder.name) or \
             re.search(r"inj_([01]).*ptone_(-?[0-9.]+)", folder.name)
         if not match:
