@@ -45,7 +45,7 @@ comes from a replica of the OTA input pair. PMOS bleeders supply most of
 the quad's DC current, and a slow input common-mode loop supplies the rest
 from two trim sources, so the TIA inputs sit at VCM.
 
-A static pin, INJ_EN, turns the injection off (section 8), so the IIP3 can
+A static pin, INJ_EN, turns the injection off (section 9), so the IIP3 can
 be measured with and without cancellation at the same output.
 
 2. Block diagram
@@ -235,13 +235,159 @@ behavioural model, and is not filled in this draft.
 The figures at each corner come from the same final sign-off run and from
 the behavioural model at that corner, and are not filled in this draft.
 
-7. Stability, supply rejection and layout
+7. Linearity and the behavioural model
+======================================
+
+7.1 IIP3 of each part
+---------------------
+
+The IIP3 of each part of the chain at tt is listed below, from
+``make im3-split`` (doc/im3_split.rst, schematic netlists). The figures are
+the lower of the two products, with -27 dBm tones at f_LO + 10 and 15 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Part
+     - Normal (dBm)
+     - Test (dBm)
+     - Step (dB)
+   * - Core alone, into DC sources at the TIA input level
+     - 9.87
+     - 4.39
+     - 5.49
+   * - Quad alone, on a linear pair
+     - 9.88
+     - 9.91
+     - -0.03
+   * - TIA alone, linear current drive
+     - 17.83
+     - 17.80
+     - 0.03
+   * - Whole chain
+     - 8.97
+     - 4.20
+     - 4.77
+
+In normal mode the quad's own third-order term is as large as the whole
+core's, and it lies in quadrature with what the injection leaves of the
+transconductor's term, so the injection cannot cancel it. This caps the
+step between the modes below the specification's 6 dB. On the extracted
+core the whole chain reads +7.94 dBm in normal mode and +3.88 dBm in test
+mode at tt (section 5).
+
+7.2 Model
+---------
+
+The behavioural model (model/) is a weakly nonlinear Volterra model of the
+chain. Its transconductor carries M1's gm, g'm and g''m, the shift of M1's
+gm with CS and with its drain, the even-order coefficient of M7, and the
+coupling ratio from the RF gates to the injection gates in each mode, all
+from DC sweeps and AC runs of the netlist under sign-off at the corner. CS
+and the drain common mode are reached through two transimpedances each,
+one for current made in the pair's channels and one for current drawn out
+of CS, at f2 - f1 and at 2 f_RF. The quad's and the TIA's own third-order
+terms come from block two-tones at the corner (the quad on a linear pair,
+as its schematic, and the TIA driven at the IF through the core's output
+impedance), and the TIA's transimpedance and input impedance from AC runs.
+The parts' third-order terms are added as phasors.
+
+The model's figures at each corner are listed below. They come from
+``signoff sim signoff/ream.toml model --corner tt``, ``ss_cold`` and
+``ff_hot``, which the sign-off runs as the ``model`` bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - IIP3, normal mode
+     - 8.96
+     - 8.77
+     - 6.76
+     - dBm
+   * - IIP3, test mode
+     - 4.24
+     - 3.56
+     - 3.99
+     - dBm
+   * - Improvement
+     - 4.72
+     - 5.21
+     - 2.77
+     - dB
+   * - k_act/k_need
+     - 0.95
+     - 1.08
+     - 0.58
+     -
+   * - Transconductor alone, normal mode
+     - 15.58
+     - 14.11
+     - 8.42
+     - dBm
+   * - Quad alone
+     - 10.22
+     - 9.86
+     - 10.12
+     - dBm
+   * - TIA alone
+     - 17.39
+     - 14.39
+     - 18.48
+     - dBm
+   * - Conversion gain
+     - 13.16
+     - 14.71
+     - 12.06
+     - dB
+   * - DSB noise figure
+     - 12.80
+     - 12.32
+     - 12.92
+     - dB
+
+At tt the model reads 1.02 dB above the transistors in normal mode and
+0.36 dB above them in test mode. At ss_cold and ff_hot the transistor
+two-tone reads +7.48 and +6.45 dBm in normal mode, 1.29 and 0.31 dB under
+the model. k_act/k_need is the injection present over the injection that
+brings the transconductor's third-order term nearest zero. It is 0.58 at
+ff_hot, where M7 cannot give more even-order current at any IB_INJ from
+0.5 to 2 times its present value (section 7.3).
+
+7.3 Curves
+----------
+
+The curves below come from ``make model-sweeps`` (doc/model_sweeps.rst).
+Each model point has its own block runs at its corner and setting, and the
+circles are transistor runs: the two-tone of doc/injection_sweep.rst
+against IB_INJ, the two-tone level sweep at -33, -27 and -21 dBm in both
+modes, and the twotone and conversion benches at 10 MHz.
+
+.. figure:: plots/model_iip3_injection.png
+
+   IIP3 against the scale of IB_INJ at the three corners, both modes.
+
+.. figure:: plots/model_twotone_level.png
+
+   Fundamental and IM3 output against tone level at tt, both modes.
+
+.. figure:: plots/model_if.png
+
+   Conversion gain and IIP3 against IF at tt, second tone 5 MHz above.
+
+8. Stability, supply rejection and layout
 =========================================
 
 The curves below are made by ``make plots`` (tools/plots.py), which runs
 the named benches at tt with the extracted core and plots what they write.
 
-7.1 TIA loop gains
+8.1 TIA loop gains
 ------------------
 
 Both TIA loops are broken at their loop-break ports and measured by
@@ -286,7 +432,7 @@ phase margin of each loop are listed below.
    CMFB loop gain of the TIA at tt, ``signoff sim signoff/ream.toml loops
    --corner tt``.
 
-7.2 Supply rejection
+8.2 Supply rejection
 --------------------
 
 A 1 MHz tone of 10 mV peak on VDD is applied with the LO and a -40 dBm RF tone
@@ -301,7 +447,7 @@ specification's 40 dB limit judges at this corner.
    Supply rejection over six mismatch samples at tt, ``signoff sim
    signoff/ream.toml supply --corner tt --samples 6``.
 
-7.3 Core layout
+8.3 Core layout
 ---------------
 
 The transconductor, injection branch and quad are drawn as one core,
@@ -313,7 +459,7 @@ in the core layout document.
 
    Layout of ream_core, rendered by ``make png``.
 
-8. Test mode
+9. Test mode
 ============
 
 When INJ_EN is low, the injection drive is opened and the mixer runs in
@@ -357,8 +503,8 @@ The checks that use test mode are listed below.
      - IIP3 with injection on over test mode, model
      - behavioural model, tt
 
-9. Output offset before trim
-============================
+10. Output offset before trim
+=============================
 
 The output offset is the differential DC voltage between IFP and IFN with
 the LO and an RF tone running. It is reported before trim, and the mixer
@@ -369,6 +515,13 @@ from that input flows through Rf, so 4 uA of difference gives 10 mV at the
 output. The input common-mode loop corrects only the sum of the two
 currents, not their difference. The input offset of the OTA and any DC
 that the quad makes from LO leakage (self-mixing) add to it.
+
+The model estimates the offset sigma from the kit's VT matching
+coefficients for the bleeder pair, the trim pair and the OTA input pair,
+with the TIA's DC transresistance from an AC run. It reads 5.0, 7.0 and
+3.7 mV at tt, ss_cold and ff_hot. The six transistor samples below spread
+wider than that, so the estimate misses a contributor, which is not yet
+found.
 
 The supply bench gives the offset as the mean of IFP - IFN over its
 0.2 to 1.2 us window, which holds whole periods of the 1 MHz supply tone
@@ -412,7 +565,7 @@ listed below.
      - 0.964
      - 46.4
 
-10. Noise estimate and its limits
+11. Noise estimate and its limits
 =================================
 
 ngspice has no periodic noise analysis, and its devices make no noise in a
@@ -461,7 +614,7 @@ periodic figure.
   LO midpoint all four switches conduct, the feedback factor is smaller
   and the TIA's noise gain larger
   (its differential loop gain at 1 kHz reads 26.0 dB there against
-  41.4 dB held, section 7.1), and that part of the LO period is not
+  41.4 dB held, section 8.1), and that part of the LO period is not
   counted.
 
 The noise figure is the specification's stretch row, estimated from
