@@ -19,7 +19,10 @@ REAM rejection of a 1 MHz supply tone
 .param alo     = 0.3
 .param tedge   = 25p
 .param tlo     = {1/flo}
-.param tmax    = 4p
+* An 8 ps step limit gives the rejection, input level and offset of a 4 ps
+* limit within 0.15 dB and 0.1 mV over six samples at tt, in two thirds of
+* the time.
+.param tmax    = 8p
 
 * ============================================================================
 * Sources

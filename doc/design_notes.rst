@@ -625,3 +625,22 @@ why, and what changed.
           the transimpedance was taken per ampere of source.
 :Fix:     The transimpedance per ampere of differential current is half the
           AC run's; the model now reads 13.16 dB at tt.
+
+1.16 CI over 30 minutes with the model
+--------------------------------------
+
+:Symptom: ``bash .ci/run`` on a clean clone took 31 min 50 s once the
+          model bench, its fault and the sampled rows at every corner were
+          in.
+:Cause:   The 18 supply runs and three conversion runs fill the cores for
+          the first 15 minutes, so the last two-tone runs start late, and
+          the tests ran after the sign-off.
+:Fix:     The supply bench steps at up to 8 ps and the conversion bench at
+          up to 4 ps. At tt with six samples the supply figures move by at
+          most 0.15 dB and 0.1 mV (``signoff sim signoff/ream.toml supply
+          --corner tt --samples 6 --at tmax=8p``), and the conversion gain
+          by 0.001 dB at tt and ff_hot (``--at tmax=4p``). The gm/ID tables
+          and the tests run beside the sign-off. A window of 100 to 300 ns
+          for the two-tone was tried as well and dropped, because it moved
+          IIP3 at tt by 0.86 dB, which says that the chain is still
+          settling before 200 ns.
