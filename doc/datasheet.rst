@@ -225,15 +225,289 @@ referred to the input by that gain.
 5. Specification
 ================
 
-The specification table is spec/table.md of the final ``signoff run
-signoff/ream.toml`` on the release netlists, with the model rows from the
-behavioural model, and is not filled in this draft.
+The rows of the specification and the project are listed below with their
+worst figure over the corners and samples of the whole ``signoff run
+signoff/ream.toml`` in ``bash .ci/run`` on this revision. Transistor rows
+simulate the extracted core with the schematics of the other blocks, and
+model rows come from the model bench on the same netlists. A stretch row
+is printed and gates nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 14 10 8 12 8 10
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Source
+     - Status
+   * - Voltage conversion gain at 10 MHz IF
+     - at least 10
+     - 12.54
+     - dB
+     - ff_hot
+     - transistors
+     - met
+   * - Power from VDD, LO drive excluded
+     - at most 12
+     - 9.672
+     - mW
+     - tt
+     - transistors
+     - met
+   * - Rejection of a 1 MHz VDD tone at the differential output, input-referred
+     - at least 40
+     - 45.07
+     - dB
+     - ss_cold sample 6
+     - transistors
+     - met
+   * - Phase margin of the TIA common-mode feedback loop
+     - at least 55
+     - 68.85
+     - deg
+     - tt
+     - transistors
+     - met
+   * - Phase margin of the TIA differential loop
+     - at least 55
+     - 58.64
+     - deg
+     - ss_cold
+     - transistors
+     - met
+   * - Bias settling after the supply ramp ends
+     - at most 10
+     - 0.08928
+     - us
+     - ff_hot ramp=1u
+     - transistors
+     - met
+   * - IIP3, transistor two-tone run, injection on
+     - at least 1
+     - 7.944
+     - dBm
+     - tt
+     - transistors
+     - met
+   * - DSB noise figure at 10 MHz IF, estimated from .noise
+     - at most 14
+     - 12.92
+     - dB
+     - ff_hot
+     - transistors
+     - met (stretch)
+   * - IIP3, tones at 10 and 15 MHz IF, injection on, model
+     - at least 1
+     - 6.761
+     - dBm
+     - ff_hot
+     - model
+     - met
+   * - IIP3 with injection on over injection off, model
+     - at least 6
+     - 4.723
+     - dB
+     - tt
+     - model
+     - missed
+   * - IIP3 at typical, model, for the comparison with the transistors
+     - at least 1
+     - 8.96
+     - dBm
+     - tt
+     - model
+     - met
+   * - Least VDS - VDSAT of the saturated devices
+     - at least 50
+     - 57.1
+     - mV
+     - ff_hot sample 5
+     - transistors
+     - met
+   * - IIP3, transistor two-tone run, test mode
+     - at least 1
+     - 3.884
+     - dBm
+     - tt inj=0
+     - transistors
+     - met (stretch)
+   * - IIP3, model, test mode
+     - at least 1
+     - 4.237
+     - dBm
+     - tt
+     - model
+     - met (stretch)
+   * - k_act/k_need, injection present over the injection that nulls the transconductor's third-order term, model
+     - at least 0.9, at most 1.1
+     - 0.9522
+     - 
+     - tt
+     - model
+     - met
+   * - k_act/k_need at every corner, model
+     - at least 0.9, at most 1.1
+     - 0.5829
+     - 
+     - ff_hot
+     - model
+     - missed (stretch)
+   * - IIP3, transistor two-tone run, injection on, extreme corners
+     - at least 1
+     - 6.453
+     - dBm
+     - ff_hot
+     - transistors
+     - met
+   * - TIA input common mode from VCM, with the LO running
+     - at most 50
+     - 30.71
+     - mV
+     - ff_hot sample 5
+     - transistors
+     - met
+   * - Differential output offset before trim
+     - at most 30
+     - 26.98
+     - mV
+     - ss_cold sample 6
+     - transistors
+     - met (stretch)
+   * - TIA differential loop gain at 20 MHz, quad at the LO midpoint
+     - at least 20
+     - 22.98
+     - dB
+     - ff_hot
+     - transistors
+     - met
+   * - TIA closed-loop input impedance per side at 20 MHz, quad held
+     - at most 60
+     - 59.05
+     - ohm
+     - ff_hot
+     - transistors
+     - met
+   * - Phase margin of the bleeder reference follower loop
+     - at least 55
+     - 66.74
+     - deg
+     - ss_cold
+     - transistors
+     - met
+   * - Phase margin of the TIA input common-mode loop
+     - at least 55
+     - 60.99
+     - deg
+     - ss_cold
+     - transistors
+     - met
+   * - Gain with injection on less gain in test mode
+     - at least -0.2, at most 0.2
+     - 0.01092
+     - dB
+     - ff_hot
+     - transistors
+     - met
 
 6. Figures at each corner
 =========================
 
-The figures at each corner come from the same final sign-off run and from
-the behavioural model at that corner, and are not filled in this draft.
+The figures of the same run at each corner are listed below, the
+transistor figures over six mismatch samples where a row has them. The
+model's own figures at each corner are in section 7.2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 12 12 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Unit
+   * - Conversion gain
+     - 13.67
+     - 15.21
+     - 12.54
+     - dB
+   * - Supply rejection, least sample
+     - 46.4
+     - 45.1
+     - 45.6
+     - dB
+   * - TIA differential loop phase margin
+     - 61.6
+     - 58.6
+     - 64.0
+     - deg
+   * - CMFB loop phase margin
+     - 68.9
+     - 70.1
+     - 68.9
+     - deg
+   * - Bleeder follower loop phase margin
+     - 72.8
+     - 66.7
+     - 75.5
+     - deg
+   * - Input common-mode loop phase margin
+     - 66.1
+     - 61.0
+     - 71.7
+     - deg
+   * - TIA loop gain at 20 MHz, quad at midpoint
+     - 23.9
+     - 24.9
+     - 23.0
+     - dB
+   * - TIA input impedance per side at 20 MHz, quad held
+     - 55.1
+     - 48.7
+     - 59.0
+     - ohm
+   * - Two-tone IIP3, injection on
+     - 7.94
+     - 7.48
+     - 6.45
+     - dBm
+   * - DSB noise figure, estimate
+     - 12.80
+     - 12.32
+     - 12.92
+     - dB
+   * - Least VDS - VDSAT, worst sample
+     - 101.6
+     - 69.5
+     - 57.1
+     - mV
+   * - TIA input level error, worst sample
+     - 27.0
+     - 25.5
+     - 30.7
+     - mV
+   * - Output offset before trim, worst sample
+     - 22.7
+     - 27.0
+     - 18.1
+     - mV
+   * - Bias settling, 1 us ramp
+     - 0.058
+     - 0.055
+     - 0.089
+     - us
+   * - Gain with injection on less test mode
+     - 0.011
+     - 0.010
+     - 0.011
+     - dB
+   * - Power
+     - 9.67
+     -
+     -
+     - mW
 
 7. Linearity and the behavioural model
 ======================================
@@ -529,8 +803,8 @@ and the 10 MHz IF, so neither tone moves the mean. The offset is judged as
 the largest magnitude over the six fixed-seed mismatch samples at every
 corner, against the project row ``output_offset`` of at most 30 mV. That
 row is a stretch row, printed and gating nothing. The six samples at tt of
-``signoff sim signoff/ream.toml supply --corner tt --samples 6`` are
-listed below.
+the sign-off run of section 5 are listed below. The worst sample over the
+corners reads 26.98 mV (ss_cold, sample 6).
 
 .. list-table::
    :header-rows: 1
@@ -541,27 +815,27 @@ listed below.
      - TIA input level (V)
      - Supply rejection (dB)
    * - 1
-     - 14.21
+     - 14.33
      - 0.936
      - 51.5
    * - 2
-     - 2.07
+     - 1.98
      - 0.938
-     - 57.9
+     - 57.8
    * - 3
-     - 14.68
+     - 14.73
      - 0.969
-     - 60.1
+     - 60.3
    * - 4
-     - 16.15
+     - 16.18
      - 0.958
      - 59.9
    * - 5
-     - 5.54
+     - 5.37
      - 0.945
-     - 53.3
+     - 53.2
    * - 6
-     - 22.59
+     - 22.66
      - 0.964
      - 46.4
 

@@ -29,7 +29,7 @@ why, and what changed.
 :Fix:     The margin is VDS - VDSAT for both device types.
 
 1.3 Planted start-up fault read as a bench error
------------------------------------------------
+------------------------------------------------
 
 :Symptom: With the start-up turn-off device's gate tied to VSS, the six
           startup runs "gave no value", and the sign-off fault check found no
@@ -115,14 +115,14 @@ why, and what changed.
           dummies and groups the remaining fingers by model, gate and
           drain-source pair. Each group takes the name of the schematic
           device on the same nets (``xgm.xm1`` for the fingers between DP and
-          CS gated by GP), and its margin is the least |VDS| - VDSAT over its
+          CS gated by GP), and its margin is the least ``|VDS|`` - VDSAT over its
           fingers, so an exchanged finger reads right. MT, M1, M2 and M7 keep
           the LO-period margin, the least over their fingers. The other
           blocks stay on the probe lists of bench/headroom.sp, which is now
           the template of the deck that the command writes.
 
 1.10 Held quad counted with the Gm stage on the drawn core
----------------------------------------------------------
+----------------------------------------------------------
 
 :Symptom: The noise bench read 12.97 dB at tt on the extracted core, and
           7.9 % of its Gm-stage density came from core fingers of the LVT

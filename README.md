@@ -50,78 +50,156 @@ The top-level ports are listed below.
 
 ## 2. Results
 
-The table below is spec/table.md of `signoff run signoff/ream.toml` on the
-netlists of this revision (verdict SIGNOFF OPEN, with every open item in
-signoff/pending). Every figure is from the schematic netlists. The
-conversion gain row binds on the extracted core, which is not drawn yet,
-and the three model rows wait for the behavioural model.
+The table below is build/signoff/ream/spec/table.md of `signoff run
+signoff/ream.toml` in `bash .ci/run` on a clean clone of this revision
+(verdict SIGNOFF OPEN, with every open item in signoff/pending; the whole job took 26 min on 8 cores). Every bench
+simulates the extracted netlist of ream_core (C-only extraction of the drawn
+core) with the schematics of ream_couple, ream_tia and ream_bias, which is
+why signoff calls them "met on the schematic". The model rows come from the
+model bench, whose block runs use the same netlists.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Voltage conversion gain at 10 MHz IF | at least 10 | 12.06 | dB | ff_hot | 12.06 | 14.806 | met on the schematic |
-| Power from VDD, LO drive excluded | at most 12 | 6.7505 | mW | tt | 6.7505 | 6.7505 | met on the schematic |
-| Rejection of a 1 MHz VDD tone at the differential output, input-referred | at least 40 | 45.999 | dB | ss_cold sample 1 | 45.999 | 70.064 | met on the schematic |
-| Phase margin of the TIA common-mode feedback loop | at least 55 | 85.331 | deg | ss_cold | 85.331 | 93.809 | met on the schematic |
-| Phase margin of the TIA differential loop | at least 55 | 67.797 | deg | ss_cold | 67.797 | 73.786 | met on the schematic |
-| Bias settling after the supply ramp ends | at most 10 | 0.057897 | us | ff_hot ramp=1u | 0 | 0.057897 | met on the schematic |
-| IIP3, transistor two-tone run, injection on | at least 1 | 5.6822 | dBm | tt | 5.6822 | 5.6822 | met on the schematic |
-| DSB noise figure at 10 MHz IF, estimated from .noise | at most 14 | 12.852 | dB | ff_hot | 12.098 | 12.852 | met on the schematic (stretch) |
-| IIP3, tones at 10 and 15 MHz IF, injection on, model | at least 1 |  | dBm |  |  |  | not measured |
-| IIP3 with injection on over injection off, model | at least 6 |  | dB |  |  |  | not measured |
-| IIP3 at typical, model, for the comparison with the transistors | at least 1 |  | dBm |  |  |  | not measured |
-| Least VDS - VDSAT of the saturated devices | at least 50 | 77.862 | mV | ff_hot | 77.862 | 99.398 | met on the schematic |
-| Gain with injection on less gain in test mode | at least -0.2, at most 0.2 | -0.00024042 | dB | ss_cold | -0.00024042 | -6.6349e-05 | met on the schematic |
+| Voltage conversion gain at 10 MHz IF | at least 10 | 12.538 | dB | ff_hot | 12.538 | 15.207 | met on the schematic |
+| Power from VDD, LO drive excluded | at most 12 | 9.6723 | mW | tt | 9.6723 | 9.6723 | met on the schematic |
+| Rejection of a 1 MHz VDD tone at the differential output, input-referred | at least 40 | 45.074 | dB | ss_cold sample 6 | 45.074 | 65.184 | met on the schematic |
+| Phase margin of the TIA common-mode feedback loop | at least 55 | 68.853 | deg | tt | 68.853 | 70.073 | met on the schematic |
+| Phase margin of the TIA differential loop | at least 55 | 58.643 | deg | ss_cold | 58.643 | 64.027 | met on the schematic |
+| Bias settling after the supply ramp ends | at most 10 | 0.089276 | us | ff_hot ramp=1u | 0 | 0.089276 | met on the schematic |
+| IIP3, transistor two-tone run, injection on | at least 1 | 7.9441 | dBm | tt | 7.9441 | 7.9441 | met on the schematic |
+| DSB noise figure at 10 MHz IF, estimated from .noise | at most 14 | 12.919 | dB | ff_hot | 12.319 | 12.919 | met on the schematic (stretch) |
+| IIP3, tones at 10 and 15 MHz IF, injection on, model | at least 1 | 6.7608 | dBm | ff_hot | 6.7608 | 8.9602 | met on the schematic |
+| IIP3 with injection on over injection off, model | at least 6 | 4.7229 | dB | tt | 4.7229 | 4.7229 | missed on the schematic |
+| IIP3 at typical, model, for the comparison with the transistors | at least 1 | 8.9602 | dBm | tt | 8.9602 | 8.9602 | met on the schematic |
+| Least VDS - VDSAT of the saturated devices | at least 50 | 57.103 | mV | ff_hot sample 5 | 57.103 | 157.49 | met on the schematic |
+| IIP3, transistor two-tone run, test mode | at least 1 | 3.8837 | dBm | tt inj=0 | 3.8837 | 3.8837 | met on the schematic (stretch) |
+| IIP3, model, test mode | at least 1 | 4.2374 | dBm | tt | 4.2374 | 4.2374 | met on the schematic (stretch) |
+| k_act/k_need, injection present over the injection that nulls the transconductor's third-order term, model | at least 0.9, at most 1.1 | 0.95218 |  | tt | 0.95218 | 0.95218 | met on the schematic |
+| k_act/k_need at every corner, model | at least 0.9, at most 1.1 | 0.58294 |  | ff_hot | 0.58294 | 1.0833 | missed on the schematic (stretch) |
+| IIP3, transistor two-tone run, injection on, extreme corners | at least 1 | 6.453 | dBm | ff_hot | 6.453 | 7.4759 | met on the schematic |
+| TIA input common mode from VCM, with the LO running | at most 50 | 30.708 | mV | ff_hot sample 5 | 3.0425 | 30.708 | met on the schematic |
+| Differential output offset before trim | at most 30 | 26.98 | mV | ss_cold sample 6 | 0.60029 | 26.98 | met on the schematic (stretch) |
+| TIA differential loop gain at 20 MHz, quad at the LO midpoint | at least 20 | 22.98 | dB | ff_hot | 22.98 | 24.908 | met on the schematic |
+| TIA closed-loop input impedance per side at 20 MHz, quad held | at most 60 | 59.049 | ohm | ff_hot | 48.662 | 59.049 | met on the schematic |
+| Phase margin of the bleeder reference follower loop | at least 55 | 66.744 | deg | ss_cold | 66.744 | 75.458 | met on the schematic |
+| Phase margin of the TIA input common-mode loop | at least 55 | 60.989 | deg | ss_cold | 60.989 | 71.684 | met on the schematic |
+| Gain with injection on less gain in test mode | at least -0.2, at most 0.2 | 0.010923 | dB | ff_hot | 0.0097386 | 0.010923 | met on the schematic |
 
-The same run gives the figures below at each corner. The supply rejection
-is the least of six mismatch samples, and the master current is the bias
-reference at the startup bench's operating point.
+The same run gives the figures below at each corner. The supply rejection,
+TIA input level, offset and headroom are the worst of six mismatch samples.
 
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| Conversion gain | 13.32 | 14.81 | 12.06 | dB |
-| Power | 6.75 | 6.20 | 7.53 | mW |
-| Supply rejection, least sample | 51.30 | 46.00 | 63.61 | dB |
-| Differential loop phase margin | 70.4 | 67.8 | 73.8 | deg |
-| Differential loop gain at 20 MHz | 21.5 | 22.8 | 19.6 | dB |
-| CMFB loop phase margin | 87.4 | 85.3 | 93.8 | deg |
-| DSB noise figure, estimate | 12.58 | 12.10 | 12.85 | dB |
-| Least VDS - VDSAT | 99.4 | 87.3 | 77.9 | mV |
-| Injection switch VGS - VTH | 1.09 | 0.92 | 1.25 | V |
-| Bias master current | 4.93 | 4.93 | 5.11 | uA |
-| Bias settling, 1 us ramp | 0.05 | 0.05 | 0.06 | us |
+| Conversion gain | 13.67 | 15.21 | 12.54 | dB |
+| Supply rejection, least sample | 46.4 | 45.1 | 45.6 | dB |
+| TIA differential loop phase margin | 61.6 | 58.6 | 64.0 | deg |
+| CMFB loop phase margin | 68.9 | 70.1 | 68.9 | deg |
+| Bleeder follower loop phase margin | 72.8 | 66.7 | 75.5 | deg |
+| Input common-mode loop phase margin | 66.1 | 61.0 | 71.7 | deg |
+| TIA loop gain at 20 MHz, quad at midpoint | 23.9 | 24.9 | 23.0 | dB |
+| TIA input impedance per side at 20 MHz, quad held | 55.1 | 48.7 | 59.0 | ohm |
+| Two-tone IIP3, injection on | 7.94 | 7.48 | 6.45 | dBm |
+| DSB noise figure, estimate | 12.80 | 12.32 | 12.92 | dB |
+| Least VDS - VDSAT, worst sample | 101.6 | 69.5 | 57.1 | mV |
+| TIA input level error, worst sample | 27.0 | 25.5 | 30.7 | mV |
+| Output offset before trim, worst sample | 22.7 | 27.0 | 18.1 | mV |
+| Bias settling, 1 us ramp | 0.058 | 0.055 | 0.089 | us |
+| Gain with injection on less test mode | 0.011 | 0.010 | 0.011 | dB |
+| Power | 9.67 | | | mW |
 
-The two-tone run at tt (tones at f_LO + 10 and 15 MHz, -27 dBm each) gives
-an IIP3 of +5.68 dBm from the 2f1 - f2 product and +7.14 dBm from 2f2 - f1,
-with 0.18 V peak output per side. The injection sweep of
-doc/injection_sweep.rst (`make injection-sweep`) puts the normal-mode
-optimum near 17 uA of IB_INJ, where test mode reads +3.1 dBm, and the bias
-block gives 19.1 uA.
+The drawn core alone is judged by `signoff run signoff/ream_core.toml`
+(kind analog): zero DRC errors, an LVS match, C-only extraction, and a
+conversion transconductance of 2.11 mS at worst (row
+`core_transconductance`, at least 1.5 mS), SIGNOFF PASS.
 
-## 3. Use
+## 3. Model
+
+model/ holds the Volterra model of the mixer (model/volterra.py) and the
+command bench that feeds it (model/bench.py). At each corner the bench
+simulates the blocks of the netlist under sign-off: the operating point,
+AC transfers in both modes (RF to the pair and injection gates, the two
+transimpedances to CS at f2 - f1 and 2 f_RF, the TIA transimpedance and
+input impedance), DC sweeps of M1 and M7 in place, a quad two-tone on a
+linear pair, a TIA two-tone at the IF, and two .noise runs. From them it
+prints IIP3 in both modes, the improvement, k_act/k_need, the gain, the
+output offset sigma and the noise figure, in about 40 s per corner.
+
+| Figure | tt | ss_cold | ff_hot | Unit |
+|---|---|---|---|---|
+| IIP3, normal mode | 8.96 | 8.77 | 6.76 | dBm |
+| IIP3, test mode | 4.24 | 3.56 | 3.99 | dBm |
+| Improvement | 4.72 | 5.21 | 2.77 | dB |
+| k_act/k_need | 0.95 | 1.08 | 0.58 |  |
+| Transconductor alone, normal mode | 15.58 | 14.11 | 8.42 | dBm |
+| Transconductor alone, test mode | 4.93 | 4.32 | 4.63 | dBm |
+| Quad alone | 10.22 | 9.86 | 10.12 | dBm |
+| TIA alone | 17.39 | 14.39 | 18.48 | dBm |
+| Conversion gain | 13.16 | 14.71 | 12.06 | dB |
+| TIA input impedance at 10 MHz | 51.5 | 45.8 | 55.2 | ohm |
+| Output offset sigma | 5.0 | 7.0 | 3.7 | mV |
+| DSB noise figure | 12.80 | 12.32 | 12.92 | dB |
+
+The transistor figures beside it at tt are +7.94 dBm in normal mode and
++3.88 dBm in test mode, so the model reads 1.02 dB high in normal
+mode and 0.35 dB high in test mode. Both the model and the
+transistors put the improvement short of the specification's 6 dB, because
+the quad's own third-order term (+10.2 dBm alone in the model, +9.9 dBm in
+doc/im3_split.rst) is in quadrature with the core's residue and the
+injection cannot reach it. `make model-sweeps` (doc/model_sweeps.rst)
+records the model against IB_INJ, the IF and the tone level with transistor
+points beside each curve.
+
+## 4. Use
 
 Two commands do everything on a fresh machine:
 
 ```
 make            # conversion gain and power at tt
-make test       # tests of the measurement scripts
+make test       # tests of the measurement scripts and the model
 ```
 
 `bash .ci/run` is the whole CI job. It installs what it uses, builds the gm/ID
-tables, runs `signoff run` on every configuration in signoff/, prints
-signoff/pending and runs `make test`. `make signoff` runs the sign-off alone,
-and `make injection-sweep` records the two-tone IIP3 against IB_INJ in both
-modes into doc/injection_sweep.rst.
+tables and the core layout, runs `signoff run` on every configuration in
+signoff/, prints signoff/pending and runs `make test`.
 
-The project needs ngspice and the sign-off command `signoff`, which is
-installed on the design machine and is not part of this repository. Its last
-line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed is listed in signoff/pending with its reason.
+The project needs ngspice, KLayout, Magic, Netgen and the sign-off command
+`signoff`, which is installed on the design machine and is not part of this
+repository. Its last line is the verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that everything that failed is listed in
+signoff/pending with its reason.
 
-## 4. Documents
+The make targets below record what is too long for CI. Each writes a
+generated document into doc/.
+
+| Target | Record |
+|---|---|
+| `make signoff` | both sign-off runs and the pending list |
+| `make layout`, `make png` | build/gds/ream_core.gds and doc/ream_core_layout.png |
+| `make model-sweeps` | doc/model_sweeps.rst and the model plots in doc/plots/ |
+| `make plots` | the datasheet's loop gain and supply rejection plots |
+| `make im3-split` | doc/im3_split.rst, IIP3 of each part of the chain |
+| `make injection-sweep` | doc/injection_sweep.rst, IIP3 against IB_INJ at the corners |
+| `make crossings` | doc/crossings.rst, the crossings of the specification's ranges |
+| `make linearity-records` | doc/linearity_records.rst, level sweep, half reltol, mismatch |
+| `make stack` | doc/stack.rst, the drain and gate stack at the extreme corners |
+| `make noise-check` | the noise bench's source term against a hand calculation |
+
+## 5. Documents
+
+The datasheet is doc/datasheet.rst. The other documents are listed below.
 
 | File | Contents |
 |---|---|
-| doc/design_review.rst | faults found in the plan, their fixes and the runs that cover them |
+| doc/datasheet.rst | REAM datasheet |
+| doc/design_review.rst | faults found in the plan and the builds, their fixes and the runs that cover them |
 | doc/design_notes.rst | failures met in design, with cause and fix |
-| doc/injection_sweep.rst | IIP3 against IB_INJ in both modes (generated) |
+| doc/attempts/ | recorded attempts at figures still missed |
+| doc/tia_budget.rst | TIA tail, cascode current, fold pole and margins |
+| doc/ream_core_layout.rst | the drawn core and its matching |
+| doc/im3_split.rst | IIP3 of each part of the chain (generated) |
+| doc/injection_sweep.rst | IIP3 against IB_INJ at the corners (generated) |
+| doc/model_sweeps.rst | model against IB_INJ, IF and level (generated) |
+| doc/crossings.rst | shortest benches at the crossings of the ranges (generated) |
+| doc/linearity_records.rst | two-tone level sweep, half reltol and mismatch (generated) |
+| doc/stack.rst | drain and gate stack at the extreme corners (generated) |
 | signoff/pending | every figure not met yet and every part not built yet |
