@@ -1,7 +1,6 @@
 # -----------------------------------------------------------------------------
 # headroom.py  least VDS - VDSAT and switch overdrive
 # -----------------------------------------------------------------------------
-import os
 import re
 import subprocess
 import sys
@@ -10,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from meas import netlist
-from meas.rawio import MeasurementError, emit
+from meas.rawio import MeasurementError, command_environment, emit
 
 ROOT      = Path(__file__).resolve().parents[1]
 TEMPLATE  = ROOT / "bench" / "headroom.sp"
@@ -263,14 +262,7 @@ def simulate(folder):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        cells = Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as error:
-        raise MeasurementError(f"{error.args[0]} unset") from None
-    if "SPICE_USERINIT_DIR" not in os.environ:
-        raise MeasurementError("SPICE_USERINIT_DIR unset, so ngspice would miss the run's settings")
+    folder, header, cells = command_environment()
 
     instance = core_instance(netlist.logical_lines(TOP))
     members = core_groups(netlist.logical_lines(cells), netlist.logical_lines(SCHEMATIC))

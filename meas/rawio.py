@@ -21,6 +21,20 @@ def run_folder(argv):
     return Path(folder)
 
 
+def command_environment():
+    """Run folder, header and netlist that signoff hands a command bench.
+    The run's .spiceinit must reach ngspice through SPICE_USERINIT_DIR."""
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        cells = Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError as error:
+        raise MeasurementError(f"{error.args[0]} unset") from None
+    if "SPICE_USERINIT_DIR" not in os.environ:
+        raise MeasurementError("SPICE_USERINIT_DIR unset, so ngspice would miss the run's settings")
+    return folder, header, cells
+
+
 def read_wrdata(path, names):
     """Read a wrdata file of len(names) vectors against one scale.
 

@@ -8,15 +8,15 @@ import subprocess
 import sys
 from pathlib import Path
 
-from meas import noise
+from meas import noise, twotone
 from meas.headroom import header_parameters
-from meas.rawio import MeasurementError, emit
+from meas.rawio import MeasurementError, command_environment, emit
 from model import blocks, offset, volterra
 
 ROOT  = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "bench"
 
-P_TONE_DBM = -27
+P_TONE_DBM = twotone.P_IN_DBM
 MODES      = {"normal": 1, "test": 0}
 DC_STEP_V  = 10e-3
 BIAS_LINE  = "xbias   vdd 0 igt vbg vbj iqr"
@@ -199,32 +199,15 @@ def number(name, default):
 
 def settings_from_environment():
     """IF, IB_INJ scale and tone level; a row's `at` or a record sets them."""
-    p_tone = os.environ.get("SIGNOFF_PTONE")
-    try:
-        p_tone_dbm = P_TONE_DBM if p_tone is None else float(p_tone)
-    except ValueError:
-        raise MeasurementError(f"SIGNOFF_PTONE is not a number: {p_tone!r}") from None
     settings = {"f_if": number("SIGNOFF_FIF", blocks.F_IF), "ib_scale": number("SIGNOFF_IBSCALE", 1.0),
-                "p_tone_dbm": p_tone_dbm}
+                "p_tone_dbm": twotone.input_level()}
     if settings["f_if"] < 2 * blocks.SPACING or settings["f_if"] % blocks.SPACING:
         raise MeasurementError(f"IF {settings['f_if']:g} Hz must be a multiple of 5 MHz from 10 MHz up")
     return settings
 
 
-def environment():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        cells = Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as error:
-        raise MeasurementError(f"{error.args[0]} unset") from None
-    if "SPICE_USERINIT_DIR" not in os.environ:
-        raise MeasurementError("SPICE_USERINIT_DIR unset, so ngspice would miss the run's settings")
-    return folder, header, cells
-
-
 def main():
-    folder, header, cells = environment()
+    folder, header, cells = command_environment()
     temperature = noise.corner_temperature()
     settings = settings_from_environment()
     point, pair, quad, tia = block_runs(folder, header, cells, settings)

@@ -3,7 +3,7 @@
 # -----------------------------------------------------------------------------
 import pytest
 
-from meas.rawio import MeasurementError
+from meas.rawio import MeasurementError, command_environment
 from model import bench
 
 TEMPLATE = """\
@@ -84,6 +84,12 @@ def test_settings_from_the_environment(monkeypatch):
     with pytest.raises(MeasurementError):
         bench.settings_from_environment()
     monkeypatch.setenv("SIGNOFF_FIF", "1e7")
+    monkeypatch.setenv("SIGNOFF_PTONE", "-33")
+    assert bench.settings_from_environment()["p_tone_dbm"] == -33
+    monkeypatch.setenv("SIGNOFF_PTONE", "loud")
+    with pytest.raises(MeasurementError):
+        bench.settings_from_environment()
+    monkeypatch.delenv("SIGNOFF_PTONE")
     monkeypatch.setenv("SIGNOFF_IBSCALE", "-1")
     with pytest.raises(MeasurementError):
         bench.settings_from_environment()
@@ -92,4 +98,4 @@ def test_settings_from_the_environment(monkeypatch):
 def test_environment_without_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(MeasurementError):
-        bench.environment()
+        command_environment()
