@@ -11,7 +11,7 @@ CONFIG  := signoff/ream.toml
 # conversion figures at tt
 all: conversion
 
-conversion: requirements
+conversion: requirements layout
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt -j 1
 
 # gm/ID tables

@@ -2,7 +2,7 @@ REAM conversion gain and power, injection on and off
 * ----------------------------------------------------------------------------
 * conversion.sp  conversion gain and supply power
 * ----------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/ream.spice
 
 * ============================================================================

@@ -2,7 +2,7 @@ REAM core conversion transconductance at 10 MHz IF
 * ----------------------------------------------------------------------------
 * core_gm.sp  conversion transconductance of ream_core
 * ----------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/ream_core.spice
 
 * ============================================================================

@@ -2,7 +2,7 @@ REAM quad gate bias and TIA input level at the LO midpoint
 * ----------------------------------------------------------------------------
 * core_levels.sp  operating levels around the core, for core_gm.sp
 * ----------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/ream.spice
 
 .param vdd = 1.8

@@ -2,7 +2,7 @@ REAM headroom of the saturated devices
 * ----------------------------------------------------------------------------
 * headroom.sp  VDS - VDSAT at the operating point and over one LO period
 * ----------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/ream.spice
 
 * ============================================================================

@@ -2,7 +2,7 @@ REAM TIA driven by a copy of the core current, two-tone with the phase pair
 * ----------------------------------------------------------------------------
 * im3_copy.sp  TIA IM3 with a controlled copy of the core current
 * ----------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/ream_core.spice
 .include ../ip/ream_couple.spice
 .include ../ip/ream_tia.spice

@@ -2,7 +2,7 @@ REAM core alone into DC sources, two-tone with the phase pair
 * ----------------------------------------------------------------------------
 * im3_core.sp  core IM3 into DC sources at the TIA input level
 * ----------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/ream_core.spice
 .include ../ip/ream_couple.spice
 .include ../ip/ream_bias.spice

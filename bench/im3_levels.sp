@@ -2,7 +2,7 @@ REAM two-tone IIP3 with the phase pair, tone level swept
 * ----------------------------------------------------------------------------
 * im3_levels.sp  twotone bench for the level sweep record
 * ----------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/ream.spice
 
 * ============================================================================

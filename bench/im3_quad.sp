@@ -2,7 +2,7 @@ REAM quad alone on a linear transconductor, two-tone with the phase pair
 * ----------------------------------------------------------------------------
 * im3_quad.sp  quad IM3 with an ideal RF pair, into DC sources
 * ----------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/ream_quad.spice
 .include ../ip/ream_couple.spice
 .include ../ip/ream_bias.spice

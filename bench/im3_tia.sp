@@ -2,7 +2,7 @@ REAM TIA two-tone IIP3 with a linear current drive
 * ----------------------------------------------------------------------------
 * im3_tia.sp  TIA alone, two-tone and input impedance
 * ----------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/ream.spice
 
 * ============================================================================

@@ -2,7 +2,7 @@ REAM two-tone IIP3 against the injection bias current
 * ----------------------------------------------------------------------------
 * injection.sp  two-tone IIP3 with IB_INJ scaled
 * ----------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/ream.spice
 
 * ============================================================================

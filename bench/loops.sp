@@ -2,7 +2,7 @@ REAM TIA loop gains by Tian's method
 * -----------------------------------------------------------------------------
 * loops.sp  TIA loop gains in both quad states
 * -----------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/ream.spice
 
 * ============================================================================

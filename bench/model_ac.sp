@@ -2,7 +2,7 @@ REAM model block runs: operating point, AC transfers and noise, quad held
 * ----------------------------------------------------------------------------
 * model_ac.sp  operating point, AC transfers and noise
 * ----------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/ream.spice
 
 * ============================================================================

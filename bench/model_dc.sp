@@ -2,7 +2,7 @@ REAM model block runs: DC sweeps of the RF pair and the injection pair
 * ----------------------------------------------------------------------------
 * model_dc.sp  DC sweeps of M1 and M7 in place
 * ----------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/ream.spice
 
 * ============================================================================

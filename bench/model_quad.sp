@@ -2,7 +2,7 @@ REAM model block runs: quad two-tone on a linear pair
 * ----------------------------------------------------------------------------
 * model_quad.sp  quad conversion and IM3 on a linear pair
 * ----------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/ream.spice
 .include ../ip/ream_quad.spice
 

@@ -2,7 +2,7 @@ REAM model block runs: TIA two-tone on a linear current drive
 * ----------------------------------------------------------------------------
 * model_tia.sp  TIA two-tone on a linear current drive
 * ----------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/ream.spice
 
 * ============================================================================

@@ -2,7 +2,7 @@ REAM noise figure estimate from two .noise runs with the quad held
 * ----------------------------------------------------------------------------
 * noise.sp  DSB noise figure estimate
 * ----------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/ream.spice
 
 * ============================================================================

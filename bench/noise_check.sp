@@ -2,7 +2,7 @@ REAM hand check of the noise bench's source term
 * ----------------------------------------------------------------------------
 * noise_check.sp  RF transconductance and transimpedance of the noise deck
 * ----------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/ream.spice
 
 * ============================================================================

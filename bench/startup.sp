@@ -2,7 +2,7 @@ REAM bias start-up after a supply ramp
 * ----------------------------------------------------------------------------
 * startup.sp  bias start-up from a supply ramp
 * ----------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/ream.spice
 
 * ============================================================================

@@ -2,7 +2,7 @@ REAM rejection of a 1 MHz supply tone
 * ----------------------------------------------------------------------------
 * supply.sp  supply rejection referred to the RF input
 * ----------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/ream.spice
 
 * ============================================================================

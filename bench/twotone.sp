@@ -2,7 +2,7 @@ REAM two-tone IIP3 with the phase pair
 * ----------------------------------------------------------------------------
 * twotone.sp  two-tone third-order intercept
 * ----------------------------------------------------------------------------
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/ream.spice
 
 * ============================================================================

@@ -3,9 +3,11 @@
 # -----------------------------------------------------------------------------
 # Run in KLayout batch mode:
 #   klayout -zz -r layout/render_png.py -rd gds=build/gds/ream_core.gds -rd png=doc/ream_core_layout.png
+import os
+
 import pya
 
-LAYER_PROPERTIES = "/opt/pdk/sky130A/libs.tech/klayout/tech/sky130A.lyp"
+LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 WIDTH, HEIGHT = 900, 800
 
 # layers shown, so that the devices stay visible under the metal

@@ -24,7 +24,9 @@ VOLTAGE_PAIR  = ("ream_ota", "xm1")
 
 
 def kit_file():
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise MeasurementError("PDK_ROOT is not set, so the kit's matching coefficients can't be found")
     return Path(root) / "sky130A" / "libs.tech" / "combined" / "continuous" / "models_global.spice"
 
 

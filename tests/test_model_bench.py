@@ -8,7 +8,7 @@ from model import bench
 
 TEMPLATE = """\
 REAM test deck
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/ream.spice
 .include ../ip/ream_quad.spice
 .param vdd  = 1.8

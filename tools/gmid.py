@@ -15,8 +15,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-LIBRARY = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
+# ngspice expands the variable, so no deck holds the kit\'s path
+LIBRARY = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 
 CORNERS = {
     "tt":      ("tt", 27),

@@ -16,8 +16,8 @@ sys.path.insert(0, str(ROOT))
 
 from meas import im3_split  # noqa: E402
 
-PDK_ROOT  = os.environ.get("PDK_ROOT", "/opt/pdk")
-LIBRARY   = f"{PDK_ROOT}/sky130A/libs.tech/combined/sky130.lib.spice"
+# ngspice expands the variable, so no deck holds the kit\'s path
+LIBRARY   = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 SPICEINIT = "set ngbehavior=hsa\n"
 CORNER    = "tt"
 TONE_DBM  = -27
