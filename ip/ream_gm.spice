@@ -16,8 +16,10 @@ XMTC IGT VBG NT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1 ad=0.12 as=0.12 pd
 XRT IGT VBT VSS sky130_fd_pr__res_high_po w=0.35 l=20                                       $ 19 kohm, tail gate filter with XCT
 XCT VBT VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                           $ 0.8 pF
 
-* sum-frequency short
-XCS CS VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45                                            $ 4 pF, 2 f_RF short at CS
+* 2 f_RF termination
+* C_S sets the impedance of CS at 2 f_RF, which gives the pair's residue a
+* quadrature part that can meet the quad's own IM3.
+XCS CS VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7                                        $ 0.5 pF
 
 * injection pair
 * The reference is cascoded like the tail's, because M7 at L = 0.15 um moves
