@@ -149,6 +149,22 @@ def licon_column(cell, x, y0, y1):
     return start - 0.06, start + span + 0.06
 
 
+def contact_pads(cell, x, y0, y1, pitch, spine):
+    """Licon, li, mcon and met1 pads at the given pitch on a strip between y0
+    and y1, joined by a met1 spine. Returns the met1 ends."""
+    count = max(1, int((y1 - y0 - 0.33) // pitch) + 1)
+    span = (count - 1) * pitch
+    start = snap((y0 + y1 - span) / 2)
+    for i in range(count):
+        y = start + i * pitch
+        rect(cell, LICON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        rect(cell, LI, x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+        rect(cell, MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        rect(cell, MET1, x - 0.115, y - 0.145, x + 0.115, y + 0.145)
+    rect(cell, MET1, x - spine / 2, start, x + spine / 2, start + span)
+    return start - 0.145, start + span + 0.145
+
+
 # ============================================================================
 # Finger transistors
 # ============================================================================
@@ -337,8 +353,8 @@ class TapRings:
 # ============================================================================
 # Rows
 # ============================================================================
-PAIRS = [("DP", "DN"), ("OP", "ON"), ("QP", "QN"), ("GP", "GN"), ("JP", "JN")]
-TRUNK_ORDER = ["VSS", "JP", "GP", "QP", "DP", "OP", "CS", "ON", "DN", "QN", "GN", "JN",
+PAIRS = [("OP", "ON"), ("QP", "QN"), ("GP", "GN"), ("JP", "JN")]
+TRUNK_ORDER = ["VSS", "JP", "GP", "QP", "OP", "CS", "ON", "QN", "GN", "JN",
                "D78", "VBT", "IGT", "VBJ", "VBG", "SR"]
 
 # cascode nodes stay inside their row, on a bus with no trunk
@@ -359,11 +375,9 @@ class Row:
     """Devices in one tap ring, with met2 buses above (strips, resistor
     ends) and below (gates)."""
 
-    def __init__(self, name, items, mirror=False, unequal=()):
+    def __init__(self, name, items):
         self.name = name
         self.items = items
-        self.mirror = mirror
-        self.unequal = unequal
         self.height = 0.0
 
     def nets(self):
@@ -374,8 +388,7 @@ class Row:
                 bottom += item["gates"]
             else:
                 top += item["nodes"][:2]
-        place = lambda n: BUS_ORDER.index(partner(n) if self.mirror and partner(n) else n)
-        order = lambda nets: sorted(set(nets), key=place)
+        order = lambda nets: sorted(set(nets), key=BUS_ORDER.index)
         return order(top), order(bottom)
 
     def content_width(self):
@@ -441,7 +454,7 @@ class Row:
             spans[(side, net)] = [min(xs), max(reach, max(xs))]
         for (side, net), span in spans.items():
             mate = spans.get((side, partner(net)))
-            if mate and net not in self.unequal:
+            if mate:
                 span[0] = min(span[0], mate[0])
                 span[1] = max(span[1], mate[1])
 
@@ -464,30 +477,31 @@ class Row:
 
 
 # ============================================================================
-# Core
+# RF pair and quad
 # ============================================================================
-def quad_fingers(devices, order):
-    """Half of each quad device, in the given order, for one row."""
-    result = []
-    for name, half in order:
-        finger_list = fingers(devices[name])
-        count = len(finger_list)
-        first = (count + 1) // 2
-        result += finger_list[:first] if half == 0 else finger_list[first:]
-    return result
+SWITCH_STRIP  = 0.29   # the strip width that the netlists' junction areas assume
+ROW_FIRST     = 0.45   # diffusion edge to the first pad row
+ROW_PITCH     = 0.60
+GATE_GAP      = 1      # empty rows between the gate buses and the strip buses
+DRAIN_FIRST   = 0.55   # diffusion edge to the DP/DN bus beside it
+DRAIN_PITCH   = 0.80
+VERTICAL_GAP  = 0.40   # met1 centre to centre, different nets
+
+# Contacts are sparser than in the other rows and sit on a thin spine,
+# because most of the wiring capacitance of DP and DN lies between the
+# contact stacks of neighbouring strips.
+CONTACT_PITCH = 0.51
+SPINE         = 0.20
 
 
-def interdigitate(first, second):
-    """Two-finger units of two devices in A B B A order (mirrored halves);
-    an odd unit count alternates instead."""
-    units_a = [first[i:i + 2] for i in range(0, len(first), 2)]
-    units_b = [second[i:i + 2] for i in range(0, len(second), 2)]
-    half = (len(units_a) + len(units_b)) // 2
-    head = ["A" if i % 2 == 0 else "B" for i in range(half)]
-    if len(units_a) % 2 == 0:
-        order = head + head[::-1]
-    else:
-        order = head + ["B" if u == "A" else "A" for u in head[::-1]]
+def common_centroid(first, second):
+    """Fingers of two devices in A B B A A B B A order. Devices that share
+    both strips alternate finger by finger, others go in two-finger units
+    around their shared strip."""
+    size = 1 if (first[0][0], first[0][2]) == (second[0][0], second[0][2]) else 2
+    units_a = [first[i:i + size] for i in range(0, len(first), size)]
+    units_b = [second[i:i + size] for i in range(0, len(second), size)]
+    order = ["A" if i % 4 in (0, 3) else "B" for i in range(len(units_a) + len(units_b))]
     result = []
     for unit in order:
         source = units_a if unit == "A" else units_b
@@ -498,8 +512,253 @@ def interdigitate(first, second):
     return result
 
 
+def quad_cycle(devices, names):
+    """Quad devices in the order in which they chain on shared strips,
+    MQ1 MQ2 MQ4 MQ3 for the usual naming."""
+    order = [names[0]]
+    drain, _, strip, _ = devices[names[0]]["nodes"]
+    while len(order) < len(names):
+        for name in names:
+            other_drain, _, other_source, _ = devices[name]["nodes"]
+            if name not in order and strip in (other_drain, other_source):
+                order.append(name)
+                strip = other_source if strip == other_drain else other_drain
+                break
+        else:
+            raise SystemExit("ream_core: the quad devices do not chain on shared strips")
+    if strip != drain:
+        raise SystemExit("ream_core: the quad devices do not close on the first drain")
+    return order
+
+
+def quad_row(devices, names):
+    """One row of the quad in common centroid: the chain cycle repeated for
+    half the fingers, then mirrored, so all four devices share a centroid."""
+    counts = {int(round(devices[name]["params"].get("nf", 1))) for name in names}
+    if len(counts) != 1 or min(counts) % 2:
+        raise SystemExit("ream_core: the quad row needs one even finger count for all four devices")
+    half = min(counts) // 2
+    cycle = quad_cycle(devices, names)
+    return [fingers(devices[name])[0] for name in cycle * half + cycle[::-1] * half]
+
+
+def first_seen(nets, keep):
+    result = []
+    for net in nets:
+        if net in keep and net not in result:
+            result.append(net)
+    return result
+
+
+def draw_switch_island(cell, x0, y0, island, strip, side, gate_rows, near_rows):
+    """Island of the pair or the quad with its gates contacted on one side
+    (side +1 above, -1 below), one pad row per gate net. Strips of the
+    nets in near_rows leave through the same side on met3 to buses beyond
+    the pad rows, the others through the far side on met1. Returns the
+    bus taps, net: (y, [x]), and the far strips, (x, y, net)."""
+    width, length, model = island["key"]
+    strips, gates = island["strips"], island["gates"]
+    pitch = strip + length
+    right = x0 + len(strips) * strip + len(gates) * length
+    top = y0 + width
+    edge, far_edge = (top, y0) if side > 0 else (y0, top)
+    rect(cell, DIFF, x0, y0, right, top)
+    rect(cell, NSDM, x0 - 0.125, y0 - 0.125, right + 0.125, top + 0.125)
+    if "lvt" in model:
+        rect(cell, LVTN, x0 - 0.18, y0 - 0.18, right + 0.18, top + 0.18)
+    row_y = lambda k: snap(edge + side * (ROW_FIRST + k * ROW_PITCH))
+    strip_x = [snap(x0 + i * pitch + strip / 2) for i in range(len(strips))]
+    gate_x = [snap(x0 + strip + i * pitch + length / 2) for i in range(len(gates))]
+    last = len(strips) - 1
+
+    # strip contacts
+    for x in strip_x:
+        low, high = contact_pads(cell, x, y0 + 0.04, top - 0.04, CONTACT_PITCH, SPINE)
+    near_end, far_end = (high, low) if side > 0 else (low, high)
+
+    # The outer dummy strips ride on the end strips' met1 across the dummy
+    # gate, so only real strips get an exit.
+    rect(cell, MET1, strip_x[0] - 0.13, low, strip_x[1] + 0.13, high)
+    rect(cell, MET1, strip_x[last - 1] - 0.13, low, strip_x[last] + 0.13, high)
+
+    # pad rows, a dummy on the row its neighbour leaves free
+    row_of = {i: gate_rows.index(net) for i, net in enumerate(gates) if 0 < i < len(gates) - 1}
+    row_of[0] = 1 - min(row_of[1], 1)
+    row_of[len(gates) - 1] = 1 - min(row_of[len(gates) - 2], 1)
+    pad_half = max(length, 0.27) / 2
+    for i, x in enumerate(gate_x):
+        end = row_y(row_of[i]) + side * 0.165
+        rect(cell, POLY, x - length / 2, far_edge - side * 0.13, x + length / 2, end)
+
+    taps = {}
+    runs = []
+    for i, net in enumerate(gates):
+        if runs and runs[-1][2] == net and runs[-1][1] == i - 1 and row_of[runs[-1][0]] == row_of[i]:
+            runs[-1][1] = i
+        else:
+            runs.append([i, i, net])
+    for first, final, net in runs:
+        y = row_y(row_of[first])
+        left_x, right_x = gate_x[first], gate_x[final]
+        rect(cell, POLY, left_x - pad_half, y - 0.165, right_x + pad_half, y + 0.165)
+        rect(cell, LI, left_x - 0.085, y - 0.165, right_x + 0.085, y + 0.165)
+        for x in gate_x[first:final + 1]:
+            rect(cell, LICON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        if first in (0, len(gates) - 1):
+            # dummy gate to its outer strip on li
+            outer = strip_x[0] if first == 0 else strip_x[last]
+            rect(cell, LI, min(outer, left_x) - 0.085, y - 0.165, max(outer, left_x) + 0.085, y + 0.165)
+            rect(cell, LI, outer - 0.085, near_end - side * 0.3, outer + 0.085, y)
+            continue
+        rect(cell, MET1, left_x - 0.13, y - 0.16, right_x + 0.13, y + 0.16)
+        for x in gate_x[first:final + 1]:
+            rect(cell, MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+            rect(cell, VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+            taps.setdefault(net, (y, []))[1].append(x)
+    pad_rows = [row_y(k) for k in range(len(gate_rows))]
+    rect(cell, NPC, x0 - 0.2, edge + side * 0.2, right + 0.2, pad_rows[-1] + side * 0.3)
+
+    # strip exits
+    far = []
+    for i, net in enumerate(strips):
+        if i in (0, last):
+            continue
+        x = strip_x[i]
+        if net not in near_rows:
+            far.append((x, far_end, net))
+            continue
+        y = snap(near_end - side * 0.16)
+        rect(cell, MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        rect(cell, VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        rect(cell, MET2, x - 0.15, y - 0.185, x + 0.15, y + 0.185)
+        rect(cell, VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        bus_y = row_y(len(gate_rows) + GATE_GAP + near_rows.index(net))
+        rect(cell, MET3, x - 0.165, y - side * 0.185, x + 0.165, bus_y + side * 0.185)
+        rect(cell, VIA2, x - 0.1, bus_y - 0.1, x + 0.1, bus_y + 0.1)
+        taps.setdefault(net, (bus_y, []))[1].append(x)
+    return taps, far, right - x0
+
+
+class SwitchCore:
+    """The RF pair under the quad, each in one island in common centroid.
+    DP and DN run straight up from the pair's drains into the quad's
+    source strips, on two short met2 buses between the islands, and meet no
+    other net but each other. The quad's gates, OP and ON leave above the
+    quad, the pair's gates and CS below the pair."""
+
+    def __init__(self, pair, quad, strip=SWITCH_STRIP):
+        if len(pair) != 1 or len(quad) != 1:
+            raise SystemExit("ream_core: the pair and the quad must each chain into one island")
+        self.pair, self.quad = pair[0], quad[0]
+        self.strip = strip
+        shared = set(self.pair["strips"]) & set(self.quad["strips"])
+        self.drains = first_seen(self.quad["strips"], shared)
+        if len(self.drains) != 2:
+            raise SystemExit("ream_core: the pair and the quad must share exactly two nets")
+        self.pair_gates = first_seen(self.pair["gates"][1:-1], set(self.pair["gates"][1:-1]))
+        self.quad_gates = first_seen(self.quad["gates"][1:-1], set(self.quad["gates"][1:-1]))
+        self.pair_near = first_seen(self.pair["strips"], set(self.pair["strips"]) - shared)
+        self.quad_near = first_seen(self.quad["strips"], set(self.quad["strips"]) - shared)
+        self.name = "pair and quad"
+        self.height = 0.0
+
+    def island_width(self, island):
+        width, length, _ = island["key"]
+        return len(island["strips"]) * self.strip + len(island["gates"]) * length
+
+    def content_width(self):
+        return max(self.island_width(self.quad), self.island_width(self.pair))
+
+    def layout(self):
+        pair_rows = len(self.pair_gates) + GATE_GAP + len(self.pair_near)
+        quad_rows = len(self.quad_gates) + GATE_GAP + len(self.quad_near)
+        self.pair_bottom = snap(RING + RING_GAP + 0.185 + ROW_FIRST + (pair_rows - 1) * ROW_PITCH)
+        pair_top = self.pair_bottom + self.pair["key"][0]
+        self.far_bus = snap(pair_top + DRAIN_FIRST)
+        self.near_bus = snap(self.far_bus + DRAIN_PITCH)
+        self.quad_bottom = snap(self.near_bus + DRAIN_FIRST)
+        quad_top = self.quad_bottom + self.quad["key"][0]
+        self.height = snap(quad_top + ROW_FIRST + (quad_rows - 1) * ROW_PITCH + 0.185 + RING_GAP + RING)
+
+    def strip_xs(self, island, x0):
+        pitch = self.strip + island["key"][1]
+        return [(x0 + i * pitch + self.strip / 2, net) for i, net in enumerate(island["strips"])][1:-1]
+
+    def pair_place(self, quad_x0):
+        """Left edge of the pair: centred under the quad where the pair's
+        long drain verticals clear the quad's, with as many drain strips
+        as possible straight under the quad's strips of the same net."""
+        near, far = self.drains
+        quad = self.strip_xs(self.quad, quad_x0)
+        quad_far = [x for x, net in quad if net == far]
+        quad_near = [x for x, net in quad if net == near]
+        span = self.island_width(self.quad) - self.island_width(self.pair)
+        centre = quad_x0 + span / 2
+        best = None
+        for step in range(int(round(abs(span) / GRID)) + 1):
+            x0 = snap(quad_x0 + min(0.0, span) + step * GRID)
+            pair = self.strip_xs(self.pair, x0)
+            long = [x for x, net in pair if net == near]
+            if any(abs(a - b) < VERTICAL_GAP for a in long for b in quad_far):
+                continue
+            if any(1e-6 < abs(a - b) < VERTICAL_GAP for a in long for b in quad_near):
+                continue
+            straight = sum(1 for x, net in pair if net in self.drains
+                           and any(abs(x - q) < 1e-6 for q, other in quad if other == net))
+            score = (straight, -abs(x0 - centre))
+            if best is None or score > best[0]:
+                best = (score, x0)
+        if best is None:
+            raise SystemExit("ream_core: no pair position clears the quad's drain verticals")
+        return best[1]
+
+    def draw(self, cell, rings, left, right, y0, trunk_x):
+        # against the trunk channel, so the buses out of the block stay short
+        quad_x0 = snap(right - RING - RING_GAP - 0.3 - self.island_width(self.quad))
+        pair_x0 = self.pair_place(quad_x0)
+        pair_taps, pair_far, _ = draw_switch_island(
+            cell, pair_x0, y0 + self.pair_bottom, self.pair, self.strip, -1, self.pair_gates, self.pair_near)
+        quad_taps, quad_far, _ = draw_switch_island(
+            cell, quad_x0, y0 + self.quad_bottom, self.quad, self.strip, +1, self.quad_gates, self.quad_near)
+
+        # DP and DN between the islands
+        bus_y = {self.drains[0]: y0 + self.near_bus, self.drains[1]: y0 + self.far_bus}
+        spans = {}
+        for x, end, net in pair_far + quad_far:
+            y = bus_y[net]
+            rect(cell, MET1, x - 0.13, min(end, y - 0.16), x + 0.13, max(end, y + 0.16))
+            rect(cell, VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+        for net, (low, high) in spans.items():
+            y = bus_y[net]
+            rect(cell, MET2, low - 0.16, y - BUS_WIDTH / 2, high + 0.16, y + BUS_WIDTH / 2)
+
+        # gate, CS, OP and ON buses out to their trunks
+        taps = dict(pair_taps)
+        taps.update(quad_taps)
+        spans = {net: [min(xs), trunk_x[net]] for net, (y, xs) in taps.items()}
+        for net, span in spans.items():
+            mate = spans.get(partner(net))
+            if mate:
+                span[0] = min(span[0], mate[0])
+        drops = []
+        for net, (y, xs) in taps.items():
+            x0, x1 = spans[net]
+            rect(cell, MET2, x0 - 0.2, y - BUS_WIDTH / 2, x1 + 0.2, y + BUS_WIDTH / 2)
+            via2(cell, trunk_x[net], y)
+            drops.append((net, y))
+
+        rings.add(cell, left, y0, right, y0 + self.height)
+        return drops
+
+
+# ============================================================================
+# Core
+# ============================================================================
 def build(gm_path, quad_path):
     devices = read_devices(gm_path, quad_path)
+    quad_names = list(read_devices(quad_path))
     f = lambda name: fingers(devices[name])
 
     # tail folded over two rows to keep the column narrow
@@ -515,17 +774,9 @@ def build(gm_path, quad_path):
         Row("tail", [("island", i) for i in islands(tail[:split])]
             + [("island", i) for i in islands(f("XMTD") + f("XMTC"), dummies=False)]),
         Row("tail upper", [("island", i) for i in islands(tail[split:])]),
-        Row("injection pair", [("island", i) for i in islands(interdigitate(f("XM7"), f("XM8")))]),
-        Row("rf pair", [("island", i) for i in islands(interdigitate(f("XM1"), f("XM2")))]),
-        # The DP and DN buses start at their own first column, so only the
-        # columns of the far island cross the lower one. The upper row has
-        # the P and N buses exchanged, which evens out the lengths.
-        Row("quad lower", [("island", i) for i in islands(quad_fingers(
-            devices, [("XMQ4", 0), ("XMQ2", 0), ("XMQ3", 0), ("XMQ1", 0)]), start="drain")],
-            unequal=("DP", "DN")),
-        Row("quad upper", [("island", i) for i in islands(quad_fingers(
-            devices, [("XMQ1", 1), ("XMQ3", 1), ("XMQ2", 1), ("XMQ4", 1)]), start="drain")],
-            mirror=True, unequal=("DP", "DN")),
+        Row("injection pair", [("island", i) for i in islands(common_centroid(f("XM7"), f("XM8")))]),
+        SwitchCore(islands(common_centroid(f("XM1"), f("XM2"))),
+                   islands(quad_row(devices, quad_names), start="drain")),
     ]
     for row in rows:
         row.layout()

@@ -1,0 +1,181 @@
+# -----------------------------------------------------------------------------
+# test_layout.py  core layout script and node capacitance table
+# -----------------------------------------------------------------------------
+import importlib.util
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "layout" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    sys.modules[name] = module
+    spec.loader.exec_module(module)
+    return module
+
+
+core = load("ream_core")
+node_caps = load("node_caps")
+
+
+def centroid(finger_list, gate):
+    places = [i for i, finger in enumerate(finger_list) if finger[1] == gate]
+    return sum(places) / len(places)
+
+
+# ============================================================================
+# Finger orders
+# ============================================================================
+def device(drain, gate, source, nf, w=30.0):
+    return {"nodes": [drain, gate, source, "VSS"], "model": "sky130_fd_pr__nfet_01v8_lvt",
+            "params": {"w": w, "l": 0.15, "nf": nf}}
+
+
+def quad(nf):
+    return {"XMQ1": device("OP", "QP", "DP", nf), "XMQ2": device("ON", "QN", "DP", nf),
+            "XMQ3": device("OP", "QN", "DN", nf), "XMQ4": device("ON", "QP", "DN", nf)}
+
+
+def test_quad_row_chains_in_common_centroid():
+    devices = quad(6)
+    row = core.quad_row(devices, list(devices))
+    assert len(row) == 24
+    drawn = core.islands(row, start="drain")
+    assert len(drawn) == 1
+    strips = drawn[0]["strips"][1:-1]
+    assert strips[:5] == ["OP", "DP", "ON", "DN", "OP"]
+    # each device's fingers average to the row's middle
+    for name in devices:
+        places = [i for i, finger in enumerate(row) if finger[2] == devices[name]["nodes"][0]
+                  and finger[0] == devices[name]["nodes"][2]]
+        assert len(places) == 6
+        assert sum(places) / 6 == pytest.approx(11.5)
+
+
+def test_quad_row_refuses_odd_finger_count():
+    devices = quad(5)
+    with pytest.raises(SystemExit, match="even finger count"):
+        core.quad_row(devices, list(devices))
+
+
+def test_quad_row_refuses_a_broken_chain():
+    devices = quad(6)
+    devices["XMQ4"] = device("ON", "QP", "DX", 6)
+    with pytest.raises(SystemExit, match="chain"):
+        core.quad_row(devices, list(devices))
+
+
+def test_injection_pair_is_abba_finger_by_finger():
+    m7 = core.fingers(device("D78", "JP", "VSS", 6, w=24))
+    m8 = core.fingers(device("D78", "JN", "VSS", 6, w=24))
+    for first, second in ((m7, m8), (m8, m7)):
+        order = core.common_centroid(first, second)
+        gates = "".join("A" if finger[1] == first[0][1] else "B" for finger in order)
+        assert gates == "ABBAABBAABBA"
+        assert centroid(order, "JP") == centroid(order, "JN")
+        assert len(core.islands(order)) == 1
+
+
+def test_rf_pair_is_abba_in_two_finger_units():
+    m1 = core.fingers(device("DP", "GP", "CS", 4, w=10))
+    m2 = core.fingers(device("DN", "GN", "CS", 4, w=10))
+    order = core.common_centroid(m1, m2)
+    assert [finger[1] for finger in order] == ["GP", "GP", "GN", "GN", "GN", "GN", "GP", "GP"]
+    drawn = core.islands(order)
+    assert len(drawn) == 1
+    assert drawn[0]["strips"][1:-1] == ["CS", "DP", "CS", "DN", "CS", "DN", "CS", "DP", "CS"]
+
+
+# ============================================================================
+# Whole core
+# ============================================================================
+def test_core_builds_from_the_netlists(tmp_path):
+    library, cell = core.build(ROOT / "ip" / "ream_gm.spice", ROOT / "ip" / "ream_quad.spice")
+    labels = {label.text for label in cell.labels}
+    assert labels == set(core.PORTS)
+    assert not {"DP", "DN"} & set(core.TRUNK_ORDER)
+
+
+def test_core_follows_a_wider_quad_and_pair(tmp_path):
+    gm = (ROOT / "ip" / "ream_gm.spice").read_text()
+    gm = gm.replace("XM1 DP GP CS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4",
+                    "XM1 DP GP CS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=6")
+    gm = gm.replace("XM2 DN GN CS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=4",
+                    "XM2 DN GN CS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=6")
+    quad_text = (ROOT / "ip" / "ream_quad.spice").read_text().replace("w=30 l=0.15 nf=6", "w=40 l=0.15 nf=8")
+    assert "nf=6" in gm and "nf=8" in quad_text
+    (tmp_path / "gm.spice").write_text(gm)
+    (tmp_path / "quad.spice").write_text(quad_text)
+    devices = core.read_devices(tmp_path / "gm.spice", tmp_path / "quad.spice")
+    assert devices["XMQ1"]["params"]["nf"] == 8 and devices["XM1"]["params"]["nf"] == 6
+    narrow = core.build(ROOT / "ip" / "ream_gm.spice", ROOT / "ip" / "ream_quad.spice")[1]
+    wide = core.build(tmp_path / "gm.spice", tmp_path / "quad.spice")[1]
+    assert lvt_width(wide) - lvt_width(narrow) == pytest.approx(8 * (core.SWITCH_STRIP + 0.15))
+
+
+def lvt_width(cell):
+    """Width of the quad, the only LVT island."""
+    (shape,) = cell.get_polygons(layer=core.LVTN[0], datatype=core.LVTN[1])
+    (left, _), (right, _) = shape.bounding_box()
+    return right - left
+
+
+# ============================================================================
+# Node capacitance
+# ============================================================================
+def test_node_table_sums_and_orders():
+    caps = node_caps.read_caps(CASES / "node_caps.spice")
+    listed, total = node_caps.node_table(caps, "dp", 1.0)
+    assert listed == [("OP", pytest.approx(4.0)), ("ON", pytest.approx(3.0)), ("DN", pytest.approx(1.1))]
+    assert total == pytest.approx(8.5)
+    listed, total = node_caps.node_table(caps, "DN", 1.0)
+    assert listed == [("ON", pytest.approx(6.0)), ("OP", pytest.approx(2.0)), ("DP", pytest.approx(1.1))]
+    assert total == pytest.approx(9.3)
+
+
+def test_node_table_floor_keeps_small_couplings_in_the_total():
+    caps = node_caps.read_caps(CASES / "node_caps.spice")
+    listed, total = node_caps.node_table(caps, "DP", 0.1)
+    assert ("QP", pytest.approx(0.4)) in listed
+    assert total == pytest.approx(8.5)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(node_caps.CapacitanceError, match="does not exist"):
+        node_caps.read_caps(tmp_path / "none.spice")
+
+
+def test_garbled_capacitor_fails(tmp_path):
+    path = tmp_path / "bad.spice"
+    path.write_text("C0 dp OP 2.5xF\n")
+    with pytest.raises(node_caps.CapacitanceError, match="unparsed"):
+        node_caps.read_caps(path)
+    path.write_text("C0 dp OP\n")
+    with pytest.raises(node_caps.CapacitanceError, match="unparsed"):
+        node_caps.read_caps(path)
+
+
+def test_netlist_without_capacitors_fails(tmp_path):
+    path = tmp_path / "none.spice"
+    path.write_text("X0 dp QP OP VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15\n")
+    with pytest.raises(node_caps.CapacitanceError, match="no capacitor"):
+        node_caps.read_caps(path)
+
+
+def test_unknown_net_fails():
+    caps = node_caps.read_caps(CASES / "node_caps.spice")
+    with pytest.raises(node_caps.CapacitanceError, match="no capacitor"):
+        node_caps.node_table(caps, "CS", 1.0)
+
+
+def test_command_line_prints_the_table(capsys):
+    assert node_caps.main([str(CASES / "node_caps.spice"), "--net", "DP"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].split() == ["DP", "OP", "4.00", "fF"]
+    assert lines[-1].split() == ["DP", "total", "8.50", "fF"]
+    assert node_caps.main([str(CASES / "missing.spice"), "--net", "DP"]) == 1
