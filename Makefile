@@ -4,13 +4,15 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/ream.toml
+JOBS    ?= $(shell nproc)
 
 .PHONY: all conversion gmid signoff test requirements injection-sweep im3-split crossings \
-        linearity-records noise-check stack layout png core-levels model-sweeps plots clean
+        linearity-records noise-check stack layout png core-levels model-sweeps plots hand clean
+
+# everything built from source
+all: requirements gmid layout
 
 # conversion figures at tt
-all: conversion
-
 conversion: requirements layout
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt -j 1
 
@@ -18,14 +20,28 @@ conversion: requirements layout
 gmid: build/gmid/.done
 
 build/gmid/.done: tools/gmid.py
-	$(PYTHON) tools/gmid.py build --out build/gmid
+	$(PYTHON) tools/gmid.py build --out build/gmid --jobs $(JOBS)
 	touch $@
 
 # whole sign-off run
-signoff: gmid layout
+signoff: requirements layout
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/ream_core.toml
 	cat signoff/pending
+
+# one bench deck by hand on the schematics, at the deck's own corner
+# (make hand BENCH=conversion), in build/hand/BENCH; POST names the
+# meas/ module that reads it where that is not the bench's own name
+HAND := build/hand/$(BENCH)
+POST ?= $(BENCH)
+
+hand: requirements
+	@test -n "$(BENCH)" -a -f "bench/$(BENCH).sp" || { echo "make hand: give BENCH=NAME of a deck in bench/" >&2; exit 1; }
+	rm -rf $(HAND) && mkdir -p $(HAND)
+	echo "set ngbehavior=hsa" > $(HAND)/.spiceinit
+	sed 's#^\.include \.\./#.include ../../../#' bench/$(BENCH).sp > $(HAND)/$(BENCH).sp
+	cd $(HAND) && ngspice -b $(BENCH).sp > run.log 2>&1 || { tail -20 run.log; exit 1; }
+	if [ -f meas/$(POST).py ]; then $(PYTHON) -m meas.$(POST) $(HAND); fi
 
 test: requirements
 	$(PYTHON) -m pytest -q tests

@@ -151,29 +151,48 @@ points beside each curve.
 
 ## 4. Use
 
-Two commands do everything on a fresh machine:
+Two commands build and test the project on a fresh machine:
 
 ```
-make            # conversion gain and power at tt
-make test       # tests of the measurement scripts and the model
+make            # gm/ID tables and the core layout, built from source
+make test       # tests of the measurement, model and layout scripts
 ```
 
-`bash .ci/run` is the whole CI job. It installs what it uses, builds the gm/ID
-tables and the core layout, runs `signoff run` on every configuration in
-signoff/, prints signoff/pending and runs `make test`.
+`bash .ci/run` is the whole CI job. It installs the Debian and Python
+packages that it uses, runs these two commands as written here, the tests
+beside the sign-off, and `signoff run` on every configuration in signoff/,
+and prints signoff/pending. `make signoff` runs the two sign-off runs alone.
 
-The project needs ngspice, KLayout, Magic, Netgen and the sign-off command
-`signoff`, which is installed on the design machine and is not part of this
-repository. Its last line is the verdict, and only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed is listed in
-signoff/pending with its reason.
+The project needs ngspice 45, KLayout, Magic, Netgen, the SKY130 kit in
+$PDK_ROOT and the sign-off command `signoff`, which are installed on the
+design machine and are not part of this repository. The verdict is the last
+line of a sign-off run, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is listed in signoff/pending with its
+reason.
 
-The make targets below record what is too long for CI. Each writes a
-generated document into doc/.
+A bench deck runs by hand outside the sign-off as shown below. It simulates
+the schematics in ip/ at the corner written in the deck (tt).
+
+```
+make hand BENCH=conversion          # build/hand/conversion
+make hand BENCH=loops POST=loop     # POST names the meas/ module where it differs
+```
+
+The target copies bench/BENCH.sp into build/hand/BENCH/, points its
+includes at ip/, and writes a .spiceinit holding `set ngbehavior=hsa`
+there, since signoff runs ngspice in HSPICE compatibility mode and the kit's
+devices draw about 12 % more current without it. It then runs ngspice in
+that folder and prints the figures of meas/POST.py. Every file of a hand
+run stays in build/, which git ignores.
+
+The make targets below run what CI leaves out. Most of them record what is
+too long for CI in a generated document in doc/.
 
 | Target | Record |
 |---|---|
 | `make signoff` | both sign-off runs and the pending list |
+| `make conversion` | conversion gain and power at tt on the extracted core |
+| `make hand BENCH=NAME` | one bench deck by hand on the schematics, in build/hand/NAME |
 | `make layout`, `make png` | build/gds/ream_core.gds and doc/ream_core_layout.png |
 | `make model-sweeps` | doc/model_sweeps.rst and the model plots in doc/plots/ |
 | `make plots` | the datasheet's loop gain and supply rejection plots |
