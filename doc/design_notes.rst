@@ -577,6 +577,61 @@ why, and what changed.
           lower bus, and the upper quad row has its buses in the exchanged
           order to even out the lengths. The same run now reads 0.70 fF.
 
+4.7 LO gate buses beside DP and DN
+----------------------------------
+
+:Symptom: The second build's script, run on the third build's starting
+          sizes (C_S 0.5 pF, quad 4 x 30 um), drew DP with 54.7 fF of
+          wiring capacitance, 9.8 fF of it to QP and 20.6 fF to OP, and DN
+          with 11.3 fF to QN (``signoff extract`` of that layout, printed
+          by layout/node_caps.py).
+:Cause:   The RF pair and the quad stood in separate rows, DP and DN ran on
+          buses and trunks through the trunk channel, and the quad's gate
+          buses lay beside them.
+:Fix:     The RF pair stands under the quad in one ring. DP and DN run only
+          on two short buses between the islands, and the gate, OP, ON and
+          CS buses leave on the other sides. The same netlists then gave
+          14.9 fF on DP in all, 0.6 fF of it to QP.
+
+4.8 Contact coupling inside the quad
+------------------------------------
+
+:Symptom: The redrawn core read +10.01 dBm of normal-mode IIP3 in the whole
+          chain at tt, against +12.47 dBm for the same netlists on
+          schematics (``signoff sim signoff/ream.toml twotone --corner
+          tt``, with and without ``--schematic``).
+:Cause:   Diagnostic runs on copies of that twotone deck, with the
+          extracted core's fingers merged per device and groups of
+          extracted capacitors taken out, read +9.98 dBm as extracted,
+          +11.18 dBm without the capacitance between DP or DN and OP or ON
+          (4.9 fF for each pair of nets), +10.27 dBm without the rest of
+          the DP and DN capacitance, +11.96 dBm without any of it, +9.95
+          dBm without the QP and QN capacitance, and +12.65 dBm without any
+          wiring capacitance. The DP and DN coupling to OP and ON lies
+          between the li and met1 contact stacks of each source strip and
+          of the drain strips beside it.
+:Fix:     The pair and the quad have their contacts every 0.51 um on a
+          0.2 um met1 spine, which brings DP to 3.9 fF against each of OP
+          and ON and to 12.3 fF in all. The same chain run reads
+          +10.19 dBm. Runs of the same kind on this layout read +10.67 dBm
+          without any CS capacitance, of which 1.4 to 1.5 fF couples CS to
+          each of DP and DN inside the pair, and +10.41 dBm with only the
+          DP and DN capacitance kept. The rest grows with the quad's width
+          and stays listed in signoff/pending.
+
+4.9 Enclosures at the pad rows of the redrawn pair and quad
+----------------------------------------------------------
+
+:Symptom: The first draw of the pair and quad island failed li.3, via2.5
+          and via2.4a in both DRC decks.
+:Cause:   The li strap from each dummy gate to its outer strip was
+          narrower than the pad, which left 0.05 um notches. The met3
+          columns ended 0.065 um past their via2 cuts, and the met2 pads
+          and bus ends held the cuts by 0.04 to 0.06 um.
+:Fix:     The dummy straps are as tall as the pads, the met3 columns end
+          0.085 um past the cuts, the met2 pads are 0.3 um wide and the
+          buses start 0.2 um before their first cut.
+
 5. Model
 ========
 

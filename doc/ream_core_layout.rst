@@ -8,116 +8,155 @@ REAM core layout
 ream_core holds the transconductor ream_gm and the quad ream_quad. It is
 drawn by layout/ream_core.py with gdstk, which reads every device's size
 from ip/ream_gm.spice and ip/ream_quad.spice when it runs, so ``make
-layout`` after a size change gives a layout of the same topology.
-nfet_01v8 and nfet_01v8_lvt are both drawn. The layout is 104.6 by
-101.6 um (10633 um2, the area figure of ``signoff run
-signoff/ream_core.toml``). The picture below is rendered from that GDS by
-``make png``.
+layout`` after a change of widths or finger counts gives a layout of the
+same floorplan. The layout is 77.8 by 82.6 um (6431 um2, the area figure
+of ``signoff run signoff/ream_core.toml``). The picture below is rendered
+from that GDS by ``make png``.
 
 .. image:: ream_core_layout.png
    :width: 100%
 
 The devices stand in one column of rows, each in its own substrate tap
-ring, with neighbouring rings sharing an edge. Every row has met2 buses
-above it for the source, drain and resistor nets and below it for the
-gates. The buses run right into a channel of vertical met3 trunks, one per
-net, which carry the port labels at their top ends. The cascode nodes NT
-and N7 have no trunk and stay on a met2 bus inside their row. C_S and C_T
-are placed left of the column, C_S beside the tail, injection and RF pair
-rows, and reach their trunks on met4.
-
-The rows are listed below from the bottom up.
+ring, with neighbouring rings sharing an edge. Vertical met3 trunks, one
+per port and bias net, run in a channel right of the column and carry the
+port labels at their top ends. C_S and C_T are placed left of the column
+and reach their trunks on met4. The rows are listed below from the bottom
+up.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 78
+   :widths: 24 76
 
    * - Row
      - Contents
    * - resistors
      - XRS, XRT (res_high_po) and XRP (res_generic_po), one per ring
    * - bias devices
-     - XM7D with its cascode XM7C beside it, then the four fingers of XM1R
+     - XM7D with its cascode XM7C beside it, then the two fingers of XM1R
    * - tail, two rows
      - XMT folded into two islands of 29 fingers, one per row, each with a
        dummy at each end, and XMTD with its cascode XMTC beside the lower
        island
    * - injection pair
-     - XM7 and XM8 interdigitated in two-finger units, A B B A, with
-       dummies at the ends
-   * - RF pair
-     - XM1 and XM2 interdigitated in two-finger units around the shared CS
-       strips, A B B A, with dummies at the ends
-   * - quad, two rows
-     - half of each of MQ1 to MQ4 per row, MQ1 MQ3 MQ2 MQ4 above and MQ4
-       MQ2 MQ3 MQ1 below, so all four share one centroid
+     - XM7 and XM8 in one island, single fingers in the order A B B A A B
+       B A A B B A, with a dummy at each end
+   * - RF pair and quad
+     - XM1 and XM2 in one island under the quad, XMQ1 to XMQ4 in one
+       island in common centroid, in one ring placed against the trunk
+       channel
 
-2. Matching and symmetry
-========================
+Every row but the last has met2 buses above it for the source, drain and
+resistor nets and below it for the gates. The buses run right into the
+trunk channel. The cascode nodes NT and N7 have no trunk and stay on a met2
+bus inside their row.
 
-Every dummy ties its gate, source and drain to the net of the strip beside
-it, so LVS drops it. The quad halves have their drains outside, MQ1 and
-MQ3 sharing OP and MQ2 and MQ4 sharing ON, which keeps the quad's dummies
-and most of its diffusion off DP and DN. Each of DP and DN carries
-29.25 um2 of drawn diffusion, the six inner source strips of each of its two
-quad devices and the drain strips of M1 or M2, against 21.85 um2 in the
-schematic.
+2. RF pair and quad
+===================
 
-The bus and trunk order is the same under an exchange of the P and N nets
-(QP DP OP CS ON DN QN), and the buses of each pair are drawn to equal
-length, with one exception in the quad rows. There the DP and DN buses
-start at their own first column, so only the source columns of the far
-island cross the lower of the two buses, and the upper quad row has its
-buses in the exchanged order (DN ON OP DP), so the lengths even out over
-the two rows.
+The RF pair stands directly under the quad, so DP and DN, the common
+source nodes of the switches, are drawn between the two islands and
+nowhere else. Each source strip of the quad drops on met1 to one of two
+short met2 buses between the islands, and the pair's drain strips rise to
+the same buses. Two drain strips of the pair stand straight under quad
+strips of the same net. The quad's gates leave above the quad on two rows
+of pads with a met2 bus each, and OP and ON rise on met3 columns to met2
+buses one empty row further up. The pair's gates and CS leave below the
+pair in the same way. No gate bus, OP, ON or CS wire runs beside DP or DN.
 
-The largest couplings of the differential nets in the extracted netlist
-are listed below, from the extracted netlist of ``signoff run
-signoff/ream_core.toml`` (build/signoff/ream_core/netlists/ream_core.spice).
+The finger orders are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 40 20
+   :widths: 18 42 40
 
-   * - P side
-     - fF
-     - N side
-     - fF
-   * - OP to DP
-     - 18.4
-     - ON to DN
-     - 18.8
-   * - ON to DP
-     - 9.5
-     - OP to DN
-     - 9.4
-   * - CS to DP
-     - 5.6
-     - CS to DN
-     - 5.7
-   * - VSS to DP
-     - 6.4
-     - VSS to DN
-     - 5.8
-   * - QP to DP
-     - 3.0
-     - QN to DN
-     - 4.1
-   * - DP to DN
-     - 0.7
-     -
+   * - Devices
+     - Order
+     - Strips
+   * - XMQ1 to XMQ4
+     - MQ1 MQ2 MQ4 MQ3 three times, then MQ3 MQ4 MQ2 MQ1 three times
+     - OP DP ON DN OP ... DP OP, 25 strips, a dummy on OP at each end
+   * - XM1, XM2
+     - two-finger units around a CS strip, M1 M2 M2 M1
+     - CS DP CS DN CS DN CS DP CS, a dummy on CS at each end
+   * - XM7, XM8
+     - single fingers, M7 M8 M8 M7 M7 M8 M8 M7 M7 M8 M8 M7
+     - VSS and D78 in turn, a dummy on VSS at each end
+
+The quad's order is the chain of its devices on shared strips, repeated
+for half the fingers and then mirrored, so the six fingers of each device
+average to the middle of the row and all four devices share one centroid.
+The script builds it from the netlist's nodes and needs one even finger
+count for the four devices. The RF pair and the injection pair have their
+centroids at the middle of their islands as well. Every dummy ties its
+gate, source and drain to the net of the strip beside it, so LVS drops it.
+
+The strips of the pair and the quad are 0.29 um wide, the width that the
+netlists' junction areas assume. Their contacts are placed every 0.51 um
+and joined by a 0.2 um met1 spine, against 0.34 um and 0.26 um in the
+other rows, because most of the wiring capacitance of DP and DN lies
+between the contact stacks of neighbouring strips (section 3). Each of DP
+and DN carries 10.15 um2 of drawn diffusion, against 13.05 um2 in the
+schematic.
+
+3. Capacitance of DP and DN
+===========================
+
+The extracted capacitance of DP and DN to every net above 1 fF is listed
+below, from the extracted netlist of ``signoff sim signoff/ream.toml
+twotone --corner tt --out DIR -j 2`` (DIR/netlists/ream_core.spice, the
+same extraction that ``signoff run signoff/ream_core.toml`` leaves in
+build/signoff/ream_core/netlists/), printed by ``python3
+layout/node_caps.py NETLIST --net DP --net DN``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Net
+     - DP, fF
+     - DN, fF
+     - Where
+   * - OP
+     - 3.86
+     - 3.77
+     - contact stacks of the neighbouring quad strips
+   * - ON
+     - 3.83
+     - 3.77
+     - contact stacks of the neighbouring quad strips
+   * - DN or DP
+     - 1.71
+     - 1.71
+     - second neighbours in the quad, bus crossings
+   * - CS
+     - 1.40
+     - 1.51
+     - contact stacks of the neighbouring pair strips
+   * - total, all nets
+     - 12.29
+     - 12.26
      -
 
-3. Verification
+QP and QN reach DP and DN with 0.3 to 0.45 fF each, VSS with 0.5 to
+0.6 fF. The script of commit 77192db draws the same netlists with 54.7 fF
+on DP, 20.6 fF of it to OP and 9.8 fF to QP (``signoff extract`` of its
+layout).
+
+Almost all of what remains is the coupling between the contact stacks of
+a source strip and of the drain strips beside it, which every
+interdigitated device has. It grows with the quad's width, since the
+strips of each of DP and DN add up to the width of one quad device
+whatever the finger count.
+
+4. Verification
 ===============
 
 ``signoff run signoff/ream_core.toml`` checks the layout and simulates
 bench/core_gm.sp on the extracted netlist. That bench drives ream_core
 alone from bench sources, with the LO on the quad gates at their bias level
 and the outputs held at the TIA input level. Both levels are the whole
-mixer schematic's at each corner (``make core-levels``), taken with the
-present ream_tia, so they are regenerated by the same target when the TIA
-netlist changes. The layout checks are listed below.
+mixer schematic's at each corner (``make core-levels``). The layout checks
+are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -130,10 +169,10 @@ netlist changes. The layout checks are listed below.
      - no violation
      - none
    * - LVS
-     - 19 devices and 13 ports match
+     - match
      - match
    * - Wiring capacitance
-     - 667.4 fF
+     - 359.0 fF
      -
 
 The conversion transconductance at each corner is listed below, on the
@@ -150,18 +189,47 @@ signoff/ream_core.toml core_gm --corner CORNER --schematic``).
      - Schematic, mS
      - Limit, mS
    * - tt
-     - 2.184
-     - 2.206
+     - 2.151
+     - 2.155
      - at least 1.5
    * - ss_cold
-     - 2.401
-     - 2.448
+     - 2.389
+     - 2.409
      - at least 1.5
    * - ff_hot
-     - 2.144
-     - 2.145
+     - 2.087
+     - 2.081
      - at least 1.5
 
 The 1.5 mS limit follows from the gain budget. A conversion gain of 11 dB
 with Rf = 2.5 kohm and a TIA response of 0.93 at 10 MHz needs Gc of at
 least 1.5 mS.
+
+The whole chain's two-tone IIP3 at tt on this layout is compared below
+with the same netlists on schematics. The extracted figures are from
+``signoff sim signoff/ream.toml twotone --corner tt --out DIR -j 2``, the
+schematic ones from the same command with ``--schematic --at inj=1,0``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Mode
+     - Extracted, dBm
+     - Schematic, dBm
+     - Difference, dB
+   * - normal
+     - +10.19
+     - +12.47
+     - -2.28
+   * - test
+     - +4.26
+     - +4.22
+     - +0.04
+
+The normal mode misses the budget of 1 dB from the schematic. Runs on
+copies of the twotone deck at tt, with groups of capacitors taken out of
+the first extraction of this floorplan, put 1.2 dB of the loss on the
+capacitance between DP or DN and OP or ON, 0.3 dB on the rest of the DP
+and DN capacitance, and nothing measurable on the QP and QN wiring
+(doc/design_notes.rst, section 4.8).
