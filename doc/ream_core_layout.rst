@@ -57,8 +57,8 @@ The RF pair stands directly under the quad, so DP and DN, the common
 source nodes of the switches, are drawn between the two islands and
 nowhere else. Each source strip of the quad drops on met1 to one of two
 short met2 buses between the islands, and the pair's drain strips rise to
-the same buses. Two drain strips of the pair stand straight under quad
-strips of the same net. The quad's gates leave above the quad on two rows
+the same buses. Each drain strip of the pair stands straight under a quad
+strip of the same net. The quad's gates leave above the quad on two rows
 of pads with a met2 bus each, and OP and ON rise on met3 columns to met2
 buses one empty row further up. The pair's gates and CS leave below the
 pair in the same way. No gate bus, OP, ON or CS wire runs beside DP or DN.
