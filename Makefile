@@ -33,9 +33,10 @@ test: requirements
 requirements:
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
 
-# injection null against IB_INJ, both modes, tt
+# normal-mode IIP3 against IB_INJ at the corners (INJECTION_FLAGS=--schematic for the schematic core)
+INJECTION_FLAGS ?=
 injection-sweep:
-	$(PYTHON) tools/injection_sweep.py --out build/injection_sweep --doc doc/injection_sweep.rst
+	$(PYTHON) tools/injection_sweep.py --out build/injection_sweep --doc doc/injection_sweep.rst $(INJECTION_FLAGS)
 
 # IIP3 of the core, the TIA and the chain, both modes, tt
 im3-split:
@@ -53,9 +54,10 @@ linearity-records: requirements
 model-sweeps: requirements layout
 	$(PYTHON) tools/model_sweeps.py --out build/model_sweeps --doc doc/model_sweeps.rst --plots doc/plots
 
-# drain and gate stack of the core at the extreme corners
-stack: requirements layout
-	$(PYTHON) tools/stack.py --doc doc/stack.rst
+# drain and gate stack of the core at the extreme corners (STACK_FLAGS=--schematic for the schematic core)
+STACK_FLAGS ?=
+stack: requirements $(if $(findstring --schematic,$(STACK_FLAGS)),,layout)
+	$(PYTHON) tools/stack.py --doc doc/stack.rst $(STACK_FLAGS)
 
 # transconductance and transimpedance behind the noise source term, tt
 noise-check:
@@ -89,7 +91,7 @@ core-levels:
 	sed 's#^include = .*#include = "signoff/ream.limits.toml"#' $(CONFIG) > build/core_levels/levels.toml
 	printf '\n[[bench]]\nname = "levels"\ndeck = "bench/core_levels.sp"\n' >> build/core_levels/levels.toml
 	for corner in tt ss_cold ff_hot; do \
-	    $(SIGNOFF) sim build/core_levels/levels.toml levels --corner $$corner > build/core_levels/$$corner.log 2>&1 || exit 1; \
+	    $(SIGNOFF) sim build/core_levels/levels.toml levels --corner $$corner --schematic > build/core_levels/$$corner.log 2>&1 || exit 1; \
 	    levels=$$(grep -h '^v[a-z]* *=' build/signoff/levels.sim.levels/spec/levels/$$corner/run.log) || exit 1; \
 	    echo $$corner $$levels; \
 	done

@@ -41,3 +41,22 @@ def test_missing_run_is_a_reason(tmp_path):
     assert injection_sweep.point(tmp_path, "tt", 1.0) == "no ib_inj_ua"
     (folder / "run.log").write_text("ib_inj_ua = 19.1\n")
     assert injection_sweep.point(tmp_path, "tt", 1.0) == {"iip3_dbm": 9.1, "ib_inj_ua": 19.1}
+
+
+def test_command_names_relative_folder():
+    command = injection_sweep.sweep_command(Path("build/injection_sweep"), [0.85, 1.0], 3, True)
+    assert command[command.index("--out") + 1] == "build/injection_sweep"
+    assert command[-1] == "--schematic"
+    assert "ibscale=0.85,1" in command
+    assert "--schematic" not in injection_sweep.sweep_command(Path("build/x"), [1.0], 3, False)
+
+
+def test_doc_names_no_absolute_path(tmp_path):
+    command = " ".join(injection_sweep.sweep_command(Path("build/injection_sweep"), [1.0], 3, True))
+    doc = tmp_path / "injection_sweep.rst"
+    injection_sweep.write_doc(doc, command, table({1.0: (9.0, 8.0, 7.0)}), [1.0], True)
+    text = doc.read_text()
+    assert "--out build/injection_sweep" in text
+    assert not any(word.strip("`").startswith("/") for word in text.split())
+    assert "schematic netlists of ip/" in text
+    assert "scale of 1 (7.00 dBm)" in text

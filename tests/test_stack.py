@@ -47,3 +47,13 @@ def test_garbled_level_fails(tmp_path):
     (tmp_path / "headroom_levels.txt").write_text("cs 0.2x5\nvdd 1.7\n")
     with pytest.raises(MeasurementError):
         stack.stack(tmp_path)
+
+
+def test_doc_names_the_netlist(tmp_path):
+    write_run(tmp_path)
+    terms = {corner: stack.stack(tmp_path) for corner in stack.CORNERS}
+    for schematic, words in ((True, "schematic netlists of ip/"), (False, "extracted core")):
+        doc = tmp_path / "stack.rst"
+        stack.write_doc(doc, "signoff sim records/records.toml headroom", terms, schematic)
+        text = " ".join(doc.read_text().split())
+        assert f"midpoint, on the {words} (``signoff sim records/records.toml headroom``)" in text

@@ -92,7 +92,7 @@ def rows(title, cells):
     return [f"   * - {title}"] + [f"     - {cell}" for cell in cells]
 
 
-def write_doc(path, command, stacks):
+def write_doc(path, command, stacks, schematic=False):
     corners = list(stacks)
     head = ["   * - Term"] + [f"     - {CORNERS[corner]}" for corner in corners]
     lines = ["=" * 40, "REAM core voltage stack", "=" * 40, "",
@@ -105,8 +105,9 @@ def write_doc(path, command, stacks):
              "carries the quad gate current from XMQR of ream_bias and puts its source",
              "QT at the M1 drain target, and the LVT replica XMQR of ream_couple adds",
              "one quad gate-source voltage at the LO-midpoint current density.", "",
-             f"Every figure comes from the operating point of the headroom bench with",
-             f"no mismatch and the LO at its midpoint, on the extracted core (``{command}``).",
+             "Every figure comes from the operating point of the headroom bench with",
+             "no mismatch and the LO at its midpoint, on the "
+             + ("schematic netlists of ip/" if schematic else "extracted core") + f" (``{command}``).",
              "Device figures are VDS (VDSAT) in volts, averaged over a core device's",
              "fingers.", "",
              "2. Drain stack", "==============", "",
@@ -154,15 +155,18 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/stack")
     parser.add_argument("--doc", default="doc/stack.rst")
+    parser.add_argument("--schematic", action="store_true", help="simulate the schematic core")
     args = parser.parse_args()
     out = ROOT / args.out
     command = ["signoff", "sim", CONFIG, "headroom", "--corner", ",".join(CORNERS),
                "--samples", "0", "--out", args.out, "-j", str(len(CORNERS))]
+    if args.schematic:
+        command.append("--schematic")
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if done.returncode != 0:
         raise SystemExit(f"{' '.join(command)} failed:\n{(done.stdout + done.stderr)[-3000:]}")
     stacks = {corner: stack(out / "spec" / "headroom" / corner) for corner in CORNERS}
-    write_doc(ROOT / args.doc, " ".join(command), stacks)
+    write_doc(ROOT / args.doc, " ".join(command), stacks, args.schematic)
     print(f"wrote {args.doc}")
 
 
