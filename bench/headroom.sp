@@ -54,7 +54,7 @@ set tia_nfet  = ( xtia.xota.xmt xtia.xota.xmn1 xtia.xota.xmn2 xtia.xota.xmq1 xti
 set tia_lvt   = ( xtia.xota.xm1 xtia.xota.xm2 )
 set tia_pfet  = ( xtia.xota.xmp1 xtia.xota.xmp2 xtia.xota.xmc1 xtia.xota.xmc2 xtia.xmbp xtia.xmbn )
 set bias_pfet = ( xbias.xmgt xbias.xmgg xbias.xmgi xbias.xmqr xbias.xmon xbias.xmcm xbias.xmvc )
-set bias_nfet = ( xbias.xmop xbias.xmbl )
+set bias_nfet = ( xbias.xmop xbias.xmbl xbias.xmqs )
 set replica   = ( xcouple.xmqr )
 
 * operating point

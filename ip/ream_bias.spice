@@ -27,7 +27,6 @@ XM7   N N VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58
 XMGT  IGT G VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9        $ as M3, gds/ID 0.03 /V, 2 % over 0.4 to 1.1 V
 XMGG  IGG G VDD VDD sky130_fd_pr__pfet_01v8 w=192 l=1 nf=32 ad=27.84 as=29.58 pd=201.3 ps=213.9   $ 4 x XMGT, 80 uA for the RF gate replica
 XMGI  IGI G VDD VDD sky130_fd_pr__pfet_01v8 w=45 l=1 nf=8 ad=6.53 as=8.16 pd=47.32 ps=59.15       $ 45/48 of XMGT, IB_INJ 19 uA, 10 % above the tt null (doc/injection_sweep.rst)
-XMQR  IQR G VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9        $ as XMGT, Vdsat 0.10 V ss_cold, so 0.2 V Vsd keeps 96 %
 XMON  ION G VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9        $ as XMGT
 XMCM  ICM G VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9        $ as XMGT
 XMVC  IVC G VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9        $ as XMGT
@@ -35,6 +34,13 @@ XMVC  IVC G VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=8 ad=6.96 as=8.7 pd=50.3
 * sunk outputs
 XMOP  IOP N VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16      $ as M7, Vds-Vdsat 0.49 V at the low pin end
 XMBL  IBL N VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16      $ as XMOP
+
+* quad gate source
+* XMQR sits 0.15 V below VDD at ss_cold. It is mirrored from its own master
+* at a quarter of the density of M3, which brings its VDSAT from 98 to 60 mV.
+XMQS  GQ N VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16      $ as XMOP, 20 uA into the master
+XMQM  GQ GQ VDD VDD sky130_fd_pr__pfet_01v8 w=192 l=1 nf=32 ad=27.84 as=29.58 pd=201.3 ps=213.9   $ gm/ID 17, a quarter of the density of M3
+XMQR  IQR GQ VDD VDD sky130_fd_pr__pfet_01v8 w=192 l=1 nf=32 ad=27.84 as=29.58 pd=201.3 ps=213.9   $ as XMQM, 20 uA
 
 * start-up
 * With no current in the core, S is pulled up and MS3 draws current out of G.
