@@ -39,7 +39,7 @@ XRQP IQR QP VSS sky130_fd_pr__res_high_po w=0.35 l=20                           
 XRQN IQR QN VSS sky130_fd_pr__res_high_po w=0.35 l=20
 
 * quad gate replica
-XMQR IQR IQR QT VSS sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.15 nf=1 ad=0.52 as=0.52 pd=4.2 ps=4.2 $ 1/17 of a quad device, at its LO-midpoint density
+XMQR IQR IQR QT VSS sky130_fd_pr__nfet_01v8_lvt w=1.44 l=0.15 nf=1 ad=0.42 as=0.42 pd=3.46 ps=3.46 $ 1/21 of a quad device, at its LO-midpoint density with the sinks' current
 XRT QT CS VSS sky130_fd_pr__res_high_po w=0.35 l=18.5                           $ 18.5 kohm, M1 drain target CS + 0.37 V
 XCQG IQR VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30                               $ 1.8 pF, decouples the quad gate bias
 .ends ream_couple

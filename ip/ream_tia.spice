@@ -24,12 +24,12 @@ XCIN  INN VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7                          
 * The bleeders carry about 80 % of the core current at tt. The input
 * common-mode loop supplies the rest through XMTP and XMTN, and the share
 * moves from 10 to 30 % over the corners.
-XMBP  INP BGI VDD VDD sky130_fd_pr__pfet_01v8 w=187.2 l=3 nf=26
-+ ad=27.17 as=29.26
-+ pd=195 ps=210                               $ 26 x XMBR, 0.53 mA, overdrive 0.48 V
-XMBN  INN BGI VDD VDD sky130_fd_pr__pfet_01v8 w=187.2 l=3 nf=26
-+ ad=27.17 as=29.26
-+ pd=195 ps=210                               $ as XMBP
+XMBP  INP BGI VDD VDD sky130_fd_pr__pfet_01v8 w=237.6 l=3 nf=33
++ ad=35.5 as=35.5
++ pd=254.7 ps=254.7                              $ 33 x XMBR, 0.67 mA, overdrive 0.48 V
+XMBN  INN BGI VDD VDD sky130_fd_pr__pfet_01v8 w=237.6 l=3 nf=33
++ ad=35.5 as=35.5
++ pd=254.7 ps=254.7                              $ as XMBP
 
 * bleeder reference
 * The reference drain is not tied to its gate. A follower holds the gate one
@@ -56,12 +56,12 @@ XMLB  TRO EA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.6 l=1 nf=1 ad=1.04 as=1.04 
 XCTR  TRO VDD sky130_fd_pr__cap_mim_m3_1 w=70 l=70                          $ 9.8 pF, dominant pole of the input common-mode loop
 
 * trim sources
-XMTP  INP TRI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=46.8 l=1 nf=13
-+ ad=7.28 as=7.28
-+ pd=54.46 ps=54.46                           $ 13 x trim unit, 70 to 190 uA over the corners
-XMTN  INN TRI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=46.8 l=1 nf=13
-+ ad=7.28 as=7.28
-+ pd=54.46 ps=54.46                           $ as XMTP
+XMTP  INP TRI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=57.6 l=1 nf=16
++ ad=8.35 as=9.4
++ pd=62.24 ps=70.02                           $ 16 x trim unit, the rest of the core current
+XMTN  INN TRI VDD VDD sky130_fd_pr__pfet_01v8_lvt w=57.6 l=1 nf=16
++ ad=8.35 as=9.4
++ pd=62.24 ps=70.02                           $ as XMTP
 
 * vcm replica
 XMV   IVC IVC X VSS sky130_fd_pr__nfet_01v8_lvt w=7.2 l=0.35 nf=1 ad=2.09 as=2.09 pd=15 ps=15        $ OTA pair current density, 20 uA
