@@ -153,7 +153,7 @@ def figure(value):
     return {"iip3_dbm": value, "iip3_low_dbm": value, "iip3_high_dbm": value + 1}
 
 
-def split_results(core=15.0, tia=17.0, normal=10.0, test=3.0):
+def split_results(core=15.0, tia=17.0, normal=11.0, test=3.0):
     results = {(part, mode): figure(0.0) for part in tool.PARTS for mode in tool.MODES}
     for mode in tool.MODES:
         results[("core", mode)]["gconv"] = 1.05e-3
@@ -167,21 +167,29 @@ def split_results(core=15.0, tia=17.0, normal=10.0, test=3.0):
 def test_budget_met():
     rows = tool.budget_rows(split_results())
     assert [row[3] for row in rows] == ["met"] * 4
-    assert rows[3][2] == "7.00"
+    assert rows[3][2] == "8.00"
 
 
 def test_budget_missed():
     rows = tool.budget_rows(split_results(core=10.4, tia=15.0, normal=8.7, test=4.1))
-    assert [row[3] for row in rows] == ["missed by 3.60 dB", "missed by 1.00 dB",
-                                        "missed by 0.30 dB", "missed by 1.40 dB"]
+    assert [row[3] for row in rows] == ["missed by 1.60 dB", "missed by 1.00 dB",
+                                        "missed by 1.80 dB", "missed by 1.90 dB"]
+
+
+def test_budget_limits_keep_their_half_decibel():
+    rows = tool.budget_rows(split_results(core=11.9, normal=10.4, test=4.0))
+    assert [row[1] for row in rows] == ["at least +12 dBm", "at least +16 dBm",
+                                        "at least +10.5 dBm", "at least 6.5 dB"]
+    assert [row[3] for row in rows] == ["missed by 0.10 dB", "met",
+                                        "missed by 0.10 dB", "missed by 0.10 dB"]
 
 
 def test_improvement_sign():
     # test mode above normal mode is a negative improvement
-    rows = tool.budget_rows(split_results(normal=9.5, test=12.0))
+    rows = tool.budget_rows(split_results(normal=11.5, test=14.0))
     assert rows[2][3] == "met"
     assert rows[3][2] == "-2.50"
-    assert rows[3][3] == "missed by 8.50 dB"
+    assert rows[3][3] == "missed by 9.00 dB"
 
 
 def test_failed_part_is_not_met():
@@ -202,7 +210,7 @@ def test_doc_names_command_and_netlists(tmp_path):
     text = path.read_text()
     assert "``python3 tools/im3_split.py --out build/im3_split``" in text
     assert "schematic netlists of ip/" in text
-    assert "   * - Core alone, normal mode\n     - at least +14 dBm\n     - +15.00\n     - met" in text
+    assert "   * - Core alone, normal mode\n     - at least +12 dBm\n     - +15.00\n     - met" in text
     assert "normal mode 1.076 mS, test mode 1.050 mS" in text
 
 

@@ -35,11 +35,11 @@ PARTS = {
 }
 
 
-# linearity budget at tt (architecture section 4), in dBm and dB
-BUDGET_CORE        = 14.0
+# linearity budget of the third build at tt, in dBm and dB
+BUDGET_CORE        = 12.0
 BUDGET_TIA         = 16.0
-BUDGET_CHAIN       = 9.0
-BUDGET_IMPROVEMENT = 6.0
+BUDGET_CHAIN       = 10.5
+BUDGET_IMPROVEMENT = 6.5
 
 
 class SplitError(RuntimeError):
@@ -146,7 +146,7 @@ set num_threads=1
 op
 let level = (v(xdut.tp) + v(xdut.tn))/2
 let cs = v(xdut.cs)
-let idc = @m.xdut.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8[id]
+let idc = @m.xdut.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xcore.xgm.xm1s.msky130_fd_pr__nfet_01v8[id]
 let gm1 = @m.xdut.xcore.xgm.xm1.msky130_fd_pr__nfet_01v8[gm]
 echo "vtia = $&level" > level.txt
 echo "vcs = $&cs" >> level.txt
@@ -178,8 +178,9 @@ def read_operating_point(path):
 
 
 def operating_point(out):
-    """TIA input level, CS and the RF pair's current and gm of the mixer's
-    operating point, LO at its midpoint."""
+    """TIA input level, CS, the DC current into each M1 drain node (M1 and
+    its quad sink) and the gm of M1 at the mixer's operating point, LO at its
+    midpoint."""
     folder = out / "level"
     run(folder, "level.sp", LEVEL_DECK.format(library=LIBRARY, corner=CORNER,
                                               mixer=ROOT / "ip" / "ream.spice"))
@@ -252,16 +253,16 @@ def budget_rows(results):
     def single(item, key, floor, unit="dBm"):
         result = results[key]
         if isinstance(result, Exception):
-            rows.append((item, f"at least {floor:+.0f} {unit}", "failed to run", "failed"))
+            rows.append((item, f"at least {floor:+g} {unit}", "failed to run", "failed"))
         else:
-            rows.append((item, f"at least {floor:+.0f} {unit}", f"{result['iip3_dbm']:+.2f}",
+            rows.append((item, f"at least {floor:+g} {unit}", f"{result['iip3_dbm']:+.2f}",
                          verdict(result["iip3_dbm"], floor)))
 
     single("Core alone, normal mode", ("core", "normal"), BUDGET_CORE)
     single("TIA alone, normal mode", ("tia", "normal"), BUDGET_TIA)
     single("Whole chain, normal mode", ("chain", "normal"), BUDGET_CHAIN)
     normal, test = results[("chain", "normal")], results[("chain", "test")]
-    item, limit = "Whole chain, normal above test mode", f"at least {BUDGET_IMPROVEMENT:.0f} dB"
+    item, limit = "Whole chain, normal above test mode", f"at least {BUDGET_IMPROVEMENT:g} dB"
     if isinstance(normal, Exception) or isinstance(test, Exception):
         rows.append((item, limit, "failed to run", "failed"))
     else:
@@ -294,9 +295,10 @@ def write_doc(path, levels, results, command):
         "HSPICE compatibility mode. The figure is the lower of the two products.",
         f"The core works into DC sources at {levels['vtia']:.3f} V, the mean TIA input",
         "level of the mixer's operating point at tt with the LO at its midpoint.",
-        "The quad-alone deck replaces M1/M2 by their DC current",
-        f"({1e3 * levels['idc']:.3f} mA) and a linear transconductance ({1e3 * levels['gm1']:.2f} mS)",
-        f"from the same operating point, with CS held at {levels['vcs']:.3f} V.",
+        "The quad-alone deck replaces M1/M2 and the quad sinks by their DC current",
+        f"({1e3 * levels['idc']:.3f} mA per side) and M1/M2 by a linear transconductance",
+        f"({1e3 * levels['gm1']:.2f} mS) from the same operating point, with CS held",
+        f"at {levels['vcs']:.3f} V.",
         "The TIA-alone deck drives the TIA inputs with two linear tone currents",
         "of the conversion transconductance of the core-alone run in the same",
         f"mode ({conversion_text(results)}, IF current per side per volt of",
@@ -342,7 +344,7 @@ def write_doc(path, levels, results, command):
                 lines.append("     - " + (cell(result) if isinstance(result, Exception)
                                           else f"{scale * result[f'{tone}_diff_v']:.2f}"))
 
-    lines += ["", "The linearity budget of the architecture at tt is compared below.", "",
+    lines += ["", "The linearity budget of the third build at tt is compared below.", "",
               ".. list-table::", "   :header-rows: 1", "",
               "   * - Item", "     - Budget", "     - Figure", "     - Verdict"]
     for item, limit, figure, outcome_text in budget_rows(results):
