@@ -359,6 +359,101 @@ why, and what changed.
           (``signoff sim signoff/ream.toml headroom --corner
           tt,ss_cold,ff_hot``, extracted core, six samples each).
 
+2.11 Quad gate source short of room at ss_cold
+----------------------------------------------
+
+:Symptom: The starting netlists of the third build (C_S 0.5 pF, quad
+          4 x 30 um, replica XMQR 1.8 um) read 48.1 mV at ss_cold sample 6
+          in the headroom bench, at XMQR of ream_bias, with 61 mV at the
+          nominal point (``signoff sim signoff/ream.toml headroom --corner
+          ss_cold --schematic``). With the quad sinks of 2.12 the nominal
+          margin fell to 46 mV and the worst sample to 25 mV.
+:Cause:   XMQR sits only 0.15 V below VDD at ss_cold, and it mirrored G at
+          the density of M3, with a VDSAT of 98 mV. The sinks raise the
+          quad's current by a quarter, which lifts the quad gate by about
+          15 mV at the LO midpoint. Over the six samples the quad gate
+          spreads by 60 mV, mostly through CS (0.294 to 0.335 V) and the
+          small LVT replica (20 mV).
+:Fix:     XMQR is mirrored from its own master XMQM, fed 20 uA by XMQS from
+          N, at a quarter of the density of M3, which brings its VDSAT to
+          60 mV. Its nominal margin at ss_cold is 89 mV.
+
+2.12 Quad intercept against its DC current
+------------------------------------------
+
+:Symptom: With the starting netlists the core alone into DC sources read
+          +12.07 dBm in normal mode at tt and the quad alone +11.35 dBm
+          (``python3 tools/im3_split.py --parts core quad tia``), just
+          above the third build's +12 dBm.
+:Cause:   The quad's IM3 follows its DC current over the signal current.
+          Ideal sinks at DP and DN in a copy of the netlists raised the
+          core alone to +13.00, +13.67 and +14.03 dBm at 15, 30 and 45 %
+          of M1's current.
+:Fix:     XM1S and XM2S, one M1 finger per side gated from VBG, add a
+          quarter of M1's current to the quad with no signal current. Their
+          current follows M1 over the corners, and MT grows by their
+          current. Sunk into CS they also lower the impedance at CS, so the
+          injection null moved to a higher IB_INJ (2.15).
+
+2.13 Wider quad with the sinks
+------------------------------
+
+:Symptom: To win back the quad gate room of 2.11 the quad was widened with
+          the sinks in place. The core alone at tt with IB_INJ forced to
+          24 uA read +15.37 dBm at 4 x 30 um, +12.98 dBm at 4 x 36 um and
+          +12.06 dBm at 4 x 42 um.
+:Cause:   The wider quad moves more charge at DP and DN at every LO edge,
+          and its quadrature IM3 no longer meets the transconductor's
+          through C_S.
+:Fix:     The quad stays at 4 x 30 um. C_S was swept at the same point
+          (+15.29, +15.37, +14.71 and +14.17 dBm at 0.4, 0.5, 0.65 and
+          0.8 pF) and stays at 0.5 pF.
+
+2.14 Poly resistor type for the corner spread of CS
+---------------------------------------------------
+
+:Symptom: XRS and XRT were made of res_generic_po, 4 % below their
+          res_high_po values, so that CS and the M1 drain target would sit
+          lower at ss_cold and higher at ff_hot. CS moved from 0.310 to
+          0.316 V at ss_cold and from 0.219 to 0.195 V at ff_hot, where MT
+          fell to 67 mV.
+:Cause:   Against the bias resistor R1 (res_high_po), res_generic_po reads
+          about 5 % higher at ss_cold and 1 to 3 % lower at ff_hot, the
+          opposite of what the temperature coefficients alone suggest.
+:Fix:     Both stay res_high_po. The quad gate room came from XMQR's own
+          master instead (2.11).
+
+2.15 Whole chain short of the core
+----------------------------------
+
+:Symptom: With the sinks and IB_INJ at 22.6 uA the core alone read
+          +15.21 dBm and the copy-driven TIA +15.76 dBm at tt, but the
+          whole chain only +12.34 dBm, under the starting +12.47 dBm.
+:Cause:   The TIA input swing reaches the quad and the M1 drains, and the
+          third-order term that it makes adds to the core's. Its in-phase
+          part is met by the injection, so the null of the chain lies at a
+          higher IB_INJ than that of the core alone. The chain at tt read
+          +10.79, +11.61, +12.34, +13.21, +13.78, +13.64 and +12.27 dBm at
+          18, 20, 23, 26, 29, 34 and 38 uA (``signoff sim records/records.toml
+          injection --corner tt --schematic``).
+:Fix:     IB_INJ is placed on the whole chain at the three corners
+          (doc/injection_sweep.rst), and MT is cut by the injection pair's
+          extra current, so M1 keeps 0.668 mA at tt.
+
+2.16 Injection reference margin at ff_hot
+-----------------------------------------
+
+:Symptom: At IB_INJ 33 uA the headroom bench read 37 mV at XM7D and 52 mV
+          at M7 in the worst of six samples at ff_hot.
+:Cause:   The cascode XM7C, 0.42 x 0.2 um, ran at 1.7 times M1's current
+          per W/L, so it held the drain of XM7D 30 to 40 mV below CS. M7's
+          VDSAT and the drop across RP rise with its current.
+:Fix:     XM7C is 0.72 um wide, back at M1's current per W/L, and RP is
+          100 ohm. The least of six samples at ff_hot is 73.8 mV. The
+          cascode brought XM7D's drain up, so M7 lost 8 % of its current
+          at the same IB_INJ, and XMGI was widened to 36 uA to keep M7 at
+          0.20 mA.
+
 3. TIA
 ======
 
@@ -644,3 +739,26 @@ why, and what changed.
           for the two-tone was tried as well and dropped, because it moved
           IIP3 at tt by 0.86 dB, which says that the chain is still
           settling before 200 ns.
+
+1.17 Machine path in the injection sweep record
+-----------------------------------------------
+
+:Symptom: doc/injection_sweep.rst printed its run as ``signoff sim ...
+          --out`` followed by an absolute folder of the machine it ran on.
+:Cause:   tools/injection_sweep.py resolved --out before it built the
+          command that the record prints.
+:Fix:     The folder is given to signoff relative to the project's root, an
+          absolute --out is refused, and a test holds the record free of
+          absolute paths. The tool takes --schematic to run the schematic
+          core, and the record says which core it ran.
+
+1.18 Quad-alone deck without the sinks' current
+-----------------------------------------------
+
+:Symptom: With the quad sinks of 2.12 in ream_gm, make im3-split fed the
+          quad-alone deck 0.663 mA per side, M1's current alone, while the
+          quad carries 0.83 mA.
+:Cause:   The operating point of tools/im3_split.py read the drain current
+          of M1 only.
+:Fix:     It reads M1 and XM1S together. M1's gm still sets the linear
+          transconductance of the deck, since the sinks carry no signal.
