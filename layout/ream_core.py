@@ -82,14 +82,18 @@ def cuts(cell, layer, x0, y0, x1, y1, size, space):
 # Netlist sizes
 # ============================================================================
 def read_devices(*paths):
-    """Instances of the ip/ subcircuits, by name, with nodes, model and sizes."""
+    """Instances of the ip/ subcircuits, by name, with nodes, model and sizes.
+    A line that is no kit device stops the script, since the layout would
+    leave it out."""
     devices = {}
     for path in paths:
         text = Path(path).read_text()
-        for line in text.splitlines():
+        for number, line in enumerate(text.splitlines(), 1):
             line = line.split("$")[0].strip()
-            if not line or line[0] not in "xX":
+            if not line or line[0] in "*.":
                 continue
+            if line[0] not in "xX":
+                raise SystemExit(f"ream_core: {path}:{number}: no kit device: {line}")
             words = line.split()
             params = {}
             nodes = []
@@ -103,9 +107,19 @@ def read_devices(*paths):
                 elif model is None:
                     nodes.append(word.upper())
             if model is None:
-                continue
+                raise SystemExit(f"ream_core: {path}:{number}: no kit device: {line}")
             devices[words[0].upper()] = {"nodes": nodes, "model": model, "params": params}
     return devices
+
+
+def check_placed(devices, placed):
+    """Stop unless every device of the netlists was placed exactly once."""
+    missing = [name for name in devices if name not in placed]
+    if missing:
+        raise SystemExit("ream_core: not placed: " + ", ".join(missing))
+    twice = sorted({name for name in placed if placed.count(name) > 1})
+    if twice:
+        raise SystemExit("ream_core: placed twice: " + ", ".join(twice))
 
 
 # ============================================================================
@@ -198,7 +212,7 @@ def islands(finger_list, dummies=True, start="source"):
                 current["gates"].append(gate)
                 continue
         first, second = (source, drain) if start == "source" else (drain, source)
-        current = {"key": key, "strips": [first, second], "gates": [gate]}
+        current = {"key": key, "strips": [first, second], "gates": [gate], "dummies": dummies}
         result.append(current)
     if dummies:
         for island in result:
@@ -206,6 +220,14 @@ def islands(finger_list, dummies=True, start="source"):
             island["strips"] = [first] + island["strips"] + [last]
             island["gates"] = [first] + island["gates"] + [last]
     return result
+
+
+def real_strips(island):
+    return island["strips"][1:-1] if island["dummies"] else island["strips"]
+
+
+def real_gates(island):
+    return island["gates"][1:-1] if island["dummies"] else island["gates"]
 
 
 def draw_island(cell, x0, y0, island):
@@ -550,6 +572,14 @@ def first_seen(nets, keep):
     return result
 
 
+def gate_order(island):
+    """Pad rows of an island, nearest first: the inner gates' nets, then
+    those met only at the ends, such as the quad sinks' bias."""
+    gates = real_gates(island)
+    inner = gates[1:-1]
+    return first_seen(inner + gates, set(gates))
+
+
 def draw_switch_island(cell, x0, y0, island, strip, side, gate_rows, near_rows):
     """Island of the pair or the quad with its gates contacted on one side
     (side +1 above, -1 below), one pad row per gate net. Strips of the
@@ -578,13 +608,17 @@ def draw_switch_island(cell, x0, y0, island, strip, side, gate_rows, near_rows):
 
     # The outer dummy strips ride on the end strips' met1 across the dummy
     # gate, so only real strips get an exit.
-    rect(cell, MET1, strip_x[0] - 0.13, low, strip_x[1] + 0.13, high)
-    rect(cell, MET1, strip_x[last - 1] - 0.13, low, strip_x[last] + 0.13, high)
+    dummies = island["dummies"]
+    if dummies:
+        rect(cell, MET1, strip_x[0] - 0.13, low, strip_x[1] + 0.13, high)
+        rect(cell, MET1, strip_x[last - 1] - 0.13, low, strip_x[last] + 0.13, high)
 
     # pad rows, a dummy on the row its neighbour leaves free
-    row_of = {i: gate_rows.index(net) for i, net in enumerate(gates) if 0 < i < len(gates) - 1}
-    row_of[0] = 1 - min(row_of[1], 1)
-    row_of[len(gates) - 1] = 1 - min(row_of[len(gates) - 2], 1)
+    ends = (0, len(gates) - 1) if dummies else ()
+    row_of = {i: gate_rows.index(net) for i, net in enumerate(gates) if i not in ends}
+    if dummies:
+        row_of[0] = 1 - min(row_of[1], 1)
+        row_of[len(gates) - 1] = 1 - min(row_of[len(gates) - 2], 1)
     pad_half = max(length, 0.27) / 2
     for i, x in enumerate(gate_x):
         end = row_y(row_of[i]) + side * 0.165
@@ -604,7 +638,7 @@ def draw_switch_island(cell, x0, y0, island, strip, side, gate_rows, near_rows):
         rect(cell, LI, left_x - 0.085, y - 0.165, right_x + 0.085, y + 0.165)
         for x in gate_x[first:final + 1]:
             rect(cell, LICON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-        if first in (0, len(gates) - 1):
+        if first in ends:
             # dummy gate to its outer strip on li
             outer = strip_x[0] if first == 0 else strip_x[last]
             rect(cell, LI, min(outer, left_x) - 0.085, y - 0.165, max(outer, left_x) + 0.085, y + 0.165)
@@ -621,7 +655,7 @@ def draw_switch_island(cell, x0, y0, island, strip, side, gate_rows, near_rows):
     # strip exits
     far = []
     for i, net in enumerate(strips):
-        if i in (0, last):
+        if dummies and i in (0, last):
             continue
         x = strip_x[i]
         if net not in near_rows:
@@ -655,8 +689,8 @@ class SwitchCore:
         self.drains = first_seen(self.quad["strips"], shared)
         if len(self.drains) != 2:
             raise SystemExit("ream_core: the pair and the quad must share exactly two nets")
-        self.pair_gates = first_seen(self.pair["gates"][1:-1], set(self.pair["gates"][1:-1]))
-        self.quad_gates = first_seen(self.quad["gates"][1:-1], set(self.quad["gates"][1:-1]))
+        self.pair_gates = gate_order(self.pair)
+        self.quad_gates = gate_order(self.quad)
         self.pair_near = first_seen(self.pair["strips"], set(self.pair["strips"]) - shared)
         self.quad_near = first_seen(self.quad["strips"], set(self.quad["strips"]) - shared)
         self.name = "pair and quad"
@@ -682,7 +716,8 @@ class SwitchCore:
 
     def strip_xs(self, island, x0):
         pitch = self.strip + island["key"][1]
-        return [(x0 + i * pitch + self.strip / 2, net) for i, net in enumerate(island["strips"])][1:-1]
+        xs = [(x0 + i * pitch + self.strip / 2, net) for i, net in enumerate(island["strips"])]
+        return xs[1:-1] if island["dummies"] else xs
 
     def pair_place(self, quad_x0):
         """Left edge of the pair: centred under the quad where the pair's
@@ -756,28 +791,44 @@ class SwitchCore:
 # ============================================================================
 # Core
 # ============================================================================
-def build(gm_path, quad_path):
-    devices = read_devices(gm_path, quad_path)
-    quad_names = list(read_devices(quad_path))
-    f = lambda name: fingers(devices[name])
+def plan(devices, quad_names):
+    """Rows of the column and the two capacitors. Stops unless every
+    device of the netlists is placed."""
+    placed = []
+
+    def take(name):
+        placed.append(name)
+        return devices[name]
+
+    f = lambda name: fingers(take(name))
 
     # tail folded over two rows to keep the column narrow
     tail = f("XMT")
     split = (len(tail) + 1) // 2
 
     rows = [
-        Row("bias resistors", [("resistor", devices["XRS"])]),
-        Row("tail resistor", [("resistor", devices["XRT"])]),
-        Row("injection resistor", [("resistor", devices["XRP"])]),
+        Row("bias resistors", [("resistor", take("XRS"))]),
+        Row("tail resistor", [("resistor", take("XRT"))]),
+        Row("injection resistor", [("resistor", take("XRP"))]),
         Row("bias devices", [("island", i) for i in islands(
             f("XM7D") + f("XM7C") + f("XM1R"), dummies=False)]),
         Row("tail", [("island", i) for i in islands(tail[:split])]
             + [("island", i) for i in islands(f("XMTD") + f("XMTC"), dummies=False)]),
         Row("tail upper", [("island", i) for i in islands(tail[split:])]),
         Row("injection pair", [("island", i) for i in islands(common_centroid(f("XM7"), f("XM8")))]),
-        SwitchCore(islands(common_centroid(f("XM1"), f("XM2"))),
+        SwitchCore(islands(f("XM1S") + common_centroid(f("XM1"), f("XM2")) + f("XM2S"),
+                           dummies=False, start="drain"),
                    islands(quad_row(devices, quad_names), start="drain")),
     ]
+    placed += quad_names
+    caps = [take("XCT"), take("XCS")]
+    check_placed(devices, placed)
+    return rows, caps
+
+
+def build(gm_path, quad_path):
+    devices = read_devices(gm_path, quad_path)
+    rows, (ct, cs) = plan(devices, list(read_devices(quad_path)))
     for row in rows:
         row.layout()
 
@@ -801,7 +852,6 @@ def build(gm_path, quad_path):
 
     # capacitors beside the column, sharing its ring edge
     caps = []
-    ct, cs = devices["XCT"], devices["XCS"]
     cap_right = left + RING
     for device, anchor in ((ct, 0.0), (cs, row_y["tail"])):
         width_c, length_c = device["params"]["w"], device["params"]["l"]

@@ -2,6 +2,7 @@
 # test_layout.py  core layout script and node capacitance table
 # -----------------------------------------------------------------------------
 import importlib.util
+import subprocess
 import sys
 from pathlib import Path
 
@@ -116,6 +117,61 @@ def test_core_follows_a_wider_quad_and_pair(tmp_path):
     narrow = core.build(ROOT / "ip" / "ream_gm.spice", ROOT / "ip" / "ream_quad.spice")[1]
     wide = core.build(tmp_path / "gm.spice", tmp_path / "quad.spice")[1]
     assert lvt_width(wide) - lvt_width(narrow) == pytest.approx(8 * (core.SWITCH_STRIP + 0.15))
+
+
+def netlists(tmp_path, gm_extra=""):
+    gm = (ROOT / "ip" / "ream_gm.spice").read_text().replace(".ends ream_gm", gm_extra + ".ends ream_gm")
+    (tmp_path / "gm.spice").write_text(gm)
+    (tmp_path / "quad.spice").write_text((ROOT / "ip" / "ream_quad.spice").read_text())
+    return tmp_path / "gm.spice", tmp_path / "quad.spice"
+
+
+def switch_pair(gm_path, quad_path):
+    devices = core.read_devices(gm_path, quad_path)
+    rows, _ = core.plan(devices, list(core.read_devices(quad_path)))
+    return rows[-1].pair
+
+
+def test_quad_sinks_stand_at_the_pair_ends(tmp_path):
+    pair = switch_pair(ROOT / "ip" / "ream_gm.spice", ROOT / "ip" / "ream_quad.spice")
+    assert not pair["dummies"]
+    assert pair["strips"] == ["DP", "CS", "DP", "CS", "DN", "CS", "DN", "CS", "DP", "CS", "DN"]
+    assert pair["gates"] == ["VBG", "GP", "GP", "GN", "GN", "GN", "GN", "GP", "GP", "VBG"]
+    # pair mirrored on itself, sinks at the two ends
+    assert pair["strips"][1:-1] == pair["strips"][-2:0:-1]
+    fingers = list(zip(pair["strips"], pair["gates"]))
+    assert centroid(fingers, "GP") == centroid(fingers, "GN") == 4.5
+
+
+def test_unplaced_device_stops_the_script(tmp_path):
+    extra = "XM3S DP VBG CS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58\n"
+    gm, quad_path = netlists(tmp_path, extra)
+    with pytest.raises(SystemExit, match="not placed: XM3S"):
+        core.build(gm, quad_path)
+    run = subprocess.run([sys.executable, str(ROOT / "layout" / "ream_core.py"), "--gm", str(gm),
+                          "--quad", str(quad_path), "--out", str(tmp_path / "core.gds")],
+                         capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "not placed: XM3S" in run.stderr
+    assert not (tmp_path / "core.gds").exists()
+
+
+def test_line_that_is_no_kit_device_stops_the_script(tmp_path):
+    gm, quad_path = netlists(tmp_path, "R9 DP CS 100\n")
+    with pytest.raises(SystemExit, match="no kit device"):
+        core.read_devices(gm, quad_path)
+    gm, quad_path = netlists(tmp_path, "X9 DP CS myres\n")
+    with pytest.raises(SystemExit, match="no kit device"):
+        core.read_devices(gm, quad_path)
+
+
+def test_device_placed_twice_stops_the_script():
+    devices = {"XM1": device("DP", "GP", "CS", 2, w=5), "XM2": device("DN", "GN", "CS", 2, w=5)}
+    core.check_placed(devices, ["XM2", "XM1"])
+    with pytest.raises(SystemExit, match="placed twice: XM1"):
+        core.check_placed(devices, ["XM1", "XM2", "XM1"])
+    with pytest.raises(SystemExit, match="not placed: XM2"):
+        core.check_placed(devices, ["XM1"])
 
 
 def lvt_width(cell):
