@@ -124,6 +124,10 @@ ac lin 1 1k 1k
 let zt = v(ifp) - v(ifn)
 wrdata model_tia_dc.txt zt
 destroy all
+ac lin 1 $&f_rf $&f_rf
+let zin = (v(tp) - v(tn))/2
+wrdata model_tia_rf.txt zin
+destroy all
 alterparam atia = 0
 
 * RF transfers in both modes

@@ -57,6 +57,34 @@ def phasor(time, signal, frequency, start, stop):
     return 2 * np.trapezoid(products, times) / (stop - start)
 
 
+def triangle_phasor(time, signal, frequency, start, stop):
+    """Complex amplitude of the tone under a triangular window over [start, stop].
+
+    The triangle is the mean of the rectangular windows of half its length
+    that start in its first half, so its transform is sinc squared: every
+    other tone at a multiple of 2/(stop - start) still falls out exactly, and
+    a tone whose amplitude drifts leaks into its neighbours as the square of
+    the drift rather than in proportion to it. Each half must hold a whole
+    number of periods.
+    """
+    half = (stop - start) / 2
+    periods = half * frequency
+    if frequency <= 0 or abs(periods - round(periods)) > PERIOD_TOLERANCE * max(1.0, periods):
+        raise MeasurementError(f"{frequency:g} Hz does not fit half the window {start:g} to {stop:g} s a whole number of times")
+    times, values = window(time, signal, start, stop)
+    middle = start + half
+    if not np.any(times == middle):
+        position = np.searchsorted(times, middle)
+        times = np.insert(times, position, middle)
+        values = np.insert(values, position, np.interp(middle, times[[position - 1, position]],
+                                                       values[[position - 1, position]]))
+    if np.max(np.diff(times)) * frequency > 1 / LEAST_POINTS:
+        raise MeasurementError(f"time steps too coarse for {frequency:g} Hz")
+    weight = 1 - np.abs(times - middle) / half
+    products = weight * values * np.exp(-2j * np.pi * frequency * times)
+    return 2 * np.trapezoid(products, times) / half
+
+
 def mean(time, signal, start, stop):
     """Time average over the window."""
     times, values = window(time, signal, start, stop)

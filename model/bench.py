@@ -19,6 +19,7 @@ BENCH = ROOT / "bench"
 P_TONE_DBM = twotone.P_IN_DBM
 MODES      = {"normal": 1, "test": 0}
 DC_STEP_V  = 10e-3
+F_LO       = 2.4e9
 BIAS_LINE  = "xbias   vdd 0 igt vbg vbj iqr"
 
 
@@ -94,7 +95,7 @@ def scale_injection(text, scale):
 
 
 def block_runs(folder, header, cells, settings):
-    """Operating point, AC and noise; DC sweeps at that point; then the quad
+    """Operating point, AC and noise; DC sweeps at that point; then the core
     and TIA two-tones at the chain's own levels."""
     f_if = settings["f_if"]
 
@@ -117,23 +118,25 @@ def block_runs(folder, header, cells, settings):
     pair = blocks.pair_from_sweeps(folder, DC_STEP_V)
 
     _, impedance = blocks.tia_transfers(folder, f_if)
-    bias = {**levels, "idc": point["quad_p"], "gm1": pair.g1, "rin": impedance.real,
-            "ptone": settings["p_tone_dbm"], "fif": f_if}
-    run("model_quad", bias)
-    time, current = blocks.read_transient(folder / "model_quad.txt")
-    quad = blocks.tone_ratios(time, current, f_if)
+    capacitance = blocks.tia_input_capacitance(folder, F_LO + f_if)
+    bias = {"vtia": level, "vbg": point["v_vbg"], "vbj": point["v_vbj"], "viqr": point["v_iqr"],
+            "vigt": point["v_igt"], "rin": impedance.real, "cin": capacitance, "ptone": settings["p_tone_dbm"],
+            "fif": f_if}
+    # VBJ is held at its level from model_ac, which carries the IB_INJ scale.
+    run("model_core", bias)
+    core = {mode: blocks.core_ratios(folder, mode, f_if) for mode in MODES}
 
     # Each side carries half the differential current.
-    run("model_tia", {"itone": abs(quad["tone1"]) / 2, "fif": f_if})
+    run("model_tia", {"itone": abs(core["normal"]["tone1"]) / 2, "fif": f_if})
     time, voltage = blocks.read_transient(folder / "model_tia.txt")
     tia = blocks.tone_ratios(time, voltage, f_if)
-    return point, pair, quad, tia
+    return point, pair, core, tia
 
 
 # ============================================================================
 # Model
 # ============================================================================
-def chains(folder, pair, quad, tia, settings, p_tone_dbm=None):
+def chains(folder, pair, core, tia, settings, p_tone_dbm=None):
     """The model in both modes, at the block runs' level or another."""
     transimpedance, _ = blocks.tia_transfers(folder, settings["f_if"])
     built = {}
@@ -143,31 +146,34 @@ def chains(folder, pair, quad, tia, settings, p_tone_dbm=None):
                                      gate_gain=rf["gate_gain"],
                                      coupling=rf["coupling"], pair=pair,
                                      network=blocks.network(folder, mode),
-                                     quad_ratio={"low": quad["low"], "high": quad["high"]},
+                                     core_ratio={"low": core[mode]["low"], "high": core[mode]["high"]},
                                      tia_ratio={"low": tia["low"], "high": tia["high"]},
                                      transimpedance=transimpedance,
                                      block_dbm=settings["p_tone_dbm"])
     return built
 
 
-def evaluate(folder, cells, point, pair, quad, tia, temperature, settings):
+def evaluate(folder, cells, point, pair, core, tia, temperature, settings):
     transimpedance, impedance = blocks.tia_transfers(folder, settings["f_if"])
     figures = {}
-    model = chains(folder, pair, quad, tia, settings)
+    model = chains(folder, pair, core, tia, settings)
     normal, test = model["normal"].iip3(), model["test"].iip3()
 
     figures["iip3_dbm"] = normal["chain"]
     figures["iip3_test_dbm"] = test["chain"]
     figures["iip3_improvement_db"] = normal["chain"] - test["chain"]
+    figures["iip3_gm_dbm"] = normal["gm"]
+    figures["iip3_gm_test_dbm"] = test["gm"]
     figures["iip3_core_dbm"] = normal["core"]
     figures["iip3_core_test_dbm"] = test["core"]
     figures["iip3_quad_dbm"] = normal["quad"]
+    figures["iip3_quad_test_dbm"] = test["quad"]
     figures["iip3_tia_dbm"] = normal["tia"]
     figures["k_ratio"] = volterra.injection_ratio(pair, model["normal"].network, model["normal"].coupling)
 
     rf = blocks.rf_transfers(folder, "normal")
     gate_current = pair.g1 * abs(rf["gate_gain"]) * volterra.emf_per_tone(settings["p_tone_dbm"])
-    conversion = abs(quad["tone1"]) / gate_current
+    conversion = abs(core["normal"]["tone1"]) / gate_current
     figures["quad_conversion"] = conversion
     # The TIA test current enters one input and leaves the other, so the
     # transimpedance per ampere of differential current is half the AC run's.
@@ -210,8 +216,8 @@ def main():
     folder, header, cells = command_environment()
     temperature = noise.corner_temperature()
     settings = settings_from_environment()
-    point, pair, quad, tia = block_runs(folder, header, cells, settings)
-    for name, value in evaluate(folder, cells, point, pair, quad, tia, temperature, settings).items():
+    point, pair, core, tia = block_runs(folder, header, cells, settings)
+    for name, value in evaluate(folder, cells, point, pair, core, tia, temperature, settings).items():
         emit(name, value)
 
 

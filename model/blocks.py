@@ -19,6 +19,9 @@ F_IF       = 10e6
 SPACING    = 5e6
 START      = 100e-9
 STOP       = 300e-9
+CORE_START = 200e-9
+CORE_STOP  = 400e-9
+CORE_RUNS  = {"normal": [0, 180], "test": [0]}
 
 
 def tones(f_if=F_IF):
@@ -176,6 +179,18 @@ def tia_transfers(folder, f_if=F_IF):
     return table, vectors["zin"][indices["tone1"]]
 
 
+def tia_input_capacitance(folder, f_rf):
+    """Capacitance per side at the TIA inputs at the RF, with the quad held,
+    from the susceptance of the AC run's input impedance."""
+    _, vectors = read_named(Path(folder) / "model_tia_rf.txt")
+    if "zin" not in vectors or not np.iscomplexobj(vectors["zin"]):
+        raise MeasurementError("model_tia_rf.txt: no complex zin")
+    susceptance = (1 / vectors["zin"][0]).imag
+    if susceptance <= 0:
+        raise MeasurementError(f"model_tia_rf.txt: the TIA input is not capacitive at {f_rf:g} Hz")
+    return susceptance / (2 * np.pi * f_rf)
+
+
 def transresistance(folder):
     """Differential output per ampere of input current difference, at 1 kHz.
     The test current goes into one input and out of the other, so the
@@ -208,6 +223,29 @@ def tone_ratios(time, signal, f_if=F_IF):
     low, high = at(frequencies["low"]), at(frequencies["high"])
     if abs(tone1) == 0 or abs(tone2) == 0:
         raise MeasurementError("a fundamental is missing")
+    return {"tone1": tone1, "tone2": tone2,
+            "low":   low * tone2 / tone1 ** 2,
+            "high":  high * tone1 / tone2 ** 2}
+
+
+def core_ratios(folder, mode, f_if=F_IF):
+    """Tones and the r of each IM3 product of the core run in one mode. With
+    tone 1 at 0 and 180 degrees, the tone-1 parts are those that turn over
+    with it (tone 1 and 2 f2 - f1) and the others those that do not."""
+    if mode not in CORE_RUNS:
+        raise MeasurementError(f"model_core: no mode {mode}")
+    runs = [read_transient(Path(folder) / f"model_core_{mode}_{phase}.txt") for phase in CORE_RUNS[mode]]
+    frequencies = tones(f_if)
+
+    def part(role, sign):
+        values = [spectrum.phasor(time, current, frequencies[role], CORE_START, CORE_STOP)
+                  for time, current in runs]
+        return sum(value * sign ** number for number, value in enumerate(values)) / len(values)
+
+    tone1, tone2 = part("tone1", -1), part("tone2", 1)
+    low, high = part("low", 1), part("high", -1)
+    if abs(tone1) == 0 or abs(tone2) == 0:
+        raise MeasurementError(f"model_core, {mode} mode: a fundamental is missing")
     return {"tone1": tone1, "tone2": tone2,
             "low":   low * tone2 / tone1 ** 2,
             "high":  high * tone1 / tone2 ** 2}

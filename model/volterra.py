@@ -25,13 +25,21 @@ second-order kernels
 with cc = |c|**2 at f2 - f1 and c**2 at 2 f_RF. The third-order differential
 current at 2 f1 - f2 is V1**2*conj(V2)*B with
 
-    B = 3*g3/16 + y_gs*(Ks(f2 - f1)/2 + Ks(2 f1)/4) + y_gt*(Kt(f2 - f1)/2 + Kt(2 f1)/4)
+    B = 3*g3/16 + y_gs*(Ks(f1 - f2)/2 + Ks(2 f1)/4) + y_gt*(Kt(f1 - f2)/2 + Kt(2 f1)/4)
 
 (A High IIP2 and IIP3 CMOS Down-Conversion Active Mixer, Section II, for
-the injected interaction term). Each block's third-order term is carried as
-r = P*F2/F1**2, its IM3 phasor P against its fundamentals F1 and F2, which is
-phase-free for a memoryless block and adds over a cascade of weak
-nonlinearities. IIP3 = P_tone - 10*log10(|r|).
+the injected interaction term). The beat enters 2 f1 - f2 at f1 - f2, a
+negative frequency, so its kernel there is the conjugate of the AC run's at
++5 MHz; 2 f2 - f1 takes it as it is.
+
+Each block's third-order term is carried as r = P*F2/F1**2, its IM3 phasor
+P against its fundamentals F1 and F2, which is phase-free for a memoryless
+block and adds over a cascade of weak nonlinearities. The core's own r
+comes from a two-tone run of the core netlist under sign-off, because the
+quad mixes the pair's even-order common-mode current into IM3 as well as
+making its own; the quad's term is that run less the transconductor's r.
+IIP3 is read as the twotone bench reads it, from each product against its
+neighbouring tone at the output.
 """
 import math
 from dataclasses import dataclass
@@ -98,20 +106,20 @@ def kernels(pair, network, coupling):
 
 
 def third_order(pair, network, coupling, product="low"):
-    """The bracket B of the differential third-order current. The upper
-    product (2 f2 - f1) sees the beat turned over."""
+    """The bracket B of the differential third-order current. The lower
+    product (2 f1 - f2) sees the beat at f1 - f2, turned over."""
     k = kernels(pair, network, coupling)
     source, drain = k["source_low"], k["drain_low"]
-    if product == "high":
+    if product == "low":
         source, drain = source.conjugate(), drain.conjugate()
-    elif product != "low":
+    elif product != "high":
         raise ValueError(f"unknown product {product}")
     return (3 * pair.g3 / 16
             + pair.y_gs * (source / 2 + k["source_high"] / 4)
             + pair.y_gt * (drain / 2 + k["drain_high"] / 4))
 
 
-def core_ratio(pair, network, coupling, gate_amplitude, product="low"):
+def gm_ratio(pair, network, coupling, gate_amplitude, product="low"):
     """r of the transconductor for a differential gate amplitude per tone."""
     if pair.g1 <= 0:
         raise ValueError("transconductance must be positive")
@@ -145,8 +153,20 @@ def follower_factor(transimpedance, product="low"):
     raise ValueError(f"unknown product {product}")
 
 
-def chain_ratio(core, quad, tia, follower):
-    return (core + quad) * follower + tia
+def chain_ratio(core, tia, follower):
+    """r of the chain: the core's behind the TIA, and the TIA's own."""
+    return core * follower + tia
+
+
+def bench_factor(transimpedance, product="low"):
+    """The twotone bench reads each product against its neighbouring tone,
+    |P|/|F_near| = |r|*|F_near/F_far|, and behind the TIA the tones stand as
+    its transimpedances."""
+    if product == "low":
+        return abs(transimpedance["tone1"] / transimpedance["tone2"])
+    if product == "high":
+        return abs(transimpedance["tone2"] / transimpedance["tone1"])
+    raise ValueError(f"unknown product {product}")
 
 
 @dataclass
@@ -157,10 +177,10 @@ class Chain:
     coupling:    complex       # injection gate drive per gate drive at f_RF
     pair:        Pair
     network:     Network
-    quad_ratio:  dict          # r of the quad alone, by product, at block_dbm
+    core_ratio:  dict          # r of the core run (pair and quad), by product, at block_dbm
     tia_ratio:   dict          # r of the TIA alone, by product, at block_dbm
     transimpedance: dict       # TIA transimpedance at the products and tones
-    block_dbm:   float         # tone level of the quad and TIA block runs
+    block_dbm:   float         # tone level of the core and TIA block runs
 
     def scaled(self, ratio):
         """Block ratios grow as the tone power."""
@@ -170,25 +190,32 @@ class Chain:
         return abs(self.gate_gain) * emf_per_tone(self.p_tone_dbm)
 
     def ratios(self, product):
-        core = core_ratio(self.pair, self.network, self.coupling, self.gate_amplitude(), product)
+        """r of each part at the output: the transconductor from the kernels,
+        the core from its run, the quad as the core less the transconductor,
+        the TIA from its run, and the chain."""
+        gm = gm_ratio(self.pair, self.network, self.coupling, self.gate_amplitude(), product)
+        core = self.scaled(self.core_ratio[product])
         follower = follower_factor(self.transimpedance, product)
-        quad, tia = self.scaled(self.quad_ratio[product]), self.scaled(self.tia_ratio[product])
-        return {"core":  core * follower,
-                "quad":  quad * follower,
+        tia = self.scaled(self.tia_ratio[product])
+        return {"gm":    gm * follower,
+                "quad":  (core - gm) * follower,
+                "core":  core * follower,
                 "tia":   tia,
-                "chain": chain_ratio(core, quad, tia, follower)}
+                "chain": chain_ratio(core, tia, follower)}
 
     def iip3(self):
-        """Chain IIP3 (the lower product) and each part's alone, in dBm."""
+        """IIP3 of the chain and of each part alone, the lower product, in dBm."""
         low, high = self.ratios("low"), self.ratios("high")
+        factors = {"low": bench_factor(self.transimpedance, "low"),
+                   "high": bench_factor(self.transimpedance, "high")}
         parts = {}
         for name in low:
             # A part with no third-order term at all has no intercept.
             if name != "chain" and low[name] == 0 and high[name] == 0:
                 parts[name] = math.inf
                 continue
-            parts[name] = min(intercept_dbm(self.p_tone_dbm, low[name]),
-                              intercept_dbm(self.p_tone_dbm, high[name]))
+            parts[name] = min(intercept_dbm(self.p_tone_dbm, low[name] * factors["low"]),
+                              intercept_dbm(self.p_tone_dbm, high[name] * factors["high"]))
         return parts
 
 

@@ -16,12 +16,13 @@ def quiet_network(value=0.0):
     return volterra.Network(*([complex(value)] * 8))
 
 
-def chain(pair, network, coupling=0.0, gate_gain=1.0, quad=0.0, tia=0.0, flat=True):
-    transimpedance = dict.fromkeys(("low", "tone1", "tone2", "high"), 1000.0)
-    if not flat:
-        transimpedance = {"low": 1000.0, "tone1": 900.0 - 100j, "tone2": 800.0 - 200j, "high": 700.0 - 300j}
+TILTED = {"low": 1000.0, "tone1": 900.0 - 100j, "tone2": 800.0 - 200j, "high": 700.0 - 300j}
+
+
+def chain(pair, network, coupling=0.0, gate_gain=1.0, core=0.0, tia=0.0, flat=True):
+    transimpedance = dict.fromkeys(("low", "tone1", "tone2", "high"), 1000.0) if flat else TILTED
     return volterra.Chain(p_tone_dbm=-27, gate_gain=gate_gain, coupling=coupling, pair=pair,
-                          network=network, quad_ratio={"low": quad, "high": quad},
+                          network=network, core_ratio={"low": core, "high": core},
                           tia_ratio={"low": tia, "high": tia}, transimpedance=transimpedance,
                           block_dbm=-27)
 
@@ -35,13 +36,13 @@ def test_pure_cubic_pair_meets_closed_form():
     # i1 - i2 = g1 vd + (g3/4) vd^3, so A^2 = (4/3) g1 / (g3/4) at the gates
     amplitude_squared = 16 / 3 * abs(G1 / g3)
     expected = 10 * math.log10(amplitude_squared / (8 * 100) / 1e-3)
-    assert chain(pair, quiet_network()).iip3()["chain"] == pytest.approx(expected, abs=0.1)
+    assert chain(pair, quiet_network(), core=1e-3).iip3()["gm"] == pytest.approx(expected, abs=0.1)
 
 
 def test_gate_gain_of_two_lowers_iip3_by_6db():
     pair = volterra.Pair(g1=G1, g2=0.0, g3=-5.8e-3, y_gs=0.0, y_gt=0.0, a2=0.0)
-    unity = chain(pair, quiet_network()).iip3()["chain"]
-    doubled = chain(pair, quiet_network(), gate_gain=2.0).iip3()["chain"]
+    unity = chain(pair, quiet_network(), core=1e-3).iip3()["gm"]
+    doubled = chain(pair, quiet_network(), gate_gain=2.0, core=1e-3).iip3()["gm"]
     assert unity - doubled == pytest.approx(20 * math.log10(2), abs=0.01)
 
 
@@ -55,9 +56,39 @@ def test_interaction_term_by_hand():
     source_high = (7 - 7j) * 2.4e-3 / 2 + (-0.6 + 7.5j) * 1.07e-2 * c ** 2 / 2
     drain_low = (-20 + 7j) * 2.4e-3 / 2 + (-97 + 86j) * 1.07e-2 * abs(c) ** 2 / 2
     drain_high = (-0.7 + 7.6j) * 2.4e-3 / 2 + (0.46 - 0.07j) * 1.07e-2 * c ** 2 / 2
-    expected = (3 * -5.8e-3 / 16 - 5.7e-3 * (source_low / 2 + source_high / 4)
-                + 1.7e-4 * (drain_low / 2 + drain_high / 4))
-    assert volterra.third_order(pair, network, c) == pytest.approx(expected, rel=1e-12)
+    # 2 f1 - f2 takes the beat at f1 - f2, the conjugate of the +5 MHz run
+    low = (3 * -5.8e-3 / 16 - 5.7e-3 * (source_low.conjugate() / 2 + source_high / 4)
+           + 1.7e-4 * (drain_low.conjugate() / 2 + drain_high / 4))
+    high = (3 * -5.8e-3 / 16 - 5.7e-3 * (source_low / 2 + source_high / 4)
+            + 1.7e-4 * (drain_low / 2 + drain_high / 4))
+    assert volterra.third_order(pair, network, c, "low") == pytest.approx(low, rel=1e-12)
+    assert volterra.third_order(pair, network, c, "high") == pytest.approx(high, rel=1e-12)
+
+
+def test_beat_kernel_against_a_simulated_product():
+    # v*s with s a filtered v**2, computed on a grid: the product at
+    # 2 f1 - f2 must match the bracket's beat and sum terms with y_gs = 1.
+    samples, cycles = 4096, np.arange(4096) / 4096
+    first, second = 0.7 * np.exp(0.3j), 0.5 * np.exp(-0.8j)
+
+    def transfer(frequency):
+        return 1 / (1 + 1j * frequency / 3.0)
+
+    drive = (np.real(first * np.exp(2j * np.pi * 10 * cycles))
+             + np.real(second * np.exp(2j * np.pi * 15 * cycles)))
+    filtered = np.real(np.fft.ifft(np.fft.fft(drive ** 2) * transfer(np.fft.fftfreq(samples, 1 / samples))))
+
+    def phasor(bin_):
+        return 2 * np.mean(drive * filtered * np.exp(-2j * np.pi * bin_ * cycles))
+
+    # the network as the AC runs give it: the beat at +5 and the sum at 2 f1
+    for product, bin_, sum_bin in (("low", 5, 20), ("high", 20, 30)):
+        network = volterra.Network(transfer(5.0), transfer(sum_bin), 0, 0, 0, 0, 0, 0)
+        pair = volterra.Pair(g1=1.0, g2=2.0, g3=0.0, y_gs=1.0, y_gt=0.0, a2=0.0)
+        bracket = volterra.third_order(pair, network, 0.0, product)
+        tones = first ** 2 * second.conjugate() if product == "low" else second ** 2 * first.conjugate()
+        # i1 - i2 = y_gs vd vs with vs = (g2/2) H(v**2), which is drive*filtered
+        assert bracket * tones == pytest.approx(phasor(bin_), rel=1e-9)
 
 
 def test_drawn_current_opposes_channel_current():
@@ -91,21 +122,44 @@ def test_injection_that_cannot_reach_fails():
 # ============================================================================
 # Cascade
 # ============================================================================
-def test_quadrature_parts_add_in_power():
+@pytest.mark.parametrize("turn", [1j, -1j, -0.5, 0.5])
+def test_quad_term_is_the_core_run_less_the_transconductor(turn):
+    # The core run holds the transconductor's term and the quad's; the quad
+    # comes out as exactly the phasor put in, whichever way it stands.
     pair = volterra.Pair(g1=G1, g2=0.0, g3=-5.8e-3, y_gs=0.0, y_gt=0.0, a2=0.0)
-    alone = chain(pair, quiet_network()).ratios("low")["core"]
-    both = chain(pair, quiet_network(), quad=1j * alone).iip3()
-    assert both["core"] - both["chain"] == pytest.approx(10 * math.log10(math.sqrt(2)), abs=1e-9)
-    opposed = chain(pair, quiet_network(), quad=-0.5 * alone).iip3()
-    assert opposed["chain"] - opposed["core"] == pytest.approx(10 * math.log10(2), abs=1e-9)
+    gm = chain(pair, quiet_network(), core=1.0).ratios("low")["gm"]
+    quad = turn * gm
+    parts = chain(pair, quiet_network(), core=gm + quad).ratios("low")
+    assert parts["quad"] == pytest.approx(quad, rel=1e-12)
+    assert parts["chain"] == pytest.approx(gm + quad, rel=1e-12)
+
+
+@pytest.mark.parametrize("core, tia", [(2e-3, -1e-3), (-1e-3, 2e-3)])
+def test_opposed_core_and_tia_cancel_in_either_order(core, tia):
+    # 2e-3 against -1e-3 leaves 1e-3, 3 dB of intercept above the larger alone
+    pair = volterra.Pair(g1=G1, g2=0.0, g3=-5.8e-3, y_gs=0.0, y_gt=0.0, a2=0.0)
+    parts = chain(pair, quiet_network(), core=core, tia=tia).iip3()
+    assert parts["chain"] - min(parts["core"], parts["tia"]) == pytest.approx(10 * math.log10(2), abs=1e-9)
+    assert parts["chain"] == pytest.approx(-27 - 10 * math.log10(1e-3), abs=1e-9)
+
+
+def test_bench_reads_each_product_against_its_near_tone():
+    # Core tones of unit phasor and IM3 of r behind a tilted TIA: F1 = T1,
+    # F2 = T2, P_low = r T_low. The bench's IIP3 is P + (dB|F1| - dB|P_low|)/2.
+    pair = volterra.Pair(g1=G1, g2=0.0, g3=-5.8e-3, y_gs=0.0, y_gt=0.0, a2=0.0)
+    model = chain(pair, quiet_network(), core=1e-3, flat=False)
+    low, high = 1e-3 * TILTED["low"], 1e-3 * TILTED["high"]
+    expected = min(-27 + (20 * math.log10(abs(TILTED["tone1"])) - 20 * math.log10(abs(low))) / 2,
+                   -27 + (20 * math.log10(abs(TILTED["tone2"])) - 20 * math.log10(abs(high))) / 2)
+    assert model.iip3()["chain"] == pytest.approx(expected, abs=1e-9)
 
 
 def test_block_ratios_scale_with_tone_power():
     pair = volterra.Pair(g1=G1, g2=0.0, g3=-5.8e-3, y_gs=0.0, y_gt=0.0, a2=0.0)
-    model = chain(pair, quiet_network(), quad=1e-3, tia=2e-3)
+    model = chain(pair, quiet_network(), core=1e-3, tia=2e-3)
     reference = model.iip3()
     model.p_tone_dbm = -37
-    assert model.iip3()["quad"] == pytest.approx(reference["quad"], abs=1e-9)
+    assert model.iip3()["core"] == pytest.approx(reference["core"], abs=1e-9)
     assert model.iip3()["chain"] == pytest.approx(reference["chain"], abs=1e-9)
 
 
@@ -191,3 +245,62 @@ def test_named_complex_and_real_columns(tmp_path):
     path.write_text(" vdd quad_p vdd quad_n\n 1.8 6.7e-4 1.8 6.6e-4\n")
     _, vectors = blocks.read_named(path)
     assert vectors["quad_n"][0] == 6.6e-4
+
+
+# ============================================================================
+# Core run
+# ============================================================================
+def write_core(folder, mode, phases, ratio, beat=0.0, drop=None):
+    """Core output current of a cubic-free block whose IM3 is a given r,
+    with a beat that turns over with tone 1."""
+    time = np.linspace(0, 400e-9, 160001)
+    tone1, tone2 = 1e-4 * np.exp(0.4j), 1e-4 * np.exp(-1.1j)
+    for phase in phases:
+        first = tone1 * (1 if phase == 0 else -1)
+        low = ratio * first ** 2 / tone2
+        high = ratio * tone2 ** 2 / first
+        current = sum(np.real(value * np.exp(2j * np.pi * frequency * time))
+                      for value, frequency in ((first, 10e6), (tone2, 15e6), (low, 5e6), (high, 20e6),
+                                               (beat * tone2 * np.conj(first) / abs(first), 5e6)))
+        if phase != drop:
+            np.savetxt(folder / f"model_core_{mode}_{phase}.txt", np.column_stack((time, current)))
+
+
+@pytest.mark.parametrize("ratio", [2e-3 * np.exp(1.2j), -3e-3 + 1e-3j])
+def test_core_ratio_from_the_pair_and_the_single_run(tmp_path, ratio):
+    write_core(tmp_path, "normal", (0, 180), ratio, beat=5e-3)
+    write_core(tmp_path, "test", (0,), ratio)
+    assert blocks.core_ratios(tmp_path, "normal")["low"] == pytest.approx(ratio, rel=1e-4)
+    assert blocks.core_ratios(tmp_path, "normal")["high"] == pytest.approx(ratio, rel=1e-4)
+    assert blocks.core_ratios(tmp_path, "test")["low"] == pytest.approx(ratio, rel=1e-4)
+
+
+def test_beat_needs_the_pair(tmp_path):
+    # one run alone would read the beat into 2 f1 - f2
+    write_core(tmp_path, "test", (0,), 2e-3, beat=5e-3)
+    assert abs(blocks.core_ratios(tmp_path, "test")["low"] - 2e-3) > 1e-3
+
+
+def test_missing_core_run_fails(tmp_path):
+    write_core(tmp_path, "normal", (0, 180), 2e-3, drop=180)
+    with pytest.raises(MeasurementError):
+        blocks.core_ratios(tmp_path, "normal")
+    with pytest.raises(MeasurementError):
+        blocks.core_ratios(tmp_path, "middle")
+
+
+def write_impedance(folder, value):
+    (folder / "model_tia_rf.txt").write_text(f" frequency zin zin\n 2.41e9 {value.real:.9e} {value.imag:.9e}\n")
+
+
+def test_tia_input_capacitance(tmp_path):
+    capacitance = 3e-12
+    admittance = 1 / 51 + 2j * np.pi * 2.41e9 * capacitance
+    write_impedance(tmp_path, 1 / admittance)
+    assert blocks.tia_input_capacitance(tmp_path, 2.41e9) == pytest.approx(capacitance, rel=1e-6)
+    write_impedance(tmp_path, 10 + 30j)
+    with pytest.raises(MeasurementError):
+        blocks.tia_input_capacitance(tmp_path, 2.41e9)
+    (tmp_path / "model_tia_rf.txt").unlink()
+    with pytest.raises(MeasurementError):
+        blocks.tia_input_capacitance(tmp_path, 2.41e9)

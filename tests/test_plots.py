@@ -143,6 +143,19 @@ def test_bad_limits_file_fails(tmp_path, text):
 def test_failed_simulation_stops(tmp_path, monkeypatch):
     class Done:
         returncode, stdout, stderr = 1, "", "no such bench"
-    monkeypatch.setattr(plots.subprocess, "run", lambda *args, **kwargs: Done())
-    with pytest.raises(MeasurementError, match="exited with 1"):
+    monkeypatch.setattr(plots.signoff_sim.subprocess, "run", lambda *args, **kwargs: Done())
+    with pytest.raises(plots.signoff_sim.SimulationError, match="did not finish"):
+        plots.main(["--out", str(tmp_path), "--doc", str(tmp_path / "doc")])
+
+
+def test_missed_row_does_not_stop_the_plots(tmp_path, monkeypatch):
+    # the runs missed a row but ran; the plots go on to read their folders
+    class Done:
+        returncode, stderr = 1, ""
+        stdout = ("loops tt: diff_pm_deg=52.1, cmfb_pm_deg=66\n"
+                  "supply tt mismatch: psrr_db=41.2..45.3(sigma 1.4)\n"
+                  "row tia_phase_margin, missed: 52.1 deg (at least 55) at tt\n"
+                  "Not a sign-off. Extracted netlists; runs in x/spec\n")
+    monkeypatch.setattr(plots.signoff_sim.subprocess, "run", lambda *args, **kwargs: Done())
+    with pytest.raises(MeasurementError, match="missing"):
         plots.main(["--out", str(tmp_path), "--doc", str(tmp_path / "doc")])

@@ -107,3 +107,47 @@ def test_levels():
     with pytest.raises(MeasurementError):
         spectrum.db(np.inf)
     assert spectrum.dbm_amplitude(-40) == pytest.approx(8.944e-3, rel=1e-3)
+
+
+# ============================================================================
+# Triangular window
+# ============================================================================
+def drifting(time, drift, curvature=0.0):
+    """A 15 MHz tone whose amplitude moves linearly (and quadratically) about
+    400 ns, beside a 1e-5 V product at 5 MHz."""
+    offset = (time - 400e-9) / 200e-9
+    return ((1 + drift * offset + curvature * offset ** 2) * 0.2 * np.cos(2 * np.pi * 15e6 * time + 0.3)
+            + 1e-5 * np.cos(2 * np.pi * 5e6 * time - 0.7)
+            + 0.01 * np.cos(2 * np.pi * 4.81e9 * time))
+
+
+def test_triangle_phasor_of_steady_tones():
+    time = uneven_time(190e-9, 610e-9, 2e-12)
+    value = drifting(time, 0.0)
+    assert spectrum.triangle_phasor(time, value, 5e6, 200e-9, 600e-9) == \
+        pytest.approx(1e-5 * np.exp(-0.7j), abs=2e-8)
+    assert spectrum.triangle_phasor(time, value, 15e6, 200e-9, 600e-9) == \
+        pytest.approx(0.2 * np.exp(0.3j), rel=1e-5)
+
+
+def test_triangle_rejects_a_linear_drift_that_a_rectangle_reads():
+    time = uneven_time(190e-9, 610e-9, 2e-12)
+    value = drifting(time, 1e-3)
+    triangle = spectrum.triangle_phasor(time, value, 5e6, 200e-9, 600e-9)
+    rectangle = spectrum.phasor(time, value, 5e6, 400e-9, 600e-9)
+    assert abs(triangle - 1e-5 * np.exp(-0.7j)) < 3e-8
+    assert abs(rectangle - 1e-5 * np.exp(-0.7j)) > 2e-6
+
+
+def test_triangle_leaks_the_curvature_only():
+    time = uneven_time(190e-9, 610e-9, 2e-12)
+    bent = spectrum.triangle_phasor(time, drifting(time, 0.0, 1e-4), 5e6, 200e-9, 600e-9)
+    assert 1e-8 < abs(bent - 1e-5 * np.exp(-0.7j)) < 1e-6
+
+
+def test_triangle_refuses_half_periods():
+    time = uneven_time(190e-9, 610e-9, 2e-12)
+    with pytest.raises(MeasurementError):
+        spectrum.triangle_phasor(time, drifting(time, 0.0), 5e6, 200e-9, 500e-9)
+    with pytest.raises(MeasurementError):
+        spectrum.triangle_phasor(time, drifting(time, 0.0), 5e6, 200e-9, 700e-9)

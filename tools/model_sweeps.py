@@ -1,13 +1,16 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# model_sweeps.py  model records against IB_INJ, level and IF
+# model_sweeps.py  model records against design and bench settings
 # -----------------------------------------------------------------------------
 """Generates doc/model_sweeps.rst and the model plots in doc/plots/ from the
-model bench run through signoff sim, with transistor points beside each
-curve."""
+model bench run through signoff sim, with transistor points of the twotone
+bench beside the curves of C_S, quad width and tone level."""
 import argparse
+import json
 import math
 import re
+import shlex
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -21,19 +24,28 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from meas import spectrum, twotone  # noqa: E402
-from meas.rawio import read_wrdata  # noqa: E402
-from model import bench, blocks, volterra  # noqa: E402
+import signoff_sim  # noqa: E402
+from meas import twotone  # noqa: E402
+from signoff_sim import SimulationError  # noqa: E402
 
 CONFIG    = "signoff/ream.toml"
-RECORDS   = "records/records.toml"
 CORNERS   = ["tt", "ss_cold", "ff_hot"]
-SCALES    = [0.5, 0.75, 1.0, 1.25, 1.5, 1.75, 2.0]
+SCALES    = [0.5, 1.0, 1.5, 2.0]
 IFS_MHZ   = [10, 20, 30, 40, 50]
-LEVELS    = np.arange(-36.0, -17.0, 1.0)
-POINTS    = [-33, -27, -21]
+LEVELS    = [-33, -27, -21]
 MODE_INJ  = {"normal": 1, "test": 0}
-INJECTION_DOC = ROOT / "doc" / "injection_sweep.rst"
+
+# C_S as the side of its square MIM capacitor, 15.7 um for 0.5 pF
+CS_SIDE_UM   = 15.7
+CS_PF        = [0.25, 0.5, 1.0, 2.0]
+# quad device width in 5 um fingers; the gate replica scales with it
+QUAD_FINGERS = [4, 6, 8]
+FINGER_UM    = 5.0
+REPLICA_UM   = 1.8
+NOMINAL      = {"cs_pf": 0.5, "fingers": 6}
+
+# project files a variant needs beside its own ip/
+SHARED = ["bench", "meas", "model", "signoff"]
 
 
 class SweepError(RuntimeError):
@@ -41,165 +53,201 @@ class SweepError(RuntimeError):
 
 
 # ============================================================================
+# Netlist variants
+# ============================================================================
+def replace_once(text, pattern, replacement, name):
+    text, count = re.subn(pattern, replacement, text, flags=re.MULTILINE)
+    if count != 1:
+        raise SweepError(f"{name}: pattern {pattern!r} found {count} times")
+    return text
+
+
+def diffusion(width, fingers):
+    """Drain and source area and perimeter of a device of fingers of width,
+    0.29 um per diffusion as in ip/, drains inside and sources outside."""
+    drains, sources = fingers // 2 + fingers % 2, fingers // 2 + 1
+    area, perimeter = width * 0.29, 2 * width + 0.58
+    return drains * area, sources * area, drains * perimeter, sources * perimeter
+
+
+def device(width, fingers):
+    ad, as_, pd, ps = diffusion(width / fingers, fingers)
+    return f"w={width:g} l=0.15 nf={fingers} ad={ad:.4g} as={as_:.4g} pd={pd:.4g} ps={ps:.4g}"
+
+
+def edit_cs(ip, cs_pf):
+    path = ip / "ream_gm.spice"
+    side = CS_SIDE_UM * math.sqrt(cs_pf / NOMINAL["cs_pf"])
+    path.write_text(replace_once(path.read_text(), r"^(XCS CS VSS sky130_fd_pr__cap_mim_m3_1) w=\S+ l=\S+",
+                                 rf"\1 w={side:.2f} l={side:.2f}", path.name))
+
+
+def edit_quad(ip, fingers):
+    path = ip / "ream_quad.spice"
+    text = path.read_text()
+    width = fingers * FINGER_UM
+    text, count = re.subn(r"(sky130_fd_pr__nfet_01v8_lvt) w=\S+ l=0\.15 nf=\S+ ad=\S+ as=\S+ pd=\S+ ps=\S+",
+                          rf"\1 {device(width, fingers)}", text)
+    if count != 4:
+        raise SweepError(f"{path.name}: {count} quad devices, expected 4")
+    path.write_text(text)
+    path = ip / "ream_couple.spice"
+    replica = REPLICA_UM * fingers / NOMINAL["fingers"]
+    path.write_text(replace_once(path.read_text(),
+                                 r"^(XMQR IQR IQR QT VSS sky130_fd_pr__nfet_01v8_lvt) w=\S+ l=0\.15 nf=1 ad=\S+ as=\S+ pd=\S+ ps=\S+",
+                                 rf"\1 {device(replica, 1)}", path.name))
+
+
+def variant(out, name, cs_pf=NOMINAL["cs_pf"], fingers=NOMINAL["fingers"]):
+    """A project root under out/name with edited copies of ip/ and links to
+    the rest, so no switch enters the product's netlists."""
+    root = out / "variants" / name
+    if root.exists():
+        shutil.rmtree(root)
+    root.mkdir(parents=True)
+    for folder in SHARED:
+        (root / folder).symlink_to(ROOT / folder)
+    shutil.copytree(ROOT / "ip", root / "ip")
+    if cs_pf != NOMINAL["cs_pf"]:
+        edit_cs(root / "ip", cs_pf)
+    if fingers != NOMINAL["fingers"]:
+        edit_quad(root / "ip", fingers)
+    return root
+
+
+def variant_name(cs_pf, fingers):
+    return f"cs_{cs_pf:g}p_quad_{fingers * FINGER_UM:g}u"
+
+
+# ============================================================================
 # Runs
 # ============================================================================
-def simulate(out, bench_name, corners, at, jobs, config=CONFIG):
-    command = ["signoff", "sim", config, bench_name, "--corner", ",".join(corners), "--out", str(out),
-               "-j", str(jobs)]
-    for name, values in at.items():
-        command += ["--at", f"{name}=" + ",".join(f"{value:g}" for value in values)]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    (out.parent / f"{out.name}.log").parent.mkdir(parents=True, exist_ok=True)
-    (out.parent / f"{out.name}.log").write_text(text)
-    # A missed row is a result; a sweep that did not run is not.
-    if "SIGNOFF ERROR" in text or not re.search(rf"^{re.escape(bench_name)} \S+", text, re.MULTILINE):
-        raise SweepError(f"{' '.join(command)} ran nothing:\n{text[-2000:]}")
-    return " ".join(command), text
+def point(root, name, jobs, schematic):
+    """Model and twotone figures of one netlist variant at tt."""
+    model = signoff_sim.run(CONFIG, ["model"], ["tt"], root / "runs" / "model", 1, schematic=schematic, root=root)
+    chain = signoff_sim.run(CONFIG, ["twotone"], ["tt"], root / "runs" / "twotone", jobs, at={"inj": [1, 0]},
+                            samples=0, schematic=schematic, root=root)
+    figures = model.figures("model", "tt")
+    return {"name": name, "model": model.command, "twotone": chain.command, "netlists": chain.netlists,
+            "model_normal": figures["iip3_dbm"], "model_test": figures["iip3_test_dbm"],
+            "model_core": figures["iip3_core_dbm"], "model_gm": figures["iip3_gm_dbm"],
+            "model_quad": figures["iip3_quad_dbm"],
+            "transistor_normal": chain.figures("twotone", "tt", inj=1)["iip3_dbm"],
+            "transistor_test": chain.figures("twotone", "tt", inj=0)["iip3_dbm"]}
 
 
-def printed(text, bench_name):
-    """Figures of every run that signoff sim printed, by corner and settings;
-    a run that failed keeps its reason."""
-    runs = {}
-    pattern = re.compile(rf"^{re.escape(bench_name)} (\S+)((?: [a-z_]+=\S+)*): (.*)$")
-    for line in text.splitlines():
-        match = pattern.match(line)
-        if not match:
-            continue
-        corner, settings, rest = match.groups()
-        key = (corner, tuple(sorted((name, float(value)) for name, value in
-                                    (item.split("=") for item in settings.split()))))
-        values = {}
-        for item in rest.split(", "):
-            name, _, value = item.partition("=")
-            try:
-                values[name] = float(value)
-            except ValueError:
-                values = rest
-                break
-        runs[key] = values
-    return runs
-
-
-def lookup(runs, corner, **settings):
-    key = (corner, tuple(sorted((name, float(value)) for name, value in settings.items())))
-    value = runs.get(key)
-    if value is None:
-        return "not printed"
-    return value
-
-
-def transistor_injection_points():
-    """Normal-mode IIP3 of the twotone bench against the IB_INJ scale, from
-    the record that make injection-sweep generated."""
-    if not INJECTION_DOC.exists():
-        raise SweepError(f"{INJECTION_DOC} missing")
-    points, scale = {}, None
-    for line in INJECTION_DOC.read_text().splitlines():
-        match = re.match(r"\s*\* - ([0-9.]+)\s*$", line)
-        if match:
-            scale, column = float(match.group(1)), 0
-            continue
-        if scale is None or not re.match(r"\s+- ", line) or column >= len(CORNERS):
-            continue
-        # a failed cell keeps its column and gives no point
-        match = re.match(r"\s*- ([-0-9.]+) at [0-9.]+ uA\s*$", line)
-        if match:
-            points[(CORNERS[column], scale)] = float(match.group(1))
-        column += 1
-    if not points:
-        raise SweepError(f"{INJECTION_DOC}: no points")
+def design_sweep(out, jobs, schematic):
+    """C_S and quad width, each varied about the nominal netlists."""
+    points = {}
+    settings = [(cs, NOMINAL["fingers"]) for cs in CS_PF] + \
+        [(NOMINAL["cs_pf"], fingers) for fingers in QUAD_FINGERS if fingers != NOMINAL["fingers"]]
+    for cs_pf, fingers in settings:
+        name = variant_name(cs_pf, fingers)
+        root = variant(out, name, cs_pf, fingers)
+        try:
+            points[name] = point(root, name, jobs, schematic)
+        except (SimulationError, KeyError) as error:
+            points[name] = {"name": name, "error": f"{type(error).__name__}: {error}"}
+        points[name].update(cs_pf=cs_pf, fingers=fingers)
     return points
 
 
-def twotone_levels(folder):
-    """Fundamental and IM3 amplitudes (V) of one twotone run folder."""
-    runs = [read_wrdata(folder / name, twotone.NAMES) for name in twotone.RUNS]
-    diffs = [(time, vectors["ifp"] - vectors["ifn"]) for time, vectors in runs]
-    levels = twotone.products(*diffs[0], *diffs[1])
-    return levels["tone1"], levels["low"]
+def model_sweep(out, bench_at, corners, jobs, schematic):
+    outcome = signoff_sim.run(CONFIG, ["model"], corners, out, jobs, at=bench_at, schematic=schematic)
+    return outcome
+
+
+def level_sweep(out, jobs, schematic):
+    """Model IIP3 at tt (its IM3 is third order by construction) and the
+    twotone bench at three tone levels in both modes."""
+    chain = signoff_sim.run(CONFIG, ["twotone"], ["tt"], out / "levels", jobs, samples=0, schematic=schematic,
+                            at={"ptone": LEVELS, "inj": [1, 0]})
+    points = {}
+    for level in LEVELS:
+        for mode, inj in MODE_INJ.items():
+            points[f"{mode} {level}"] = chain.figures("twotone", "tt", ptone=level, inj=inj)["iip3_dbm"]
+    return {"command": chain.command, "netlists": chain.netlists, "points": points}
 
 
 # ============================================================================
-# Model at other levels
+# Sections
 # ============================================================================
-def model_levels(folder):
-    """Model fundamental and IM3 output amplitudes against tone level, both
-    modes, from one model run folder."""
-    settings = {"f_if": blocks.F_IF, "ib_scale": 1.0, "p_tone_dbm": bench.P_TONE_DBM}
-    pair = blocks.pair_from_sweeps(folder, bench.DC_STEP_V)
-    quad = blocks.tone_ratios(*blocks.read_transient(folder / "model_quad.txt"))
-    tia = blocks.tone_ratios(*blocks.read_transient(folder / "model_tia.txt"))
-    transimpedance, _ = blocks.tia_transfers(folder)
-    rf = blocks.rf_transfers(folder, "normal")
-    conversion = abs(quad["tone1"]) / (pair.g1 * abs(rf["gate_gain"]) * volterra.emf_per_tone(bench.P_TONE_DBM))
-    # IF amplitude per volt of EMF: pin per EMF, current per pin volt, quad,
-    # and the TIA per ampere of differential current
-    per_emf = abs(rf["pin_gain"]) * abs(rf["rf_current_per_pin"]) * conversion * abs(transimpedance["tone1"]) / 2
-    curves = {}
-    for mode in MODE_INJ:
-        fundamental, im3 = [], []
-        for level in LEVELS:
-            chain = bench.chains(folder, pair, quad, tia, settings, level)[mode]
-            ratio = chain.ratios("low")["chain"]
-            output = per_emf * volterra.emf_per_tone(level)
-            fundamental.append(output)
-            im3.append(output * abs(ratio))
-        curves[mode] = (np.array(fundamental), np.array(im3))
-    return curves
+def section_injection(out, jobs, schematic):
+    outcome = model_sweep(out / "injection", {"ibscale": SCALES}, CORNERS, jobs, schematic)
+    table = {f"{corner} {scale:g}": outcome.figures("model", corner, ibscale=scale)
+             for corner in CORNERS for scale in SCALES}
+    return {"command": outcome.command, "netlists": outcome.netlists, "table": table}
 
 
-def dbv(value):
-    return 20 * np.log10(np.asarray(value))
+def section_frequency(out, jobs, schematic):
+    outcome = model_sweep(out / "frequency", {"fif": [value * 1e6 for value in IFS_MHZ]}, ["tt"], jobs, schematic)
+    table = {f"{value}": outcome.figures("model", "tt", fif=value * 1e6) for value in IFS_MHZ}
+    return {"command": outcome.command, "netlists": outcome.netlists, "table": table}
+
+
+def section_level(out, jobs, schematic):
+    model = model_sweep(out / "model_level", {}, ["tt"], 1, schematic)
+    record = level_sweep(out, jobs, schematic)
+    figures = model.figures("model", "tt")
+    record.update(model=model.command, model_normal=figures["iip3_dbm"], model_test=figures["iip3_test_dbm"])
+    return record
+
+
+def section_design(out, jobs, schematic):
+    return {"points": design_sweep(out, jobs, schematic)}
+
+
+SECTIONS = {"injection": section_injection, "frequency": section_frequency, "level": section_level,
+            "design": section_design}
+
+
+def ip_tree():
+    done = subprocess.run(["git", "rev-parse", "HEAD:ip"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "ip"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0 or dirty.returncode != 0:
+        raise SweepError("git cannot name the ip/ tree")
+    return done.stdout.strip() + ("+edited" if dirty.stdout.strip() else "")
+
+
+def sections(names, out, jobs, schematic):
+    """Run the named sections and keep each beside the runs; the others are
+    taken from there where they were made on today's ip/."""
+    tree = ip_tree()
+    record = {}
+    for name in SECTIONS:
+        path = out / f"{name}.json"
+        if name in names:
+            try:
+                result = SECTIONS[name](out, jobs, schematic)
+            except (SimulationError, SweepError, KeyError) as error:
+                result = {"error": f"{type(error).__name__}: {error}"}
+            result["ip"] = tree
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(result, indent=1))
+        elif path.exists():
+            result = json.loads(path.read_text())
+            if result.get("ip") != tree:
+                result = {"error": f"kept from ip/ tree {result.get('ip')}, not today's {tree}; rerun it"}
+        else:
+            result = {"error": "not run"}
+        record[name] = result
+    return record
 
 
 # ============================================================================
 # Plots
 # ============================================================================
-def plot_injection(path, runs, points):
+def plot_design(path, points, key, label, title):
     figure, axis = plt.subplots(figsize=(5.2, 3.6), dpi=100)
-    for corner, colour in zip(CORNERS, ("k", "b", "r")):
-        for mode, style in (("iip3_dbm", "-"), ("iip3_test_dbm", ":")):
-            xs, ys = [], []
-            for scale in SCALES:
-                value = lookup(runs, corner, ibscale=scale)
-                if isinstance(value, dict) and mode in value:
-                    xs.append(scale)
-                    ys.append(value[mode])
-            label = f"{corner} model" + (" test mode" if mode == "iip3_test_dbm" else "")
-            axis.plot(xs, ys, style, color=colour, label=label)
-        scatter = sorted((scale, value) for (name, scale), value in points.items() if name == corner)
-        if scatter:
-            axis.plot(*zip(*scatter), "o", color=colour, mfc="none", label=f"{corner} transistors")
-    axis.axhline(1, color="grey", lw=0.8)
-    axis.set_xlabel("IB_INJ scale")
-    axis.set_ylabel("IIP3 (dBm)")
-    axis.set_title("IIP3 against IB_INJ (make model-sweeps)", fontsize=9)
-    axis.legend(fontsize=6, ncol=2)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(path)
-    plt.close(figure)
-
-
-def plot_levels(path, curves, points):
-    figure, axis = plt.subplots(figsize=(5.2, 3.6), dpi=100)
+    rows = sorted((point[key], point) for point in points if "error" not in point)
+    xs = [x for x, _ in rows]
     for mode, colour in (("normal", "k"), ("test", "r")):
-        fundamental, im3 = curves[mode]
-        if mode == "normal":
-            axis.plot(LEVELS, dbv(fundamental), "-", color="g", label="fundamental, model")
-        axis.plot(LEVELS, dbv(im3), "-", color=colour, label=f"IM3 {mode} mode, model")
-        scatter = [(level, value) for (name, level), value in points.items() if name == mode]
-        if scatter:
-            axis.plot([p for p, _ in scatter], [dbv(v[1]) for _, v in scatter], "o", color=colour,
-                      mfc="none", label=f"IM3 {mode} mode, transistors")
-            if mode == "normal":
-                axis.plot([p for p, _ in scatter], [dbv(v[0]) for _, v in scatter], "o", color="g",
-                          mfc="none", label="fundamental, transistors")
-    axis.set_xlabel("Tone level (dBm available)")
-    axis.set_ylabel("IF amplitude (dBV, differential)")
-    axis.set_title("Two-tone output at tt (make model-sweeps)", fontsize=9)
+        axis.plot(xs, [p[f"model_{mode}"] for _, p in rows], "-", color=colour, label=f"{mode} mode, model")
+        axis.plot(xs, [p[f"transistor_{mode}"] for _, p in rows], "o", color=colour, mfc="none",
+                  label=f"{mode} mode, transistors")
+    axis.set_xlabel(label)
+    axis.set_ylabel("IIP3 (dBm)")
+    axis.set_title(title, fontsize=9)
     axis.legend(fontsize=6)
     axis.grid(alpha=0.3)
     figure.tight_layout()
@@ -207,32 +255,33 @@ def plot_levels(path, curves, points):
     plt.close(figure)
 
 
-def plot_if(path, runs, transistor):
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.2, 4.4), dpi=100, sharex=True)
-    xs, gain, normal, test = [], [], [], []
-    for frequency in IFS_MHZ:
-        value = lookup(runs, "tt", fif=frequency * 1e6)
-        if isinstance(value, dict):
-            xs.append(frequency)
-            gain.append(value["gain_db"])
-            normal.append(value["iip3_dbm"])
-            test.append(value["iip3_test_dbm"])
-    top.plot(xs, gain, "k-", label="model")
-    if "gain_db" in transistor:
-        top.plot([10], [transistor["gain_db"]], "ko", mfc="none", label="transistors")
-    top.set_ylabel("Gain (dB)")
-    top.legend(fontsize=6)
-    top.grid(alpha=0.3)
-    top.set_title("Conversion gain and IIP3 against IF at tt (make model-sweeps)", fontsize=9)
-    bottom.plot(xs, normal, "k-", label="normal mode, model")
-    bottom.plot(xs, test, "r:", label="test mode, model")
+def plot_injection(path, table):
+    figure, axis = plt.subplots(figsize=(5.2, 3.6), dpi=100)
+    for corner, colour in zip(CORNERS, ("k", "b", "r")):
+        for name, style, suffix in (("iip3_dbm", "-", ""), ("iip3_test_dbm", ":", " test mode")):
+            axis.plot(SCALES, [table[f"{corner} {scale:g}"][name] for scale in SCALES], style, color=colour,
+                      label=f"{corner} model{suffix}")
+    axis.set_xlabel("IB_INJ scale")
+    axis.set_ylabel("IIP3 (dBm)")
+    axis.set_title("Model IIP3 against IB_INJ (make model-sweeps)", fontsize=9)
+    axis.legend(fontsize=6, ncol=2)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def plot_level(path, level):
+    figure, axis = plt.subplots(figsize=(5.2, 3.6), dpi=100)
     for mode, colour in (("normal", "k"), ("test", "r")):
-        if mode in transistor:
-            bottom.plot([10], [transistor[mode]], "o", color=colour, mfc="none", label=f"{mode} mode, transistors")
-    bottom.set_xlabel("IF (MHz), second tone 5 MHz above")
-    bottom.set_ylabel("IIP3 (dBm)")
-    bottom.legend(fontsize=6)
-    bottom.grid(alpha=0.3)
+        axis.axhline(level[f"model_{mode}"], color=colour, lw=1, label=f"{mode} mode, model")
+        axis.plot(LEVELS, [level["points"][f"{mode} {value}"] for value in LEVELS], "o", color=colour,
+                  mfc="none", label=f"{mode} mode, transistors")
+    axis.set_xlabel("Tone level (dBm available)")
+    axis.set_ylabel("IIP3 (dBm)")
+    axis.set_title("IIP3 against tone level at tt (make model-sweeps)", fontsize=9)
+    axis.legend(fontsize=6)
+    axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -241,58 +290,121 @@ def plot_if(path, runs, transistor):
 # ============================================================================
 # Record
 # ============================================================================
-def cell(value, name):
-    if isinstance(value, dict):
-        return f"{value[name]:.2f}" if name in value else "not printed"
-    return "failed: " + str(value)[:60]
+def table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
 
 
-def write_doc(path, commands, injection, points, frequency, transistor, levels):
+def failed(section):
+    return [f"The section failed: {section['error']}", ""] if "error" in section else []
+
+
+def best(points, mode, source):
+    rows = [point for point in points if "error" not in point]
+    return max(rows, key=lambda point: point[f"{source}_{mode}"]) if rows else None
+
+
+def write_doc(path, record, command):
     lines = ["=" * 40, "REAM model sweeps", "=" * 40, "",
              ".. Generated by tools/model_sweeps.py (make model-sweeps). Do not edit.", "",
-             "The model bench (model/bench.py) was run through signoff sim on the",
-             "netlists of signoff/ream.toml, the drawn core extracted, so each",
-             "point has its own block runs at its corner and setting.", "",
-             "1. IIP3 against IB_INJ", "=" * 23, "",
-             "The model's IIP3 in normal and test mode at each corner against the",
-             "scale of IB_INJ, with the transistor two-tone IIP3 of",
-             "doc/injection_sweep.rst beside it (normal mode, scales run there).",
-             f"Run: ``{commands['injection']}``.", "",
-             ".. list-table::", "   :header-rows: 1", "",
-             "   * - Scale"]
-    for corner in CORNERS:
-        lines += [f"     - {corner} normal", f"     - {corner} test", f"     - {corner} transistors"]
-    for scale in SCALES:
-        lines.append(f"   * - {scale:g}")
-        for corner in CORNERS:
-            value = lookup(injection, corner, ibscale=scale)
-            point = points.get((corner, scale))
-            lines += [f"     - {cell(value, 'iip3_dbm')}", f"     - {cell(value, 'iip3_test_dbm')}",
-                      f"     - {point:.2f}" if point is not None else "     - not run"]
-    lines += ["", "2. IIP3 and gain against IF", "=" * 28, "",
-              "The model at tt with the first tone at each IF and the second 5 MHz",
-              "above it. The transistor points are the twotone and conversion",
-              "benches at 10 MHz, the only IF they run.",
-              f"Run: ``{commands['frequency']}``.", "",
-              ".. list-table::", "   :header-rows: 1", "",
-              "   * - IF (MHz)", "     - Gain (dB)", "     - IIP3 normal (dBm)", "     - IIP3 test (dBm)"]
-    for frequency_mhz in IFS_MHZ:
-        value = lookup(frequency, "tt", fif=frequency_mhz * 1e6)
-        lines += [f"   * - {frequency_mhz}", f"     - {cell(value, 'gain_db')}",
-                  f"     - {cell(value, 'iip3_dbm')}", f"     - {cell(value, 'iip3_test_dbm')}"]
-    lines += ["", "Transistors at 10 MHz: " + ", ".join(f"{name} {value:.2f}" for name, value in transistor.items())
-              + f" (``{commands['transistor']}``).", "",
-              "3. Two-tone output against level", "=" * 32, "",
-              "The model's IM3 grows three times as fast as the fundamental by",
-              "construction, because it is the weakly nonlinear limit. The",
-              "transistor points show where that holds.",
-              f"Model folder: ``{commands['level']}``.", "",
-              ".. list-table::", "   :header-rows: 1", "",
-              "   * - Level (dBm)", "     - Mode", "     - IIP3 transistors (dBm)"]
-    for (mode, level), (fundamental, im3) in sorted(levels.items()):
-        iip3 = level + (dbv(fundamental) - dbv(im3)) / 2
-        lines += [f"   * - {level:g}", f"     - {mode}", f"     - {iip3:.2f}"]
-    path.write_text("\n".join(lines) + "\n")
+             "The model bench (model/bench.py) and the twotone bench were run through",
+             "signoff sim at tt on the netlists that each section names. Each section was",
+             f"made by ``{command}`` or an earlier run of it on the same ip/ netlists.", ""]
+
+    design = record["design"]
+    lines += ["1. C_S and quad width", "=====================", ""]
+    lines += failed(design)
+    if "error" not in design:
+        points = list(design["points"].values())
+        lines += ["Each point is a copy of ip/ with one size changed, C_S as the side of its",
+                  f"square MIM capacitor ({CS_SIDE_UM} um for 0.5 pF, the area in proportion)",
+                  f"or the quad devices in {FINGER_UM:g} um fingers with the gate replica XMQR scaled",
+                  "with them. The model bench and the twotone bench ran in each copy, both",
+                  "modes. Intercepts are in dBm.", ""]
+        rows = []
+        for point in sorted(points, key=lambda point: (point["fingers"], point["cs_pf"])):
+            if "error" in point:
+                rows.append([f"{point['cs_pf']:g}", f"{point['fingers'] * FINGER_UM:g}", "failed", point["error"][:80],
+                             "", "", "", ""])
+                continue
+            rows.append([f"{point['cs_pf']:g}", f"{point['fingers'] * FINGER_UM:g}",
+                         f"{point['model_normal']:.2f}", f"{point['transistor_normal']:.2f}",
+                         f"{point['model_normal'] - point['transistor_normal']:+.2f}",
+                         f"{point['model_test']:.2f}", f"{point['transistor_test']:.2f}",
+                         f"{point['model_test'] - point['transistor_test']:+.2f}"])
+        lines += table(["C_S (pF)", "Quad (um)", "Model normal", "Transistors normal", "Difference",
+                        "Model test", "Transistors test", "Difference"], rows)
+        for name, key in (("C_S", "cs_pf"), ("quad width", "fingers")):
+            chosen = [point for point in points if "error" not in point and
+                      point["fingers" if key == "cs_pf" else "cs_pf"] == NOMINAL["fingers" if key == "cs_pf" else "cs_pf"]]
+            model, transistors = best(chosen, "normal", "model"), best(chosen, "normal", "transistor")
+            if model and transistors:
+                scale = (lambda point: f"{point['cs_pf']:g} pF") if key == "cs_pf" else \
+                    (lambda point: f"{point['fingers'] * FINGER_UM:g} um")
+                lines += [f"Over {name}, the model's normal-mode intercept is highest at {scale(model)}",
+                          f"and the transistors' at {scale(transistors)}.", ""]
+        commands = sorted({point["twotone"] for point in points if "error" not in point} |
+                          {point["model"] for point in points if "error" not in point})
+        lines += ["Each copy was run from its own root under build/model_sweeps/variants/ by"]
+        lines += [f"``{text}``{',' if number < len(commands) - 1 else '.'}" for number, text in enumerate(commands)]
+        netlists = sorted({point["netlists"] for point in points if "error" not in point})
+        lines += ["", f"Netlists: {'; '.join(netlists)}.", ""]
+
+    level = record["level"]
+    lines += ["2. Tone level", "=============", ""]
+    lines += failed(level)
+    if "error" not in level:
+        lines += ["The model's IM3 grows three times as fast as the fundamental by",
+                  "construction, so its intercept does not depend on the tone level. The",
+                  "transistor points show where that holds.",
+                  f"Model: ``{level['model']}``. Transistors: ``{level['command']}``.",
+                  f"Netlists: {level['netlists']}.", ""]
+        rows = [[f"{value}", f"{level['model_normal']:.2f}", f"{level['points'][f'normal {value}']:.2f}",
+                 f"{level['model_test']:.2f}", f"{level['points'][f'test {value}']:.2f}"] for value in LEVELS]
+        lines += table(["Level (dBm)", "Model normal", "Transistors normal", "Model test", "Transistors test"], rows)
+
+    injection = record["injection"]
+    lines += ["3. IIP3 against IB_INJ", "======================", ""]
+    lines += failed(injection)
+    if "error" not in injection:
+        lines += ["The model's IIP3 in normal and test mode at each corner against the",
+                  "scale of IB_INJ. The transistor sweep of doc/injection_sweep.rst is not",
+                  "beside it, because that record was made on the second build's netlists.",
+                  f"Run: ``{injection['command']}``. Netlists: {injection['netlists']}.", ""]
+        rows = [[f"{scale:g}"] + [f"{injection['table'][f'{corner} {scale:g}'][name]:.2f}"
+                                  for corner in CORNERS for name in ("iip3_dbm", "iip3_test_dbm")]
+                for scale in SCALES]
+        lines += table(["Scale"] + [f"{corner} {mode}" for corner in CORNERS for mode in ("normal", "test")], rows)
+
+    frequency = record["frequency"]
+    lines += ["4. IIP3 and gain against IF", "===========================", ""]
+    lines += failed(frequency)
+    if "error" not in frequency:
+        lines += ["The model at tt with the first tone at each IF and the second 5 MHz above it.",
+                  f"Run: ``{frequency['command']}``. Netlists: {frequency['netlists']}.", ""]
+        rows = [[f"{value}"] + [f"{frequency['table'][f'{value}'][name]:.2f}"
+                                for name in ("gain_db", "iip3_dbm", "iip3_test_dbm")] for value in IFS_MHZ]
+        lines += table(["IF (MHz)", "Gain (dB)", "IIP3 normal (dBm)", "IIP3 test (dBm)"], rows)
+    path.write_text("\n".join(lines))
+
+
+def plots(folder, record):
+    design = record["design"]
+    if "error" not in design:
+        points = list(design["points"].values())
+        plot_design(folder / "model_cs.png",
+                    [point for point in points if point.get("fingers") == NOMINAL["fingers"]], "cs_pf",
+                    "C_S (pF)", "IIP3 against C_S at tt, quad 30 um (make model-sweeps)")
+        plot_design(folder / "model_quad_width.png",
+                    [dict(point, width=point["fingers"] * FINGER_UM) for point in points
+                     if point.get("cs_pf") == NOMINAL["cs_pf"]], "width",
+                    "Quad device width (um)", "IIP3 against quad width at tt, C_S 0.5 pF (make model-sweeps)")
+    if "error" not in record["level"]:
+        plot_level(folder / "model_twotone_level.png", record["level"])
+    if "error" not in record["injection"]:
+        plot_injection(folder / "model_iip3_injection.png", record["injection"]["table"])
 
 
 def main():
@@ -300,55 +412,23 @@ def main():
     parser.add_argument("--out", default="build/model_sweeps")
     parser.add_argument("--doc", default="doc/model_sweeps.rst")
     parser.add_argument("--plots", default="doc/plots")
-    parser.add_argument("-j", "--jobs", type=int, default=3)
+    parser.add_argument("-j", "--jobs", type=int, default=2)
+    parser.add_argument("--only", default=",".join(SECTIONS), help="sections to run, with commas between them")
+    parser.add_argument("--schematic", action="store_true", help="simulate the schematics of every cell")
     args = parser.parse_args()
-    out, plots = ROOT / args.out, ROOT / args.plots
-    plots.mkdir(parents=True, exist_ok=True)
-
-    commands = {}
-    commands["injection"], text = simulate(out / "injection", "model", CORNERS, {"ibscale": SCALES}, args.jobs)
-    injection = printed(text, "model")
-    commands["frequency"], text = simulate(out / "frequency", "model", ["tt"],
-                                           {"fif": [f * 1e6 for f in IFS_MHZ]}, args.jobs)
-    frequency = printed(text, "model")
-    commands["level"], _ = simulate(out / "level", "model", ["tt"], {}, 1)
-    commands["transistor"], text = simulate(out / "twotone", "twotone_levels", ["tt"],
-                                            {"ptone": POINTS, "inj": [1, 0]}, args.jobs,
-                                            config=RECORDS)
-    _, conversion_text = simulate(out / "conversion", "conversion", ["tt"], {}, 1)
-
-    transistor, levels = {}, {}
-    for folder in sorted((out / "twotone" / "spec" / "twotone_levels").glob("tt*")):
-        match = re.search(r"ptone_(-?[0-9.]+).*inj_([01])", folder.name) or \
-            re.search(r"inj_([01]).*ptone_(-?[0-9.]+)", folder.name)
-        if not match:
-            continue
-        values = dict(re.findall(r"(ptone|inj)_(-?[0-9.]+)", folder.name))
-        mode = "normal" if float(values["inj"]) == 1 else "test"
-        try:
-            levels[(mode, float(values["ptone"]))] = twotone_levels(folder)
-        except Exception as error:  # a failed run stays out of the curve and in the log
-            print(f"{folder.name}: {error}", file=sys.stderr)
-    for (mode, level), (fundamental, im3) in levels.items():
-        if level == bench.P_TONE_DBM:
-            transistor[mode] = level + (dbv(fundamental) - dbv(im3)) / 2
-    match = re.search(r"gain_db=([-0-9.]+)", conversion_text)
-    if match:
-        transistor["gain_db"] = float(match.group(1))
-
-    level_folder = out / "level" / "spec" / "model" / "tt"
-    curves = model_levels(level_folder)
-    points = transistor_injection_points()
-    plot_injection(plots / "model_iip3_injection.png", injection, points)
-    plot_levels(plots / "model_twotone_level.png", curves,
-                {(mode, level): value for (mode, level), value in levels.items()})
-    plot_if(plots / "model_if.png", frequency, transistor)
-    write_doc(ROOT / args.doc, commands, injection, points, frequency, transistor, levels)
+    names = args.only.split(",")
+    if unknown := [name for name in names if name not in SECTIONS]:
+        parser.error(f"unknown sections {', '.join(unknown)}; there are {', '.join(SECTIONS)}")
+    out, folder = ROOT / args.out, ROOT / args.plots
+    folder.mkdir(parents=True, exist_ok=True)
+    record = sections(names, out, args.jobs, args.schematic)
+    write_doc(ROOT / args.doc, record, shlex.join(["python3", "tools/model_sweeps.py", *sys.argv[1:]]))
+    plots(folder, record)
+    bad = [name for name, section in record.items() if "error" in section]
+    if bad:
+        print(f"model_sweeps: sections without a result: {', '.join(bad)}", file=sys.stderr)
+    return 1 if bad else 0
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except SweepError as error:
-        print(f"model_sweeps: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(main())

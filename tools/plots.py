@@ -3,7 +3,6 @@
 # plots.py  generates the datasheet's transistor-level plots
 # -----------------------------------------------------------------------------
 import argparse
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -17,6 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+import signoff_sim  # noqa: E402
 from meas import loop, supply  # noqa: E402
 from meas.rawio import MeasurementError  # noqa: E402
 
@@ -44,14 +44,10 @@ def command(bench, samples=0):
 
 
 def simulate(out, bench, samples, jobs):
-    """Run one bench into out/bench. A failed run stops the plots."""
-    folder = out / bench
-    words = command(bench, samples) + ["-j", str(jobs), "--out", str(folder)]
-    done = subprocess.run(words, cwd=ROOT, capture_output=True, text=True)
-    out.mkdir(parents=True, exist_ok=True)
-    (out / f"{bench}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise MeasurementError(f"{' '.join(words)} exited with {done.returncode}, see {out / bench}.log")
+    """Run one bench into out/bench under the rule of tools/signoff_sim.py:
+    a failed run stops the plots, a missed row is plotted like any result."""
+    signoff_sim.run(CONFIG, [bench], [CORNER], out / bench, jobs, samples=samples or None,
+                    log=out / f"{bench}.log")
 
 
 def run_folder(out, bench):

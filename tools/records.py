@@ -3,10 +3,10 @@
 # records.py  crossings and linearity records outside CI
 # -----------------------------------------------------------------------------
 """Run the sign-off benches of records/records.toml at the crossings of the
-specification's ranges, or the two-tone records (level sweep, half reltol,
-mismatch with and without the phase pair), and write the result into doc/."""
+specification's ranges, or the two-tone records (residue of the 5 MHz
+product, level sweep, half reltol, mismatch), and write the result into doc/."""
 import argparse
-import concurrent.futures
+import json
 import re
 import shlex
 import subprocess
@@ -18,20 +18,24 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+import signoff_sim  # noqa: E402
 from meas import spectrum, twotone  # noqa: E402
-from meas.rawio import MeasurementError, read_wrdata  # noqa: E402
+from meas.rawio import MeasurementError  # noqa: E402
+from signoff_sim import SimulationError  # noqa: E402
 
-CONFIG     = "records/records.toml"
-CROSSINGS  = ["ff_hot_lowv", "ss_rc_low", "ff_rc_high", "ss_cold_highv"]
-BENCHES    = ["startup", "loops", "headroom", "conversion"]
-LEVELS     = [-36, -33, -30, -27, -24, -21, -18]
-SWEEP      = "twotone_levels"
-SWEEP_DECK = "bench/im3_levels.sp"
-HALF_TOL   = "5e-6"
-SLOPE      = 3.0
-SLOPE_TOL  = 0.1
-RELTOL_DB  = 0.2
-MAX_JOBS   = 3
+CONFIG      = "records/records.toml"
+CROSSINGS   = ["ff_hot_lowv", "ss_rc_low", "ff_rc_high", "ss_cold_highv"]
+BENCHES     = ["startup", "loops", "headroom", "conversion"]
+LEVELS      = [-36, -33, -30, -27, -24, -21, -18]
+SLOPE_RANGE = (-36, -21)
+WINDOWS     = [(200e-9, 400e-9), (400e-9, 600e-9), (200e-9, 600e-9)]
+SHIFT       = 5e-9
+HALF_TOL    = "5e-6"
+SLOPE       = 3.0
+SLOPE_TOL   = 0.1
+RELTOL_DB   = 0.2
+SETTLE_DB   = 0.2
+MAX_JOBS    = 3
 
 CROSSING_TEXT = {
     "ff_hot_lowv":   "ff, 1.7 V, 85 C, passives typical",
@@ -44,30 +48,6 @@ CROSSING_TEXT = {
 # ============================================================================
 # Runs
 # ============================================================================
-def simulate(out, benches, corner, extra=(), jobs=MAX_JOBS):
-    """One signoff sim; the command line and what it printed.
-
-    signoff sim exits with 1 when a row is missed as well as when a run
-    fails, so a finished run is known by its closing 'Not a sign-off.' line.
-    Failed runs and missed rows stay in the text for the record.
-    """
-    command = ["signoff", "sim", CONFIG, *benches, "--corner", corner,
-               "--out", str(out.relative_to(ROOT)), "-j", str(jobs), *extra]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    if done.returncode not in (0, 1) or not netlists_of(text):
-        raise MeasurementError(f"{' '.join(command)} did not finish (exit {done.returncode}):\n{text[-3000:]}")
-    return " ".join(command), text
-
-
-def netlists_of(text):
-    """The closing line of signoff sim, which names the netlists simulated."""
-    for line in text.splitlines():
-        if line.startswith("Not a sign-off."):
-            return line.split(";")[0].removeprefix("Not a sign-off.").strip()
-    return ""
-
-
 def figures(folder):
     """'name = value' lines that the deck and its post script printed."""
     values = {}
@@ -94,32 +74,6 @@ def run_folders(out, bench):
     return folders
 
 
-def row_lines(text):
-    lines = [line.strip() for line in text.splitlines() if line.startswith("row ")]
-    if not lines:
-        raise MeasurementError("signoff sim printed no row verdicts")
-    return lines
-
-
-def failed_groups(text):
-    """Summary lines of signoff sim whose runs failed."""
-    return [line.strip() for line in text.splitlines()
-            if not line.startswith(("row ", "Not a sign-off.")) and " failed" in line]
-
-
-def missed_rows(rows):
-    """Rows that were missed or not measured, as 'name: text'."""
-    missed = []
-    for line in rows:
-        match = re.fullmatch(r"row (\S+), ([^:]+): (.*)", line)
-        if not match:
-            raise MeasurementError(f"unparsed verdict '{line}'")
-        name, status, text = match.groups()
-        if status.startswith(("missed", "not measured")):
-            missed.append(f"{name} {status}: {text}")
-    return missed
-
-
 # ============================================================================
 # Crossings
 # ============================================================================
@@ -130,19 +84,17 @@ def crossings(jobs):
     for corner in CROSSINGS:
         out = ROOT / "build" / "records" / f"crossing_{corner}"
         try:
-            command, text = simulate(out, BENCHES, corner, ["--samples", "0"], jobs)
-            table = []
+            outcome = signoff_sim.run(CONFIG, BENCHES, [corner], out, jobs, samples=0)
+            table_ = []
             for bench in BENCHES:
                 for folder in run_folders(out, bench):
                     values = figures(folder)
                     shown = (", ".join(f"{name} {value:.4g}" for name, value in values.items())
                              if values else f"no figures, see {folder.relative_to(ROOT)}/run.log")
-                    table.append((folder.name, bench, shown))
-            rows = row_lines(text)
-            sections.append({"corner": corner, "command": command, "netlists": netlists_of(text),
-                             "table": table, "rows": rows, "missed": missed_rows(rows),
-                             "failed": failed_groups(text)})
-        except MeasurementError as error:
+                    table_.append((folder.name, bench, shown))
+            sections.append({"corner": corner, "command": outcome.command, "netlists": outcome.netlists,
+                             "table": table_, "rows": outcome.rows, "missed": outcome.missed, "failed": []})
+        except (MeasurementError, SimulationError) as error:
             sections.append({"corner": corner, "command": "signoff sim " + CONFIG, "netlists": "",
                              "table": [], "rows": [], "missed": [], "failed": [f"run failed: {error}"]})
     return sections
@@ -192,11 +144,25 @@ def write_crossings(doc, sections, command):
 # ============================================================================
 # Two-tone records
 # ============================================================================
+def ip_tree():
+    """Git tree of ip/, so a kept section is known to be on today's netlists."""
+    done = subprocess.run(["git", "rev-parse", "HEAD:ip"], cwd=ROOT, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "ip"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0 or dirty.returncode != 0:
+        raise MeasurementError(f"git cannot name the ip/ tree: {done.stderr.strip() or dirty.stderr.strip()}")
+    return done.stdout.strip() + ("+edited" if dirty.stdout.strip() else "")
+
+
+def differential(folder, keys):
+    runs, _ = twotone.read_runs(folder, keys)
+    return runs
+
+
 def levels_of(folder):
-    runs = [read_wrdata(folder / name, twotone.NAMES) for name in twotone.RUNS]
-    diffs = [(time, vectors["ifp"] - vectors["ifn"]) for time, vectors in runs]
-    products = twotone.products(*diffs[0], *diffs[1])
-    return {name: spectrum.db(value) for name, value in products.items()}
+    """Output levels in dBV of the tones and products of one run folder."""
+    keys, start, stop = twotone.scheme(folder)
+    values = twotone.levels(differential(folder, keys), start, stop)
+    return {name: spectrum.db(value) for name, value in values.items()}
 
 
 def slope(levels, values):
@@ -209,43 +175,81 @@ def guarded(step):
     the other records."""
     try:
         return step()
-    except (MeasurementError, KeyError, ValueError) as error:
+    except (MeasurementError, SimulationError, KeyError, ValueError) as error:
         return {"error": f"{type(error).__name__}: {error}"}
 
 
-def level_sweep(jobs):
+def one_folder(outcome, out, bench, pattern):
+    folders = [folder for folder in run_folders(out, bench) if re.search(pattern, folder.name)]
+    if len(folders) != 1:
+        raise MeasurementError(f"{outcome.command}: {len(folders)} run folders match {pattern}")
+    return folders[0]
+
+
+def mode_name(inj):
+    return "normal" if inj == 1 else "test"
+
+
+def residue_folder():
+    return ROOT / "build" / "records" / "residue"
+
+
+def residue(jobs, schematic):
+    """Four phases over 600 ns in both modes, read in the old bench window,
+    in the last 200 ns and in the bench's triangle over the last 400 ns,
+    each also with its start 5 ns earlier, with the parts of the 5 and 20 MHz
+    bins."""
+    out = residue_folder()
+    outcome = signoff_sim.run(CONFIG, ["twotone"], ["tt"], out, jobs, samples=0, schematic=schematic,
+                              at={"inj": [1, 0], "phases": 4, "tstop": "600n", "tsave": "190n"})
+    modes = {}
+    for inj in (1, 0):
+        folder = one_folder(outcome, out, "twotone", rf"inj_{inj}\.0")
+        runs = differential(folder, twotone.FOUR)
+        pair = {key: runs[key] for key in twotone.PAIR}
+        windows = {}
+        for start, stop in WINDOWS:
+            parts = {f"{frequency / 1e6:g}": {name: abs(value) for name, value in
+                                               twotone.parts(runs, frequency, start, stop).items()}
+                     for frequency in (twotone.F_LOW, twotone.F_HIGH)}
+            shifted = twotone.intercepts(twotone.levels(pair, start - SHIFT, stop - SHIFT))
+            windows[f"{start * 1e9:g}-{stop * 1e9:g}"] = {
+                "pair": twotone.intercepts(twotone.levels(pair, start, stop)),
+                "four": twotone.intercepts(twotone.levels(runs, start, stop)),
+                "shifted": shifted, "parts": parts}
+        modes[mode_name(inj)] = windows
+    return {"command": outcome.command, "netlists": outcome.netlists, "modes": modes}
+
+
+def level_sweep(jobs, schematic):
     out = ROOT / "build" / "records" / "level_sweep"
-    command, text = simulate(out, [SWEEP], "tt",
-                             ["--samples", "0", "--at", "ptone=" + ",".join(str(level) for level in LEVELS)], jobs)
-    folders = run_folders(out, SWEEP)
+    outcome = signoff_sim.run(CONFIG, ["twotone"], ["tt"], out, jobs, samples=0, schematic=schematic,
+                              at={"inj": [1], "ptone": LEVELS})
     sweep = []
     for level in LEVELS:
-        matches = [folder for folder in folders if re.search(rf"ptone_{level}(\.0)?$", folder.name)]
-        if len(matches) != 1:
-            raise MeasurementError(f"level {level} dBm: {len(matches)} run folders")
-        values = figures(matches[0])
+        folder = one_folder(outcome, out, "twotone", rf"ptone_{level}(\.0)?(_|$)")
+        values = figures(folder)
         if "iip3_dbm" not in values:
-            raise MeasurementError(f"level {level} dBm: no iip3_dbm in {matches[0]}")
-        sweep.append((level, values["iip3_dbm"], levels_of(matches[0])))
-    return {"command": command, "netlists": netlists_of(text), "sweep": sweep}
+            raise MeasurementError(f"level {level} dBm: no iip3_dbm in {folder}")
+        sweep.append((level, values["iip3_dbm"], levels_of(folder)))
+    return {"command": outcome.command, "netlists": outcome.netlists, "sweep": sweep}
 
 
-def half_reltol(jobs):
+def half_reltol(jobs, schematic):
     out = ROOT / "build" / "records" / "half_reltol"
-    command, text = simulate(out, ["twotone"], "tt",
-                             ["--samples", "0", "--at", "inj=1", "--at", f"reltol={HALF_TOL}"], jobs)
-    folders = run_folders(out, "twotone")
-    if len(folders) != 1:
-        raise MeasurementError(f"half reltol: {len(folders)} run folders, expected 1")
-    values = figures(folders[0])
+    outcome = signoff_sim.run(CONFIG, ["twotone"], ["tt"], out, jobs, samples=0, schematic=schematic,
+                              at={"inj": [1], "reltol": HALF_TOL})
+    folder = one_folder(outcome, out, "twotone", "reltol")
+    values = figures(folder)
     if "iip3_dbm" not in values:
-        raise MeasurementError(f"half reltol: no iip3_dbm in {folders[0]}")
-    return {"command": command, "netlists": netlists_of(text), "iip3": values["iip3_dbm"]}
+        raise MeasurementError(f"half reltol: no iip3_dbm in {folder}")
+    return {"command": outcome.command, "netlists": outcome.netlists, "iip3": values["iip3_dbm"]}
 
 
-def pair_mismatch(jobs):
+def pair_mismatch(jobs, schematic):
     out = ROOT / "build" / "records" / "pair_mismatch"
-    command, text = simulate(out, ["twotone"], "tt", ["--samples", "2", "--at", "inj=1"], jobs)
+    outcome = signoff_sim.run(CONFIG, ["twotone"], ["tt"], out, jobs, samples=2, schematic=schematic,
+                              at={"inj": [1]})
     pair = []
     for folder in run_folders(out, "twotone"):
         values = figures(folder)
@@ -254,24 +258,36 @@ def pair_mismatch(jobs):
         pair.append((folder.name, values["iip3_dbm"], values["iip3_unpaired_dbm"]))
     if sum("sample" in name for name, _, _ in pair) != 2:
         raise MeasurementError(f"expected two mismatch samples, found runs {[name for name, _, _ in pair]}")
-    return {"command": command, "netlists": netlists_of(text), "pair": pair}
+    return {"command": outcome.command, "netlists": outcome.netlists, "pair": pair}
 
 
-def linearity(jobs):
-    """The level sweep on all but one core, while the half-reltol run and
-    the mismatch pair follow each other on the last."""
-    if jobs < 2:
-        return {"sweep": guarded(lambda: level_sweep(1)), "half": guarded(lambda: half_reltol(1)),
-                "pair": guarded(lambda: pair_mismatch(1))}
+SECTIONS = {"residue": residue, "levels": level_sweep, "half": half_reltol, "pair": pair_mismatch}
 
-    def rest():
-        return guarded(lambda: half_reltol(1)), guarded(lambda: pair_mismatch(1))
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        sweep = pool.submit(guarded, lambda: level_sweep(jobs - 1))
-        others = pool.submit(rest)
-        half, pair = others.result()
-        return {"sweep": sweep.result(), "half": half, "pair": pair}
+def section_path(name):
+    return ROOT / "build" / "records" / "linearity" / f"{name}.json"
+
+
+def linearity(names, jobs, schematic):
+    """Run the named sections one after the other and keep each in build/;
+    the others are taken from build/ where they were made on today's ip/."""
+    tree = ip_tree()
+    record = {}
+    for name in SECTIONS:
+        path = section_path(name)
+        if name in names:
+            result = guarded(lambda: SECTIONS[name](jobs, schematic))
+            result["ip"] = tree
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(result, indent=1))
+        elif path.exists():
+            result = json.loads(path.read_text())
+            if result.get("ip") != tree:
+                result = {"error": f"kept from ip/ tree {result.get('ip')}, not today's {tree}; rerun it"}
+        else:
+            result = {"error": "not run"}
+        record[name] = result
+    return record
 
 
 def plain_run(pair):
@@ -287,44 +303,102 @@ def slope_verdict(value):
     return "met" if abs(deviation) <= SLOPE_TOL else f"missed, {deviation:+.2f} from {SLOPE:.0f}"
 
 
+def change_verdict(change, bound):
+    return "met" if abs(change) <= bound else f"missed, {change:+.2f} dB against {bound} dB"
+
+
+def table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def window_name(window):
+    start, stop = (float(value) for value in window.split("-"))
+    return f"{window} ns, {'triangle' if stop - start > 300 else 'rectangle'}"
+
+
+def residue_lines(section, verdicts):
+    lines = ["1. Residue of the 5 MHz product", "================================", ""]
+    if "error" in section:
+        verdicts.append(("Residue, bench reading against a start 5 ns earlier", "failed"))
+        return lines + [f"The residue record failed: {section['error']}", ""]
+    lines += ["The bench ran four times in each mode, with tone 1 and tone 2 each at 0 and",
+              "180 degrees, for 600 ns. The runs were read in the rectangular 200 to",
+              "400 ns window of the second build, in the last 200 ns, and through the",
+              "triangle over the last 400 ns that the bench now uses. The pair is the",
+              "first two runs, tone 2 at 0 degrees. Each reading was repeated with its",
+              "window 5 ns earlier.",
+              f"Run: ``{section['command']}``. Netlists: {section['netlists']}.", "",
+              "The intercepts of each reading are listed below in dBm.", ""]
+    rows = []
+    for mode, windows in section["modes"].items():
+        for window, values in windows.items():
+            pair, four, shifted = values["pair"], values["four"], values["shifted"]
+            rows.append([mode, window_name(window), f"{pair['iip3_low_dbm']:.2f}", f"{pair['iip3_high_dbm']:.2f}",
+                         f"{four['iip3_dbm']:.2f}", f"{pair['iip3_dbm']:.2f}", f"{shifted['iip3_dbm']:.2f}"])
+    lines += table(["Mode", "Window", "Pair, 2f1 - f2", "Pair, 2f2 - f1", "Four phases, lower", "Pair, lower",
+                    "Pair, lower, 5 ns earlier"], rows)
+    lines += ["Each bin of the four runs splits into four parts by whether it turns over",
+              "with tone 1 and with tone 2. The IM3 product at 5 MHz is even in tone 1 and",
+              "odd in tone 2, and the one at 20 MHz odd in tone 1 and even in tone 2. The",
+              "table gives each part in dB against the product itself.", ""]
+    rows = []
+    for mode, windows in section["modes"].items():
+        for window, values in windows.items():
+            for frequency, product in (("5", "even_odd"), ("20", "odd_even")):
+                parts = values["parts"][frequency]
+                rows.append([mode, window_name(window), f"{frequency} MHz"] +
+                            [f"{spectrum.db(parts[name] / parts[product]):.1f}" if parts[name] > 0 else "none"
+                             for name in ("even_even", "odd_even", "even_odd", "odd_odd")])
+    lines += table(["Mode", "Window", "Bin", "Even, even", "Odd, even", "Even, odd", "Odd, odd"], rows)
+    bench_window = f"{WINDOWS[-1][0] * 1e9:g}-{WINDOWS[-1][1] * 1e9:g}"
+    for mode, windows in section["modes"].items():
+        values = windows[bench_window]
+        verdicts.append((f"Residue, {mode} mode, bench reading against a start 5 ns earlier",
+                         change_verdict(values["pair"]["iip3_dbm"] - values["shifted"]["iip3_dbm"], SETTLE_DB)))
+    return lines
+
+
 def write_linearity(doc, record, command):
     lines = ["=" * 40, "REAM two-tone records", "=" * 40, "",
              ".. Generated by tools/records.py (make linearity-records). Do not edit.", "",
-             "The twotone bench was run by signoff sim at tt in normal mode, on the",
-             "extracted core and the schematics of the other cells, as the closing",
-             f"line of each run says. The record was made by ``{command}``.", ""]
+             "The twotone bench was run by signoff sim at tt, on the netlists that the",
+             "closing line of each run names. Each section was made by its own run of",
+             f"``{command}`` or an earlier one on the same ip/ netlists, with the signoff",
+             "command given in the section.", ""]
 
     verdicts = []
-    sweep = record["sweep"]
-    lines += ["1. Level sweep", "==============", ""]
+    lines += residue_lines(record["residue"], verdicts)
+
+    sweep = record["levels"]
+    lines += ["2. Level sweep", "==============", ""]
     if "error" in sweep:
         lines += [f"The level sweep failed: {sweep['error']}", ""]
         verdicts.append(("Level sweep, slope of the products", "failed"))
     else:
         rows = sweep["sweep"]
-        inputs = [level for level, _, _ in rows]
-        low = slope(inputs, [values["low"] for _, _, values in rows])
-        high = slope(inputs, [values["high"] for _, _, values in rows])
-        fundamental = slope(inputs, [values["tone1"] for _, _, values in rows])
+        fitted = [row for row in rows if SLOPE_RANGE[0] <= row[0] <= SLOPE_RANGE[1]]
+        inputs = [level for level, _, _ in fitted]
+        low = slope(inputs, [values["low"] for _, _, values in fitted])
+        high = slope(inputs, [values["high"] for _, _, values in fitted])
+        fundamental = slope(inputs, [values["tone1"] for _, _, values in fitted])
         lines += [f"The sweep ran as ``{sweep['command']}``. Netlists: {sweep['netlists']}.",
-                  f"Its deck ({SWEEP_DECK}) is bench/twotone.sp with the tone amplitude",
-                  "written without spaces, so that signoff sim accepts a sweep of ptone.",
-                  "Output levels are dB of the differential output amplitude in volts.", "",
-                  ".. list-table::", "   :header-rows: 1", "",
-                  "   * - Tone level (dBm)", "     - IIP3 (dBm)", "     - Tone 1 (dBV)",
-                  "     - 2f1 - f2 (dBV)", "     - 2f2 - f1 (dBV)"]
-        for level, iip3, values in rows:
-            lines += [f"   * - {level}", f"     - {iip3:.2f}", f"     - {values['tone1']:.2f}",
-                      f"     - {values['low']:.2f}", f"     - {values['high']:.2f}"]
-        lines += ["", f"The least-squares slopes against the tone level are {fundamental:.2f} for",
-                  f"the fundamental, {low:.2f} for 2f1 - f2 and {high:.2f} for 2f2 - f1.",
-                  f"A product is taken as third order when its slope is within {SLOPE_TOL} of {SLOPE:.0f}.", ""]
+                  "Output levels are dB of the differential output amplitude in volts.", ""]
+        lines += table(["Tone level (dBm)", "IIP3 (dBm)", "Tone 1 (dBV)", "2f1 - f2 (dBV)", "2f2 - f1 (dBV)"],
+                       [[f"{level:g}", f"{iip3:.2f}", f"{values['tone1']:.2f}", f"{values['low']:.2f}",
+                         f"{values['high']:.2f}"] for level, iip3, values in rows])
+        lines += [f"The least-squares slopes against the tone level from {SLOPE_RANGE[0]} to {SLOPE_RANGE[1]} dBm",
+                  f"are {fundamental:.2f} for the fundamental, {low:.2f} for 2f1 - f2 and {high:.2f} for",
+                  f"2f2 - f1. A product is taken as third order when its slope is within {SLOPE_TOL}",
+                  f"of {SLOPE:.0f}.", ""]
         verdicts.append(("Level sweep, slope of 2f1 - f2", slope_verdict(low)))
         verdicts.append(("Level sweep, slope of 2f2 - f1", slope_verdict(high)))
 
     half, pair = record["half"], record["pair"]
     nominal = plain_run(pair)
-    lines += ["2. Half the relative tolerance", "==============================", ""]
+    lines += ["3. Half the relative tolerance", "==============================", ""]
     if "error" in half or nominal is None:
         lines += [f"The half-reltol record failed: {half.get('error', 'the mismatch record has no run without a sample')}", ""]
         verdicts.append(("Half reltol, IIP3 change", "failed"))
@@ -332,31 +406,24 @@ def write_linearity(doc, record, command):
         change = half["iip3"] - nominal
         lines += [f"The bench at reltol {HALF_TOL} (``{half['command']}``) gives",
                   f"{half['iip3']:.2f} dBm against {nominal:.2f} dBm at the bench's 1e-5 in the",
-                  f"run without mismatch of section 3, a difference of {change:+.2f} dB.",
+                  f"run without mismatch of section 4, a difference of {change:+.2f} dB.",
                   f"Netlists: {half['netlists']}.", ""]
-        verdicts.append(("Half reltol, IIP3 change", "met" if abs(change) <= RELTOL_DB
-                         else f"missed, {change:+.2f} dB against {RELTOL_DB} dB"))
+        verdicts.append(("Half reltol, IIP3 change", change_verdict(change, RELTOL_DB)))
 
-    lines += ["3. Mismatch and the phase pair", "==============================", ""]
+    lines += ["4. Mismatch and the phase pair", "==============================", ""]
     if "error" in pair:
         lines += [f"The mismatch record failed: {pair['error']}", ""]
         verdicts.append(("Mismatch samples", "failed"))
     else:
         lines += [f"The bench with two mismatch samples (``{pair['command']}``) gives the IIP3",
-                  "from the phase pair and from the tone-1-at-0-degree run alone. The run",
-                  f"without a sample has no mismatch. Netlists: {pair['netlists']}.", "",
-                  ".. list-table::", "   :header-rows: 1", "",
-                  "   * - Run", "     - Pair (dBm)", "     - One run (dBm)", "     - One run less pair (dB)"]
-        for name, paired, unpaired in pair["pair"]:
-            lines += [f"   * - {name}", f"     - {paired:.2f}", f"     - {unpaired:.2f}",
-                      f"     - {unpaired - paired:+.2f}"]
-        lines.append("")
+                  "from the bench's runs and from the run with both tones at 0 degrees alone.",
+                  f"The run without a sample has no mismatch. Netlists: {pair['netlists']}.", ""]
+        lines += table(["Run", "Bench (dBm)", "One run (dBm)", "One run less bench (dB)"],
+                       [[name, f"{paired:.2f}", f"{unpaired:.2f}", f"{unpaired - paired:+.2f}"]
+                        for name, paired, unpaired in pair["pair"]])
 
-    lines += ["4. Verdicts", "===========", "", "The verdicts of the records are listed below.", "",
-              ".. list-table::", "   :header-rows: 1", "", "   * - Record", "     - Verdict"]
-    for item, outcome in verdicts:
-        lines += [f"   * - {item}", f"     - {outcome}"]
-    lines.append("")
+    lines += ["5. Verdicts", "===========", "", "The verdicts of the records are listed below.", ""]
+    lines += table(["Record", "Verdict"], [[item, outcome] for item, outcome in verdicts])
     doc.write_text("\n".join(lines))
     return verdicts
 
@@ -368,18 +435,24 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", choices=["crossings", "linearity"])
     parser.add_argument("--doc", required=True)
-    parser.add_argument("-j", "--jobs", type=int, default=MAX_JOBS)
+    parser.add_argument("-j", "--jobs", type=int, default=2)
+    parser.add_argument("--only", default=",".join(SECTIONS),
+                        help="two-tone sections to run, with commas between them")
+    parser.add_argument("--schematic", action="store_true", help="simulate the schematics of every cell")
     args = parser.parse_args()
     if not 1 <= args.jobs <= MAX_JOBS:
         parser.error(f"--jobs must be 1 to {MAX_JOBS}")
+    names = args.only.split(",")
+    if unknown := [name for name in names if name not in SECTIONS]:
+        parser.error(f"unknown sections {', '.join(unknown)}; there are {', '.join(SECTIONS)}")
     doc = ROOT / args.doc
-    command = shlex.join(["python3", *sys.argv])
+    command = shlex.join(["python3", "tools/records.py", *sys.argv[1:]])
     if args.record == "crossings":
         sections = crossings(args.jobs)
         write_crossings(doc, sections, command)
         bad = sum(len(section["failed"]) + len(section["missed"]) for section in sections)
     else:
-        verdicts = write_linearity(doc, linearity(args.jobs), command)
+        verdicts = write_linearity(doc, linearity(names, args.jobs, args.schematic), command)
         bad = sum(outcome != "met" for _, outcome in verdicts)
     print(f"wrote {doc}")
     return 1 if bad else 0
