@@ -185,10 +185,9 @@ why, and what changed.
 :Cause:   signoff sim reads the expression after an equals sign only up to
           the first space, and bench/twotone.sp writes
           ``{sqrt(0.8*pow(10, ptone/10))/2}``.
-:Fix:     The sweep runs bench/im3_levels.sp, the twotone deck with that
-          expression written without spaces, as bench twotone_levels of
-          records/records.toml. A test holds the two decks equal apart from
-          spaces and comments.
+:Fix:     bench/twotone.sp writes that expression without spaces, so the
+          sweep runs the bench itself with ``--at ptone=...``. The copy
+          bench/im3_levels.sp that stood in for it is gone.
 
 1.15 Two-tone products off the third-order slope
 ------------------------------------------------
@@ -626,6 +625,55 @@ why, and what changed.
 :Fix:     The transimpedance per ampere of differential current is half the
           AC run's; the model now reads 13.16 dB at tt.
 
+5.5 Quad term added to the transconductor's
+-------------------------------------------
+
+:Symptom: With C_S at 0.5 pF and the 4 x 30 um quad the model read
+          +8.75 dBm in normal mode at tt (transconductor alone +12.64 dBm,
+          quad alone +11.03 dBm), where the twotone bench on the same
+          schematics read +12.47 dBm.
+:Cause:   The quad block drove the quad from a linear transconductance, so
+          its term missed the IM3 that the quad makes by mixing the pair's
+          even-order common-mode current, which the injection makes four
+          times larger in normal mode. A core two-tone with sense sources
+          between pair and quad gave the pair's own r as 1.14e-4 at -70 deg
+          (the kernels 1.09e-4 at -76 deg) and the rest as 1.95e-4 at
+          +73 deg in normal mode and 0.85e-4 at -88 deg in test mode, where
+          the quad block gave 1.58e-4 at -103 deg in both. The beat kernel
+          also entered 2f1 - f2 without its conjugate.
+:Fix:     The core's r comes from a two-tone of the core netlist under
+          sign-off in both modes (bench/model_core.sp), and the quad's term
+          is that less the transconductor's. The beat kernel of 2f1 - f2 is
+          conjugated; a test holds the bracket against a product computed
+          on a grid, for both products.
+
+5.6 Core two-tone set by its load
+---------------------------------
+
+:Symptom: The core two-tone read +12.95 dBm in normal mode into the TIA's
+          51 ohm and +12.15 dBm into DC sources.
+:Cause:   The quad outputs carry the commutated RF current as well as the
+          IF. The TIA input is 51 ohm at the IF but about 3 pF per side at
+          the RF (AC run with the quad held), so a resistor alone leaves the
+          RF swing at the quad's drains too large.
+:Fix:     The core run loads each output with the IF resistance in parallel
+          with the capacitance from the AC run at f_RF, and reads
+          +12.30 dBm.
+
+5.7 Core two-tone still settling in its window
+----------------------------------------------
+
+:Symptom: With the bias block in place the core two-tone read IM3 that
+          followed tone 1 at 40 % of the normal-mode product in the 200 to
+          400 ns window, and the product moved by 2.6 dB for a 10 ns shift.
+:Cause:   The quad gate bias IQR settles with a 110 ns time constant after
+          the LO starts (XCQG behind the replica XMQR), and DP moves with
+          it.
+:Fix:     The core run holds VBG, VBJ, IQR and IGT at the operating point's
+          levels, as the DC deck does. The tone-1 part falls to 2 % at
+          200 ns and the pair removes it. Holding IQR alone with the bias
+          block in place reads 0.16 dB higher.
+
 1.16 CI over 30 minutes with the model
 --------------------------------------
 
@@ -644,3 +692,29 @@ why, and what changed.
           for the two-tone was tried as well and dropped, because it moved
           IIP3 at tt by 0.86 dB, which says that the chain is still
           settling before 200 ns.
+
+1.17 Residue of the 5 MHz product
+---------------------------------
+
+:Symptom: The level sweep flattened below -30 dBm on 2f1 - f2 only, and
+          a 100 to 300 ns window read 0.86 dB above the 200 to 400 ns one
+          (1.15, 1.16). On the third build's schematics at tt, rectangular
+          windows starting at 200, 250, 300, 350 and 400 ns of a 600 ns
+          run read +12.52, +11.00, +12.35, +11.67 and +11.91 dBm in normal
+          mode. Four phases and the pair agreed within 0.05 dB in every
+          window.
+:Cause:   The normal-mode product lies 78 dB under the tones, and the
+          chain's gain still drifts: IQR settles with 110 ns (5.7), and the
+          TIA input level, set by the slow loop on XCTR, still moves at
+          1.1 us. The drift puts sidebands on the tones that a 200 ns
+          rectangle reads into the next bins. A leak from tone 2 turns over
+          with tone 2 as 2f1 - f2 does, so no phase scheme removes it. The
+          parts of the 5 MHz bin that follow neither tone, or both, were
+          40 dB under the product.
+:Fix:     The bench runs 600 ns and reads the last 400 ns through a
+          triangle, the mean of the 200 ns rectangles that start in its
+          first half, so a linear drift does not leak at all. Moving the
+          window 5 ns changes the reading by 0.04 dB where the rectangle
+          changed by 0.55 dB (doc/linearity_records.rst). The settling
+          itself belongs to the design and is not mended here.
+

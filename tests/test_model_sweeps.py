@@ -1,6 +1,7 @@
 # -----------------------------------------------------------------------------
-# test_model_sweeps.py  readers of the model sweep record
+# test_model_sweeps.py  netlist variants and the model sweep record
 # -----------------------------------------------------------------------------
+import shutil
 import sys
 from pathlib import Path
 
@@ -10,41 +11,97 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
 import model_sweeps  # noqa: E402
 
-PRINTED = """\
-model tt ibscale=0.5: iip3_dbm=8.1, iip3_test_dbm=4.2
-model ss_cold ibscale=0.5: the command of bench model exited with 1: model: crash
-model tt fif=20000000.0 ibscale=1.45: iip3_dbm=9.2, iip3_test_dbm=4.75
-row iip3, met on the schematic: 8.1 dBm (at least 1) at tt
-"""
+ROOT = Path(__file__).resolve().parents[1]
 
 
-def test_printed_runs_by_corner_and_setting():
-    runs = model_sweeps.printed(PRINTED, "model")
-    assert model_sweeps.lookup(runs, "tt", ibscale=0.5)["iip3_dbm"] == 8.1
-    assert model_sweeps.lookup(runs, "tt", ibscale=1.45, fif=20e6)["iip3_test_dbm"] == 4.75
-    assert "crash" in model_sweeps.lookup(runs, "ss_cold", ibscale=0.5)
-    assert model_sweeps.lookup(runs, "ff_hot", ibscale=0.5) == "not printed"
+@pytest.fixture
+def ip(tmp_path):
+    shutil.copytree(ROOT / "ip", tmp_path / "ip")
+    return tmp_path / "ip"
 
 
-def test_transistor_points_from_the_injection_record(tmp_path, monkeypatch):
-    record = tmp_path / "injection_sweep.rst"
-    record.write_text("   * - 1\n     - 7.94 at 19.1 uA\n     - 7.48 at 19.2 uA\n     - 6.45 at 19.7 uA\n"
-                      "     - 6.45\n   * - 1.45\n     - failed: no iip3_dbm\n     - 7.76 at 27.7 uA\n"
-                      "     - 7.33 at 28.5 uA\n     - 7.33\n")
-    monkeypatch.setattr(model_sweeps, "INJECTION_DOC", record)
-    points = model_sweeps.transistor_injection_points()
-    assert points[("ss_cold", 1.0)] == 7.48
-    assert points[("ff_hot", 1.45)] == 7.33
-    assert ("tt", 1.45) not in points
-    assert len(points) == 5
+# ============================================================================
+# Variants
+# ============================================================================
+def test_nominal_quad_sizes_are_rewritten_as_drawn(ip):
+    before = (ip / "ream_quad.spice").read_text()
+    model_sweeps.edit_quad(ip, 6)
+    after = (ip / "ream_quad.spice").read_text()
+    assert "w=30 l=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32" in after
+    assert before.count("nf=6") == after.count("nf=6") == 4
+    assert "w=1.8 l=0.15 nf=1 ad=0.522 as=0.522 pd=4.18 ps=4.18" in (ip / "ream_couple.spice").read_text()
 
 
-def test_missing_or_empty_injection_record_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(model_sweeps, "INJECTION_DOC", tmp_path / "none.rst")
+@pytest.mark.parametrize("fingers, device, replica", [
+    (4, "w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74", "w=1.2 l=0.15 nf=1"),
+    (8, "w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9", "w=2.4 l=0.15 nf=1")])
+def test_quad_width_with_its_replica(ip, fingers, device, replica):
+    model_sweeps.edit_quad(ip, fingers)
+    assert (ip / "ream_quad.spice").read_text().count(device) == 4
+    assert f"XMQR IQR IQR QT VSS sky130_fd_pr__nfet_01v8_lvt {replica}" in (ip / "ream_couple.spice").read_text()
+
+
+@pytest.mark.parametrize("cs_pf, side", [(0.25, "11.10"), (1.0, "22.20"), (2.0, "31.40")])
+def test_cs_side_follows_the_area(ip, cs_pf, side):
+    model_sweeps.edit_cs(ip, cs_pf)
+    assert f"XCS CS VSS sky130_fd_pr__cap_mim_m3_1 w={side} l={side}" in (ip / "ream_gm.spice").read_text()
+
+
+def test_edit_of_a_changed_netlist_fails(ip):
+    path = ip / "ream_gm.spice"
+    path.write_text(path.read_text().replace("XCS CS VSS", "XCS1 CS VSS"))
     with pytest.raises(model_sweeps.SweepError):
-        model_sweeps.transistor_injection_points()
-    empty = tmp_path / "empty.rst"
-    empty.write_text("no table\n")
-    monkeypatch.setattr(model_sweeps, "INJECTION_DOC", empty)
+        model_sweeps.edit_cs(ip, 1.0)
+    path = ip / "ream_quad.spice"
+    path.write_text(path.read_text().replace("nfet_01v8_lvt w=30", "nfet_01v8 w=30", 1))
     with pytest.raises(model_sweeps.SweepError):
-        model_sweeps.transistor_injection_points()
+        model_sweeps.edit_quad(ip, 4)
+
+
+def test_variant_links_the_project_and_copies_ip(tmp_path, monkeypatch):
+    root = model_sweeps.variant(tmp_path, "probe", cs_pf=1.0)
+    assert (root / "bench").is_symlink() and (root / "signoff").is_symlink()
+    assert not (root / "ip").is_symlink()
+    assert "w=22.20" in (root / "ip" / "ream_gm.spice").read_text()
+    assert "w=22.20" not in (ROOT / "ip" / "ream_gm.spice").read_text()
+
+
+# ============================================================================
+# Record
+# ============================================================================
+def point(cs_pf, fingers, normal, transistors):
+    return {"name": model_sweeps.variant_name(cs_pf, fingers), "cs_pf": cs_pf, "fingers": fingers,
+            "model": "signoff sim model", "twotone": "signoff sim twotone", "netlists": "Schematic of ream_core",
+            "model_normal": normal, "model_test": 4.2, "model_core": 12.0, "model_gm": 12.5, "model_quad": 10.0,
+            "transistor_normal": transistors, "transistor_test": 4.1}
+
+
+@pytest.mark.parametrize("values", [(11.0, 12.5, 12.0), (12.5, 11.0, 12.0)])
+def test_doc_names_the_best_cs_of_each_in_either_order(tmp_path, values):
+    points = {str(cs): point(cs, 6, value, value - 0.5) for cs, value in zip((0.25, 0.5, 1.0), values)}
+    record = {"design": {"points": points}, "level": {"error": "not run"}, "injection": {"error": "not run"},
+              "frequency": {"error": "not run"}}
+    model_sweeps.write_doc(tmp_path / "doc.rst", record, "python3 tools/model_sweeps.py")
+    text = (tmp_path / "doc.rst").read_text()
+    best = {12.5: "0.25" if values[0] == 12.5 else "0.5"}[12.5]
+    assert f"the model's normal-mode intercept is highest at {best} pF\nand the transistors' at {best} pF" in text
+    assert "The section failed: not run" in text
+
+
+def test_failed_variant_stays_in_the_doc(tmp_path):
+    points = {"a": point(0.5, 6, 12.0, 11.5), "b": {"name": "b", "cs_pf": 1.0, "fingers": 6,
+                                                    "error": "SimulationError: run failed"}}
+    record = {"design": {"points": points}, "level": {"error": "not run"}, "injection": {"error": "not run"},
+              "frequency": {"error": "not run"}}
+    model_sweeps.write_doc(tmp_path / "doc.rst", record, "x")
+    assert "SimulationError: run failed" in (tmp_path / "doc.rst").read_text()
+
+
+def test_kept_section_from_other_netlists_is_not_used(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_sweeps, "ip_tree", lambda: "tree-b")
+    (tmp_path / "level.json").write_text('{"command": "c", "ip": "tree-a"}')
+    (tmp_path / "frequency.json").write_text('{"command": "c", "table": {}, "ip": "tree-b"}')
+    record = model_sweeps.sections([], tmp_path, 1, True)
+    assert "not today's tree-b" in record["level"]["error"]
+    assert record["frequency"]["table"] == {}
+    assert record["design"] == {"error": "not run"}
