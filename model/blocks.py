@@ -1,11 +1,12 @@
 # -----------------------------------------------------------------------------
 # blocks.py  model parameters from the block runs
 # -----------------------------------------------------------------------------
+import re
 from pathlib import Path
 
 import numpy as np
 
-from meas import spectrum
+from meas import netlist, spectrum
 from meas.rawio import MeasurementError
 from model import volterra
 
@@ -22,6 +23,12 @@ STOP       = 300e-9
 CORE_START = 200e-9
 CORE_STOP  = 400e-9
 CORE_RUNS  = {"normal": [0, 180], "test": [0]}
+
+
+# the drawn core's ports and the M1 drains, by their node in bench/model_core.sp
+CORE_NODES = {"op": "op", "on": "on", "gp": "gp", "gn": "gn", "jp": "jp", "jn": "jn", "qp": "qp", "qn": "qn",
+              "vbg": "vbg", "vbj": "vbj", "cs": "cs", "igt": "igt", "vss": "0", "dp": "dp", "dn": "dn"}
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 def tones(f_if=F_IF):
@@ -249,3 +256,38 @@ def core_ratios(folder, mode, f_if=F_IF):
     return {"tone1": tone1, "tone2": tone2,
             "low":   low * tone2 / tone1 ** 2,
             "high":  high * tone1 / tone2 ** 2}
+
+
+# ============================================================================
+# Wiring of the drawn core
+# ============================================================================
+def farads(text):
+    match = re.fullmatch(r"([-+0-9.e]+)([fpnum]?)f?", text)
+    if not match:
+        raise MeasurementError(f"capacitance '{text}' unreadable")
+    return float(match.group(1)) * UNITS.get(match.group(2), 1.0)
+
+
+def wire_loads(cells):
+    """Capacitor lines for bench/model_core.sp from the wiring of ream_core
+    in the netlist under sign-off: each capacitor between two of its ports
+    or M1 drains as drawn, and each one from those to a net inside the
+    transconductor taken to ground. A schematic core has none."""
+    found = netlist.subcircuits(netlist.logical_lines(cells))
+    if "ream_core" not in found:
+        raise MeasurementError(f"{cells}: no ream_core")
+    _, body = found["ream_core"]
+    lines = []
+    for fields in body:
+        if not fields[0].startswith("c") or len(fields) < 4:
+            continue
+        ends = [CORE_NODES.get(net) for net in fields[1:3]]
+        value = farads(fields[3].removeprefix("c=").removeprefix("value="))
+        if None not in ends:
+            if ends[0] != ends[1]:
+                lines.append(f"{'c' + fields[0]:8s} {ends[0]:6s} {ends[1]:6s} {value:.6g}")
+        elif ends != [None, None]:
+            node = ends[0] or ends[1]
+            if node != "0":
+                lines.append(f"{'c' + fields[0]:8s} {node:6s} {'0':6s} {value:.6g}")
+    return lines

@@ -304,3 +304,44 @@ def test_tia_input_capacitance(tmp_path):
     (tmp_path / "model_tia_rf.txt").unlink()
     with pytest.raises(MeasurementError):
         blocks.tia_input_capacitance(tmp_path, 2.41e9)
+
+
+# ============================================================================
+# Drawn wiring
+# ============================================================================
+DRAWN = """* extracted
+.subckt ream_core OP ON GP GN JP JN QP QN VBG VBJ CS IGT VSS
+X0 OP QP dp VSS sky130_fd_pr__nfet_01v8_lvt ad=1 pd=5 as=1 ps=5 w=5 l=0.15
+Cw0 QP dp 9.7e-15
+Cw1 VSS dn 9.1e-15
+Cw2 CS xgm_d78 5e-15
+Cw3 xgm_d78 xgm_vbt 1e-15
+Cw4 OP OP 1e-15
+C5 dp dn 1f
+.ends
+"""
+
+
+def test_wire_loads_of_a_drawn_core(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(DRAWN)
+    lines = [line.split() for line in blocks.wire_loads(cells)]
+    assert [fields[1:3] for fields in lines] == [["qp", "dp"], ["0", "dn"], ["cs", "0"], ["dp", "dn"]]
+    assert [float(fields[3]) for fields in lines] == pytest.approx([9.7e-15, 9.1e-15, 5e-15, 1e-15])
+
+
+def test_schematic_core_has_no_wire_loads(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt ream_core OP ON GP GN JP JN QP QN VBG VBJ CS IGT VSS\n"
+                     "xgm DP DN GP GN JP JN VBG VBJ CS IGT VSS ream_gm\n.ends\n.subckt ream_gm a b\n.ends\n")
+    assert blocks.wire_loads(cells) == []
+
+
+def test_wire_loads_need_the_core(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt ream_tia a b\n.ends\n")
+    with pytest.raises(MeasurementError):
+        blocks.wire_loads(cells)
+    cells.write_text(DRAWN.replace("9.7e-15", "9.7x"))
+    with pytest.raises(MeasurementError):
+        blocks.wire_loads(cells)
