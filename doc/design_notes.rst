@@ -714,7 +714,11 @@ why, and what changed.
 :Fix:     The bench runs 600 ns and reads the last 400 ns through a
           triangle, the mean of the 200 ns rectangles that start in its
           first half, so a linear drift does not leak at all. Moving the
-          window 5 ns changes the reading by 0.04 dB where the rectangle
-          changed by 0.55 dB (doc/linearity_records.rst). The settling
-          itself belongs to the design and is not mended here.
+          window 5 ns changes the normal-mode reading by 0.02 dB where the
+          rectangle changed by 0.25 dB, and the part of the 5 MHz bin that
+          follows tone 1 falls from +0.4 to -16.5 dB against the product
+          (doc/linearity_records.rst). The bench reads +11.92 and +4.07 dBm
+          at tt on schematics, against +12.47 and +4.22 dBm in the old
+          window. The settling itself belongs to the design and is not
+          mended here.
 

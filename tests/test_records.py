@@ -129,7 +129,7 @@ def test_failed_record_stays_in_doc(tmp_path):
     record["levels"] = {"error": "MeasurementError: level -18 dBm: 0 run folders"}
     record["residue"] = {"error": "not run"}
     verdicts = records.write_linearity(tmp_path / "doc.rst", record, "x")
-    assert verdicts == [("Residue, bench reading against a start 5 ns earlier", "failed"),
+    assert verdicts == [("Residue, bench reading against a start 5 ns earlier", "not run"),
                         ("Level sweep, slope of the products", "failed"), ("Half reltol, IIP3 change", "failed"),
                         ("Mismatch samples", "failed")]
     text = (tmp_path / "doc.rst").read_text()

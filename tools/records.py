@@ -298,6 +298,16 @@ def plain_run(pair):
     return plain[0] if len(plain) == 1 else None
 
 
+def said(name, section):
+    if section.get("error") == "not run":
+        return f"The {name} was not run on these netlists."
+    return f"The {name} failed: {section.get('error', 'no result')}"
+
+
+def outcome_of(section):
+    return "not run" if section.get("error") == "not run" else "failed"
+
+
 def slope_verdict(value):
     deviation = value - SLOPE
     return "met" if abs(deviation) <= SLOPE_TOL else f"missed, {deviation:+.2f} from {SLOPE:.0f}"
@@ -322,8 +332,8 @@ def window_name(window):
 def residue_lines(section, verdicts):
     lines = ["1. Residue of the 5 MHz product", "================================", ""]
     if "error" in section:
-        verdicts.append(("Residue, bench reading against a start 5 ns earlier", "failed"))
-        return lines + [f"The residue record failed: {section['error']}", ""]
+        verdicts.append(("Residue, bench reading against a start 5 ns earlier", outcome_of(section)))
+        return lines + [said("residue record", section), ""]
     lines += ["The bench ran four times in each mode, with tone 1 and tone 2 each at 0 and",
               "180 degrees, for 600 ns. The runs were read in the rectangular 200 to",
               "400 ns window of the second build, in the last 200 ns, and through the",
@@ -354,6 +364,25 @@ def residue_lines(section, verdicts):
                              for name in ("even_even", "odd_even", "even_odd", "odd_odd")])
     lines += table(["Mode", "Window", "Bin", "Even, even", "Odd, even", "Even, odd", "Odd, odd"], rows)
     bench_window = f"{WINDOWS[-1][0] * 1e9:g}-{WINDOWS[-1][1] * 1e9:g}"
+    old_window = f"{WINDOWS[0][0] * 1e9:g}-{WINDOWS[0][1] * 1e9:g}"
+    spread = max(abs(windows[window]["four"]["iip3_dbm"] - windows[window]["pair"]["iip3_dbm"])
+                 for windows in section["modes"].values() for window in windows)
+    loudest = max(spectrum.db(values["parts"]["5"][name] / values["parts"]["5"]["even_odd"])
+                  for windows in section["modes"].values() for values in windows.values()
+                  for name in ("even_even", "odd_odd") if values["parts"]["5"][name] > 0)
+    normal = section["modes"]["normal"]
+    lines += [f"The parts that follow neither tone or both lie {-loudest:.0f} dB or more under the",
+              f"products, so four phases move the intercept by at most {spread:.2f} dB against the",
+              "pair. What the pair leaves is a leak of the tones' own drift: the part of",
+              "the 5 MHz bin that follows tone 1 alone stands at "
+              + f"{spectrum.db(normal[old_window]['parts']['5']['odd_even'] / normal[old_window]['parts']['5']['even_odd']):+.1f} dB against the",
+              f"normal-mode product in the {old_window} ns rectangle and at "
+              + f"{spectrum.db(normal[bench_window]['parts']['5']['odd_even'] / normal[bench_window]['parts']['5']['even_odd']):+.1f} dB in the",
+              "triangle. The pair removes that part, but the same leak from tone 2 turns",
+              "over with tone 2 as 2f1 - f2 does, so only the window can hold it down.",
+              "Moving the rectangle 5 ns moves the normal-mode reading by "
+              + f"{normal[old_window]['shifted']['iip3_dbm'] - normal[old_window]['pair']['iip3_dbm']:+.2f} dB, and the",
+              f"triangle by {normal[bench_window]['shifted']['iip3_dbm'] - normal[bench_window]['pair']['iip3_dbm']:+.2f} dB.", ""]
     for mode, windows in section["modes"].items():
         values = windows[bench_window]
         verdicts.append((f"Residue, {mode} mode, bench reading against a start 5 ns earlier",
@@ -375,8 +404,8 @@ def write_linearity(doc, record, command):
     sweep = record["levels"]
     lines += ["2. Level sweep", "==============", ""]
     if "error" in sweep:
-        lines += [f"The level sweep failed: {sweep['error']}", ""]
-        verdicts.append(("Level sweep, slope of the products", "failed"))
+        lines += [said("level sweep", sweep), ""]
+        verdicts.append(("Level sweep, slope of the products", outcome_of(sweep)))
     else:
         rows = sweep["sweep"]
         fitted = [row for row in rows if SLOPE_RANGE[0] <= row[0] <= SLOPE_RANGE[1]]
@@ -400,8 +429,9 @@ def write_linearity(doc, record, command):
     nominal = plain_run(pair)
     lines += ["3. Half the relative tolerance", "==============================", ""]
     if "error" in half or nominal is None:
-        lines += [f"The half-reltol record failed: {half.get('error', 'the mismatch record has no run without a sample')}", ""]
-        verdicts.append(("Half reltol, IIP3 change", "failed"))
+        lines += [said("half-reltol record", half if "error" in half else pair if "error" in pair else
+                       {"error": "the mismatch record has no run without a sample"}), ""]
+        verdicts.append(("Half reltol, IIP3 change", outcome_of(half if "error" in half else pair)))
     else:
         change = half["iip3"] - nominal
         lines += [f"The bench at reltol {HALF_TOL} (``{half['command']}``) gives",
@@ -412,8 +442,8 @@ def write_linearity(doc, record, command):
 
     lines += ["4. Mismatch and the phase pair", "==============================", ""]
     if "error" in pair:
-        lines += [f"The mismatch record failed: {pair['error']}", ""]
-        verdicts.append(("Mismatch samples", "failed"))
+        lines += [said("mismatch record", pair), ""]
+        verdicts.append(("Mismatch samples", outcome_of(pair)))
     else:
         lines += [f"The bench with two mismatch samples (``{pair['command']}``) gives the IIP3",
                   "from the bench's runs and from the run with both tones at 0 degrees alone.",
