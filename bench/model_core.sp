@@ -4,8 +4,6 @@ REAM model block runs: core two-tone with its bias held, both modes
 * ----------------------------------------------------------------------------
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../ip/ream.spice
-.include ../ip/ream_gm.spice
-.include ../ip/ream_quad.spice
 
 * ============================================================================
 * Settings
@@ -59,24 +57,21 @@ rlon   losn   lon 50
 * ============================================================================
 * Core with its couplings
 * ============================================================================
-* The core is the transconductor and quad of the netlist under sign-off, so
-* the quad's own IM3 and its mixing of the pair's even-order current both
-* come from it. A drawn core is run as its schematic blocks with the drawn
-* wiring capacitance placed below, because its extraction has a device per
-* finger and runs six times slower. The bias nodes are held at their
+* The core is ream_core of the netlist under sign-off, so the quad's own IM3,
+* its mixing of the pair's even-order current and a drawn core's wiring and
+* diffusions all come from it. Its fingers are joined into one instance per
+* device (model/blocks.py), because an extraction with an instance per
+* finger runs six times slower. The bias nodes are held at their
 * operating-point levels, because the quad gate bias behind XCQG settles over
 * about 100 ns after the LO starts and would leave a tone-linear transient in
 * the window.
+* CORE_BLOCK
 xcouple rfp rfn lop lon inj_en gp gn jp jn qp qn vbg vbj cs iqr vdd 0 ream_couple
-xgm     dp dn gp gn jp jn vbg vbj cs igt 0 ream_gm
-xquad   dp dn qp qn op on 0 ream_quad
+xcore   op on gp gn jp jn qp qn vbg vbj cs igt 0 ream_core_block
 vbgs   vbg    0  {vbg}
 vbjs   vbj    0  {vbj}
 viqr   iqr    0  {viqr}
 vigt   igt    0  {vigt}
-
-* drawn wiring
-* WIRE_LOADS
 
 * quad outputs into the TIA input level behind its input impedance. The
 * capacitance matters: with the resistance alone the normal-mode intercept

@@ -123,7 +123,7 @@ def block_runs(folder, header, cells, settings):
             "vigt": point["v_igt"], "rin": impedance.real, "cin": capacitance, "ptone": settings["p_tone_dbm"],
             "fif": f_if}
     # VBJ is held at its level from model_ac, which carries the IB_INJ scale.
-    run("model_core", bias, {"* WIRE_LOADS": blocks.wire_loads(cells)})
+    run("model_core", bias, {"* CORE_BLOCK": blocks.core_block(cells)})
     core = {mode: blocks.core_ratios(folder, mode, f_if) for mode in MODES}
 
     # Each side carries half the differential current.

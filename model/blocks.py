@@ -1,7 +1,6 @@
 # -----------------------------------------------------------------------------
 # blocks.py  model parameters from the block runs
 # -----------------------------------------------------------------------------
-import re
 from pathlib import Path
 
 import numpy as np
@@ -23,12 +22,6 @@ STOP       = 300e-9
 CORE_START = 200e-9
 CORE_STOP  = 400e-9
 CORE_RUNS  = {"normal": [0, 180], "test": [0]}
-
-
-# the drawn core's ports and the M1 drains, by their node in bench/model_core.sp
-CORE_NODES = {"op": "op", "on": "on", "gp": "gp", "gn": "gn", "jp": "jp", "jn": "jn", "qp": "qp", "qn": "qn",
-              "vbg": "vbg", "vbj": "vbj", "cs": "cs", "igt": "igt", "vss": "0", "dp": "dp", "dn": "dn"}
-UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
 def tones(f_if=F_IF):
@@ -259,35 +252,61 @@ def core_ratios(folder, mode, f_if=F_IF):
 
 
 # ============================================================================
-# Wiring of the drawn core
+# Core of the netlist under sign-off
 # ============================================================================
-def farads(text):
-    match = re.fullmatch(r"([-+0-9.e]+)([fpnum]?)f?", text)
-    if not match:
-        raise MeasurementError(f"capacitance '{text}' unreadable")
-    return float(match.group(1)) * UNITS.get(match.group(2), 1.0)
+SIZES = ("w", "ad", "as", "pd", "ps")
 
 
-def wire_loads(cells):
-    """Capacitor lines for bench/model_core.sp from the wiring of ream_core
-    in the netlist under sign-off: each capacitor between two of its ports
-    or M1 drains as drawn, and each one from those to a net inside the
-    transconductor taken to ground. A schematic core has none."""
+def merged(fields):
+    """Name, nodes, model and parameters of one kit MOS instance line."""
+    if not fields[0].startswith("x") or len(fields) < 6 or not netlist.MOS_MODEL.match(fields[5]):
+        return None
+    parameters = {}
+    for field in fields[6:]:
+        name, equals, value = field.partition("=")
+        if not equals:
+            raise MeasurementError(f"unparsed instance '{' '.join(fields)}'")
+        parameters[name] = value
+    if "m" in parameters or "mult" in parameters:
+        raise MeasurementError(f"instance with a multiplier '{' '.join(fields)}'")
+    return fields[0], fields[1:5], fields[5], parameters
+
+
+def core_block(cells):
+    """ream_core of the netlist under sign-off as subcircuit ream_core_block,
+    with the fingers of each device joined into one instance of their
+    summed width, diffusions and finger count. A drawn core is extracted with
+    an instance per finger and runs six times slower than its schematic; the
+    joined copy keeps its wiring and diffusions as drawn. Drain and source
+    are taken in name order, so fingers drawn either way round join."""
     found = netlist.subcircuits(netlist.logical_lines(cells))
     if "ream_core" not in found:
         raise MeasurementError(f"{cells}: no ream_core")
-    _, body = found["ream_core"]
-    lines = []
+    ports, body = found["ream_core"]
+    devices, lines = {}, []
     for fields in body:
-        if not fields[0].startswith("c") or len(fields) < 4:
+        device = merged(fields)
+        if device is None:
+            lines.append(" ".join(fields))
             continue
-        ends = [CORE_NODES.get(net) for net in fields[1:3]]
-        value = farads(fields[3].removeprefix("c=").removeprefix("value="))
-        if None not in ends:
-            if ends[0] != ends[1]:
-                lines.append(f"{'c' + fields[0]:8s} {ends[0]:6s} {ends[1]:6s} {value:.6g}")
-        elif ends != [None, None]:
-            node = ends[0] or ends[1]
-            if node != "0":
-                lines.append(f"{'c' + fields[0]:8s} {node:6s} {'0':6s} {value:.6g}")
-    return lines
+        name, (drain, gate, source, bulk), model, parameters = device
+        if source < drain:
+            drain, source = source, drain
+            for first, second in (("ad", "as"), ("pd", "ps")):
+                parameters[first], parameters[second] = parameters.get(second, "0"), parameters.get(first, "0")
+        rest = tuple(sorted((key, value) for key, value in parameters.items() if key not in SIZES + ("nf",)))
+        key = (drain, gate, source, bulk, model, rest)
+        sizes = {size: float(parameters.get(size, "0")) for size in SIZES}
+        fingers = int(float(parameters.get("nf", "1")))
+        if key in devices:
+            first, total, count = devices[key]
+            devices[key] = (first, {size: total[size] + sizes[size] for size in SIZES}, count + fingers)
+        else:
+            devices[key] = (name, sizes, fingers)
+    for (drain, gate, source, bulk, model, rest), (name, sizes, count) in devices.items():
+        if sizes["w"] <= 0:
+            raise MeasurementError(f"{cells}: instance {name} has no width")
+        words = [name, drain, gate, source, bulk, model, f"w={sizes['w']:.6g}", f"nf={count}"]
+        words += [f"{size}={sizes[size]:.6g}" for size in SIZES[1:]] + [f"{key}={value}" for key, value in rest]
+        lines.append(" ".join(words))
+    return [f".subckt ream_core_block {' '.join(ports)}"] + lines + [".ends ream_core_block"]

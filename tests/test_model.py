@@ -307,41 +307,48 @@ def test_tia_input_capacitance(tmp_path):
 
 
 # ============================================================================
-# Drawn wiring
+# Core of the netlist under sign-off
 # ============================================================================
 DRAWN = """* extracted
 .subckt ream_core OP ON GP GN JP JN QP QN VBG VBJ CS IGT VSS
-X0 OP QP dp VSS sky130_fd_pr__nfet_01v8_lvt ad=1 pd=5 as=1 ps=5 w=5 l=0.15
+X0 OP QP dp VSS sky130_fd_pr__nfet_01v8_lvt ad=1 pd=5 as=2 ps=6 w=5 l=0.15
+X1 dp QP OP VSS sky130_fd_pr__nfet_01v8_lvt ad=3 pd=7 as=10 ps=20 w=5 l=0.15
+X2 OP QP dp VSS sky130_fd_pr__nfet_01v8_lvt ad=1 pd=5 as=2 ps=6 w=5 l=0.3
+X3 CS xgm_d78 sky130_fd_pr__res_generic_po w=1 l=4
 Cw0 QP dp 9.7e-15
-Cw1 VSS dn 9.1e-15
-Cw2 CS xgm_d78 5e-15
-Cw3 xgm_d78 xgm_vbt 1e-15
-Cw4 OP OP 1e-15
-C5 dp dn 1f
 .ends
 """
 
 
-def test_wire_loads_of_a_drawn_core(tmp_path):
+def test_fingers_join_either_way_round(tmp_path):
     cells = tmp_path / "cells.spice"
     cells.write_text(DRAWN)
-    lines = [line.split() for line in blocks.wire_loads(cells)]
-    assert [fields[1:3] for fields in lines] == [["qp", "dp"], ["0", "dn"], ["cs", "0"], ["dp", "dn"]]
-    assert [float(fields[3]) for fields in lines] == pytest.approx([9.7e-15, 9.1e-15, 5e-15, 1e-15])
+    lines = blocks.core_block(cells)
+    assert lines[0] == ".subckt ream_core_block op on gp gn jp jn qp qn vbg vbj cs igt vss"
+    assert lines[-1] == ".ends ream_core_block"
+    # X1 is X0 turned round, and both are written with dp, the first name,
+    # as drain: X0's areas swap sides and add to X1's
+    assert "x0 dp qp op vss sky130_fd_pr__nfet_01v8_lvt w=10 nf=2 ad=5 as=11 pd=13 ps=25 l=0.15" in lines
+    # a finger of another length stays apart
+    assert "x2 dp qp op vss sky130_fd_pr__nfet_01v8_lvt w=5 nf=1 ad=2 as=1 pd=6 ps=5 l=0.3" in lines
+    assert "cw0 qp dp 9.7e-15" in lines
+    assert "x3 cs xgm_d78 sky130_fd_pr__res_generic_po w=1 l=4" in lines
 
 
-def test_schematic_core_has_no_wire_loads(tmp_path):
+def test_schematic_core_is_kept_as_written(tmp_path):
     cells = tmp_path / "cells.spice"
     cells.write_text(".subckt ream_core OP ON GP GN JP JN QP QN VBG VBJ CS IGT VSS\n"
-                     "xgm DP DN GP GN JP JN VBG VBJ CS IGT VSS ream_gm\n.ends\n.subckt ream_gm a b\n.ends\n")
-    assert blocks.wire_loads(cells) == []
+                     "xgm DP DN GP GN JP JN VBG VBJ CS IGT VSS ream_gm\n"
+                     "xquad DP DN QP QN OP ON VSS ream_quad\n.ends\n")
+    assert blocks.core_block(cells)[1:3] == ["xgm dp dn gp gn jp jn vbg vbj cs igt vss ream_gm",
+                                             "xquad dp dn qp qn op on vss ream_quad"]
 
 
-def test_wire_loads_need_the_core(tmp_path):
+def test_core_block_needs_the_core(tmp_path):
     cells = tmp_path / "cells.spice"
     cells.write_text(".subckt ream_tia a b\n.ends\n")
     with pytest.raises(MeasurementError):
-        blocks.wire_loads(cells)
-    cells.write_text(DRAWN.replace("9.7e-15", "9.7x"))
+        blocks.core_block(cells)
+    cells.write_text(DRAWN.replace("ad=1 pd=5", "ad=1 m=2 pd=5", 1))
     with pytest.raises(MeasurementError):
-        blocks.wire_loads(cells)
+        blocks.core_block(cells)

@@ -19,13 +19,11 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 import signoff_sim  # noqa: E402
-from meas import twotone  # noqa: E402
 from signoff_sim import SimulationError  # noqa: E402
 
 CONFIG    = "signoff/ream.toml"
