@@ -15,6 +15,7 @@ REAM model block runs: operating point, AC transfers and noise, quad held
 .param ach  = 0
 .param adr  = 0
 .param atia = 0
+.param acm  = 0
 .param flo  = 2.4g
 .param fif  = 10meg
 
@@ -25,6 +26,7 @@ REAM model block runs: operating point, AC transfers and noise, quad held
 .csparam f_tone    = {fif}
 .csparam f_rf      = {flo + fif}
 .csparam f_sum     = {2*(flo + fif)}
+.csparam f_beat    = 5meg
 
 * KLU gives wrong .noise results.
 .options sparse
@@ -66,10 +68,13 @@ hquadn  quadn 0 vquadn 1
 
 * Test currents, open at DC. ichp and ichn take current from the drain side
 * into CS as the pair's channels do; idr draws it out of CS as M7/M8 do.
+* itia drives the TIA inputs differentially, icmp and icmn in common mode.
 ichp    tp    cs dc 0 ac {ach}
 ichn    tn    cs dc 0 ac {ach}
 idr     cs    0  dc 0 ac {adr}
 itia    tn    tp dc 0 ac {atia}
+icmp    0     tp dc 0 ac {acm}
+icmn    0     tn dc 0 ac {acm}
 
 * IF load
 cifp    ifp   0  1p
@@ -129,6 +134,15 @@ let zin = (v(tp) - v(tn))/2
 wrdata model_tia_rf.txt zin
 destroy all
 alterparam atia = 0
+
+* TIA input impedance per side in common mode at the beat
+alterparam acm = 1
+reset
+ac lin 1 $&f_beat $&f_beat
+let zcm = (v(tp) + v(tn))/2
+wrdata model_tia_cm.txt zcm
+destroy all
+alterparam acm = 0
 
 * RF transfers in both modes
 alterparam ars = 1

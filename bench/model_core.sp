@@ -8,9 +8,9 @@ REAM model block runs: core two-tone with its bias held, both modes
 * ============================================================================
 * Settings
 * ============================================================================
-* The levels come from the model's operating point at the same corner, and
-* the TIA's input resistance at the IF and capacitance at the RF from its AC
-* runs.
+* The levels and the quad's current come from the model's operating point at
+* the same corner, and the TIA's input resistance at the IF, capacitance at
+* the RF and common-mode impedance at the beat from its AC runs.
 .param vdd    = 1.8
 .param inj    = 1
 .param vtia   = 0.954
@@ -18,8 +18,11 @@ REAM model block runs: core two-tone with its bias held, both modes
 .param vbj    = 0.742
 .param viqr   = 1.393
 .param vigt   = 0.717
+.param idc    = 0.673m
 .param rin    = 51
 .param cin    = 3p
+.param rcm    = 240
+.param ccm    = 160p
 .param flo    = 2.4g
 .param fif    = 10meg
 .param f1     = {flo + fif}
@@ -73,15 +76,24 @@ vbjs   vbj    0  {vbj}
 viqr   iqr    0  {viqr}
 vigt   igt    0  {vigt}
 
-* quad outputs into the TIA input level behind its input impedance. The
-* capacitance matters: with the resistance alone the normal-mode intercept
-* reads 0.8 dB higher than into DC sources.
-rop    op     tp {rin}
-ron    on     tn {rin}
-cop    op     tp {cin}
-con    on     tn {cin}
+* TIA inputs
+* The quad's DC current comes from sources, as from the TIA's bleeders, so the
+* outputs sit at the TIA input level. Each output sees the input resistance
+* at the IF and the capacitance at the RF; rcm and ccm add what the TIA shows
+* in common mode at the beat, several times its differential impedance. With
+* the resistance alone the normal-mode intercept read 0.8 dB higher than into
+* DC sources.
+ibop   vdd    op {idc}
+ibon   vdd    on {idc}
+vsop   op     opl 0
+vson   on     onl 0
+rop    opl    tc {rin}
+ron    onl    tc {rin}
+cop    opl    tc {cin}
+con    onl    tc {cin}
+rcm    tc     tp {rcm}
+ccm    tc     tp {ccm}
 vtp    tp     0  {vtia}
-vtn    tn     0  {vtia}
 
 * ============================================================================
 * Runs
@@ -93,24 +105,24 @@ vtn    tn     0  {vtia}
 
 .control
 set num_threads=1
-save i(vtp) i(vtn)
+save i(vsop) i(vson)
 
 * Normal mode takes tone 1 at 0 and 180 degrees, so a beat from an
 * unbalanced drawn core drops out of its small IM3; test mode's IM3 is large
 * enough for one run.
 run
-let iout = i(vtn) - i(vtp)
+let iout = i(vson) - i(vsop)
 wrdata model_core_normal_0.txt iout
 alterparam phase = 180
 reset
 run
-let iout = i(vtn) - i(vtp)
+let iout = i(vson) - i(vsop)
 wrdata model_core_normal_180.txt iout
 alterparam inj = 0
 alterparam phase = 0
 reset
 run
-let iout = i(vtn) - i(vtp)
+let iout = i(vson) - i(vsop)
 wrdata model_core_test_0.txt iout
 .endc
 .end

@@ -205,7 +205,14 @@ why, and what changed.
           0.3 V of the swing budget (0.20 V at -27 dBm). Neither
           was confirmed by a separate run in this pass.
 :Fix:     None. The bench level of -27 dBm lies on the flat part, and half
-          the reltol moves its IIP3 by under 0.01 dB.
+          the reltol moves its IIP3 by under 0.01 dB. The floor was the
+          residue of 1.17. With the triangle window on the third build's
+          schematics, 2f1 - f2 falls 2.95 dB per dB over -36 to -21 dBm and
+          2f2 - f1 only 2.64 dB per dB, its intercept rising from +10.8 to
+          +13.8 dBm while that of 2f1 - f2 stays within 1.1 dB. A
+          fifth-order part opposing the nulled third-order term would do
+          this; it was not confirmed by a separate run, and test mode was
+          not swept.
 
 2. Transconductor and quad
 ==========================
@@ -651,14 +658,26 @@ why, and what changed.
 ---------------------------------
 
 :Symptom: The core two-tone read +12.95 dBm in normal mode into the TIA's
-          51 ohm and +12.15 dBm into DC sources.
-:Cause:   The quad outputs carry the commutated RF current as well as the
-          IF. The TIA input is 51 ohm at the IF but about 3 pF per side at
-          the RF (AC run with the quad held), so a resistor alone leaves the
-          RF swing at the quad's drains too large.
-:Fix:     The core run loads each output with the IF resistance in parallel
-          with the capacitance from the AC run at f_RF, and reads
-          +12.30 dBm.
+          51 ohm and +12.15 dBm into DC sources. With a load of 51 ohm in
+          parallel with 3 pF the model read +12.58 dBm on schematics and
+          +9.54 dBm on the core drawn by the present script, where the
+          twotone bench read +11.92 and +7.69 dBm. Test mode agreed within
+          0.1 dB. A chain run with IQR and the TIA input loop held read
+          +7.74 dBm on the drawn core, so the bench's settling was not the
+          cause.
+:Cause:   Three parts of the load. The quad outputs carry the commutated
+          RF current, and the TIA input is 51 ohm at the IF but about 3 pF
+          per side at the RF. The quad's DC current through the 51 ohm put
+          the outputs 34 mV under the TIA input level. And the pair's
+          even-order current reaches the outputs in common mode, where the
+          TIA shows about 250 ohm per side at the beat (AC run with the quad
+          held), so its beat swing on the drains was six times too small.
+:Fix:     The quad's DC current comes from sources, each output sees the IF
+          resistance in parallel with the RF capacitance, and a shared
+          branch adds the common-mode impedance at the beat, all from the
+          model's AC runs. The model reads +11.45 and +4.07 dBm on
+          schematics and +8.04 and +3.80 dBm on the drawn core, against
+          +11.92 and +4.07 dBm and +7.69 and +3.86 dBm of the bench.
 
 5.7 Core two-tone still settling in its window
 ----------------------------------------------

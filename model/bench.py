@@ -119,9 +119,10 @@ def block_runs(folder, header, cells, settings):
 
     _, impedance = blocks.tia_transfers(folder, f_if)
     capacitance = blocks.tia_input_capacitance(folder, F_LO + f_if)
+    shared_r, shared_c = blocks.tia_common_mode(folder, impedance.real)
     bias = {"vtia": level, "vbg": point["v_vbg"], "vbj": point["v_vbj"], "viqr": point["v_iqr"],
-            "vigt": point["v_igt"], "rin": impedance.real, "cin": capacitance, "ptone": settings["p_tone_dbm"],
-            "fif": f_if}
+            "vigt": point["v_igt"], "idc": point["quad_p"], "rin": impedance.real, "cin": capacitance,
+            "rcm": shared_r, "ccm": shared_c, "ptone": settings["p_tone_dbm"], "fif": f_if}
     # VBJ is held at its level from model_ac, which carries the IB_INJ scale.
     run("model_core", bias, {"* CORE_BLOCK": blocks.core_block(cells)})
     core = {mode: blocks.core_ratios(folder, mode, f_if) for mode in MODES}

@@ -191,6 +191,21 @@ def tia_input_capacitance(folder, f_rf):
     return susceptance / (2 * np.pi * f_rf)
 
 
+def tia_common_mode(folder, resistance):
+    """The resistance and capacitance in parallel that, behind each input's
+    own resistance, give the TIA's common-mode input impedance per side at
+    the beat: Z_cm = R + 2 Z, both inputs' currents passing through Z."""
+    _, vectors = read_named(Path(folder) / "model_tia_cm.txt")
+    if "zcm" not in vectors or not np.iscomplexobj(vectors["zcm"]):
+        raise MeasurementError("model_tia_cm.txt: no complex zcm")
+    shared = (vectors["zcm"][0] - resistance) / 2
+    admittance = 1 / shared
+    if shared.real <= 0 or admittance.imag < 0:
+        raise MeasurementError(f"model_tia_cm.txt: {vectors['zcm'][0]:.4g} ohm in common mode is not a "
+                               f"resistance above {resistance:.4g} ohm with a capacitance")
+    return 1 / admittance.real, admittance.imag / (2 * np.pi * SPACING)
+
+
 def transresistance(folder):
     """Differential output per ampere of input current difference, at 1 kHz.
     The test current goes into one input and out of the other, so the

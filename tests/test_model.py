@@ -352,3 +352,18 @@ def test_core_block_needs_the_core(tmp_path):
     cells.write_text(DRAWN.replace("ad=1 pd=5", "ad=1 m=2 pd=5", 1))
     with pytest.raises(MeasurementError):
         blocks.core_block(cells)
+
+
+def test_tia_common_mode_behind_the_input_resistance(tmp_path):
+    # R' = 240 ohm in parallel with 160 pF, behind 51 ohm per side
+    shared = 1 / (1 / 240 + 2j * np.pi * 5e6 * 160e-12)
+    value = 51 + 2 * shared
+    (tmp_path / "model_tia_cm.txt").write_text(f" frequency zcm zcm\n 5e6 {value.real:.9e} {value.imag:.9e}\n")
+    assert blocks.tia_common_mode(tmp_path, 51) == pytest.approx((240, 160e-12), rel=1e-6)
+
+
+@pytest.mark.parametrize("value", [40 - 20j, 300 + 50j])
+def test_tia_common_mode_that_no_load_gives_fails(tmp_path, value):
+    (tmp_path / "model_tia_cm.txt").write_text(f" frequency zcm zcm\n 5e6 {value.real:.9e} {value.imag:.9e}\n")
+    with pytest.raises(MeasurementError):
+        blocks.tia_common_mode(tmp_path, 51)
