@@ -607,8 +607,9 @@ why, and what changed.
 :Cause:   The extracted ream_core is flat, so the netlist that signoff
           hands to a bench defines ream_core alone.
 :Fix:     The quad deck includes ip/ream_quad.spice wherever the netlist
-          does not define ream_quad. The quad's own third-order term is
-          therefore taken on its schematic, and the model says so.
+          does not define ream_quad. The quad's own third-order term was
+          therefore taken on its schematic. Since 5.5 the core run takes
+          ream_core of the netlist under sign-off, drawn or schematic.
 
 5.3 Injection that added to the pair's own term
 -----------------------------------------------

@@ -35,7 +35,7 @@ def deck_text(template, header, cells, values, inserts=None):
     """The template with the run's header and cells in place of its own kit
     and netlist, header parameters left to the header, and the given
     parameters set. An include of one ip/ block is kept where the cells do
-    not define that block, as for the quad of a flat extracted core."""
+    not define that block."""
     overridden = header_parameters(header)
     inserts = inserts or {}
     lines, found, placed = [], set(), set()
