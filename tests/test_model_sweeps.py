@@ -105,3 +105,15 @@ def test_kept_section_from_other_netlists_is_not_used(tmp_path, monkeypatch):
     assert "not today's tree-b" in record["level"]["error"]
     assert record["frequency"]["table"] == {}
     assert record["design"] == {"error": "not run"}
+
+
+def test_plots_of_sections_without_a_result_are_removed(tmp_path):
+    stale = tmp_path / "model_if.png"
+    stale.write_text("old")
+    points = {"a": point(0.25, 6, 12.0, 12.6), "b": point(0.5, 6, 11.4, 11.9), "c": point(0.5, 4, 11.0, 11.5)}
+    record = {"design": {"points": points}, "level": {"error": "not run"}, "injection": {"error": "not run"},
+              "frequency": {"error": "not run"}}
+    model_sweeps.plots(tmp_path, record)
+    assert not stale.exists()
+    assert (tmp_path / "model_cs.png").stat().st_size > 1000
+    assert (tmp_path / "model_quad_width.png").exists()

@@ -285,6 +285,23 @@ def plot_level(path, level):
     plt.close(figure)
 
 
+def plot_frequency(path, table):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.2, 4.4), dpi=100, sharex=True)
+    top.plot(IFS_MHZ, [table[f"{value}"]["gain_db"] for value in IFS_MHZ], "k-", label="model")
+    top.set_ylabel("Gain (dB)")
+    top.grid(alpha=0.3)
+    top.set_title("Conversion gain and IIP3 against IF at tt (make model-sweeps)", fontsize=9)
+    for name, style, label in (("iip3_dbm", "k-", "normal mode, model"), ("iip3_test_dbm", "r:", "test mode, model")):
+        bottom.plot(IFS_MHZ, [table[f"{value}"][name] for value in IFS_MHZ], style, label=label)
+    bottom.set_xlabel("IF (MHz), second tone 5 MHz above")
+    bottom.set_ylabel("IIP3 (dBm)")
+    bottom.legend(fontsize=6)
+    bottom.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 # ============================================================================
 # Record
 # ============================================================================
@@ -388,7 +405,17 @@ def write_doc(path, record, command):
     path.write_text("\n".join(lines))
 
 
+PLOTS = {"design": ["model_cs.png", "model_quad_width.png"], "level": ["model_twotone_level.png"],
+         "injection": ["model_iip3_injection.png"], "frequency": ["model_if.png"]}
+
+
 def plots(folder, record):
+    """Plots of the sections with a result; a section without one leaves no
+    plot behind from an earlier run."""
+    for name, files in PLOTS.items():
+        if "error" in record[name]:
+            for file in files:
+                (folder / file).unlink(missing_ok=True)
     design = record["design"]
     if "error" not in design:
         points = list(design["points"].values())
@@ -403,6 +430,8 @@ def plots(folder, record):
         plot_level(folder / "model_twotone_level.png", record["level"])
     if "error" not in record["injection"]:
         plot_injection(folder / "model_iip3_injection.png", record["injection"]["table"])
+    if "error" not in record["frequency"]:
+        plot_frequency(folder / "model_if.png", record["frequency"]["table"])
 
 
 def main():
