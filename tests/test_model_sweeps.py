@@ -117,3 +117,28 @@ def test_plots_of_sections_without_a_result_are_removed(tmp_path):
     assert not stale.exists()
     assert (tmp_path / "model_cs.png").stat().st_size > 1000
     assert (tmp_path / "model_quad_width.png").exists()
+
+
+MODEL_LOG = ("signoff sim signoff/ream.toml model --corner tt --out runs/model -j 1 --schematic\n"
+             "model tt: iip3_dbm=11.9, iip3_test_dbm=4.0, iip3_core_dbm=11.0, iip3_gm_dbm=11.9, iip3_quad_dbm=9.3\n"
+             "Not a sign-off. Schematic of ream_core; runs in runs/model/spec\n")
+CHAIN_LOG = ("signoff sim signoff/ream.toml twotone --corner tt --out runs/twotone -j 2 --at inj=1,0 --samples 0 "
+             "--schematic\ntwotone tt inj=1.0: iip3_dbm=12.6\ntwotone tt inj=0.0: iip3_dbm=4.0\n"
+             "Not a sign-off. Schematic of ream_core; runs in runs/twotone/spec\n")
+
+
+def test_runs_of_an_unchanged_variant_are_kept(tmp_path):
+    root = model_sweeps.variant(tmp_path, "v", cs_pf=1.0)
+    (root / "runs").mkdir()
+    (root / "runs" / "model.log").write_text(MODEL_LOG)
+    (root / "runs" / "twotone.log").write_text(CHAIN_LOG)
+    kept = model_sweeps.kept_runs(tmp_path, "v", 1.0, 6, True)
+    assert kept is not None
+    figures = model_sweeps.point(kept[0], "v", 1, True, kept[1])
+    assert (figures["model_normal"], figures["transistor_normal"]) == (11.9, 12.6)
+
+    # another size, a run on other netlists, or a failed run is run again
+    assert model_sweeps.kept_runs(tmp_path, "v", 2.0, 6, True) is None
+    assert model_sweeps.kept_runs(tmp_path, "v", 1.0, 6, False) is None
+    (root / "runs" / "twotone.log").write_text(CHAIN_LOG.replace("iip3_dbm=4.0", "failed: ngspice error"))
+    assert model_sweeps.kept_runs(tmp_path, "v", 1.0, 6, True) is None

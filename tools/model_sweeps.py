@@ -35,7 +35,7 @@ MODE_INJ  = {"normal": 1, "test": 0}
 
 # C_S as the side of its square MIM capacitor, 15.7 um for 0.5 pF
 CS_SIDE_UM   = 15.7
-CS_PF        = [0.25, 0.5, 1.0, 2.0]
+CS_PF        = [0.125, 0.25, 0.5, 1.0, 2.0]
 # quad device width in 5 um fingers; the gate replica scales with it
 QUAD_FINGERS = [4, 6, 8]
 FINGER_UM    = 5.0
@@ -120,11 +120,15 @@ def variant_name(cs_pf, fingers):
 # ============================================================================
 # Runs
 # ============================================================================
-def point(root, name, jobs, schematic):
-    """Model and twotone figures of one netlist variant at tt."""
-    model = signoff_sim.run(CONFIG, ["model"], ["tt"], root / "runs" / "model", 1, schematic=schematic, root=root)
-    chain = signoff_sim.run(CONFIG, ["twotone"], ["tt"], root / "runs" / "twotone", jobs, at={"inj": [1, 0]},
-                            samples=0, schematic=schematic, root=root)
+def point(root, name, jobs, schematic, runs=None):
+    """Model and twotone figures of one netlist variant at tt, from runs
+    kept in its root where given."""
+    if runs is None:
+        model = signoff_sim.run(CONFIG, ["model"], ["tt"], root / "runs" / "model", 1, schematic=schematic, root=root)
+        chain = signoff_sim.run(CONFIG, ["twotone"], ["tt"], root / "runs" / "twotone", jobs, at={"inj": [1, 0]},
+                                samples=0, schematic=schematic, root=root)
+    else:
+        model, chain = runs
     figures = model.figures("model", "tt")
     return {"name": name, "model": model.command, "twotone": chain.command, "netlists": chain.netlists,
             "model_normal": figures["iip3_dbm"], "model_test": figures["iip3_test_dbm"],
@@ -134,6 +138,28 @@ def point(root, name, jobs, schematic):
             "transistor_test": chain.figures("twotone", "tt", inj=0)["iip3_dbm"]}
 
 
+def kept_runs(out, name, cs_pf, fingers, schematic):
+    """The runs of a variant made earlier, when its ip/ copy is what the
+    variant would be today and the runs used the same netlists."""
+    root = out / "variants" / name
+    logs = [root / "runs" / "model.log", root / "runs" / "twotone.log"]
+    if not all(log.exists() for log in logs) or not (root / "ip").is_dir():
+        return None
+    fresh = variant(out / "check", name, cs_pf, fingers)
+    same = sorted(path.name for path in (root / "ip").iterdir()) == sorted(path.name for path in (fresh / "ip").iterdir()) \
+        and all((root / "ip" / path.name).read_text() == path.read_text() for path in (fresh / "ip").iterdir())
+    shutil.rmtree(out / "check")
+    if not same:
+        return None
+    try:
+        runs = (signoff_sim.read_log(logs[0], ["model"]), signoff_sim.read_log(logs[1], ["twotone"]))
+    except SimulationError:
+        return None
+    if any(("--schematic" in run.command) != schematic for run in runs):
+        return None
+    return root, runs
+
+
 def design_sweep(out, jobs, schematic):
     """C_S and quad width, each varied about the nominal netlists."""
     points = {}
@@ -141,9 +167,12 @@ def design_sweep(out, jobs, schematic):
         [(NOMINAL["cs_pf"], fingers) for fingers in QUAD_FINGERS if fingers != NOMINAL["fingers"]]
     for cs_pf, fingers in settings:
         name = variant_name(cs_pf, fingers)
-        root = variant(out, name, cs_pf, fingers)
+        kept = kept_runs(out, name, cs_pf, fingers, schematic)
         try:
-            points[name] = point(root, name, jobs, schematic)
+            if kept:
+                points[name] = point(kept[0], name, jobs, schematic, kept[1])
+            else:
+                points[name] = point(variant(out, name, cs_pf, fingers), name, jobs, schematic)
         except (SimulationError, KeyError) as error:
             points[name] = {"name": name, "error": f"{type(error).__name__}: {error}"}
         points[name].update(cs_pf=cs_pf, fingers=fingers)

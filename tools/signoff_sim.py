@@ -160,3 +160,14 @@ def run(config, benches, corners, out, jobs=1, at=None, samples=None, schematic=
     log.parent.mkdir(parents=True, exist_ok=True)
     log.write_text(shlex.join(words) + "\n" + text)
     return judge(words, done.returncode, text, benches)
+
+
+def read_log(path, benches):
+    """The outcome of an earlier call from the log that run() kept: its
+    command on the first line and what signoff printed after it. The log
+    keeps no exit status, and the rule reads 0 and 1 alike."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} missing")
+    command_line, _, text = path.read_text().partition("\n")
+    return judge(shlex.split(command_line), 1, text, benches)
