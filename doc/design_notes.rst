@@ -185,10 +185,9 @@ why, and what changed.
 :Cause:   signoff sim reads the expression after an equals sign only up to
           the first space, and bench/twotone.sp writes
           ``{sqrt(0.8*pow(10, ptone/10))/2}``.
-:Fix:     The sweep runs bench/im3_levels.sp, the twotone deck with that
-          expression written without spaces, as bench twotone_levels of
-          records/records.toml. A test holds the two decks equal apart from
-          spaces and comments.
+:Fix:     bench/twotone.sp writes that expression without spaces, so the
+          sweep runs the bench itself with ``--at ptone=...``. The copy
+          bench/im3_levels.sp that stood in for it is gone.
 
 1.15 Two-tone products off the third-order slope
 ------------------------------------------------
@@ -206,7 +205,14 @@ why, and what changed.
           0.3 V of the swing budget (0.20 V at -27 dBm). Neither
           was confirmed by a separate run in this pass.
 :Fix:     None. The bench level of -27 dBm lies on the flat part, and half
-          the reltol moves its IIP3 by under 0.01 dB.
+          the reltol moves its IIP3 by under 0.01 dB. The floor was the
+          residue of 1.17. With the triangle window on the third build's
+          schematics, 2f1 - f2 falls 2.95 dB per dB over -36 to -21 dBm and
+          2f2 - f1 only 2.64 dB per dB, its intercept rising from +10.8 to
+          +13.8 dBm while that of 2f1 - f2 stays within 1.1 dB. A
+          fifth-order part opposing the nulled third-order term would do
+          this; it was not confirmed by a separate run, and test mode was
+          not swept.
 
 2. Transconductor and quad
 ==========================
@@ -751,8 +757,9 @@ why, and what changed.
 :Cause:   The extracted ream_core is flat, so the netlist that signoff
           hands to a bench defines ream_core alone.
 :Fix:     The quad deck includes ip/ream_quad.spice wherever the netlist
-          does not define ream_quad. The quad's own third-order term is
-          therefore taken on its schematic, and the model says so.
+          does not define ream_quad. The quad's own third-order term was
+          therefore taken on its schematic. Since 5.5 the core run takes
+          ream_core of the netlist under sign-off, drawn or schematic.
 
 5.3 Injection that added to the pair's own term
 -----------------------------------------------
@@ -775,6 +782,67 @@ why, and what changed.
           the transimpedance was taken per ampere of source.
 :Fix:     The transimpedance per ampere of differential current is half the
           AC run's; the model now reads 13.16 dB at tt.
+
+5.5 Quad term added to the transconductor's
+-------------------------------------------
+
+:Symptom: With C_S at 0.5 pF and the 4 x 30 um quad the model read
+          +8.75 dBm in normal mode at tt (transconductor alone +12.64 dBm,
+          quad alone +11.03 dBm), where the twotone bench on the same
+          schematics read +12.47 dBm.
+:Cause:   The quad block drove the quad from a linear transconductance, so
+          its term missed the IM3 that the quad makes by mixing the pair's
+          even-order common-mode current, which the injection makes four
+          times larger in normal mode. A core two-tone with sense sources
+          between pair and quad gave the pair's own r as 1.14e-4 at -70 deg
+          (the kernels 1.09e-4 at -76 deg) and the rest as 1.95e-4 at
+          +73 deg in normal mode and 0.85e-4 at -88 deg in test mode, where
+          the quad block gave 1.58e-4 at -103 deg in both. The beat kernel
+          also entered 2f1 - f2 without its conjugate.
+:Fix:     The core's r comes from a two-tone of the core netlist under
+          sign-off in both modes (bench/model_core.sp), and the quad's term
+          is that less the transconductor's. The beat kernel of 2f1 - f2 is
+          conjugated; a test holds the bracket against a product computed
+          on a grid, for both products.
+
+5.6 Core two-tone set by its load
+---------------------------------
+
+:Symptom: The core two-tone read +12.95 dBm in normal mode into the TIA's
+          51 ohm and +12.15 dBm into DC sources. With a load of 51 ohm in
+          parallel with 3 pF the model read +12.58 dBm on schematics and
+          +9.54 dBm on the core drawn by the present script, where the
+          twotone bench read +11.92 and +7.69 dBm. Test mode agreed within
+          0.1 dB. A chain run with IQR and the TIA input loop held read
+          +7.74 dBm on the drawn core, so the bench's settling was not the
+          cause.
+:Cause:   Three parts of the load. The quad outputs carry the commutated
+          RF current, and the TIA input is 51 ohm at the IF but about 3 pF
+          per side at the RF. The quad's DC current through the 51 ohm put
+          the outputs 34 mV under the TIA input level. And the pair's
+          even-order current reaches the outputs in common mode, where the
+          TIA shows about 250 ohm per side at the beat (AC run with the quad
+          held), so its beat swing on the drains was six times too small.
+:Fix:     The quad's DC current comes from sources, each output sees the IF
+          resistance in parallel with the RF capacitance, and a shared
+          branch adds the common-mode impedance at the beat, all from the
+          model's AC runs. The model reads +11.45 and +4.07 dBm on
+          schematics and +8.04 and +3.80 dBm on the drawn core, against
+          +11.92 and +4.07 dBm and +7.69 and +3.86 dBm of the bench.
+
+5.7 Core two-tone still settling in its window
+----------------------------------------------
+
+:Symptom: With the bias block in place the core two-tone read IM3 that
+          followed tone 1 at 40 % of the normal-mode product in the 200 to
+          400 ns window, and the product moved by 2.6 dB for a 10 ns shift.
+:Cause:   The quad gate bias IQR settles with a 110 ns time constant after
+          the LO starts (XCQG behind the replica XMQR), and DP moves with
+          it.
+:Fix:     The core run holds VBG, VBJ, IQR and IGT at the operating point's
+          levels, as the DC deck does. The tone-1 part falls to 2 % at
+          200 ns and the pair removes it. Holding IQR alone with the bias
+          block in place reads 0.16 dB higher.
 
 1.16 CI over 30 minutes with the model
 --------------------------------------
@@ -817,3 +885,33 @@ why, and what changed.
           of M1 only.
 :Fix:     It reads M1 and XM1S together. M1's gm still sets the linear
           transconductance of the deck, since the sinks carry no signal.
+
+1.19 Residue of the 5 MHz product
+---------------------------------
+
+:Symptom: The level sweep flattened below -30 dBm on 2f1 - f2 only, and
+          a 100 to 300 ns window read 0.86 dB above the 200 to 400 ns one
+          (1.15, 1.16). On the third build's schematics at tt, rectangular
+          windows starting at 200, 250, 300, 350 and 400 ns of a 600 ns
+          run read +12.52, +11.00, +12.35, +11.67 and +11.91 dBm in normal
+          mode. Four phases and the pair agreed within 0.05 dB in every
+          window.
+:Cause:   The normal-mode product lies 78 dB under the tones, and the
+          chain's gain still drifts: IQR settles with 110 ns (5.7), and the
+          TIA input level, set by the slow loop on XCTR, still moves at
+          1.1 us. The drift puts sidebands on the tones that a 200 ns
+          rectangle reads into the next bins. A leak from tone 2 turns over
+          with tone 2 as 2f1 - f2 does, so no phase scheme removes it. The
+          parts of the 5 MHz bin that follow neither tone, or both, were
+          40 dB under the product.
+:Fix:     The bench runs 600 ns and reads the last 400 ns through a
+          triangle, the mean of the 200 ns rectangles that start in its
+          first half, so a linear drift does not leak at all. Moving the
+          window 5 ns changes the normal-mode reading by 0.02 dB where the
+          rectangle changed by 0.25 dB, and the part of the 5 MHz bin that
+          follows tone 1 falls from +0.4 to -16.5 dB against the product
+          (doc/linearity_records.rst). The bench reads +11.92 and +4.07 dBm
+          at tt on schematics, against +12.47 and +4.22 dBm in the old
+          window. The settling itself belongs to the design and is not
+          mended here.
+

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meas import spectrum
+from meas import netlist, spectrum
 from meas.rawio import MeasurementError
 from model import volterra
 
@@ -19,6 +19,9 @@ F_IF       = 10e6
 SPACING    = 5e6
 START      = 100e-9
 STOP       = 300e-9
+CORE_START = 200e-9
+CORE_STOP  = 400e-9
+CORE_RUNS  = {"normal": [0, 180], "test": [0]}
 
 
 def tones(f_if=F_IF):
@@ -176,6 +179,33 @@ def tia_transfers(folder, f_if=F_IF):
     return table, vectors["zin"][indices["tone1"]]
 
 
+def tia_input_capacitance(folder, f_rf):
+    """Capacitance per side at the TIA inputs at the RF, with the quad held,
+    from the susceptance of the AC run's input impedance."""
+    _, vectors = read_named(Path(folder) / "model_tia_rf.txt")
+    if "zin" not in vectors or not np.iscomplexobj(vectors["zin"]):
+        raise MeasurementError("model_tia_rf.txt: no complex zin")
+    susceptance = (1 / vectors["zin"][0]).imag
+    if susceptance <= 0:
+        raise MeasurementError(f"model_tia_rf.txt: the TIA input is not capacitive at {f_rf:g} Hz")
+    return susceptance / (2 * np.pi * f_rf)
+
+
+def tia_common_mode(folder, resistance):
+    """The resistance and capacitance in parallel that, behind each input's
+    own resistance, give the TIA's common-mode input impedance per side at
+    the beat: Z_cm = R + 2 Z, both inputs' currents passing through Z."""
+    _, vectors = read_named(Path(folder) / "model_tia_cm.txt")
+    if "zcm" not in vectors or not np.iscomplexobj(vectors["zcm"]):
+        raise MeasurementError("model_tia_cm.txt: no complex zcm")
+    shared = (vectors["zcm"][0] - resistance) / 2
+    admittance = 1 / shared
+    if shared.real <= 0 or admittance.imag < 0:
+        raise MeasurementError(f"model_tia_cm.txt: {vectors['zcm'][0]:.4g} ohm in common mode is not a "
+                               f"resistance above {resistance:.4g} ohm with a capacitance")
+    return 1 / admittance.real, admittance.imag / (2 * np.pi * SPACING)
+
+
 def transresistance(folder):
     """Differential output per ampere of input current difference, at 1 kHz.
     The test current goes into one input and out of the other, so the
@@ -211,3 +241,87 @@ def tone_ratios(time, signal, f_if=F_IF):
     return {"tone1": tone1, "tone2": tone2,
             "low":   low * tone2 / tone1 ** 2,
             "high":  high * tone1 / tone2 ** 2}
+
+
+def core_ratios(folder, mode, f_if=F_IF):
+    """Tones and the r of each IM3 product of the core run in one mode. With
+    tone 1 at 0 and 180 degrees, the tone-1 parts are those that turn over
+    with it (tone 1 and 2 f2 - f1) and the others those that do not."""
+    if mode not in CORE_RUNS:
+        raise MeasurementError(f"model_core: no mode {mode}")
+    runs = [read_transient(Path(folder) / f"model_core_{mode}_{phase}.txt") for phase in CORE_RUNS[mode]]
+    frequencies = tones(f_if)
+
+    def part(role, sign):
+        values = [spectrum.phasor(time, current, frequencies[role], CORE_START, CORE_STOP)
+                  for time, current in runs]
+        return sum(value * sign ** number for number, value in enumerate(values)) / len(values)
+
+    tone1, tone2 = part("tone1", -1), part("tone2", 1)
+    low, high = part("low", 1), part("high", -1)
+    if abs(tone1) == 0 or abs(tone2) == 0:
+        raise MeasurementError(f"model_core, {mode} mode: a fundamental is missing")
+    return {"tone1": tone1, "tone2": tone2,
+            "low":   low * tone2 / tone1 ** 2,
+            "high":  high * tone1 / tone2 ** 2}
+
+
+# ============================================================================
+# Core of the netlist under sign-off
+# ============================================================================
+SIZES = ("w", "ad", "as", "pd", "ps")
+
+
+def merged(fields):
+    """Name, nodes, model and parameters of one kit MOS instance line."""
+    if not fields[0].startswith("x") or len(fields) < 6 or not netlist.MOS_MODEL.match(fields[5]):
+        return None
+    parameters = {}
+    for field in fields[6:]:
+        name, equals, value = field.partition("=")
+        if not equals:
+            raise MeasurementError(f"unparsed instance '{' '.join(fields)}'")
+        parameters[name] = value
+    if "m" in parameters or "mult" in parameters:
+        raise MeasurementError(f"instance with a multiplier '{' '.join(fields)}'")
+    return fields[0], fields[1:5], fields[5], parameters
+
+
+def core_block(cells):
+    """ream_core of the netlist under sign-off as subcircuit ream_core_block,
+    with the fingers of each device joined into one instance of their
+    summed width, diffusions and finger count. A drawn core is extracted with
+    an instance per finger and runs six times slower than its schematic; the
+    joined copy keeps its wiring and diffusions as drawn. Drain and source
+    are taken in name order, so fingers drawn either way round join."""
+    found = netlist.subcircuits(netlist.logical_lines(cells))
+    if "ream_core" not in found:
+        raise MeasurementError(f"{cells}: no ream_core")
+    ports, body = found["ream_core"]
+    devices, lines = {}, []
+    for fields in body:
+        device = merged(fields)
+        if device is None:
+            lines.append(" ".join(fields))
+            continue
+        name, (drain, gate, source, bulk), model, parameters = device
+        if source < drain:
+            drain, source = source, drain
+            for first, second in (("ad", "as"), ("pd", "ps")):
+                parameters[first], parameters[second] = parameters.get(second, "0"), parameters.get(first, "0")
+        rest = tuple(sorted((key, value) for key, value in parameters.items() if key not in SIZES + ("nf",)))
+        key = (drain, gate, source, bulk, model, rest)
+        sizes = {size: float(parameters.get(size, "0")) for size in SIZES}
+        fingers = int(float(parameters.get("nf", "1")))
+        if key in devices:
+            first, total, count = devices[key]
+            devices[key] = (first, {size: total[size] + sizes[size] for size in SIZES}, count + fingers)
+        else:
+            devices[key] = (name, sizes, fingers)
+    for (drain, gate, source, bulk, model, rest), (name, sizes, count) in devices.items():
+        if sizes["w"] <= 0:
+            raise MeasurementError(f"{cells}: instance {name} has no width")
+        words = [name, drain, gate, source, bulk, model, f"w={sizes['w']:.6g}", f"nf={count}"]
+        words += [f"{size}={sizes[size]:.6g}" for size in SIZES[1:]] + [f"{key}={value}" for key, value in rest]
+        lines.append(" ".join(words))
+    return [f".subckt ream_core_block {' '.join(ports)}"] + lines + [".ends ream_core_block"]
