@@ -27,23 +27,43 @@ out of CS through the resistor RP. CS is then pulled down as the input
 grows, which reverses the sign of the interaction term and cancels part of
 the pair's third-order product.
 
-The capacitor C_S of 4 pF from CS to VSS makes the pair pseudo-differential
-at RF and shorts the sum-frequency (2 f_RF) term at CS, which a resistive
-injection could not cancel. At the difference frequencies of the IF tones
-(5 to 20 MHz) CS looks resistive, so the injection needs no phase setting
-and the injection branch is the 200 ohm resistor RP alone. The amount of
-injection is set by the bias current IB_INJ of M7/M8. M7/M8 run in moderate
-inversion, where even-order current is cheap in DC current, and their DC
-current is part of the tail current, so the injection costs no supply
-current.
+The capacitor C_S of 0.5 pF from CS to VSS (XCS, a 15.7 um square MIM)
+terminates the sum-frequency (2 f_RF) term at CS. It is kept small on
+purpose. The impedance that it leaves at 2 f_RF gives the residue of the
+pair's third-order term a quadrature part, and that part meets the quad's
+own IM3, which the resistive injection cannot reach. At the difference
+frequencies of the IF tones (5 to 20 MHz) CS looks resistive, so the
+injection needs no phase setting and the injection branch is the resistor
+RP alone, 150 ohm of res_generic_po. The amount of injection is set by the
+bias current IB_INJ of M7/M8, 36 uA at tt from XMGI (93 um) in the bias
+block. It was placed on the whole chain's two-tone at 1.15 times the 31 uA
+of the injection sweep, the scale at which the worst corner's normal-mode
+IIP3 peaked (section 7.2). M7/M8 run in moderate inversion, where
+even-order current is cheap in DC current, and their DC current is part of
+the tail current, so the injection costs no supply current. The tail MT
+(1.31 mA, 34 fingers of 12.4 um) carries the current of the pair and the
+quad sinks less that of the injection pair, so M1 keeps its current at the
+chosen IB_INJ.
+
+The quad is four LVT devices of 30 um, each drawn as 6 fingers of 5 um. A
+wider quad moves more charge at its common source nodes DP and DN at every
+LO edge, which lowers its intercept. The quad's intercept also follows its
+DC current over the signal current, so two quad sinks (XM1S and XM2S, one
+2.5 um finger each with its gate on VBG) put a quarter of M1's current
+more DC current into the quad than M1 carries, without signal current.
 
 The quad gate common mode is taken from a replica quad device stacked on
-the M1 drain target, so it follows the corner. The TIA is a fully
-differential folded-cascode OTA with Rf (2.5 kohm) and Cf (2.47 pF) in
-feedback and a resistive-sense common-mode feedback (CMFB) to VCM, which
-comes from a replica of the OTA input pair. PMOS bleeders supply most of
-the quad's DC current, and a slow input common-mode loop supplies the rest
-from two trim sources, so the TIA inputs sit at VCM.
+the M1 drain target, so it follows the corner. The replica is fed by the
+quad gate source XMQR of the bias block. XMQR sits only 0.15 V below VDD at
+ss_cold, so it is mirrored from its own master at a quarter of the density
+of the other bias outputs, which keeps its VDSAT near 60 mV.
+
+The TIA is a fully differential folded-cascode OTA with Rf (2.5 kohm) and
+Cf (2.47 pF) in feedback and a resistive-sense common-mode feedback (CMFB)
+to VCM, which comes from a replica of the OTA input pair. PMOS bleeders of
+33 fingers per side supply about 80 % of the quad's DC current at tt. A
+slow input common-mode loop supplies the rest from two trim sources of 16
+units each, so the TIA inputs sit at VCM.
 
 A static pin, INJ_EN, turns the injection off (section 9), so the IIP3 can
 be measured with and without cancellation at the same output.
@@ -73,10 +93,11 @@ netlist with the other blocks as schematics.
      - Contents
    * - ream_gm
      - ip/ream_gm.spice
-     - RF pair M1/M2, tail MT, C_S, injection pair M7/M8, RP, bias diodes
+     - RF pair M1/M2, quad sinks XM1S/XM2S, tail MT, C_S, injection pair
+       M7/M8, RP, bias diodes
    * - ream_quad
      - ip/ream_quad.spice
-     - NMOS switching quad MQ1 to MQ4 (LVT)
+     - NMOS switching quad MQ1 to MQ4, LVT, 4 x 30 um
    * - ream_core
      - ip/ream_core.spice
      - ream_gm and ream_quad, the drawn core
@@ -92,11 +113,13 @@ netlist with the other blocks as schematics.
      - resistive common-mode sense and error amplifier
    * - ream_tia
      - ip/ream_tia.spice
-     - OTA, CMFB, Rf, Cf, PMOS bleeders, input common-mode loop, VCM
-       replica
+     - OTA, CMFB, Rf, Cf, PMOS bleeders, input common-mode loop with its
+       trim sources, VCM replica
    * - ream_bias
      - ip/ream_bias.spice
-     - threshold-referenced reference with start-up, 20 uA outputs
+     - threshold-referenced reference with start-up, 20 uA outputs, 80 uA
+       for the RF gate replica, IB_INJ, quad gate source with its own
+       master
    * - ream
      - ip/ream.spice
      - top level
@@ -144,8 +167,10 @@ signoff/ream.toml loops --corner tt``).
 4. Operating conditions
 =======================
 
-The mixer is specified over the supply and temperature ranges below, and
-is signed off at three corners that hold the extremes together.
+4.1 Ranges and sign-off corners
+-------------------------------
+
+The specification's supply and temperature ranges are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -164,7 +189,8 @@ is signed off at three corners that hold the extremes together.
      - 27
      - 85
 
-The sign-off corners are listed below.
+The mixer is signed off at the three corners below, which hold the
+extremes of process, supply, temperature and passives together.
 
 .. list-table::
    :header-rows: 1
@@ -191,9 +217,58 @@ The sign-off corners are listed below.
      - 85
      - low
 
-The testbenches that run the mixer with its LO drive and load it as
-listed below, and the figures of this datasheet hold under these
-conditions.
+4.2 Crossings of the ranges
+---------------------------
+
+Inside the ranges the process and the passives can pull apart, which the
+sign-off corners do not cover. The bias reference is a threshold over a
+poly resistor, so at such a crossing every mirrored current follows their
+ratio. ``make crossings`` runs the startup, loops, headroom and conversion
+benches once at four crossings, with no mismatch, on the extracted core
+and the schematics of the other cells (doc/crossings.rst). The record on
+file was made on the second build's netlists and has not been rerun on the
+third build.
+
+The misses in that record are listed below. Every other row of those
+benches was met at all four crossings, ss_cold_highv (ss, 1.9 V, -40 C,
+typical passives) included. The figures of this datasheet are therefore
+not claimed over the whole of the ranges in 4.1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 28 12 14
+
+   * - Crossing
+     - Conditions
+     - Row
+     - Figure
+     - Limit
+   * - ff_hot_lowv
+     - ff, 1.7 V, 85 C, typical passives
+     - TIA input impedance per side at 20 MHz, quad held
+     - 70.6 ohm
+     - at most 60 ohm
+   * - ff_rc_high
+     - ff, 1.9 V, 85 C, resistors and capacitors high
+     - TIA input impedance per side at 20 MHz, quad held
+     - 80.3 ohm
+     - at most 60 ohm
+   * - ss_rc_low
+     - ss, 1.7 V, -40 C, resistors and capacitors low
+     - Power from VDD, LO drive excluded
+     - 12.38 mW
+     - at most 12 mW
+
+The OTA tail falls to 2.29 mA at ff_hot_lowv and 1.98 mA at ff_rc_high,
+under the 2.3 to 2.8 mA that 60 ohm needs, and rises to 3.78 mA at
+ss_rc_low. The twotone, supply, noise and model benches were not run at the
+crossings.
+
+4.3 Bench conditions
+--------------------
+
+Every testbench drives and loads the mixer as listed below, and the figures
+of this datasheet are taken under these conditions.
 
 .. list-table::
    :header-rows: 1
@@ -217,10 +292,9 @@ conditions.
    * - INJ_EN
      - driven through 1 kohm from VDD (normal mode) or from VSS (test mode)
 
-Note that the conversion gain is the differential IF amplitude over the
-differential RF amplitude at the RFP and RFN pins in the same run, not over
-the source EMF, which would read 6 dB higher. The supply rejection is
-referred to the input by that gain.
+The conversion gain is the differential IF amplitude over the differential
+RF amplitude at the RFP and RFN pins in the same run. The supply rejection
+is referred to the input by that gain.
 
 5. Specification
 ================
@@ -417,7 +491,7 @@ is printed and gates nothing.
 
 The figures of the same run at each corner are listed below, the
 transistor figures over six mismatch samples where a row has them. The
-model's own figures at each corner are in section 7.2.
+model's own figures at each corner are in section 7.4.
 
 .. list-table::
    :header-rows: 1
@@ -512,46 +586,137 @@ model's own figures at each corner are in section 7.2.
 7. Linearity and the behavioural model
 ======================================
 
-7.1 IIP3 of each part
----------------------
+7.1 Two-tone IIP3
+-----------------
 
-The IIP3 of each part of the chain at tt is listed below, from
-``make im3-split`` (doc/im3_split.rst, schematic netlists). The figures are
-the lower of the two products, with -27 dBm tones at f_LO + 10 and 15 MHz.
+The IIP3 is measured by the twotone bench with two tones at f_LO + 10 MHz
+and f_LO + 15 MHz of -27 dBm each, and it is the lower of the intercepts of
+the two third-order products (2f1 - f2 at 5 MHz and 2f2 - f1 at 20 MHz).
+The bench runs 600 ns and reads the last 400 ns through a triangular
+window. Each figure comes from a phase pair, two runs with tone 1 at 0 and
+180 degrees, which removes the f2 - f1 beat from the 5 MHz bin and the
+second harmonic of tone 1 from the 20 MHz bin.
+
+The figures at tt of the sign-off run of section 5 are listed below, with
+the transistor two-tone on the extracted core beside the model.
 
 .. list-table::
    :header-rows: 1
-   :widths: 52 16 16 16
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Transistors
+     - Model
+     - Limit
+   * - IIP3, normal mode (dBm)
+     - 7.94
+     - 8.96
+     - at least 1
+   * - IIP3, test mode (dBm)
+     - 3.88
+     - 4.24
+     - at least 1 (stretch)
+   * - Improvement, normal over test mode (dB)
+     - 4.06
+     - 4.72
+     - at least 6
+
+The transistor improvement is the goal ``transistor_improvement_db`` and the
+model's is the specification's row ``iip3_improvement``. The following
+caveats hold for every two-tone figure of this datasheet.
+
+* The chain still settles inside the window. The quad gate bias settles
+  with a time constant of about 110 ns after the LO starts, and the TIA
+  input level, which the slow input common-mode loop sets through XCTR, is
+  still moving at 1.1 us (design note 1.19). On the third build's starting
+  schematics at tt, 200 ns rectangles that start between 200 and 400 ns
+  read from +11.00 to +12.52 dBm in normal mode. The triangle keeps a
+  linear drift of the gain out of the products, but the settling itself is
+  not mended.
+* doc/linearity_records.rst (``make linearity-records``) holds the residue
+  of the 5 MHz product, from runs with tone 1 and tone 2 each at 0 and 180
+  degrees and from late windows. Four phases agree with the pair within
+  0.05 dB in every window. In the triangle the part of the 5 MHz bin that
+  follows tone 1 stands 16.5 dB under the normal-mode product, and a start
+  5 ns earlier moves the reading by 0.02 dB. A leak of tone 2's drift turns
+  over with tone 2 as 2f1 - f2 does, so no phase scheme removes it and only
+  the window holds it down.
+* The level sweep of the same record, normal mode from -36 to -21 dBm,
+  gives slopes of 2.95 for 2f1 - f2 and 2.64 for 2f2 - f1. A product is
+  taken as third order when its slope is within 0.1 of 3, so 2f2 - f1
+  misses. The IIP3 stays within 0.2 dB of its +11.92 dBm at -27 dBm from
+  -33 to -24 dBm and reads +10.80 dBm at -36 dBm. The cause of the shallow
+  slope is not confirmed.
+* That record was run at tt on the schematics of the third build's
+  starting netlists (C_S 0.5 pF and the 4 x 30 um quad, before the quad
+  sinks, the quad gate source with its own master and the present
+  IB_INJ). Its runs at half the relative tolerance and over mismatch
+  samples were not made on these netlists.
+
+7.2 Placement of the injection
+------------------------------
+
+doc/injection_sweep.rst (``make injection-sweep``) records the normal-mode
+IIP3 of the whole chain against IB_INJ at the three corners, on the
+schematic netlists, with IB_INJ scaled from 0.85 to 1.45 times the 31 uA
+that XMGI gave at 81 um. The lowest corner, ff_hot at every scale, was
+highest at a scale of 1.15 (+8.42 dBm), and XMGI was widened to 93 um for
+that scale, 36 uA at tt. In the sweep MT was fixed, so M1's current rose
+with IB_INJ. In the netlists of this datasheet MT is cut by the injection
+pair's extra current, so the built point is not one of the swept runs.
+
+7.3 IIP3 of each part
+---------------------
+
+The IIP3 of each part of the chain at tt is listed below from
+doc/im3_split.rst (``make im3-split``), beside the third build's budget.
+The figures are the lower of the two products. The record on file was made
+on the second build's schematic netlists (C_S 4 pF, a 4 x 60 um quad and no
+quad sinks), with the products read in a 200 to 400 ns window, and
+``make im3-split`` has not been rerun on the third build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 12 12 12 28
 
    * - Part
      - Normal (dBm)
      - Test (dBm)
      - Step (dB)
+     - Budget
    * - Core alone, into DC sources at the TIA input level
      - 9.87
      - 4.39
      - 5.49
+     - normal mode at least +12 dBm
    * - Quad alone, on a linear pair
      - 9.88
      - 9.91
      - -0.03
+     - none
    * - TIA alone, linear current drive
      - 17.83
      - 17.80
      - 0.03
+     - normal mode at least +16 dBm
    * - Whole chain
      - 8.97
      - 4.20
      - 4.77
+     - normal mode at least +10.5 dBm, step at least 6.5 dB
 
-In normal mode the quad's own third-order term is as large as the whole
-core's, and it lies in quadrature with what the injection leaves of the
-transconductor's term, so the injection cannot cancel it. This caps the
-step between the modes below the specification's 6 dB. On the extracted
-core the whole chain reads +7.94 dBm in normal mode and +3.88 dBm in test
-mode at tt (section 5).
+In the second build the quad's own third-order term was as large as the
+whole core's, and it lay in quadrature with what the injection leaves of
+the transconductor's term, so the injection could not cancel it. The third
+build acts on that term in three ways. The quad sinks raise the quad's DC
+current over its signal current, the quad is narrowed to 4 x 30 um so that
+less charge moves at DP and DN at each LO edge, and C_S of 0.5 pF gives
+the transconductor's residue a quadrature part that meets the quad's term.
+The null of the whole chain lies at a higher IB_INJ than that of the core
+alone, because the TIA input swing adds a term of its own at the quad and
+the M1 drains (design note 2.15), so IB_INJ is placed on the whole chain.
 
-7.2 Model
+7.4 Model
 ---------
 
 The behavioural model (model/) is a weakly nonlinear Volterra model of the
@@ -561,11 +726,19 @@ coupling ratio from the RF gates to the injection gates in each mode, all
 from DC sweeps and AC runs of the netlist under sign-off at the corner. CS
 and the drain common mode are reached through two transimpedances each,
 one for current made in the pair's channels and one for current drawn out
-of CS, at f2 - f1 and at 2 f_RF. The quad's and the TIA's own third-order
-terms come from block two-tones at the corner (the quad on a linear pair,
-as its schematic, and the TIA driven at the IF through the core's output
-impedance), and the TIA's transimpedance and input impedance from AC runs.
-The parts' third-order terms are added as phasors.
+of CS, at f2 - f1 and at 2 f_RF.
+
+The core's third-order term comes from a two-tone of ream_core as the
+netlist under sign-off holds it, drawn or schematic, in both modes
+(bench/model_core.sp). The core run holds its bias inputs at the levels of
+the model's operating point and is loaded as the TIA loads it. The quad's
+DC current comes from sources, each output sees the TIA's input resistance
+at the IF in parallel with its capacitance at the RF, and a shared branch
+gives the TIA's common-mode impedance at the beat, all from the model's AC
+runs. The quad's own term is the core run's less the transconductor's. The
+TIA's term comes from a two-tone at the IF through the core's output
+impedance, and its transimpedance and input impedance from AC runs. The
+parts' third-order terms are added as phasors.
 
 The model's figures at each corner are listed below. They come from
 ``signoff sim signoff/ream.toml model --corner tt``, ``ss_cold`` and
@@ -629,19 +802,24 @@ The model's figures at each corner are listed below. They come from
 At tt the model reads 1.02 dB above the transistors in normal mode and
 0.36 dB above them in test mode. At ss_cold and ff_hot the transistor
 two-tone reads +7.48 and +6.45 dBm in normal mode, 1.29 and 0.31 dB under
-the model. k_act/k_need is the injection present over the injection that
-brings the transconductor's third-order term nearest zero. It is 0.58 at
-ff_hot, where M7 cannot give more even-order current at any IB_INJ from
-0.5 to 2 times its present value (section 7.3).
+the model. The goals ``model_error_db`` and ``model_test_mode_error_db``
+hold the model within 2 dB of the transistor two-tone at tt in each mode.
+k_act/k_need is the injection present over the injection that brings the
+transconductor's third-order term nearest zero. It is gated at tt by the
+row ``injection_ratio_typical`` and printed at the other corners by the
+stretch row ``injection_ratio``.
 
-7.3 Curves
+7.5 Curves
 ----------
 
 The curves below come from ``make model-sweeps`` (doc/model_sweeps.rst).
 Each model point has its own block runs at its corner and setting, and the
 circles are transistor runs: the two-tone of doc/injection_sweep.rst
 against IB_INJ, the two-tone level sweep at -33, -27 and -21 dBm in both
-modes, and the twotone and conversion benches at 10 MHz.
+modes, and the twotone and conversion benches at 10 MHz. The record and the
+curves on file were made on the second build's netlists, with the model's
+quad term then taken from the quad's schematic, and have not been redrawn
+for the third build.
 
 .. figure:: plots/model_iip3_injection.png
 
@@ -660,6 +838,8 @@ modes, and the twotone and conversion benches at 10 MHz.
 
 The curves below are made by ``make plots`` (tools/plots.py), which runs
 the named benches at tt with the extracted core and plots what they write.
+The curves on file and the table of 8.1 were made on the second build's
+netlists, and ``make plots`` has not been rerun on the third build.
 
 8.1 TIA loop gains
 ------------------
@@ -724,9 +904,15 @@ specification's 40 dB limit judges at this corner.
 8.3 Core layout
 ---------------
 
-The transconductor, injection branch and quad are drawn as one core,
-with the quad in common centroid. The layout and its checks are described
-in the core layout document.
+The transconductor, the injection branch and the quad are drawn as one
+core, described with its checks in doc/ream_core_layout.rst. The RF pair
+stands directly under the quad in one tap ring, so DP and DN run only on
+two short buses between the two islands, and the gate, OP, ON and CS buses
+leave on the other sides. The quad is one common-centroid row, the quad
+sinks stand at the two ends of the RF pair's island, and M7/M8 alternate
+finger by finger in the order A B B A. The picture was rendered from the
+layout of the third build's starting sizes, before the quad sinks and the
+34-finger tail were drawn.
 
 .. figure:: ream_core_layout.png
    :width: 90%
@@ -752,8 +938,9 @@ the pair's interaction term uncancelled.
 A production tester measures the two-tone IIP3 at IFP/IFN once with INJ_EN
 high and once with INJ_EN low, with the same tones and the same output
 level calibration, and takes the difference as the improvement that the
-injection brings. A small difference points to a broken injection path. INJ_EN has a weak PMOS pull-up to VDD, so an open pin selects normal
-mode. No testbench runs the pin open.
+injection brings. A small difference points to a broken injection path.
+INJ_EN has a weak PMOS pull-up to VDD, so an open pin selects normal mode.
+No testbench runs the pin open.
 
 The checks that use test mode are listed below.
 
@@ -863,14 +1050,15 @@ runs with the quad held in one state.
   100 ohm source alone.
 
 The source term is the output noise of the two 50 ohm source resistors,
-which does not depend on the AC values of the sources, and it has been
-compared with a hand calculation, 2 (2/pi)^2 (Gm Rt)^2 4kT 100 ohm from
-the conversion transconductance and the transimpedance of ``make
-noise-check``. That run gives 3.299 mS of differential quad current per
-volt of source EMF at 2.41 GHz and 2.277 kohm per side at 10 MHz, so the
-term is 8.71 nV/rtHz at 27 C, and the noise bench on the same schematic
-netlist (``signoff sim signoff/ream.toml noise --corner tt --schematic``)
-gives 8.71 nV/rtHz.
+which does not depend on the AC values of the sources. Its hand value is
+2 (2/pi)^2 (Gm Rt)^2 4kT 100 ohm, with Gm and Rt from ``make noise-check``,
+which runs the schematic netlists of ip/ at tt. On the third build that run
+gives 3.317 mS of differential quad current per volt of source EMF at
+2.41 GHz and 2.269 kohm per side at 10 MHz, so the hand value is
+8.72 nV/rtHz at 27 C. On the second build the noise bench on the same
+schematic netlists matched the hand value of that build. That comparison
+(``signoff sim signoff/ream.toml noise --corner tt --schematic``) has not
+been repeated on the third build.
 
 The estimate leaves out the following, so it is not a measured or
 periodic figure.
@@ -886,16 +1074,13 @@ periodic figure.
   included.
 * The TIA sees the quad's output impedance of the held state only. At the
   LO midpoint all four switches conduct, the feedback factor is smaller
-  and the TIA's noise gain larger
-  (its differential loop gain at 1 kHz reads 26.0 dB there against
-  41.4 dB held, section 8.1), and that part of the LO period is not
+  and the TIA's noise gain larger, and that part of the LO period is not
   counted.
 
 The noise figure is the specification's stretch row, estimated from
 .noise, and gates nothing. The terms at tt are listed below from
 ``signoff sim signoff/ream.toml noise --corner tt``, which simulates the
-extracted core. The same bench on the schematic core gives a source term of
-8.71 nV/rtHz and a noise figure of 12.50 dB.
+extracted core.
 
 .. list-table::
    :header-rows: 1
