@@ -1,5 +1,5 @@
 ==================================
-REAM design review of the plan
+REAM design review
 ==================================
 
 1. Findings
@@ -25,12 +25,17 @@ that will bring the covering run.
        returning through the M1/M2 drains moves CS further than the pair's
        own current, so one CS impedance cannot model both paths.
      - serious
-     - The null is placed on transistors by sweeping IB_INJ and setting it
-       about 10 % above the typical optimum. The model takes two
-       transimpedances to CS.
-     - ``make injection-sweep`` (doc/injection_sweep.rst), whose normal-mode
-       IIP3 peaks near 17 uA. The bias block gives 19.1 uA at tt. The
-       model bench measures both transimpedances (section 5).
+     - The null is placed on the whole chain's transistor two-tone by
+       sweeping IB_INJ at the three corners and taking the scale at which
+       the lowest corner's normal-mode IIP3 is highest. The model takes
+       two transimpedances to CS.
+     - ``make injection-sweep`` (doc/injection_sweep.rst), on the
+       schematic netlists, with IB_INJ from 0.85 to 1.45 times the 31 uA
+       of XMGI at 81 um. The lowest corner is highest at a scale of 1.15
+       (+8.42 dBm at ff_hot), so XMGI is 93 um and gives 36 uA at tt. MT
+       was cut by the injection pair's extra current at the same time, so
+       the built point is not one of the swept runs. The model bench
+       measures both transimpedances (section 5).
    * - R2
      - A switch at the M7/M8 gate bias level has almost no overdrive at
        ss_cold, so normal mode silently turns into test mode.
@@ -97,7 +102,8 @@ that will bring the covering run.
      - Phase pair of two-tone runs, tone 1 at 0 and 180 degrees.
      - twotone bench at tt, which also prints ``iip3_unpaired_dbm``.
        ``make linearity-records`` runs mismatch samples with and without
-       the pair (doc/linearity_records.rst).
+       the pair (doc/linearity_records.rst). That section was not run on
+       the third build's netlists.
    * - R9
      - At -20 dBm per tone the outputs leave the swing budget, and at
        -26 dBm the IM3 sits below the default tolerances.
@@ -106,7 +112,8 @@ that will bring the covering run.
        rerun at half the reltol outside CI.
      - twotone prints the peak output per side. ``make
        linearity-records`` records the level sweep and the rerun at half
-       the reltol (doc/linearity_records.rst).
+       the reltol (doc/linearity_records.rst). The rerun at half the
+       reltol was not made on the third build's netlists (D3).
    * - R10
      - A .noise at 10 MHz drives the RF port where the coupling network
        dominates, and bleeders at low overdrive set the noise figure.
@@ -146,12 +153,16 @@ with their status in the design.
        specification binds it on the extracted core. Drain parasitics of
        about 150 fF can take 1.2 dB off.
      - serious
-     - A configuration of kind analog for ream_core runs the whole-mixer
-       conversion bench with the extracted core at every corner.
      - signoff/ream.toml gives ream_core its layout key, so the
-       ``conversion_gain`` row and every other bench run on the extracted
-       core. signoff/ream_core.toml judges DRC, LVS and the core's
-       transconductance (row ``core_transconductance``).
+       conversion bench and every other bench of the mixer simulate the
+       extracted core at every corner. A configuration of kind analog,
+       signoff/ream_core.toml, judges the drawn core alone.
+     - ``conversion_gain`` in ``signoff run signoff/ream.toml``.
+       ``signoff run signoff/ream_core.toml`` runs DRC, LVS and PEX of
+       ream_core, the core_gm bench on the extracted core alone at tt,
+       ss_cold and ff_hot (row ``core_transconductance``, at least
+       1.5 mS), and the layout fault ``quad_half_swap``, which must fail
+       LVS. It does not run the whole-mixer conversion bench.
    * - S3
      - The gain's input reference was undefined. Referred to the available
        source voltage it reads 6 dB above the gain from the RF pins.
@@ -186,10 +197,10 @@ finding with its fix and the row or run that now covers it.
        TIA inputs at the IF beat, M1 drain target raised, null placed at
        all three corners.
      - Project row ``iip3_test_mode`` (stretch), goal
-       ``transistor_improvement_db`` and row ``iip3_corners``;
-       ``make im3-split`` and ``make injection-sweep``. The goal is still
-       unmet and stands in signoff/pending with its best figure; the three
-       attempts are in doc/attempts/.
+       ``transistor_improvement_db`` and row ``iip3_corners``, with
+       ``make im3-split`` and ``make injection-sweep``. The goal was
+       unmet on the second build after the three attempts in
+       doc/attempts/, and the third build was made for it (D1).
    * - B2
      - The TIA input common mode spread from 0.91 to 1.29 V over six
        samples, and headroom was judged on the nominal netlist only.
@@ -220,12 +231,15 @@ finding with its fix and the row or run that now covers it.
        two 50 ohm source resistors, which does not depend on the AC values
        of the sources, and the named source only scales the input-referred
        spectrum, which the script reads in the IF run alone.
-     - ``make noise-check`` gives at tt a differential quad current of
-       3.303 mS per volt of source EMF at 2.41 GHz and 2.280 kohm per side
-       at 10 MHz, so 2 (2/pi)^2 (Gm Rt)^2 4kT 100 ohm is 8.73 nV/rtHz,
-       equal to the noise bench's ``noise_source_nv`` of 8.73 nV/rtHz on
-       the same netlist. With M1's own gm and the gate share (3.63 mS) the
-       term would read 0.8 dB higher, the RF current lost at the M1 drains.
+     - ``make noise-check`` on the third build's schematic netlists gives
+       at tt a differential quad current of 3.317 mS per volt of source
+       EMF at 2.41 GHz and 2.269 kohm per side at 10 MHz, so
+       2 (2/pi)^2 (Gm Rt)^2 4kT 100 ohm is 8.72 nV/rtHz. With M1's own gm
+       (3.705 mS) and the gate share (0.982), 3.64 mS, the term would read
+       0.8 dB higher, the RF current lost at the M1 drains. The noise
+       bench's ``noise_source_nv`` on the same netlists (``signoff sim
+       signoff/ream.toml noise --corner tt --schematic``) matched the hand
+       value on the second build and was not rerun on the third.
 
 4. Review of the revised plan
 =============================
@@ -257,7 +271,9 @@ calculation. Each finding is kept below.
        block's XMQR under its VSDAT.
      - serious
      - LVT quad and replica, CS lowered with a wider tail, cascoded tail
-       and injection references.
+       and injection references. In the third build the bias block's
+       XMQR is mirrored from its own master for room at ss_cold (design
+       note 2.11).
      - ``headroom`` row (every bias output source, XMQR included, six
        samples, every corner) and doc/stack.rst (``make stack``).
    * - C3
@@ -281,10 +297,10 @@ calculation. Each finding is kept below.
 =============================
 
 The model bench (``model``, model/bench.py) covers four of the cases above.
-Each line names the run that now covers it. The figures are those of
-``signoff sim signoff/ream.toml model --corner tt``, ``--corner ss_cold``
-and ``--corner ff_hot`` on the netlists of this revision, the drawn core
-extracted.
+Each line names the run that now covers it. The sign-off run
+``signoff run signoff/ream.toml`` runs the model bench at tt, ss_cold and
+ff_hot on the netlists under sign-off, the drawn core extracted, and the
+datasheet gives the figures of that run.
 
 .. list-table::
    :header-rows: 1
@@ -295,23 +311,153 @@ extracted.
    * - R1
      - The model bench measures both transimpedances to CS (channel-made and
        CS-drawn current) at f2 - f1 and 2 f_RF at every corner and takes
-       M1's gm-VDS term from DC sweeps in place. At tt the two are
-       100.6 and -103 ohm at 5 MHz. ``make model-sweeps``
+       M1's gm-VDS term from DC sweeps in place. ``make model-sweeps``
        (doc/model_sweeps.rst) sets the model beside the transistor two-tone
        at each IB_INJ step of doc/injection_sweep.rst.
    * - R3
      - Model row ``iip3`` at every corner, with k_act/k_need printed at
-       each and gated at tt by row ``injection_ratio_typical``. IIP3 reads
-       +8.96, +8.77 and +6.76 dBm (tt, ss_cold, ff_hot), and k_act/k_need
-       0.95, 1.08 and 0.58. The ±10 % window of R3 is missed at ff_hot
-       (stretch row ``injection_ratio``), which stands in signoff/pending.
+       each and gated at tt by row ``injection_ratio_typical``. The window
+       of 10 % that R3 asks for at the other corners is the stretch row
+       ``injection_ratio``, listed in signoff/pending while it misses.
    * - R4
-     - The model carries the quad's third-order term (quad two-tone on a
-       linear pair, its schematic) and the TIA's (IF two-tone through the
-       core's output impedance) from block runs at the corner. Goal
-       ``model_error_db`` compares it with the transistors at tt.
+     - The model's core term comes from a two-tone of ream_core of the
+       netlist under sign-off in both modes (bench/model_core.sp), and the
+       quad's term is that run's less the transconductor's (D2). The TIA's
+       term comes from an IF two-tone through the core's output impedance.
+       Goal ``model_error_db`` compares the model with the transistors at
+       tt.
    * - B1
-     - The model prints IIP3 in both modes; row ``iip3_improvement``
-       reads 4.72 dB at tt, short of 6 dB as the transistors are, and
-       goal ``model_test_mode_error_db`` holds the model's test mode
-       within 2 dB of the transistor row ``iip3_test_mode``.
+     - The model prints IIP3 in both modes. Row ``iip3_improvement`` judges
+       its improvement at tt, and goal ``model_test_mode_error_db`` holds
+       its test mode within 2 dB of the transistor row
+       ``iip3_test_mode``.
+
+6. Review of the second build
+=============================
+
+The second build was read as netlists, benches, model, layout and
+documents, and the project was tried from a fresh clone. Each finding is
+kept below with its fix as built in the third build and the run or record
+that covers it. Where a figure comes from the final sign-off run, the run
+is named and the figure is left to the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The specification's improvement row missed. The model read 4.72 dB
+       at tt and the transistors 4.06 dB on the extracted core (+7.94
+       against +3.88 dBm). The quad alone read +9.88 dBm
+       (doc/im3_split.rst), in quadrature with the transconductor's
+       residue, and the LO gate buses ran beside DP and DN in the drawn
+       core (design note 4.7).
+     - serious
+     - C_S of 0.5 pF (XCS) as the 2 f_RF termination of CS, the quad at
+       4 x 30 um LVT, quad sinks XM1S/XM2S that add a quarter of M1's
+       current to the quad's DC current, the bias block's XMQR mirrored
+       from its own master to keep room for them at ss_cold, IB_INJ placed
+       on the whole chain at 36 uA (R1) with MT cut so that M1 keeps its
+       current, and the RF pair drawn under the quad so that DP and DN run
+       only between the two islands (design notes 2.11 to 2.16, 4.7 and
+       4.8).
+     - ``signoff run signoff/ream.toml``, row ``iip3_improvement`` and goal
+       ``transistor_improvement_db``. ``make im3-split``
+       (doc/im3_split.rst) for each part, not yet rerun on the third
+       build. On the third build's starting sizes doc/ream_core_layout.rst
+       records +10.19 dBm drawn against +12.47 dBm on schematics in normal
+       mode at tt.
+   * - D2
+     - The model's quad term came from the schematic quad on an ideal pair
+       with a typed wire load at DP and DN, while the drawn core carries
+       its own wiring there, so the model could report a null that the
+       drawn core does not show. It read 1.02 dB above the extracted
+       transistors at tt.
+     - serious
+     - The core's term comes from a two-tone of ream_core as the netlist
+       under sign-off holds it, drawn or schematic, in both modes
+       (bench/model_core.sp). The run is loaded as the TIA loads it and
+       holds its bias at the operating point. The quad's term is that
+       run's less the transconductor's (design notes 5.5 to 5.7).
+     - Goal ``model_error_db`` in the sign-off run. tests/test_model.py
+       with known phasors in both orders
+       (``test_quad_term_is_the_core_run_less_the_transconductor``,
+       ``test_opposed_core_and_tia_cancel_in_either_order``). ``make
+       model-sweeps``, whose record on file predates the fix.
+   * - D3
+     - The 5 MHz product kept a residue that the phase pair did not
+       remove. The level sweep flattened below -30 dBm on 2f1 - f2 only
+       (slope 2.72), and a 100 to 300 ns window read 0.86 dB above the
+       bench's 200 to 400 ns (design notes 1.15 and 1.16).
+     - serious
+     - Four-phase runs and late windows showed a leak of the tones' own
+       drift while the chain settles, which turns over with tone 2 as
+       2f1 - f2 does. The twotone bench runs 600 ns and reads the last
+       400 ns through a triangle, with the phase pair. The settling itself
+       is not mended (design note 1.19).
+     - doc/linearity_records.rst (``make linearity-records``). Four phases
+       agree with the pair within 0.05 dB, and a start 5 ns earlier moves
+       the triangle's normal-mode reading by 0.02 dB. The level sweep from
+       -36 to -21 dBm gives slopes of 2.95 (2f1 - f2) and 2.64
+       (2f2 - f1), so 2f2 - f1 is not within 0.1 of 3. The record ran on
+       the third build's starting schematics, and its half-reltol and
+       mismatch sections were not run.
+   * - D4
+     - M7/M8 were recorded as interdigitated A B B A, but with six fingers
+       the script fell back to alternation, so their centroids sat two
+       fingers apart.
+     - minor
+     - layout/ream_core.py places M7 and M8 finger by finger in the order
+       M7 M8 M8 M7 repeated three times, and doc/ream_core_layout.rst
+       records that order.
+     - doc/ream_core_layout.rst against ``common_centroid`` in
+       layout/ream_core.py, and LVS in ``signoff run
+       signoff/ream_core.toml``.
+   * - D5
+     - A fresh clone failed ``make``, because the conversion target did
+       not build the layout that the sign-off simulates. Decks named the
+       kit by an absolute path, and generated documents carried machine
+       paths.
+     - serious
+     - ``make`` builds the layout, every deck takes the kit from
+       $PDK_ROOT, .ci/run runs the README's two commands as written, and
+       the README shows how to run one bench by hand (``make hand
+       BENCH=NAME``). The record tools print run folders relative to the
+       project's root (design note 1.17).
+     - ``.ci/run`` on a clean clone. doc/model_sweeps.rst was made before
+       the fix and still prints absolute run folders until ``make
+       model-sweeps`` is rerun.
+   * - D6
+     - The datasheet said that the figures hold over 1.7 to 1.9 V and
+       -40 to 85 C, while the crossings record shows misses inside those
+       ranges. R1, S2 and B5 of this review were stale.
+     - minor
+     - The datasheet names each miss of doc/crossings.rst and says that
+       the record was made on the second build (section 4.2). R1, S2 and
+       B5 are corrected.
+     - doc/datasheet.rst and this review, read at the next review.
+   * - D7
+     - The model did not follow C_S. On the C_S 0.5 pF, 4 x 30 um
+       schematics it read +8.75 dBm in normal mode at tt where the twotone
+       bench read +12.47 dBm, because it added the transconductor's term
+       and the quad's where the transistors show them cancelling (design
+       note 5.5).
+     - serious
+     - The relative phase of the two terms is taken from the core run
+       (D2) in place of a separate quad block, and the beat kernel of
+       2f1 - f2 is conjugated. No parameter was tuned.
+     - Goal ``model_error_db`` in the sign-off run, the two tests of
+       tests/test_model.py named under D2, and ``make model-sweeps`` over
+       C_S and the quad width with transistor points.
+
+Two minor points were raised with these findings. The datasheet's remark
+that the gain over the source EMF would read 6 dB higher was wrong for an
+unterminated input and is removed. The corner levels vq and vtia of
+signoff/ream_core.toml were last copied from ``make core-levels`` on the
+second build's netlists, and they must be copied again after every netlist
+change that moves them.
