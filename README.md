@@ -28,14 +28,14 @@ ngspice (`make gmid`).
 
 | Cell | File | Contents |
 |---|---|---|
-| ream_gm | ip/ream_gm.spice | M1/M2, tail, C_S, M7/M8, RP, bias diodes |
-| ream_quad | ip/ream_quad.spice | NMOS switching quad |
+| ream_gm | ip/ream_gm.spice | M1/M2, quad sinks XM1S/XM2S, tail, C_S, M7/M8, RP, bias diodes |
+| ream_quad | ip/ream_quad.spice | NMOS switching quad, 4 × 30 µm LVT |
 | ream_core | ip/ream_core.spice | ream_gm and ream_quad |
 | ream_couple | ip/ream_couple.spice | RF and LO coupling, injection drive switch, INJ_EN inverters, quad gate replica |
 | ream_ota | ip/ream_ota.spice | folded-cascode OTA with LVT input pair |
 | ream_cmfb | ip/ream_cmfb.spice | resistive CM sense and error amplifier |
-| ream_tia | ip/ream_tia.spice | OTA, CMFB, Rf, Cf, bleeders, VCM replica |
-| ream_bias | ip/ream_bias.spice | threshold-referenced reference with start-up |
+| ream_tia | ip/ream_tia.spice | OTA, CMFB, Rf, Cf, bleeders, input common-mode loop and trim sources, VCM replica |
+| ream_bias | ip/ream_bias.spice | threshold-referenced reference with start-up, IB_INJ, quad gate source |
 | ream | ip/ream.spice | top level |
 
 The top-level ports are listed below.
@@ -107,10 +107,14 @@ TIA input level, offset and headroom are the worst of six mismatch samples.
 | Gain with injection on less test mode | 0.011 | 0.010 | 0.011 | dB |
 | Power | 9.67 | | | mW |
 
-The drawn core alone is judged by `signoff run signoff/ream_core.toml`
-(kind analog): zero DRC errors, an LVS match, C-only extraction, and a
-conversion transconductance of 2.11 mS at worst (row
-`core_transconductance`, at least 1.5 mS), SIGNOFF PASS.
+The drawn core alone is judged by `signoff run signoff/ream_core.toml`, a
+configuration of kind analog. It runs DRC, LVS and a C-only extraction of
+ream_core, the core_gm bench on the extracted core alone at tt, ss_cold and
+ff_hot (row `core_transconductance`, at least 1.5 mS), and the layout fault
+`quad_half_swap`, which must fail LVS. It does not run the whole-mixer
+conversion bench, which signoff/ream.toml runs on the same extraction. In
+the same CI job it read zero DRC errors, an LVS match and a conversion
+transconductance of 2.11 mS at worst, SIGNOFF PASS.
 
 ## 3. Model
 
@@ -119,10 +123,13 @@ command bench that feeds it (model/bench.py). At each corner the bench
 simulates the blocks of the netlist under sign-off: the operating point,
 AC transfers in both modes (RF to the pair and injection gates, the two
 transimpedances to CS at f2 - f1 and 2 f_RF, the TIA transimpedance and
-input impedance), DC sweeps of M1 and M7 in place, a quad two-tone on a
-linear pair, a TIA two-tone at the IF, and two .noise runs. From them it
-prints IIP3 in both modes, the improvement, k_act/k_need, the gain, the
-output offset sigma and the noise figure, in about 40 s per corner.
+input impedance), DC sweeps of M1 and M7 in place, a two-tone of ream_core
+as the netlist under sign-off holds it, drawn or schematic, in both modes
+(bench/model_core.sp), a TIA two-tone at the IF, and two .noise runs. The
+quad's third-order term is the core run's less the transconductor's, and
+the parts' terms are added as phasors. From them it prints IIP3 in both
+modes, the improvement, k_act/k_need, the gain, the output offset sigma and
+the noise figure.
 
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
@@ -140,14 +147,12 @@ output offset sigma and the noise figure, in about 40 s per corner.
 | DSB noise figure | 12.80 | 12.32 | 12.92 | dB |
 
 The transistor figures beside it at tt are +7.94 dBm in normal mode and
-+3.88 dBm in test mode, so the model reads 1.02 dB high in normal
-mode and 0.35 dB high in test mode. Both the model and the
-transistors put the improvement short of the specification's 6 dB, because
-the quad's own third-order term (+10.2 dBm alone in the model, +9.9 dBm in
-doc/im3_split.rst) is in quadrature with the core's residue and the
-injection cannot reach it. `make model-sweeps` (doc/model_sweeps.rst)
-records the model against IB_INJ, the IF and the tone level with transistor
-points beside each curve.
++3.88 dBm in test mode, so the model reads 1.02 dB high in normal mode and
+0.35 dB high in test mode. The transistors improve IIP3 by 4.06 dB and the
+model by 4.72 dB, against the specification's 6 dB. `make model-sweeps`
+(doc/model_sweeps.rst) records the model against IB_INJ, the IF, the tone
+level, C_S and the quad width, with transistor points beside each curve.
+The record on file was made on the second build's netlists.
 
 ## 4. Use
 
@@ -163,12 +168,22 @@ packages that it uses, runs these two commands as written here, the tests
 beside the sign-off, and `signoff run` on every configuration in signoff/,
 and prints signoff/pending. `make signoff` runs the two sign-off runs alone.
 
-The project needs ngspice 45, KLayout, Magic, Netgen, the SKY130 kit in
-$PDK_ROOT and the sign-off command `signoff`, which are installed on the
-design machine and are not part of this repository. The verdict is the last
-line of a sign-off run, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that everything that failed is listed in signoff/pending with its
-reason.
+The project needs the tools below. Apart from the Python packages, which
+`make` installs from requirements.txt, they come with the design machine
+and are not part of this repository.
+
+| Tool | Use |
+|---|---|
+| `signoff` | the sign-off command, which runs the benches, the layout checks and the planted faults and judges every row |
+| ngspice 45 | every bench, with the kit taken from $PDK_ROOT in the .lib line |
+| KLayout | DRC inside the sign-off, and `make png` |
+| Magic, Netgen | extraction and LVS inside the sign-off |
+| SKY130 kit in $PDK_ROOT | device models and rule decks |
+| Python 3 with requirements.txt | measurement scripts, model, layout script and tests |
+
+The verdict is the last line of a sign-off run. Only a run whose last line
+is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is listed in signoff/pending with its reason.
 
 A bench deck runs by hand outside the sign-off as shown below. It simulates
 the schematics in ip/ at the corner written in the deck (tt).
@@ -183,7 +198,9 @@ includes at ip/, and writes a .spiceinit holding `set ngbehavior=hsa`
 there, since signoff runs ngspice in HSPICE compatibility mode and the kit's
 devices draw about 12 % more current without it. It then runs ngspice in
 that folder and prints the figures of meas/POST.py. Every file of a hand
-run stays in build/, which git ignores.
+run stays in build/, which git ignores. The headroom and model benches are
+commands that read the netlist under sign-off, so they run only through
+`signoff sim`.
 
 The make targets below run what CI leaves out. Most of them record what is
 too long for CI in a generated document in doc/.
@@ -201,7 +218,8 @@ too long for CI in a generated document in doc/.
 | `make crossings` | doc/crossings.rst, the crossings of the specification's ranges |
 | `make linearity-records` | doc/linearity_records.rst, level sweep, half reltol, mismatch |
 | `make stack` | doc/stack.rst, the drain and gate stack at the extreme corners |
-| `make noise-check` | the noise bench's source term against a hand calculation |
+| `make noise-check` | the transconductance and transimpedance behind the hand value of the noise bench's source term |
+| `make core-levels` | the quad gate and TIA input levels at the corners, the vq and vtia of signoff/ream_core.toml |
 
 ## 5. Documents
 
