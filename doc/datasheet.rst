@@ -663,7 +663,9 @@ that XMGI gave at 81 um. The lowest corner, ff_hot at every scale, was
 highest at a scale of 1.15 (+8.42 dBm), and XMGI was widened to 93 um for
 that scale, 36 uA at tt. In the sweep MT was fixed, so M1's current rose
 with IB_INJ. In the netlists of this datasheet MT is cut by the injection
-pair's extra current, so the built point is not one of the swept runs.
+pair's extra current, so the built point is not one of the swept runs. The
+sweep's deck (bench/injection.sp) runs 400 ns and reads the 200 to 400 ns
+rectangle with the phase pair, not the triangle of the twotone bench.
 
 7.3 IIP3 of each part
 ---------------------

@@ -34,8 +34,9 @@ that will bring the covering run.
        of XMGI at 81 um. The lowest corner is highest at a scale of 1.15
        (+8.42 dBm at ff_hot), so XMGI is 93 um and gives 36 uA at tt. MT
        was cut by the injection pair's extra current at the same time, so
-       the built point is not one of the swept runs. The model bench
-       measures both transimpedances (section 5).
+       the built point is not one of the swept runs. The sweep reads the
+       200 to 400 ns rectangle, not the twotone bench's triangle (D3).
+       The model bench measures both transimpedances (section 5).
    * - R2
      - A switch at the M7/M8 gate bias level has almost no overdrive at
        ss_cold, so normal mode silently turns into test mode.
