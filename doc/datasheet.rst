@@ -911,7 +911,7 @@ core, described with its checks in doc/ream_core_layout.rst. The RF pair
 stands directly under the quad in one tap ring, so DP and DN run only on
 two short buses between the two islands, and the gate, OP, ON and CS buses
 leave on the other sides. The quad is one common-centroid row, the quad
-sinks stand at the two ends of the RF pair's island, and M7/M8 alternate
+sinks stand at the two ends of the RF pair's island, and M7/M8 are placed
 finger by finger in the order A B B A. The picture was rendered from the
 layout of the third build's starting sizes, before the quad sinks and the
 34-finger tail were drawn.
