@@ -214,6 +214,77 @@ why, and what changed.
           this; it was not confirmed by a separate run, and test mode was
           not swept.
 
+1.16 CI over 30 minutes with the model
+--------------------------------------
+
+:Symptom: ``bash .ci/run`` on a clean clone took 31 min 50 s once the
+          model bench, its fault and the sampled rows at every corner were
+          in.
+:Cause:   The 18 supply runs and three conversion runs fill the cores for
+          the first 15 minutes, so the last two-tone runs start late, and
+          the tests ran after the sign-off.
+:Fix:     The supply bench steps at up to 8 ps and the conversion bench at
+          up to 4 ps. At tt with six samples the supply figures move by at
+          most 0.15 dB and 0.1 mV (``signoff sim signoff/ream.toml supply
+          --corner tt --samples 6 --at tmax=8p``), and the conversion gain
+          by 0.001 dB at tt and ff_hot (``--at tmax=4p``). The gm/ID tables
+          and the tests run beside the sign-off. A window of 100 to 300 ns
+          for the two-tone was tried as well and dropped, because it moved
+          IIP3 at tt by 0.86 dB, which says that the chain is still
+          settling before 200 ns.
+
+1.17 Machine path in the injection sweep record
+-----------------------------------------------
+
+:Symptom: doc/injection_sweep.rst printed its run as ``signoff sim ...
+          --out`` followed by an absolute folder of the machine it ran on.
+:Cause:   tools/injection_sweep.py resolved --out before it built the
+          command that the record prints.
+:Fix:     The folder is given to signoff relative to the project's root, an
+          absolute --out is refused, and a test holds the record free of
+          absolute paths. The tool takes --schematic to run the schematic
+          core, and the record says which core it ran.
+
+1.18 Quad-alone deck without the sinks' current
+-----------------------------------------------
+
+:Symptom: With the quad sinks of 2.12 in ream_gm, make im3-split fed the
+          quad-alone deck 0.663 mA per side, M1's current alone, while the
+          quad carries 0.83 mA.
+:Cause:   The operating point of tools/im3_split.py read the drain current
+          of M1 only.
+:Fix:     It reads M1 and XM1S together. M1's gm still sets the linear
+          transconductance of the deck, since the sinks carry no signal.
+
+1.19 Residue of the 5 MHz product
+---------------------------------
+
+:Symptom: The level sweep flattened below -30 dBm on 2f1 - f2 only, and
+          a 100 to 300 ns window read 0.86 dB above the 200 to 400 ns one
+          (1.15, 1.16). On the third build's schematics at tt, rectangular
+          windows starting at 200, 250, 300, 350 and 400 ns of a 600 ns
+          run read +12.52, +11.00, +12.35, +11.67 and +11.91 dBm in normal
+          mode. Four phases and the pair agreed within 0.05 dB in every
+          window.
+:Cause:   The normal-mode product lies 78 dB under the tones, and the
+          chain's gain still drifts: IQR settles with 110 ns (5.7), and the
+          TIA input level, set by the slow loop on XCTR, still moves at
+          1.1 us. The drift puts sidebands on the tones that a 200 ns
+          rectangle reads into the next bins. A leak from tone 2 turns over
+          with tone 2 as 2f1 - f2 does, so no phase scheme removes it. The
+          parts of the 5 MHz bin that follow neither tone, or both, were
+          40 dB under the product.
+:Fix:     The bench runs 600 ns and reads the last 400 ns through a
+          triangle, the mean of the 200 ns rectangles that start in its
+          first half, so a linear drift does not leak at all. Moving the
+          window 5 ns changes the normal-mode reading by 0.02 dB where the
+          rectangle changed by 0.25 dB, and the part of the 5 MHz bin that
+          follows tone 1 falls from +0.4 to -16.5 dB against the product
+          (doc/linearity_records.rst). The bench reads +11.92 and +4.07 dBm
+          at tt on schematics, against +12.47 and +4.22 dBm in the old
+          window. The settling itself belongs to the design and is not
+          mended here.
+
 2. Transconductor and quad
 ==========================
 
@@ -843,75 +914,3 @@ why, and what changed.
           levels, as the DC deck does. The tone-1 part falls to 2 % at
           200 ns and the pair removes it. Holding IQR alone with the bias
           block in place reads 0.16 dB higher.
-
-1.16 CI over 30 minutes with the model
---------------------------------------
-
-:Symptom: ``bash .ci/run`` on a clean clone took 31 min 50 s once the
-          model bench, its fault and the sampled rows at every corner were
-          in.
-:Cause:   The 18 supply runs and three conversion runs fill the cores for
-          the first 15 minutes, so the last two-tone runs start late, and
-          the tests ran after the sign-off.
-:Fix:     The supply bench steps at up to 8 ps and the conversion bench at
-          up to 4 ps. At tt with six samples the supply figures move by at
-          most 0.15 dB and 0.1 mV (``signoff sim signoff/ream.toml supply
-          --corner tt --samples 6 --at tmax=8p``), and the conversion gain
-          by 0.001 dB at tt and ff_hot (``--at tmax=4p``). The gm/ID tables
-          and the tests run beside the sign-off. A window of 100 to 300 ns
-          for the two-tone was tried as well and dropped, because it moved
-          IIP3 at tt by 0.86 dB, which says that the chain is still
-          settling before 200 ns.
-
-1.17 Machine path in the injection sweep record
------------------------------------------------
-
-:Symptom: doc/injection_sweep.rst printed its run as ``signoff sim ...
-          --out`` followed by an absolute folder of the machine it ran on.
-:Cause:   tools/injection_sweep.py resolved --out before it built the
-          command that the record prints.
-:Fix:     The folder is given to signoff relative to the project's root, an
-          absolute --out is refused, and a test holds the record free of
-          absolute paths. The tool takes --schematic to run the schematic
-          core, and the record says which core it ran.
-
-1.18 Quad-alone deck without the sinks' current
------------------------------------------------
-
-:Symptom: With the quad sinks of 2.12 in ream_gm, make im3-split fed the
-          quad-alone deck 0.663 mA per side, M1's current alone, while the
-          quad carries 0.83 mA.
-:Cause:   The operating point of tools/im3_split.py read the drain current
-          of M1 only.
-:Fix:     It reads M1 and XM1S together. M1's gm still sets the linear
-          transconductance of the deck, since the sinks carry no signal.
-
-1.19 Residue of the 5 MHz product
----------------------------------
-
-:Symptom: The level sweep flattened below -30 dBm on 2f1 - f2 only, and
-          a 100 to 300 ns window read 0.86 dB above the 200 to 400 ns one
-          (1.15, 1.16). On the third build's schematics at tt, rectangular
-          windows starting at 200, 250, 300, 350 and 400 ns of a 600 ns
-          run read +12.52, +11.00, +12.35, +11.67 and +11.91 dBm in normal
-          mode. Four phases and the pair agreed within 0.05 dB in every
-          window.
-:Cause:   The normal-mode product lies 78 dB under the tones, and the
-          chain's gain still drifts: IQR settles with 110 ns (5.7), and the
-          TIA input level, set by the slow loop on XCTR, still moves at
-          1.1 us. The drift puts sidebands on the tones that a 200 ns
-          rectangle reads into the next bins. A leak from tone 2 turns over
-          with tone 2 as 2f1 - f2 does, so no phase scheme removes it. The
-          parts of the 5 MHz bin that follow neither tone, or both, were
-          40 dB under the product.
-:Fix:     The bench runs 600 ns and reads the last 400 ns through a
-          triangle, the mean of the 200 ns rectangles that start in its
-          first half, so a linear drift does not leak at all. Moving the
-          window 5 ns changes the normal-mode reading by 0.02 dB where the
-          rectangle changed by 0.25 dB, and the part of the 5 MHz bin that
-          follows tone 1 falls from +0.4 to -16.5 dB against the product
-          (doc/linearity_records.rst). The bench reads +11.92 and +4.07 dBm
-          at tt on schematics, against +12.47 and +4.22 dBm in the old
-          window. The settling itself belongs to the design and is not
-          mended here.
-
