@@ -531,6 +531,35 @@ why, and what changed.
           at the same IB_INJ, and XMGI was widened to 36 uA to keep M7 at
           0.20 mA.
 
+2.17 Drawn core 3.2 dB under its schematic
+-----------------------------------------
+
+:Symptom: With C_S at 0.5 pF the twotone bench at tt read +13.11 dBm in
+          normal mode on schematics and +9.89 dBm on the extracted core,
+          while test mode moved by 0.05 dB (doc/attempts/04).
+:Cause:   The chain's intercept rests on the quad's term meeting the
+          transconductor's 2 f_RF term, and the wiring moves both. Copies
+          of the extracted run with capacitor groups removed put 1.8 dB on
+          the 13 fF at each of DP and DN, 0.6 dB on the 0.1 pF of wiring
+          on CS and 0.4 dB on the injection nets.
+:Fix:     The switch strips carry met1 over half their length (4.10), and
+          XCS is 0.25 pF, so that C_S with the drawn wiring sits where the
+          model on the extracted core reads highest (doc/attempts/06).
+
+2.18 M7 margin at the injection sweep's peak
+--------------------------------------------
+
+:Symptom: With XMGI at 93 um (36 uA, the worst corner's peak of the
+          injection sweep) the headroom bench on the extracted core read
+          45.9 mV at M7 in one of six samples at ff_hot.
+:Cause:   M7's VDSAT and the drop across RP both rise with its current, and
+          CS is low at ff_hot. Raising CS by a longer XRS moved CS only
+          5.5 mV at ff_hot and took 11.6 mV from the quad gate source XMQR
+          at ss_cold (48.9 mV).
+:Fix:     XMGI is back at 81 um (31 uA, scale 1 of the sweep), 0.16 dB under
+          the sweep's peak at ff_hot on schematics, and MT is back at
+          1.34 mA.
+
 3. TIA
 ======
 
@@ -803,6 +832,33 @@ why, and what changed.
 :Fix:     The dummy straps are as tall as the pads, the met3 columns end
           0.085 um past the cuts, the met2 pads are 0.3 um wide and the
           buses start 0.2 um before their first cut.
+
+4.10 DP and DN coupling between the switch strips
+-------------------------------------------------
+
+:Symptom: After the redraw DP and DN still carried 3.8 fF to each of OP
+          and ON, most of their 12.7 fF of wiring.
+:Cause:   Every source strip of the quad has drain strips of OP and ON on
+          both sides, and their contact stacks face each other over the
+          whole 5 um of the strip.
+:Fix:     Each strip keeps its licons over the whole length but has met1
+          only over the half next to its exit, with li1 alone over the
+          rest. DP and DN fall to 8.6 and 8.4 fF, 1.8 fF of it to each of OP
+          and ON. The li1 run adds resistance that the C-only extraction
+          does not hold (layout/ream_core.py, SPINE_SHARE).
+
+4.11 Extracted core 2.6 times slower than the schematic
+-------------------------------------------------------
+
+:Symptom: A twotone run of the extracted chain took 21 minutes at tt
+          against 8 minutes on schematics, so the sign-off's longest run
+          did not fit in the CI time.
+:Cause:   The extraction lists every finger as its own device, 127 in
+          all, 62 of them MT, where the schematic core has 17 instances.
+:Fix:     MT is drawn as 34 fingers of 12.9 um. A twotone step of 4 ps in
+          place of 2 ps was tried as well and dropped, because it moved
+          normal-mode IIP3 at tt by 0.25 dB on schematics (+12.86 against
+          +13.11 dBm).
 
 5. Model
 ========

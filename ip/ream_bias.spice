@@ -26,7 +26,7 @@ XM7   N N VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58
 * sourced outputs
 XMGT  IGT G VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9        $ as M3, gds/ID 0.03 /V, 2 % over 0.4 to 1.1 V
 XMGG  IGG G VDD VDD sky130_fd_pr__pfet_01v8 w=192 l=1 nf=32 ad=27.84 as=29.58 pd=201.3 ps=213.9   $ 4 x XMGT, 80 uA for the RF gate replica
-XMGI  IGI G VDD VDD sky130_fd_pr__pfet_01v8 w=93 l=1 nf=12 ad=13.49 as=15.73 pd=96.48 ps=112.6     $ IB_INJ 36 uA, 1.15 x the 81 um of the sweep, where the worst corner's IIP3 peaks (doc/injection_sweep.rst)
+XMGI  IGI G VDD VDD sky130_fd_pr__pfet_01v8 w=81 l=1 nf=10 ad=11.75 as=14.09 pd=83.9 ps=100.7     $ IB_INJ 31 uA, M7's margin at ff_hot caps it below the worst corner's IIP3 peak (doc/injection_sweep.rst)
 XMON  ION G VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9        $ as XMGT
 XMCM  ICM G VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9        $ as XMGT
 XMVC  IVC G VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9        $ as XMGT

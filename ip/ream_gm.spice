@@ -17,8 +17,8 @@ XM2S DN VBG CS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 p
 * tail
 * The reference diode is cascoded by XMTC, gated from VBG, so its drain sits
 * near CS as MT's does and the ratio holds at MT's own VDS.
-XMT CS VBT VSS VSS sky130_fd_pr__nfet_01v8 w=421.4 l=0.5 nf=34 ad=61.1 as=64.7 pd=431.3 ps=456.6 $ gm/ID 14, 1.31 mA, pair and sinks less the injection pair, Vdsat 0.13 V at ff_hot; 12.4 um fingers halve the drawn devices
-XMTD NT IGT VSS VSS sky130_fd_pr__nfet_01v8 w=6.45 l=0.5 nf=1 ad=1.87 as=1.87 pd=13.5 ps=13.5  $ 20 uA from IGT, 1/65 of MT in width, half an MT finger
+XMT CS VBT VSS VSS sky130_fd_pr__nfet_01v8 w=438.5 l=0.5 nf=34 ad=63.58 as=67.32 pd=448.4 ps=474.7 $ gm/ID 14, 1.34 mA, pair and sinks less the injection pair, Vdsat 0.13 V at ff_hot; 12.9 um fingers halve the drawn devices
+XMTD NT IGT VSS VSS sky130_fd_pr__nfet_01v8 w=6.45 l=0.5 nf=1 ad=1.87 as=1.87 pd=13.5 ps=13.5  $ 20 uA from IGT, 1/68 of MT in width, half an MT finger
 XMTC IGT VBG NT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.2 nf=1 ad=0.12 as=0.12 pd=1.4 ps=1.4  $ M1 current per W/L, holds NT at the CS level
 XRT IGT VBT VSS sky130_fd_pr__res_high_po w=0.35 l=20                                       $ 19 kohm, tail gate filter with XCT
 XCT VBT VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                           $ 0.8 pF
@@ -26,12 +26,12 @@ XCT VBT VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                
 * 2 f_RF termination
 * C_S sets the impedance of CS at 2 f_RF, which gives the pair's residue a
 * quadrature part that can meet the quad's own IM3.
-XCS CS VSS sky130_fd_pr__cap_mim_m3_1 w=15.7 l=15.7                                        $ 0.5 pF
+XCS CS VSS sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1                                        $ 0.25 pF with about 0.1 pF of wiring on CS in the drawn core
 
 * injection pair
 * The reference is cascoded like the tail's, because M7 at L = 0.15 um moves
 * 30 % in current between its diode's VDS and its own.
-XM7 D78 JP VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.7 ps=34.3 $ gm/ID 15, 0.2 mA, moderate inversion
+XM7 D78 JP VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.7 ps=34.3 $ gm/ID 15, 0.17 mA, moderate inversion
 XM8 D78 JN VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=6 ad=3.48 as=4.64 pd=25.7 ps=34.3 $ as M7
 XRP CS D78 sky130_fd_pr__res_generic_po w=1 l=3                                            $ 150 ohm, RP*I78 50 mV, M7 margin at ff_hot
 XM7D N7 VBJ VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.6 ps=8.6    $ IB_INJ reference, 1/6 of M7 in width

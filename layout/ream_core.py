@@ -179,6 +179,35 @@ def contact_pads(cell, x, y0, y1, pitch, spine):
     return start - 0.145, start + span + 0.145
 
 
+def staggered_contacts(cell, x, y0, y1, pitch, spine, exit_side, share):
+    """Licons over the whole strip on a continuous li run, and met1 pads
+    with their spine only over the given share of the strip next to its
+    exit (exit_side +1 top, -1 bottom). Returns the met1 ends."""
+    count = max(1, int((y1 - y0 - 0.33) // pitch) + 1)
+    span = (count - 1) * pitch
+    start = snap((y0 + y1 - span) / 2)
+    places = [start + i * pitch for i in range(count)]
+    for y in places:
+        rect(cell, LICON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    reach = share * (y1 - y0)
+    if exit_side > 0:
+        metal = [y for y in places if y >= y1 - reach] or places[-1:]
+    else:
+        metal = [y for y in places if y <= y0 + reach] or places[:1]
+    bare = [y for y in places if y not in metal]
+    if bare:
+        # li run over the bare part, into the nearest met1 pad
+        joint = metal[0] if exit_side > 0 else metal[-1]
+        rect(cell, LI, x - 0.085, min(bare + [joint]) - 0.165, x + 0.085, max(bare + [joint]) + 0.165)
+    for y in metal:
+        rect(cell, LI, x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+    for y in metal:
+        rect(cell, MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        rect(cell, MET1, x - 0.115, y - 0.145, x + 0.115, y + 0.145)
+    rect(cell, MET1, x - spine / 2, metal[0], x + spine / 2, metal[-1])
+    return metal[0] - 0.145, metal[-1] + 0.145
+
+
 # ============================================================================
 # Finger transistors
 # ============================================================================
@@ -515,6 +544,13 @@ VERTICAL_GAP  = 0.40   # met1 centre to centre, different nets
 CONTACT_PITCH = 0.51
 SPINE         = 0.20
 
+# Each switch strip carries met1 only over the half next to its exit, and
+# li1 alone over the other half, so the met1 stacks of neighbouring strips
+# face each other over half the length. The li1 run puts up to 180 ohm
+# between the far contacts of a 5 um strip and its met1, about 60 ohm for
+# the current of the bare half, which the C-only extraction does not see.
+SPINE_SHARE   = 0.5
+
 
 def common_centroid(first, second):
     """Fingers of two devices in A B B A A B B A order. Devices that share
@@ -554,14 +590,16 @@ def quad_cycle(devices, names):
 
 
 def quad_row(devices, names):
-    """One row of the quad in common centroid: the chain cycle repeated for
-    half the fingers, then mirrored, so all four devices share a centroid."""
+    """One row of the quad in common centroid: the chain cycle followed by
+    its mirror image, repeated for half the fingers. Each period is its
+    own centroid, and half of the source strips have a strip of the same
+    net as their second neighbour, which halves the DP to DN coupling."""
     counts = {int(round(devices[name]["params"].get("nf", 1))) for name in names}
     if len(counts) != 1 or min(counts) % 2:
         raise SystemExit("ream_core: the quad row needs one even finger count for all four devices")
     half = min(counts) // 2
     cycle = quad_cycle(devices, names)
-    return [fingers(devices[name])[0] for name in cycle * half + cycle[::-1] * half]
+    return [fingers(devices[name])[0] for name in (cycle + cycle[::-1]) * half]
 
 
 def first_seen(nets, keep):
@@ -602,16 +640,20 @@ def draw_switch_island(cell, x0, y0, island, strip, side, gate_rows, near_rows):
     last = len(strips) - 1
 
     # strip contacts
-    for x in strip_x:
-        low, high = contact_pads(cell, x, y0 + 0.04, top - 0.04, CONTACT_PITCH, SPINE)
-    near_end, far_end = (high, low) if side > 0 else (low, high)
+    metal = []
+    for x, net in zip(strip_x, strips):
+        exit_side = side if net in near_rows else -side
+        metal.append(staggered_contacts(cell, x, y0 + 0.04, top - 0.04, CONTACT_PITCH, SPINE,
+                                        exit_side, SPINE_SHARE))
+    near_end = max(high for low, high in metal) if side > 0 else min(low for low, high in metal)
+    far_end = min(low for low, high in metal) if side > 0 else max(high for low, high in metal)
 
     # The outer dummy strips ride on the end strips' met1 across the dummy
     # gate, so only real strips get an exit.
     dummies = island["dummies"]
     if dummies:
-        rect(cell, MET1, strip_x[0] - 0.13, low, strip_x[1] + 0.13, high)
-        rect(cell, MET1, strip_x[last - 1] - 0.13, low, strip_x[last] + 0.13, high)
+        rect(cell, MET1, strip_x[0] - 0.13, metal[1][0], strip_x[1] + 0.13, metal[1][1])
+        rect(cell, MET1, strip_x[last - 1] - 0.13, metal[last - 1][0], strip_x[last] + 0.13, metal[last - 1][1])
 
     # pad rows, a dummy on the row its neighbour leaves free
     ends = (0, len(gates) - 1) if dummies else ()
