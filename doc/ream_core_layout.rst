@@ -34,9 +34,9 @@ up.
    * - bias devices
      - XM7D with its cascode XM7C beside it, then the two fingers of XM1R
    * - tail, two rows
-     - XMT folded into two islands of 29 fingers, one per row, each with a
-       dummy at each end, and XMTD with its cascode XMTC beside the lower
-       island
+     - XMT folded into two islands of 17 fingers of 12.9 um, one per row,
+       each with a dummy at each end, and XMTD with its cascode XMTC beside
+       the lower island
    * - injection pair
      - XM7 and XM8 in one island, single fingers in the order A B B A A B
        B A A B B A, with a dummy at each end
@@ -73,18 +73,22 @@ The finger orders are listed below.
      - Order
      - Strips
    * - XMQ1 to XMQ4
-     - MQ1 MQ2 MQ4 MQ3 three times, then MQ3 MQ4 MQ2 MQ1 three times
-     - OP DP ON DN OP ... DP OP, 25 strips, a dummy on OP at each end
-   * - XM1, XM2
-     - two-finger units around a CS strip, M1 M2 M2 M1
-     - CS DP CS DN CS DN CS DP CS, a dummy on CS at each end
+     - MQ1 MQ2 MQ4 MQ3 MQ3 MQ4 MQ2 MQ1, three times
+     - OP DP ON DN OP DN ON DP OP ..., 25 strips, a dummy on OP at each end
+   * - XM1, XM2, XM1S, XM2S
+     - two-finger units around a CS strip, M1 M2 M2 M1, with the sinks at
+       the two ends of the island
+     - CS DP CS DN CS DN CS DP CS for the pair, XM1S and XM2S at the two
+       ends of the island in place of its dummies
    * - XM7, XM8
      - single fingers, M7 M8 M8 M7 M7 M8 M8 M7 M7 M8 M8 M7
      - VSS and D78 in turn, a dummy on VSS at each end
 
-The quad's order is the chain of its devices on shared strips, repeated
-for half the fingers and then mirrored, so the six fingers of each device
-average to the middle of the row and all four devices share one centroid.
+The quad's order is the chain of its devices on shared strips followed
+by its mirror image, and that period is repeated for half the fingers.
+Each period has its own centroid, so all four devices share one, and half
+of the source strips have a strip of the same net as their second
+neighbour.
 The script builds it from the netlist's nodes and needs one even finger
 count for the four devices. The RF pair and the injection pair have their
 centroids at the middle of their islands as well. Every dummy ties its
@@ -94,19 +98,20 @@ The strips of the pair and the quad are 0.29 um wide, the width that the
 netlists' junction areas assume. Their contacts are placed every 0.51 um
 and joined by a 0.2 um met1 spine, against 0.34 um and 0.26 um in the
 other rows, because most of the wiring capacitance of DP and DN lies
-between the contact stacks of neighbouring strips (section 3). Each of DP
-and DN carries 10.15 um2 of drawn diffusion, against 13.05 um2 in the
-schematic.
+between the contact stacks of neighbouring strips (section 3). For the
+same reason each quad strip carries met1 only over the half next to the
+side where it leaves, with li1 alone over the other half. The li1 run
+puts up to 180 ohm between the far contacts of a strip and its met1,
+which the C-only extraction does not hold. Each of DP and DN carries
+10.87 um2 of drawn diffusion, against 13.77 um2 in the schematic.
 
 3. Capacitance of DP and DN
 ===========================
 
 The extracted capacitance of DP and DN to every net above 1 fF is listed
-below, from the extracted netlist of ``signoff sim signoff/ream.toml
-twotone --corner tt --out DIR -j 2`` (DIR/netlists/ream_core.spice, the
-same extraction that ``signoff run signoff/ream_core.toml`` leaves in
-build/signoff/ream_core/netlists/), printed by ``python3
-layout/node_caps.py NETLIST --net DP --net DN``.
+below, from ``signoff extract signoff/ream_core.toml ream_core --out DIR``
+(the same extraction that the sign-off simulates), printed by ``python3
+layout/node_caps.py DIR/netlists/ream_core.spice --net DP --net DN``.
 
 .. list-table::
    :header-rows: 1
@@ -116,37 +121,32 @@ layout/node_caps.py NETLIST --net DP --net DN``.
      - DP, fF
      - DN, fF
      - Where
+   * - DN or DP
+     - 2.42
+     - 2.42
+     - second neighbours in the quad, bus crossings
    * - OP
-     - 3.86
-     - 3.77
+     - 1.81
+     - 1.70
      - contact stacks of the neighbouring quad strips
    * - ON
-     - 3.83
-     - 3.77
+     - 1.75
+     - 1.69
      - contact stacks of the neighbouring quad strips
-   * - DN or DP
-     - 1.71
-     - 1.71
-     - second neighbours in the quad, bus crossings
-   * - CS
-     - 1.40
-     - 1.51
-     - contact stacks of the neighbouring pair strips
    * - total, all nets
-     - 12.29
-     - 12.26
+     - 8.60
+     - 8.40
      -
 
-QP and QN reach DP and DN with 0.3 to 0.45 fF each, VSS with 0.5 to
-0.6 fF. The script of commit 77192db draws the same netlists with 54.7 fF
-on DP, 20.6 fF of it to OP and 9.8 fF to QP (``signoff extract`` of its
-layout).
+CS reaches DP and DN with 0.8 fF each, VSS with 0.7 fF and QP and QN with
+0.4 fF each. With met1 over the whole of each switch strip the same
+netlists carried 3.8 fF to each of OP and ON and 12.7 fF in all on DP.
 
-Almost all of what remains is the coupling between the contact stacks of
-a source strip and of the drain strips beside it, which every
-interdigitated device has. It grows with the quad's width, since the
-strips of each of DP and DN add up to the width of one quad device
-whatever the finger count.
+The copies of the extracted tt run in doc/attempts/04_third_build_core.rst,
+with groups of capacitors removed, put 1.8 dB of normal-mode IIP3 on the
+DP and DN wiring of that drawing (13.1 fF per side), 0.6 dB on the wiring
+of CS and 0.4 dB on JP, JN and the M7/M8 drain node. Those runs are
+diagnostic copies of the bench deck, not project benches.
 
 4. Verification
 ===============
