@@ -27,21 +27,22 @@ out of CS through the resistor RP. CS is then pulled down as the input
 grows, which reverses the sign of the interaction term and cancels part of
 the pair's third-order product.
 
-The capacitor C_S of 0.5 pF from CS to VSS (XCS, a 15.7 um square MIM)
-terminates the sum-frequency (2 f_RF) term at CS. It is kept small on
+The capacitor C_S of 0.25 pF from CS to VSS (XCS, an 11.1 um square MIM),
+with about 0.1 pF of wiring on CS in the drawn core, terminates the sum-frequency (2 f_RF) term at CS. It is kept small on
 purpose. The impedance that it leaves at 2 f_RF gives the residue of the
 pair's third-order term a quadrature part, and that part meets the quad's
 own IM3, which the resistive injection cannot reach. At the difference
 frequencies of the IF tones (5 to 20 MHz) CS looks resistive, so the
 injection needs no phase setting and the injection branch is the resistor
 RP alone, 150 ohm of res_generic_po. The amount of injection is set by the
-bias current IB_INJ of M7/M8, 36 uA at tt from XMGI (93 um) in the bias
-block. It was placed on the whole chain's two-tone at 1.15 times the 31 uA
-of the injection sweep, the scale at which the worst corner's normal-mode
-IIP3 peaked (section 7.2). M7/M8 run in moderate inversion, where
+bias current IB_INJ of M7/M8, 31 uA at tt from XMGI (81 um) in the bias
+block. The worst corner's normal-mode IIP3 peaked at 1.15 times this
+current in the injection sweep (section 7.2), but M7's margin at ff_hot
+does not allow that current, so IB_INJ stays at scale 1, 0.16 dB under the
+peak on schematics (design note 2.18). M7/M8 run in moderate inversion, where
 even-order current is cheap in DC current, and their DC current is part of
 the tail current, so the injection costs no supply current. The tail MT
-(1.31 mA, 34 fingers of 12.4 um) carries the current of the pair and the
+(1.34 mA, 34 fingers of 12.9 um) carries the current of the pair and the
 quad sinks less that of the injection pair, so M1 keeps its current at the
 chosen IB_INJ.
 
@@ -129,7 +130,9 @@ netlist with the other blocks as schematics.
 
 The pins of the top-level subcircuit ``ream`` are listed below. The IF
 common mode is the operating point of the loops bench at tt (``signoff sim
-signoff/ream.toml loops --corner tt``).
+signoff/ream.toml loops --corner tt``) on the netlists of the first
+datasheet draft. The sign-off run of this revision does not print it, and
+that run's TIA input level at tt reads 0.942 to 0.960 V over six samples.
 
 .. list-table::
    :header-rows: 1
@@ -300,11 +303,12 @@ is referred to the input by that gain.
 ================
 
 The rows of the specification and the project are listed below with their
-worst figure over the corners and samples of the whole ``signoff run
-signoff/ream.toml`` in ``bash .ci/run`` on this revision. Transistor rows
-simulate the extracted core with the schematics of the other blocks, and
-model rows come from the model bench on the same netlists. A stretch row
-is printed and gates nothing.
+worst figure over the corners and samples of the sign-off run ``signoff
+run signoff/ream.toml`` of this revision. Transistor rows simulate the
+extracted core with the schematics of the other blocks, and model rows come
+from the model bench on the same netlists. A stretch row is printed and
+gates nothing. The figures are the worst values of the run's report, and
+the status is each row's verdict against the present signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -319,179 +323,196 @@ is printed and gates nothing.
      - Status
    * - Voltage conversion gain at 10 MHz IF
      - at least 10
-     - 12.54
+     - 12.60
      - dB
      - ff_hot
      - transistors
      - met
    * - Power from VDD, LO drive excluded
      - at most 12
-     - 9.672
+     - 10.37
      - mW
      - tt
      - transistors
      - met
    * - Rejection of a 1 MHz VDD tone at the differential output, input-referred
      - at least 40
-     - 45.07
+     - 43.13
      - dB
-     - ss_cold sample 6
+     - ss_cold sample 1
      - transistors
      - met
    * - Phase margin of the TIA common-mode feedback loop
      - at least 55
-     - 68.85
+     - 69.31
      - deg
      - tt
      - transistors
      - met
    * - Phase margin of the TIA differential loop
      - at least 55
-     - 58.64
+     - 58.19
      - deg
      - ss_cold
      - transistors
      - met
    * - Bias settling after the supply ramp ends
      - at most 10
-     - 0.08928
+     - 0.0817
      - us
      - ff_hot ramp=1u
      - transistors
      - met
    * - IIP3, transistor two-tone run, injection on
      - at least 1
-     - 7.944
+     - 10.74
      - dBm
      - tt
      - transistors
      - met
    * - DSB noise figure at 10 MHz IF, estimated from .noise
      - at most 14
-     - 12.92
+     - 13.58
      - dB
      - ff_hot
      - transistors
      - met (stretch)
    * - IIP3, tones at 10 and 15 MHz IF, injection on, model
      - at least 1
-     - 6.761
+     - 7.212
      - dBm
      - ff_hot
      - model
      - met
    * - IIP3 with injection on over injection off, model
      - at least 6
-     - 4.723
+     - 6.277
      - dB
      - tt
      - model
-     - missed
+     - met
    * - IIP3 at typical, model, for the comparison with the transistors
      - at least 1
-     - 8.96
+     - 10.60
      - dBm
      - tt
      - model
      - met
    * - Least VDS - VDSAT of the saturated devices
      - at least 50
-     - 57.1
+     - 50.44
      - mV
-     - ff_hot sample 5
+     - ss_cold sample 3
      - transistors
      - met
    * - IIP3, transistor two-tone run, test mode
      - at least 1
-     - 3.884
+     - 4.478
      - dBm
      - tt inj=0
      - transistors
      - met (stretch)
    * - IIP3, model, test mode
      - at least 1
-     - 4.237
+     - 4.325
      - dBm
      - tt
      - model
      - met (stretch)
    * - k_act/k_need, injection present over the injection that nulls the transconductor's third-order term, model
      - at least 0.9, at most 1.1
-     - 0.9522
+     - 0.9520
      - 
      - tt
      - model
      - met
    * - k_act/k_need at every corner, model
      - at least 0.9, at most 1.1
-     - 0.5829
+     - 0.5975
      - 
      - ff_hot
      - model
      - missed (stretch)
    * - IIP3, transistor two-tone run, injection on, extreme corners
      - at least 1
-     - 6.453
+     - 7.211
      - dBm
      - ff_hot
      - transistors
      - met
    * - TIA input common mode from VCM, with the LO running
      - at most 50
-     - 30.71
+     - 26.88
      - mV
-     - ff_hot sample 5
+     - ff_hot sample 3
      - transistors
      - met
    * - Differential output offset before trim
      - at most 30
-     - 26.98
+     - 14.98
      - mV
-     - ss_cold sample 6
+     - ss_cold sample 1
      - transistors
      - met (stretch)
    * - TIA differential loop gain at 20 MHz, quad at the LO midpoint
      - at least 20
-     - 22.98
+     - 22.26
      - dB
      - ff_hot
      - transistors
      - met
    * - TIA closed-loop input impedance per side at 20 MHz, quad held
      - at most 60
-     - 59.05
+     - 58.77
      - ohm
      - ff_hot
      - transistors
      - met
    * - Phase margin of the bleeder reference follower loop
      - at least 55
-     - 66.74
+     - 62.41
      - deg
      - ss_cold
      - transistors
      - met
    * - Phase margin of the TIA input common-mode loop
      - at least 55
-     - 60.99
+     - 57.66
      - deg
      - ss_cold
      - transistors
      - met
    * - Gain with injection on less gain in test mode
      - at least -0.2, at most 0.2
-     - 0.01092
+     - 0.00514
      - dB
      - ff_hot
      - transistors
      - met
 
+The run ended in SIGNOFF FAIL only because two pending rows,
+``iip3_improvement`` and ``transistor_improvement_db``, had nothing failing
+under them. Both rows have since been taken out of signoff/pending, and no
+run has been made with the present list. The goals of the same run read
+0.14 dB for ``model_error_db`` (at most 2), 0.15 dB for
+``model_test_mode_error_db`` (at most 2) and 6.26 dB for
+``transistor_improvement_db`` (at least 6).
+
+The specification's improvement row is met on the model with 6.28 dB, and
+the transistor goal is met on the extracted core with 6.26 dB. The
+project's budget for the third build is missed, as signoff/pending lists
+under ``iip3_budget``. It asks for the whole chain 6.5 dB above test mode,
+within 1 dB of the schematic, and for the core alone at +12 dBm or more
+(section 7.3). The headroom row is met by 0.44 mV, with 50.44 mV at
+ss_cold sample 3 at the quad gate source XMQR in ream_bias.
+
 6. Figures at each corner
 =========================
 
 The figures of the same run at each corner are listed below, the
-transistor figures over six mismatch samples where a row has them. The
-model's own figures at each corner are in section 7.4.
+transistor figures over six mismatch samples where a row has them. Power
+is judged at tt only. The model's own figures at each corner are in
+section 7.4.
 
 .. list-table::
    :header-rows: 1
@@ -503,85 +524,88 @@ model's own figures at each corner are in section 7.4.
      - ff_hot
      - Unit
    * - Conversion gain
-     - 13.67
-     - 15.21
-     - 12.54
+     - 13.74
+     - 15.28
+     - 12.60
      - dB
    * - Supply rejection, least sample
-     - 46.4
-     - 45.1
-     - 45.6
+     - 44.9
+     - 43.1
+     - 45.0
      - dB
    * - TIA differential loop phase margin
-     - 61.6
-     - 58.6
-     - 64.0
+     - 61.2
+     - 58.2
+     - 63.7
      - deg
    * - CMFB loop phase margin
-     - 68.9
-     - 70.1
-     - 68.9
+     - 69.3
+     - 70.8
+     - 69.3
      - deg
    * - Bleeder follower loop phase margin
-     - 72.8
-     - 66.7
-     - 75.5
+     - 69.0
+     - 62.4
+     - 71.9
      - deg
    * - Input common-mode loop phase margin
-     - 66.1
-     - 61.0
-     - 71.7
+     - 63.1
+     - 57.7
+     - 69.6
      - deg
    * - TIA loop gain at 20 MHz, quad at midpoint
-     - 23.9
+     - 23.5
      - 24.9
-     - 23.0
+     - 22.3
      - dB
    * - TIA input impedance per side at 20 MHz, quad held
-     - 55.1
-     - 48.7
-     - 59.0
+     - 54.9
+     - 48.5
+     - 58.8
      - ohm
    * - Two-tone IIP3, injection on
-     - 7.94
-     - 7.48
-     - 6.45
+     - 10.74
+     - 11.14
+     - 7.21
      - dBm
    * - DSB noise figure, estimate
-     - 12.80
-     - 12.32
-     - 12.92
+     - 13.46
+     - 12.99
+     - 13.58
      - dB
    * - Least VDS - VDSAT, worst sample
-     - 101.6
-     - 69.5
-     - 57.1
+     - 95.8
+     - 50.4
+     - 50.7
      - mV
    * - TIA input level error, worst sample
-     - 27.0
-     - 25.5
-     - 30.7
+     - 24.7
+     - 24.2
+     - 26.9
      - mV
    * - Output offset before trim, worst sample
-     - 22.7
-     - 27.0
-     - 18.1
+     - 11.6
+     - 15.0
+     - 9.6
      - mV
    * - Bias settling, 1 us ramp
-     - 0.058
      - 0.055
-     - 0.089
+     - 0.053
+     - 0.082
      - us
    * - Gain with injection on less test mode
-     - 0.011
-     - 0.010
-     - 0.011
+     - 0.005
+     - 0.004
+     - 0.005
      - dB
    * - Power
-     - 9.67
-     -
-     -
+     - 10.37
+     - 9.75
+     - 11.31
      - mW
+
+The least margin stands at M7 or M8 at tt and ff_hot and at XMQR at
+ss_cold. At ff_hot sample 2 M8 reads 50.72 mV.
 
 7. Linearity and the behavioural model
 ======================================
@@ -609,21 +633,32 @@ the transistor two-tone on the extracted core beside the model.
      - Model
      - Limit
    * - IIP3, normal mode (dBm)
-     - 7.94
-     - 8.96
+     - 10.74
+     - 10.60
      - at least 1
    * - IIP3, test mode (dBm)
-     - 3.88
-     - 4.24
+     - 4.48
+     - 4.33
      - at least 1 (stretch)
    * - Improvement, normal over test mode (dB)
-     - 4.06
-     - 4.72
+     - 6.26
+     - 6.28
      - at least 6
 
 The transistor improvement is the goal ``transistor_improvement_db`` and the
-model's is the specification's row ``iip3_improvement``. The following
-caveats hold for every two-tone figure of this datasheet.
+model's is the specification's row ``iip3_improvement``, and both are met.
+
+The same twotone bench on the schematic netlists of ip/ (``signoff sim
+signoff/ream.toml twotone --corner tt --at inj=1,0 --schematic``) reads
++13.28 dBm in normal mode and +4.39 dBm in test mode, 8.89 dB apart. The
+extracted core is therefore 2.54 dB under the schematic in normal mode and
+0.09 dB over it in test mode. Its normal mode stands 6.26 dB above test
+mode against the budget's 6.5 dB and 2.54 dB under the schematic against
+the budget's 1 dB, so the third build's budget is missed (signoff/pending,
+``iip3_budget``, and doc/attempts/04_third_build_core.rst to
+06_drawn_core_levers.rst).
+
+The following caveats hold for every two-tone figure of this datasheet.
 
 * The chain still settles inside the window. The quad gate bias settles
   with a time constant of about 110 ns after the LO starts, and the TIA
@@ -660,12 +695,14 @@ doc/injection_sweep.rst (``make injection-sweep``) records the normal-mode
 IIP3 of the whole chain against IB_INJ at the three corners, on the
 schematic netlists, with IB_INJ scaled from 0.85 to 1.45 times the 31 uA
 that XMGI gave at 81 um. The lowest corner, ff_hot at every scale, was
-highest at a scale of 1.15 (+8.42 dBm), and XMGI was widened to 93 um for
-that scale, 36 uA at tt. In the sweep MT was fixed, so M1's current rose
-with IB_INJ. In the netlists of this datasheet MT is cut by the injection
-pair's extra current, so the built point is not one of the swept runs. The
-sweep's deck (bench/injection.sp) runs 400 ns and reads the 200 to 400 ns
-rectangle with the phase pair, not the triangle of the twotone bench.
+highest at a scale of 1.15 (+8.42 dBm). XMGI was first widened to 93 um
+for that scale (36 uA at tt), but the headroom bench on the extracted core
+then read 45.9 mV at M7 at ff_hot, so XMGI is back at 81 um, scale 1 of the
+sweep and 0.16 dB under its peak (design note 2.18). The sweep ran on the
+schematics before C_S was cut to 0.25 pF, so the built point is not one of
+the swept runs. The sweep's deck (bench/injection.sp) runs 400 ns and
+reads the 200 to 400 ns rectangle with the phase pair, not the triangle of
+the twotone bench.
 
 7.3 IIP3 of each part
 ---------------------
@@ -673,9 +710,11 @@ rectangle with the phase pair, not the triangle of the twotone bench.
 The IIP3 of each part of the chain at tt is listed below from
 doc/im3_split.rst (``make im3-split``), beside the third build's budget.
 The figures are the lower of the two products. The record on file was made
-on the second build's schematic netlists (C_S 4 pF, a 4 x 60 um quad and no
-quad sinks), with the products read in a 200 to 400 ns window, and
-``make im3-split`` has not been rerun on the third build.
+on the schematic netlists of this revision, with the products read in a
+200 to 400 ns window, so its whole chain reads higher than the twotone
+bench's triangle. The extracted core was not split in this way. The
+model's core run on the extracted core reads +10.81 dBm in normal mode and
++4.44 dBm in test mode at tt (section 7.4).
 
 .. list-table::
    :header-rows: 1
@@ -687,32 +726,39 @@ quad sinks), with the products read in a 200 to 400 ns window, and
      - Step (dB)
      - Budget
    * - Core alone, into DC sources at the TIA input level
-     - 9.87
-     - 4.39
-     - 5.49
+     - 11.72
+     - 4.74
+     - 6.98
      - normal mode at least +12 dBm
    * - Quad alone, on a linear pair
-     - 9.88
-     - 9.91
-     - -0.03
+     - 12.38
+     - 12.46
+     - -0.08
+     - none
+   * - TIA driven by a controlled copy of the core current
+     - 12.95
+     - 4.52
+     - 8.44
      - none
    * - TIA alone, linear current drive
-     - 17.83
-     - 17.80
+     - 17.84
+     - 17.81
      - 0.03
      - normal mode at least +16 dBm
    * - Whole chain
-     - 8.97
-     - 4.20
-     - 4.77
+     - 14.56
+     - 4.51
+     - 10.05
      - normal mode at least +10.5 dBm, step at least 6.5 dB
+
+The core alone misses its +12 dBm by 0.28 dB on the schematics.
 
 In the second build the quad's own third-order term was as large as the
 whole core's, and it lay in quadrature with what the injection leaves of
 the transconductor's term, so the injection could not cancel it. The third
 build acts on that term in three ways. The quad sinks raise the quad's DC
 current over its signal current, the quad is narrowed to 4 x 30 um so that
-less charge moves at DP and DN at each LO edge, and C_S of 0.5 pF gives
+less charge moves at DP and DN at each LO edge, and C_S of 0.25 pF gives
 the transconductor's residue a quadrature part that meets the quad's term.
 The null of the whole chain lies at a higher IB_INJ than that of the core
 alone, because the TIA input swing adds a term of its own at the quad and
@@ -744,7 +790,8 @@ parts' third-order terms are added as phasors.
 
 The model's figures at each corner are listed below. They come from
 ``signoff sim signoff/ream.toml model --corner tt``, ``ss_cold`` and
-``ff_hot``, which the sign-off runs as the ``model`` bench.
+``ff_hot``, as the sign-off run of section 5 ran the ``model`` bench on the
+extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -756,60 +803,82 @@ The model's figures at each corner are listed below. They come from
      - ff_hot
      - Unit
    * - IIP3, normal mode
-     - 8.96
-     - 8.77
-     - 6.76
+     - 10.60
+     - 10.97
+     - 7.21
      - dBm
    * - IIP3, test mode
-     - 4.24
-     - 3.56
-     - 3.99
+     - 4.33
+     - 3.86
+     - 3.91
      - dBm
    * - Improvement
-     - 4.72
-     - 5.21
-     - 2.77
+     - 6.28
+     - 7.12
+     - 3.30
      - dB
    * - k_act/k_need
      - 0.95
      - 1.08
-     - 0.58
+     - 0.60
      -
    * - Transconductor alone, normal mode
-     - 15.58
-     - 14.11
-     - 8.42
+     - 13.26
+     - 12.30
+     - 8.31
      - dBm
-   * - Quad alone
-     - 10.22
-     - 9.86
-     - 10.12
+   * - Transconductor alone, test mode
+     - 4.88
+     - 4.33
+     - 4.52
+     - dBm
+   * - Core run, normal mode
+     - 10.81
+     - 10.71
+     - 7.39
+     - dBm
+   * - Core run, test mode
+     - 4.44
+     - 4.05
+     - 4.01
+     - dBm
+   * - Quad alone, normal mode
+     - 9.73
+     - 8.90
+     - 11.92
+     - dBm
+   * - Quad alone, test mode
+     - 12.08
+     - 11.55
+     - 11.84
      - dBm
    * - TIA alone
-     - 17.39
-     - 14.39
-     - 18.48
+     - 17.94
+     - 15.05
+     - 18.99
      - dBm
    * - Conversion gain
-     - 13.16
-     - 14.71
-     - 12.06
+     - 13.39
+     - 15.04
+     - 12.18
      - dB
    * - DSB noise figure
-     - 12.80
-     - 12.32
-     - 12.92
+     - 13.46
+     - 12.99
+     - 13.58
      - dB
 
-At tt the model reads 1.02 dB above the transistors in normal mode and
-0.36 dB above them in test mode. At ss_cold and ff_hot the transistor
-two-tone reads +7.48 and +6.45 dBm in normal mode, 1.29 and 0.31 dB under
-the model. The goals ``model_error_db`` and ``model_test_mode_error_db``
-hold the model within 2 dB of the transistor two-tone at tt in each mode.
-k_act/k_need is the injection present over the injection that brings the
-transconductor's third-order term nearest zero. It is gated at tt by the
-row ``injection_ratio_typical`` and printed at the other corners by the
-stretch row ``injection_ratio``.
+At tt the model reads 0.14 dB under the transistors in normal mode
+(+10.60 against +10.74 dBm) and 0.15 dB under them in test mode (+4.33
+against +4.48 dBm). At ss_cold and ff_hot the transistor two-tone reads
++11.14 and +7.21 dBm in normal mode, 0.17 dB above the model at ss_cold and
+equal to it within 0.01 dB at ff_hot. The goals ``model_error_db`` and
+``model_test_mode_error_db`` hold the model within 2 dB of the transistor
+two-tone at tt in each mode. k_act/k_need is the injection present over the
+injection that brings the transconductor's third-order term nearest zero.
+It is gated at tt by the row ``injection_ratio_typical`` and printed at the
+other corners by the stretch row ``injection_ratio``, which misses at
+ff_hot (signoff/pending, ``injection_placement``).
 
 7.5 Curves
 ----------
@@ -840,8 +909,9 @@ for the third build.
 
 The curves below are made by ``make plots`` (tools/plots.py), which runs
 the named benches at tt with the extracted core and plots what they write.
-The curves on file and the table of 8.1 were made on the second build's
-netlists, and ``make plots`` has not been rerun on the third build.
+The curves on file were made on the second build's netlists, and ``make
+plots`` has not been rerun on the third build. The table of 8.1 and the
+figures of 8.2 come from the sign-off run of section 5.
 
 8.1 TIA loop gains
 ------------------
@@ -849,7 +919,8 @@ netlists, and ``make plots`` has not been rerun on the third build.
 Both TIA loops are broken at their loop-break ports and measured by
 Tian's method, with the quad at the LO midpoint, where all four switches
 conduct, and with the quad held in one state. The unity-gain frequency and
-phase margin of each loop are listed below.
+phase margin of each loop at tt are listed below, from the loops bench of
+the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -861,20 +932,20 @@ phase margin of each loop are listed below.
      - Phase margin (deg)
    * - differential
      - LO midpoint
-     - 572
-     - 64.8
+     - 588
+     - 64.5
    * - differential
      - held
-     - 570
-     - 61.6
+     - 587
+     - 61.2
    * - common-mode feedback
      - LO midpoint
-     - 75.4
-     - 68.9
+     - 76.7
+     - 69.3
    * - common-mode feedback
      - held
-     - 74.1
-     - 69.5
+     - 75.5
+     - 70.4
 
 .. figure:: plots/tia_diff_loop.png
    :width: 90%
@@ -894,8 +965,9 @@ phase margin of each loop are listed below.
 A 1 MHz tone of 10 mV peak on VDD is applied with the LO and a -40 dBm RF tone
 running. The 1 MHz differential output is referred to the input by the
 conversion gain of the same run. Each bar is one of the six fixed-seed
-mismatch samples. The least, 46.4 dB in sample 6, is the figure that the
-specification's 40 dB limit judges at this corner.
+mismatch samples on the second build. In the sign-off run of section 5 the
+least at tt is 44.9 dB in sample 1, and 43.1 dB at ss_cold sample 1 is the
+least over the corners, against the specification's 40 dB.
 
 .. figure:: plots/supply_rejection.png
    :width: 90%
@@ -912,9 +984,8 @@ stands directly under the quad in one tap ring, so DP and DN run only on
 two short buses between the two islands, and the gate, OP, ON and CS buses
 leave on the other sides. The quad is one common-centroid row, the quad
 sinks stand at the two ends of the RF pair's island, and M7/M8 are placed
-finger by finger in the order A B B A. The picture was rendered from the
-layout of the third build's starting sizes, before the quad sinks and the
-34-finger tail were drawn.
+finger by finger in the order A B B A. The picture is rendered from the
+layout of this revision.
 
 .. figure:: ream_core_layout.png
    :width: 90%
@@ -981,10 +1052,11 @@ that the quad makes from LO leakage (self-mixing) add to it.
 
 The model estimates the offset sigma from the kit's VT matching
 coefficients for the bleeder pair, the trim pair and the OTA input pair,
-with the TIA's DC transresistance from an AC run. It reads 5.0, 7.0 and
-3.7 mV at tt, ss_cold and ff_hot. The six transistor samples below spread
-wider than that, so the estimate misses a contributor, which is not yet
-found.
+with the TIA's DC transresistance from an AC run. It reads 5.6, 8.0 and
+4.0 mV at tt, ss_cold and ff_hot in the sign-off run. The six transistor
+samples at tt below have an rms of 6.8 mV, and the 18 samples reach
+15.0 mV at ss_cold. A contributor is taken to be missing from the estimate
+and is not yet found (signoff/pending, ``model_offset_estimate``).
 
 The supply bench gives the offset as the mean of IFP - IFN over its
 0.2 to 1.2 us window, which holds whole periods of the 1 MHz supply tone
@@ -993,7 +1065,7 @@ the largest magnitude over the six fixed-seed mismatch samples at every
 corner, against the project row ``output_offset`` of at most 30 mV. That
 row is a stretch row, printed and gating nothing. The six samples at tt of
 the sign-off run of section 5 are listed below. The worst sample over the
-corners reads 26.98 mV (ss_cold, sample 6).
+corners reads 14.98 mV (ss_cold, sample 1).
 
 .. list-table::
    :header-rows: 1
@@ -1004,29 +1076,29 @@ corners reads 26.98 mV (ss_cold, sample 6).
      - TIA input level (V)
      - Supply rejection (dB)
    * - 1
-     - 14.33
-     - 0.936
-     - 51.5
+     - 11.57
+     - 0.951
+     - 44.9
    * - 2
-     - 1.98
-     - 0.938
-     - 57.8
+     - 5.22
+     - 0.952
+     - 66.5
    * - 3
-     - 14.73
-     - 0.969
-     - 60.3
+     - 1.01
+     - 0.949
+     - 47.4
    * - 4
-     - 16.18
-     - 0.958
-     - 59.9
+     - 0.56
+     - 0.942
+     - 60.8
    * - 5
-     - 5.37
-     - 0.945
-     - 53.2
+     - 10.63
+     - 0.955
+     - 52.6
    * - 6
-     - 22.66
-     - 0.964
-     - 46.4
+     - 2.07
+     - 0.960
+     - 62.5
 
 11. Noise estimate and its limits
 =================================
@@ -1080,9 +1152,9 @@ periodic figure.
   counted.
 
 The noise figure is the specification's stretch row, estimated from
-.noise, and gates nothing. The terms at tt are listed below from
-``signoff sim signoff/ream.toml noise --corner tt``, which simulates the
-extracted core.
+.noise, and gates nothing. The terms at tt are listed below from the
+noise bench of the sign-off run of section 5, which simulates the extracted
+core. The worst corner is ff_hot with 13.58 dB.
 
 .. list-table::
    :header-rows: 1
@@ -1092,23 +1164,23 @@ extracted core.
      - Value
      - Unit
    * - 100 ohm source
-     - 8.16
+     - 8.57
      - nV/rtHz
    * - Transconductor, couplings and bias at the RF
-     - 24.58
+     - 28.72
      - nV/rtHz
    * - TIA and bias at the IF
-     - 23.50
+     - 25.92
      - nV/rtHz
    * - Switching pairs
-     - 6.81
+     - 7.62
      - nV/rtHz
    * - Transimpedance per side
-     - 2.2775
+     - 2.2689
      - kohm
    * - Quad current, both pairs
-     - 1.347
+     - 1.701
      - mA
    * - DSB noise figure, estimate
-     - 12.80
+     - 13.46
      - dB
