@@ -50,71 +50,83 @@ The top-level ports are listed below.
 
 ## 2. Results
 
-The table below is build/signoff/ream/spec/table.md of `signoff run
-signoff/ream.toml` in `bash .ci/run` on a clean clone of this revision
-(verdict SIGNOFF OPEN, with every open item in signoff/pending; the whole job took 26 min on 8 cores). Every bench
+The table below holds the rows of `signoff run signoff/ream.toml` on this
+revision, run by hand and not by `bash .ci/run`, taken from its report
+(worst value, where, and the range of values it printed). Every bench
 simulates the extracted netlist of ream_core (C-only extraction of the drawn
 core) with the schematics of ream_couple, ream_tia and ream_bias, which is
-why signoff calls them "met on the schematic". The model rows come from the
-model bench, whose block runs use the same netlists.
+why signoff calls its stretch rows "met on the schematic". The model rows
+come from the model bench, whose block runs use the same netlists. The run
+ended in SIGNOFF FAIL only because two rows of signoff/pending,
+`iip3_improvement` and `transistor_improvement_db`, had nothing failing
+under them. Both have since been taken out of signoff/pending, and the
+status below is each row's verdict against the present list. No run has
+been made with that list.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Voltage conversion gain at 10 MHz IF | at least 10 | 12.538 | dB | ff_hot | 12.538 | 15.207 | met on the schematic |
-| Power from VDD, LO drive excluded | at most 12 | 9.6723 | mW | tt | 9.6723 | 9.6723 | met on the schematic |
-| Rejection of a 1 MHz VDD tone at the differential output, input-referred | at least 40 | 45.074 | dB | ss_cold sample 6 | 45.074 | 65.184 | met on the schematic |
-| Phase margin of the TIA common-mode feedback loop | at least 55 | 68.853 | deg | tt | 68.853 | 70.073 | met on the schematic |
-| Phase margin of the TIA differential loop | at least 55 | 58.643 | deg | ss_cold | 58.643 | 64.027 | met on the schematic |
-| Bias settling after the supply ramp ends | at most 10 | 0.089276 | us | ff_hot ramp=1u | 0 | 0.089276 | met on the schematic |
-| IIP3, transistor two-tone run, injection on | at least 1 | 7.9441 | dBm | tt | 7.9441 | 7.9441 | met on the schematic |
-| DSB noise figure at 10 MHz IF, estimated from .noise | at most 14 | 12.919 | dB | ff_hot | 12.319 | 12.919 | met on the schematic (stretch) |
-| IIP3, tones at 10 and 15 MHz IF, injection on, model | at least 1 | 6.7608 | dBm | ff_hot | 6.7608 | 8.9602 | met on the schematic |
-| IIP3 with injection on over injection off, model | at least 6 | 4.7229 | dB | tt | 4.7229 | 4.7229 | missed on the schematic |
-| IIP3 at typical, model, for the comparison with the transistors | at least 1 | 8.9602 | dBm | tt | 8.9602 | 8.9602 | met on the schematic |
-| Least VDS - VDSAT of the saturated devices | at least 50 | 57.103 | mV | ff_hot sample 5 | 57.103 | 157.49 | met on the schematic |
-| IIP3, transistor two-tone run, test mode | at least 1 | 3.8837 | dBm | tt inj=0 | 3.8837 | 3.8837 | met on the schematic (stretch) |
-| IIP3, model, test mode | at least 1 | 4.2374 | dBm | tt | 4.2374 | 4.2374 | met on the schematic (stretch) |
-| k_act/k_need, injection present over the injection that nulls the transconductor's third-order term, model | at least 0.9, at most 1.1 | 0.95218 |  | tt | 0.95218 | 0.95218 | met on the schematic |
-| k_act/k_need at every corner, model | at least 0.9, at most 1.1 | 0.58294 |  | ff_hot | 0.58294 | 1.0833 | missed on the schematic (stretch) |
-| IIP3, transistor two-tone run, injection on, extreme corners | at least 1 | 6.453 | dBm | ff_hot | 6.453 | 7.4759 | met on the schematic |
-| TIA input common mode from VCM, with the LO running | at most 50 | 30.708 | mV | ff_hot sample 5 | 3.0425 | 30.708 | met on the schematic |
-| Differential output offset before trim | at most 30 | 26.98 | mV | ss_cold sample 6 | 0.60029 | 26.98 | met on the schematic (stretch) |
-| TIA differential loop gain at 20 MHz, quad at the LO midpoint | at least 20 | 22.98 | dB | ff_hot | 22.98 | 24.908 | met on the schematic |
-| TIA closed-loop input impedance per side at 20 MHz, quad held | at most 60 | 59.049 | ohm | ff_hot | 48.662 | 59.049 | met on the schematic |
-| Phase margin of the bleeder reference follower loop | at least 55 | 66.744 | deg | ss_cold | 66.744 | 75.458 | met on the schematic |
-| Phase margin of the TIA input common-mode loop | at least 55 | 60.989 | deg | ss_cold | 60.989 | 71.684 | met on the schematic |
-| Gain with injection on less gain in test mode | at least -0.2, at most 0.2 | 0.010923 | dB | ff_hot | 0.0097386 | 0.010923 | met on the schematic |
+| Voltage conversion gain at 10 MHz IF | at least 10 | 12.605 | dB | ff_hot | 12.605 | 15.283 | met |
+| Power from VDD, LO drive excluded | at most 12 | 10.366 | mW | tt | 10.366 | 10.366 | met |
+| Rejection of a 1 MHz VDD tone at the differential output, input-referred | at least 40 | 43.132 | dB | ss_cold sample 1 | 43.132 | 73.186 | met |
+| Phase margin of the TIA common-mode feedback loop | at least 55 | 69.313 | deg | tt | 69.313 | 70.781 | met |
+| Phase margin of the TIA differential loop | at least 55 | 58.189 | deg | ss_cold | 58.189 | 63.712 | met |
+| Bias settling after the supply ramp ends | at most 10 | 0.081743 | us | ff_hot ramp=1u | 0 | 0.081743 | met |
+| IIP3, transistor two-tone run, injection on | at least 1 | 10.741 | dBm | tt | 10.741 | 10.741 | met |
+| DSB noise figure at 10 MHz IF, estimated from .noise | at most 14 | 13.58 | dB | ff_hot | 12.989 | 13.58 | met (stretch) |
+| IIP3, tones at 10 and 15 MHz IF, injection on, model | at least 1 | 7.2122 | dBm | ff_hot | 7.2122 | 10.974 | met |
+| IIP3 with injection on over injection off, model | at least 6 | 6.2772 | dB | tt | 6.2772 | 6.2772 | met |
+| IIP3 at typical, model, for the comparison with the transistors | at least 1 | 10.602 | dBm | tt | 10.602 | 10.602 | met |
+| Least VDS - VDSAT of the saturated devices | at least 50 | 50.438 | mV | ss_cold sample 3 | 50.438 | 131 | met |
+| IIP3, transistor two-tone run, test mode | at least 1 | 4.4785 | dBm | tt inj=0 | 4.4785 | 4.4785 | met (stretch) |
+| IIP3, model, test mode | at least 1 | 4.3252 | dBm | tt | 4.3252 | 4.3252 | met (stretch) |
+| k_act/k_need, injection present over the injection that nulls the transconductor's third-order term, model | at least 0.9, at most 1.1 | 0.95202 |  | tt | 0.95202 | 0.95202 | met |
+| k_act/k_need at every corner, model | at least 0.9, at most 1.1 | 0.59754 |  | ff_hot | 0.59754 | 1.0754 | missed (stretch) |
+| IIP3, transistor two-tone run, injection on, extreme corners | at least 1 | 7.2114 | dBm | ff_hot | 7.2114 | 11.145 | met |
+| TIA input common mode from VCM, with the LO running | at most 50 | 26.884 | mV | ff_hot sample 3 | 0.34548 | 26.884 | met |
+| Differential output offset before trim | at most 30 | 14.984 | mV | ss_cold sample 1 | 0.16367 | 14.984 | met (stretch) |
+| TIA differential loop gain at 20 MHz, quad at the LO midpoint | at least 20 | 22.258 | dB | ff_hot | 22.258 | 24.865 | met |
+| TIA closed-loop input impedance per side at 20 MHz, quad held | at most 60 | 58.772 | ohm | ff_hot | 48.538 | 58.772 | met |
+| Phase margin of the bleeder reference follower loop | at least 55 | 62.408 | deg | ss_cold | 62.408 | 71.936 | met |
+| Phase margin of the TIA input common-mode loop | at least 55 | 57.659 | deg | ss_cold | 57.659 | 69.635 | met |
+| Gain with injection on less gain in test mode | at least -0.2, at most 0.2 | 0.0051417 | dB | ff_hot | 0.0041094 | 0.0051417 | met |
 
 The same run gives the figures below at each corner. The supply rejection,
 TIA input level, offset and headroom are the worst of six mismatch samples.
 
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| Conversion gain | 13.67 | 15.21 | 12.54 | dB |
-| Supply rejection, least sample | 46.4 | 45.1 | 45.6 | dB |
-| TIA differential loop phase margin | 61.6 | 58.6 | 64.0 | deg |
-| CMFB loop phase margin | 68.9 | 70.1 | 68.9 | deg |
-| Bleeder follower loop phase margin | 72.8 | 66.7 | 75.5 | deg |
-| Input common-mode loop phase margin | 66.1 | 61.0 | 71.7 | deg |
-| TIA loop gain at 20 MHz, quad at midpoint | 23.9 | 24.9 | 23.0 | dB |
-| TIA input impedance per side at 20 MHz, quad held | 55.1 | 48.7 | 59.0 | ohm |
-| Two-tone IIP3, injection on | 7.94 | 7.48 | 6.45 | dBm |
-| DSB noise figure, estimate | 12.80 | 12.32 | 12.92 | dB |
-| Least VDS - VDSAT, worst sample | 101.6 | 69.5 | 57.1 | mV |
-| TIA input level error, worst sample | 27.0 | 25.5 | 30.7 | mV |
-| Output offset before trim, worst sample | 22.7 | 27.0 | 18.1 | mV |
-| Bias settling, 1 us ramp | 0.058 | 0.055 | 0.089 | us |
-| Gain with injection on less test mode | 0.011 | 0.010 | 0.011 | dB |
-| Power | 9.67 | | | mW |
+| Conversion gain | 13.74 | 15.28 | 12.60 | dB |
+| Supply rejection, least sample | 44.9 | 43.1 | 45.0 | dB |
+| TIA differential loop phase margin | 61.2 | 58.2 | 63.7 | deg |
+| CMFB loop phase margin | 69.3 | 70.8 | 69.3 | deg |
+| Bleeder follower loop phase margin | 69.0 | 62.4 | 71.9 | deg |
+| Input common-mode loop phase margin | 63.1 | 57.7 | 69.6 | deg |
+| TIA loop gain at 20 MHz, quad at midpoint | 23.5 | 24.9 | 22.3 | dB |
+| TIA input impedance per side at 20 MHz, quad held | 54.9 | 48.5 | 58.8 | ohm |
+| Two-tone IIP3, injection on | 10.74 | 11.14 | 7.21 | dBm |
+| DSB noise figure, estimate | 13.46 | 12.99 | 13.58 | dB |
+| Least VDS - VDSAT, worst sample | 95.8 | 50.4 | 50.7 | mV |
+| TIA input level error, worst sample | 24.7 | 24.2 | 26.9 | mV |
+| Output offset before trim, worst sample | 11.6 | 15.0 | 9.6 | mV |
+| Bias settling, 1 us ramp | 0.055 | 0.053 | 0.082 | us |
+| Gain with injection on less test mode | 0.005 | 0.004 | 0.005 | dB |
+| Power | 10.37 | 9.75 | 11.31 | mW |
+
+The goals of the same run read 0.14 dB for `model_error_db`, 0.15 dB for
+`model_test_mode_error_db` (both at most 2 dB) and 6.26 dB for
+`transistor_improvement_db` (at least 6 dB). The headroom row is met by
+0.44 mV, at the quad gate source XMQR in ream_bias (ss_cold sample 3).
 
 The drawn core alone is judged by `signoff run signoff/ream_core.toml`, a
 configuration of kind analog. It runs DRC, LVS and a C-only extraction of
 ream_core, the core_gm bench on the extracted core alone at tt, ss_cold and
 ff_hot (row `core_transconductance`, at least 1.5 mS), and the layout fault
 `quad_half_swap`, which must fail LVS. It does not run the whole-mixer
-conversion bench, which signoff/ream.toml runs on the same extraction. In
-the same CI job it read zero DRC errors, an LVS match and a conversion
-transconductance of 2.11 mS at worst, SIGNOFF PASS.
+conversion bench, which signoff/ream.toml runs on the same extraction. Its
+run on this revision read zero DRC errors, an LVS match, 334.3 fF of
+wiring capacitance, an area of 6519.7 um2 and a conversion transconductance
+of 2.070 to 2.365 mS over the corners, 2.070 mS at worst (ff_hot), and
+ended in SIGNOFF PASS.
 
 ## 3. Model
 
@@ -131,28 +143,41 @@ the parts' terms are added as phasors. From them it prints IIP3 in both
 modes, the improvement, k_act/k_need, the gain, the output offset sigma and
 the noise figure.
 
+The figures below are the model bench's in the same sign-off run, on the
+extracted core.
+
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| IIP3, normal mode | 8.96 | 8.77 | 6.76 | dBm |
-| IIP3, test mode | 4.24 | 3.56 | 3.99 | dBm |
-| Improvement | 4.72 | 5.21 | 2.77 | dB |
-| k_act/k_need | 0.95 | 1.08 | 0.58 |  |
-| Transconductor alone, normal mode | 15.58 | 14.11 | 8.42 | dBm |
-| Transconductor alone, test mode | 4.93 | 4.32 | 4.63 | dBm |
-| Quad alone | 10.22 | 9.86 | 10.12 | dBm |
-| TIA alone | 17.39 | 14.39 | 18.48 | dBm |
-| Conversion gain | 13.16 | 14.71 | 12.06 | dB |
-| TIA input impedance at 10 MHz | 51.5 | 45.8 | 55.2 | ohm |
-| Output offset sigma | 5.0 | 7.0 | 3.7 | mV |
-| DSB noise figure | 12.80 | 12.32 | 12.92 | dB |
+| IIP3, normal mode | 10.60 | 10.97 | 7.21 | dBm |
+| IIP3, test mode | 4.33 | 3.86 | 3.91 | dBm |
+| Improvement | 6.28 | 7.12 | 3.30 | dB |
+| k_act/k_need | 0.95 | 1.08 | 0.60 |  |
+| Transconductor alone, normal mode | 13.26 | 12.30 | 8.31 | dBm |
+| Transconductor alone, test mode | 4.88 | 4.33 | 4.52 | dBm |
+| Core run, normal mode | 10.81 | 10.71 | 7.39 | dBm |
+| Core run, test mode | 4.44 | 4.05 | 4.01 | dBm |
+| Quad alone, normal mode | 9.73 | 8.90 | 11.92 | dBm |
+| Quad alone, test mode | 12.08 | 11.55 | 11.84 | dBm |
+| TIA alone | 17.94 | 15.05 | 18.99 | dBm |
+| Conversion gain | 13.39 | 15.04 | 12.18 | dB |
+| TIA input impedance at 10 MHz | 51.3 | 45.7 | 55.0 | ohm |
+| Output offset sigma | 5.6 | 8.0 | 4.0 | mV |
+| DSB noise figure | 13.46 | 12.99 | 13.58 | dB |
 
-The transistor figures beside it at tt are +7.94 dBm in normal mode and
-+3.88 dBm in test mode, so the model reads 1.02 dB high in normal mode and
-0.35 dB high in test mode. The transistors improve IIP3 by 4.06 dB and the
-model by 4.72 dB, against the specification's 6 dB. `make model-sweeps`
-(doc/model_sweeps.rst) records the model against IB_INJ, the IF, the tone
-level, C_S and the quad width, with transistor points beside each curve.
-The record on file was made on the second build's netlists.
+The transistor figures beside it at tt are +10.74 dBm in normal mode and
++4.48 dBm in test mode, so the model reads 0.14 dB low in normal mode and
+0.15 dB low in test mode. The transistors improve IIP3 by 6.26 dB and the
+model by 6.28 dB, against the specification's 6 dB. The project's budget
+for the third build is missed (signoff/pending, `iip3_budget`). The
+schematic netlists read +13.28 and +4.39 dBm at tt (`signoff sim
+signoff/ream.toml twotone --corner tt --at inj=1,0 --schematic`), so the
+drawn core loses 2.54 dB in normal mode against the 1 dB allowed, and its
+6.26 dB step falls short of 6.5 dB. The core alone reads +11.72 dBm on the
+schematics (`make im3-split`, doc/im3_split.rst) against +12 dBm.
+`make model-sweeps` (doc/model_sweeps.rst) records the model against
+IB_INJ, the IF, the tone level, C_S and the quad width, with transistor
+points beside each curve. The record on file was made on the second
+build's netlists.
 
 ## 4. Use
 
