@@ -9,9 +9,9 @@ ream_core holds the transconductor ream_gm and the quad ream_quad. It is
 drawn by layout/ream_core.py with gdstk, which reads every device's size
 from ip/ream_gm.spice and ip/ream_quad.spice when it runs, so ``make
 layout`` after a change of widths or finger counts gives a layout of the
-same floorplan. The layout is 77.8 by 82.6 um (6431 um2, the area figure
-of ``signoff run signoff/ream_core.toml``). The picture below is rendered
-from that GDS by ``make png``.
+same floorplan. The layout is 67.83 by 96.12 um (6519.7 um2, the area
+figure of ``signoff run signoff/ream_core.toml``). The picture below is
+rendered from that GDS by ``make png``.
 
 .. image:: ream_core_layout.png
    :width: 100%
@@ -172,33 +172,27 @@ are listed below.
      - match
      - match
    * - Wiring capacitance
-     - 359.0 fF
+     - 334.3 fF
      -
 
-The conversion transconductance at each corner is listed below, on the
-extracted netlist from that run and on the schematic of ream_core, which
-has no wire loads since the layout exists (``signoff sim
-signoff/ream_core.toml core_gm --corner CORNER --schematic``).
+The conversion transconductance of that run on the extracted netlist is
+listed below. The run printed only its worst value and its range over the
+three corners, so the corner of each other value is not known. The
+schematic of ream_core (``signoff sim signoff/ream_core.toml core_gm
+--corner CORNER --schematic``) was not rerun on this layout.
 
 .. list-table::
    :header-rows: 1
-   :widths: 25 25 25 25
+   :widths: 40 30 30
 
-   * - Corner
+   * - Figure
      - Extracted, mS
-     - Schematic, mS
      - Limit, mS
-   * - tt
-     - 2.151
-     - 2.155
+   * - Worst, at ff_hot
+     - 2.070
      - at least 1.5
-   * - ss_cold
-     - 2.389
-     - 2.409
-     - at least 1.5
-   * - ff_hot
-     - 2.087
-     - 2.081
+   * - Range over tt, ss_cold and ff_hot
+     - 2.070 to 2.365
      - at least 1.5
 
 The 1.5 mS limit follows from the gain budget. A conversion gain of 11 dB
@@ -206,9 +200,10 @@ with Rf = 2.5 kohm and a TIA response of 0.93 at 10 MHz needs Gc of at
 least 1.5 mS.
 
 The whole chain's two-tone IIP3 at tt on this layout is compared below
-with the same netlists on schematics. The extracted figures are from
-``signoff sim signoff/ream.toml twotone --corner tt --out DIR -j 2``, the
-schematic ones from the same command with ``--schematic --at inj=1,0``.
+with the same netlists on schematics. The extracted figures are from the
+twotone bench of ``signoff run signoff/ream.toml``, the schematic ones from
+``signoff sim signoff/ream.toml twotone --corner tt --at inj=1,0
+--schematic``.
 
 .. list-table::
    :header-rows: 1
@@ -219,17 +214,20 @@ schematic ones from the same command with ``--schematic --at inj=1,0``.
      - Schematic, dBm
      - Difference, dB
    * - normal
-     - +10.19
-     - +12.47
-     - -2.28
+     - +10.74
+     - +13.28
+     - -2.54
    * - test
-     - +4.26
-     - +4.22
-     - +0.04
+     - +4.48
+     - +4.39
+     - +0.09
 
-The normal mode misses the budget of 1 dB from the schematic. Runs on
-copies of the twotone deck at tt, with groups of capacitors taken out of
-the first extraction of this floorplan, put 1.2 dB of the loss on the
-capacitance between DP or DN and OP or ON, 0.3 dB on the rest of the DP
-and DN capacitance, and nothing measurable on the QP and QN wiring
-(doc/design_notes.rst, section 4.8).
+The normal mode misses the budget of 1 dB from the schematic, while the
+test mode moves by only 0.09 dB. The loss rests on the wiring at the
+switches' common source nodes, where a few femtofarads move the phase of
+the quad's third-order term away from the transconductor's. Copies of the
+twotone deck at tt with groups of wiring capacitors taken out of the
+extracted core, and the model's C_S and quad-width points on the drawn
+core, are recorded in doc/attempts/04_third_build_core.rst to
+06_drawn_core_levers.rst. The miss is listed in signoff/pending
+(``iip3_budget``).
