@@ -883,26 +883,19 @@ ff_hot (signoff/pending, ``injection_placement``).
 7.5 Curves
 ----------
 
-The curves below come from ``make model-sweeps`` (doc/model_sweeps.rst).
-Each model point has its own block runs at its corner and setting, and the
-circles are transistor runs: the two-tone of doc/injection_sweep.rst
-against IB_INJ, the two-tone level sweep at -33, -27 and -21 dBm in both
-modes, and the twotone and conversion benches at 10 MHz. The record and the
-curves on file were made on the second build's netlists, with the model's
-quad term then taken from the quad's schematic, and have not been redrawn
-for the third build.
+The curves below come from ``make model-sweeps --only injection,frequency``
+(doc/model_sweeps.rst), run on the extracted core of this revision. Each
+model point has its own block runs at its corner and setting. The section
+of C_S and quad width with transistor points, and the tone-level section,
+were not run on the third build (signoff/pending, model_sweeps_design).
 
 .. figure:: plots/model_iip3_injection.png
 
-   IIP3 against the scale of IB_INJ at the three corners, both modes.
-
-.. figure:: plots/model_twotone_level.png
-
-   Fundamental and IM3 output against tone level at tt, both modes.
+   IIP3 against the scale of IB_INJ at the three corners, both modes, model.
 
 .. figure:: plots/model_if.png
 
-   Conversion gain and IIP3 against IF at tt, second tone 5 MHz above.
+   Conversion gain and IIP3 against IF at tt, second tone 5 MHz above, model.
 
 8. Stability, supply rejection and layout
 =========================================
