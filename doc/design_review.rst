@@ -32,10 +32,10 @@ that will bring the covering run.
      - ``make injection-sweep`` (doc/injection_sweep.rst), on the
        schematic netlists, with IB_INJ from 0.85 to 1.45 times the 31 uA
        of XMGI at 81 um. The lowest corner is highest at a scale of 1.15
-       (+8.42 dBm at ff_hot), so XMGI is 93 um and gives 36 uA at tt. MT
-       was cut by the injection pair's extra current at the same time, so
-       the built point is not one of the swept runs. The sweep reads the
-       200 to 400 ns rectangle, not the twotone bench's triangle (D3).
+       (+8.42 dBm at ff_hot, 0.16 dB over scale 1). At 36 uA M7's margin
+       fell under 50 mV at ff_hot on the extracted core (design note
+       2.18), so XMGI stays at 81 um, scale 1. The sweep reads the 200 to
+       400 ns rectangle, not the twotone bench's triangle (D3).
        The model bench measures both transimpedances (section 5).
    * - R2
      - A switch at the M7/M8 gate bias level has almost no overdrive at
@@ -359,20 +359,22 @@ is named and the figure is left to the datasheet.
        residue, and the LO gate buses ran beside DP and DN in the drawn
        core (design note 4.7).
      - serious
-     - C_S of 0.5 pF (XCS) as the 2 f_RF termination of CS, the quad at
+     - C_S of 0.25 pF (XCS) as the 2 f_RF termination of CS with the
+       drawn wiring (about 0.1 pF) beside it, the quad at
        4 x 30 um LVT, quad sinks XM1S/XM2S that add a quarter of M1's
        current to the quad's DC current, the bias block's XMQR mirrored
        from its own master to keep room for them at ss_cold, IB_INJ placed
-       on the whole chain at 36 uA (R1) with MT cut so that M1 keeps its
+       on the whole chain at 31 uA (R1) with MT cut so that M1 keeps its
        current, and the RF pair drawn under the quad so that DP and DN run
-       only between the two islands (design notes 2.11 to 2.16, 4.7 and
-       4.8).
-     - ``signoff run signoff/ream.toml``, row ``iip3_improvement`` and goal
-       ``transistor_improvement_db``. ``make im3-split``
-       (doc/im3_split.rst) for each part, not yet rerun on the third
-       build. On the third build's starting sizes doc/ream_core_layout.rst
-       records +10.19 dBm drawn against +12.47 dBm on schematics in normal
-       mode at tt.
+       only between the two islands, the switch strips with met1 over half
+       their length (design notes 2.11 to 2.18, 4.7 to 4.10).
+     - ``signoff run signoff/ream.toml``: row ``iip3_improvement`` met on
+       the model (6.28 dB) and goal ``transistor_improvement_db`` met on
+       the extracted core (6.26 dB). ``make im3-split``
+       (doc/im3_split.rst) for each part on the final schematics. The
+       third build's own budget (6.5 dB, within 1 dB of the schematic,
+       core alone +12 dBm) is missed after attempts 04 to 06 and stays in
+       signoff/pending (iip3_budget).
    * - D2
      - The model's quad term came from the schematic quad on an ideal pair
        with a typed wire load at DP and DN, while the drawn core carries
@@ -389,7 +391,8 @@ is named and the figure is left to the datasheet.
        with known phasors in both orders
        (``test_quad_term_is_the_core_run_less_the_transconductor``,
        ``test_opposed_core_and_tia_cancel_in_either_order``). ``make
-       model-sweeps``, whose record on file predates the fix.
+       model-sweeps`` (IB_INJ and IF sections on the extracted core; the
+       C_S and quad-width section with transistor points was not run).
    * - D3
      - The 5 MHz product kept a residue that the phase pair did not
        remove. The level sweep flattened below -30 dBm on 2f1 - f2 only
@@ -430,9 +433,8 @@ is named and the figure is left to the datasheet.
        the README shows how to run one bench by hand (``make hand
        BENCH=NAME``). The record tools print run folders relative to the
        project's root (design note 1.17).
-     - ``.ci/run`` on a clean clone. doc/model_sweeps.rst was made before
-       the fix and still prints absolute run folders until ``make
-       model-sweeps`` is rerun.
+     - ``.ci/run`` on a clean clone. doc/model_sweeps.rst was rerun and
+       prints run folders relative to the project's root.
    * - D6
      - The datasheet said that the figures hold over 1.7 to 1.9 V and
        -40 to 85 C, while the crossings record shows misses inside those
@@ -452,13 +454,16 @@ is named and the figure is left to the datasheet.
      - The relative phase of the two terms is taken from the core run
        (D2) in place of a separate quad block, and the beat kernel of
        2f1 - f2 is conjugated. No parameter was tuned.
-     - Goal ``model_error_db`` in the sign-off run, the two tests of
-       tests/test_model.py named under D2, and ``make model-sweeps`` over
-       C_S and the quad width with transistor points.
+     - Goal ``model_error_db`` in the sign-off run (0.14 dB at tt, test
+       mode 0.15 dB) and the two tests of tests/test_model.py named under
+       D2. The model on the extracted core follows C_S and the quad width
+       in doc/attempts/06_drawn_core_levers.rst, but ``make model-sweeps``
+       over C_S and the quad width with transistor points was not run
+       (signoff/pending, model_sweeps_design).
 
 Two minor points were raised with these findings. The datasheet's remark
 that the gain over the source EMF would read 6 dB higher was wrong for an
 unterminated input and is removed. The corner levels vq and vtia of
-signoff/ream_core.toml were last copied from ``make core-levels`` on the
-second build's netlists, and they must be copied again after every netlist
-change that moves them.
+signoff/ream_core.toml are copied from ``make core-levels`` on the final
+netlists, and they must be copied again after every netlist change that
+moves them.
