@@ -542,7 +542,8 @@ why, and what changed.
           of the extracted run with capacitor groups removed put 1.8 dB on
           the 13 fF at each of DP and DN, 0.6 dB on the 0.1 pF of wiring
           on CS and 0.4 dB on the injection nets.
-:Fix:     The switch strips carry met1 over half their length (4.10), and
+:Fix:     The strips of the pair and the quad carry met1 over half their
+          length (4.10), and
           XCS is 0.25 pF, so that C_S with the drawn wiring sits where the
           model on the extracted core reads highest (doc/attempts/06).
 
@@ -833,8 +834,8 @@ why, and what changed.
           0.085 um past the cuts, the met2 pads are 0.3 um wide and the
           buses start 0.2 um before their first cut.
 
-4.10 DP and DN coupling between the switch strips
--------------------------------------------------
+4.10 DP and DN coupling between the pair and quad strips
+--------------------------------------------------------
 
 :Symptom: After the redraw DP and DN still carried 3.8 fF to each of OP
           and ON, most of their 12.7 fF of wiring.

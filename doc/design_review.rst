@@ -366,7 +366,7 @@ is named and the figure is left to the datasheet.
        from its own master to keep room for them at ss_cold, IB_INJ placed
        on the whole chain at 31 uA (R1) with MT cut so that M1 keeps its
        current, and the RF pair drawn under the quad so that DP and DN run
-       only between the two islands, the switch strips with met1 over half
+       only between the two islands, the pair and quad strips with met1 over half
        their length (design notes 2.11 to 2.18, 4.7 to 4.10).
      - ``signoff run signoff/ream.toml``: row ``iip3_improvement`` met on
        the model (6.28 dB) and goal ``transistor_improvement_db`` met on

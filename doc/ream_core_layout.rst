@@ -99,10 +99,11 @@ netlists' junction areas assume. Their contacts are placed every 0.51 um
 and joined by a 0.2 um met1 spine, against 0.34 um and 0.26 um in the
 other rows, because most of the wiring capacitance of DP and DN lies
 between the contact stacks of neighbouring strips (section 3). For the
-same reason each quad strip carries met1 only over the half next to the
-side where it leaves, with li1 alone over the other half. The li1 run
-puts up to 180 ohm between the far contacts of a strip and its met1,
-which the C-only extraction does not hold. Each of DP and DN carries
+same reason each strip of the pair and the quad carries met1 only over
+the half next to the side where it leaves, with li1 alone over the other
+half. The li1 run puts up to 180 ohm between the far contacts of a quad
+strip and its met1 (90 ohm on a pair strip), which the C-only extraction
+does not hold. Each of DP and DN carries
 10.87 um2 of drawn diffusion, against 13.77 um2 in the schematic.
 
 3. Capacitance of DP and DN
@@ -139,7 +140,7 @@ layout/node_caps.py DIR/netlists/ream_core.spice --net DP --net DN``.
      -
 
 CS reaches DP and DN with 0.8 fF each, VSS with 0.7 fF and QP and QN with
-0.4 fF each. With met1 over the whole of each switch strip the same
+0.4 fF each. With met1 over the whole of each strip the same
 netlists carried 3.8 fF to each of OP and ON and 12.7 fF in all on DP.
 
 The copies of the extracted tt run in doc/attempts/04_third_build_core.rst,

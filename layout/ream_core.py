@@ -544,11 +544,12 @@ VERTICAL_GAP  = 0.40   # met1 centre to centre, different nets
 CONTACT_PITCH = 0.51
 SPINE         = 0.20
 
-# Each switch strip carries met1 only over the half next to its exit, and
+# Each strip of the pair and quad islands carries met1 only over the half
+# next to its exit, and
 # li1 alone over the other half, so the met1 stacks of neighbouring strips
 # face each other over half the length. The li1 run puts up to 180 ohm
-# between the far contacts of a 5 um strip and its met1, about 60 ohm for
-# the current of the bare half, which the C-only extraction does not see.
+# between the far contacts of a 5 um quad strip and its met1 (90 ohm on the
+# 2.5 um pair strips), which the C-only extraction does not see.
 SPINE_SHARE   = 0.5
 
 

@@ -10,7 +10,7 @@ netlists and of the layout script were drawn, extracted and run through
 the model bench at tt, which reads the extracted chain within 0.1 dB in both
 modes (attempt 04). Each variant was a copy of the project with its own
 ip/ and GDS, and each ran ``signoff sim signoff/ream.toml model --corner
-tt`` on its extracted core. The strips variant draws each switch strip with
+tt`` on its extracted core. The strips variant draws each strip of the pair and the quad with
 met1 over the half next to its exit only (design note 4.10). A quad of
 4 x 20 um has its replica XMQR scaled to the same density.
 
