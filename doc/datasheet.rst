@@ -493,8 +493,8 @@ the status is each row's verdict against the present signoff/pending.
 That run ended in SIGNOFF FAIL only because two pending rows,
 ``iip3_improvement`` and ``transistor_improvement_db``, had nothing failing
 under them. Both rows were then taken out of signoff/pending, and ``bash
-.ci/run`` in a clean clone of commit 46ab1ba, whose netlists, benches and
-layout script are this revision's, ended in SIGNOFF PASS for
+.ci/run`` in a clean clone of commit 46ab1ba, whose netlists and benches are
+this revision's and whose layout script differs only in a comment, ended in SIGNOFF PASS for
 signoff/ream.toml and signoff/ream_core.toml with the same figures. The goals of the same run read
 0.14 dB for ``model_error_db`` (at most 2), 0.15 dB for
 ``model_test_mode_error_db`` (at most 2) and 6.26 dB for

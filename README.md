@@ -60,8 +60,8 @@ come from the model bench, whose block runs use the same netlists. The run
 ended in SIGNOFF FAIL only because two rows of signoff/pending,
 `iip3_improvement` and `transistor_improvement_db`, had nothing failing
 under them. Both were then taken out of signoff/pending, and `bash .ci/run`
-in a clean clone of commit 46ab1ba, whose netlists, benches and layout
-script are this revision's, ended in SIGNOFF PASS for both configurations
+in a clean clone of commit 46ab1ba, whose netlists and benches are this
+revision's and whose layout script differs only in a comment, ended in SIGNOFF PASS for both configurations
 with the same figures and 337 tests passed, in 2743 s on 8 cores.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
