@@ -7,13 +7,13 @@ CONFIG  := signoff/ream.toml
 JOBS    ?= $(shell nproc)
 
 .PHONY: all conversion gmid signoff test requirements injection-sweep im3-split crossings \
-        linearity-records noise-check stack layout png core-levels model-sweeps plots hand clean
+        linearity-records noise-check stack layout extract extraction-compare png core-levels model-sweeps plots hand clean
 
 # everything built from source
-all: requirements gmid layout
+all: requirements gmid layout extract
 
 # conversion figures at tt
-conversion: requirements layout
+conversion: requirements extract
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt -j 1
 
 # gm/ID tables
@@ -24,7 +24,7 @@ build/gmid/.done: tools/gmid.py
 	touch $@
 
 # whole sign-off run
-signoff: requirements layout
+signoff: requirements extract
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/ream_core.toml
 	cat signoff/pending
@@ -67,7 +67,7 @@ linearity-records: requirements
 	$(PYTHON) tools/records.py linearity --doc doc/linearity_records.rst
 
 # model against IB_INJ, IF and level, with transistor points
-model-sweeps: requirements layout
+model-sweeps: requirements extract
 	$(PYTHON) tools/model_sweeps.py --out build/model_sweeps --doc doc/model_sweeps.rst --plots doc/plots
 
 # drain and gate stack of the core at the extreme corners (STACK_FLAGS=--schematic for the schematic core)
@@ -84,7 +84,7 @@ noise-check:
 	grep -E '^(gm1|gate_share|gm_rf|transimpedance) ' build/noise_check/run.log
 
 # loop gains and supply rejection at tt for the datasheet
-plots: requirements layout
+plots: requirements extract
 	$(PYTHON) tools/plots.py --out build/plots --doc doc/plots
 
 # ============================================================================
@@ -96,6 +96,17 @@ PNG := doc/ream_core_layout.png
 # core GDS from the ip/ netlists' sizes
 layout: requirements
 	$(PYTHON) layout/ream_core.py --out $(GDS)
+
+# Magic's extraction with parallel fingers merged, the netlist every bench simulates
+MERGED := build/merged/ream_core.spice
+
+extract: layout
+	$(SIGNOFF) extract signoff/ream_core.toml
+	$(PYTHON) layout/merge_fingers.py build/extracted/ream_core.spice --out $(MERGED)
+
+# every bench at tt on the merged and on the per-finger extraction
+extraction-compare: requirements extract
+	$(PYTHON) tools/extraction_compare.py --doc doc/extraction_compare.rst
 
 # layout picture for doc/
 png: layout
