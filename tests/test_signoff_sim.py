@@ -34,6 +34,13 @@ row supply_rejection, not measured: 2 runs failed
 NOT_A_NUMBER = """loops tt: diff_pm_deg=none, cmfb_pm_deg=66.1
 """ + CLOSING
 
+SHORTENED = """loops tt: diff_pm_deg=61.185, icm_pm_deg=63.105 and 2 more
+supply tt mismatch: psrr_db=41.2..45.3(sigma 1.4) and 1 more
+""" + CLOSING
+
+SHORTENED_GARBLED = """loops tt: diff_pm_deg=61.185, icm_pm_deg=63.105 and some more
+""" + CLOSING
+
 RANGE = """supply tt mismatch: psrr_db=41.2..45.3(sigma 1.4), offset_mv=-3.1..9.9(sigma 4.8)
 row supply_rejection, met: 41.2 dB (at least 40) at tt
 """ + CLOSING
@@ -55,7 +62,7 @@ def test_missed_row_is_a_result():
     assert outcome.missed == ["iip3_improvement missed: 4.40531 dB (at least 6) at tt"]
 
 
-@pytest.mark.parametrize("text", [FAILED, SAMPLES, NOT_A_NUMBER])
+@pytest.mark.parametrize("text", [FAILED, SAMPLES, NOT_A_NUMBER, SHORTENED_GARBLED])
 def test_failed_run_fails_with_either_exit(text):
     benches = [text.split()[0]]
     for code in (0, 1):
@@ -104,3 +111,15 @@ def test_run_keeps_the_log(tmp_path, monkeypatch):
     with pytest.raises(SimulationError):
         signoff_sim.run("c.toml", ["split"], ["tt"], tmp_path / "split", log=tmp_path / "split.log")
     assert (tmp_path / "split.log").read_text().startswith("signoff sim c.toml split")
+
+
+def test_shortened_line_keeps_its_figures_and_counts_the_rest():
+    outcome = signoff_sim.judge(["signoff", "sim"], 0, SHORTENED, ["loops", "supply"])
+    assert outcome.figures("loops", "tt") == {"diff_pm_deg": 61.185, "icm_pm_deg": 63.105}
+    assert outcome.truncated == {("loops", "tt", ()): 2, ("supply", "tt mismatch", ()): 1}
+    assert outcome.runs[("supply", "tt mismatch", ())]["psrr_db"] == (41.2, 45.3)
+
+
+def test_whole_line_is_not_counted_as_shortened():
+    outcome = signoff_sim.judge(["signoff", "sim"], 0, RANGE, ["supply"])
+    assert outcome.truncated == {}

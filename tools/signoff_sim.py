@@ -8,7 +8,9 @@ the model sweeps and the plots therefore share one rule.
 A call has run when signoff exits with 0 or 1, prints its closing
 'Not a sign-off.' line, and prints a figure line for every run group of
 each bench asked for. It has failed when any run group printed a failure in
-place of its figures, or a figure that is not a number. A missed row is a
+place of its figures, or a figure that is not a number. signoff prints at
+most 30 figures of a group and ends the line with 'and N more'; the figures
+printed are kept and N is returned in Outcome.truncated. A missed row is a
 result and is returned with the rest; everything else raises
 SimulationError with the tail of what signoff printed."""
 import re
@@ -34,6 +36,7 @@ class Outcome:
     runs: dict = field(default_factory=dict)      # (bench, corner, settings) -> {figure: value}
     rows: list = field(default_factory=list)      # 'row ...' verdict lines
     missed: list = field(default_factory=list)    # rows missed or not measured, as 'name status: text'
+    truncated: dict = field(default_factory=dict)  # (bench, corner, settings) -> figures not printed
 
     def figures(self, bench, corner, **settings):
         key = (bench, corner, settings_key(settings))
@@ -75,8 +78,9 @@ def settings_key(settings):
 # Output
 # ============================================================================
 def parse(text, benches):
-    """Figures of every run group, verdict lines and failures."""
-    runs, failures, rows = {}, [], []
+    """Figures of every run group, verdict lines, failures and the number
+    of figures that signoff left out of each shortened line."""
+    runs, failures, rows, truncated = {}, [], [], {}
     names = "|".join(re.escape(bench) for bench in benches)
     pattern = re.compile(rf"^({names}) (\S+)((?: [A-Za-z_][\w]*=\S+)*)( mismatch)?: (.*)$")
     for line in text.splitlines():
@@ -87,6 +91,9 @@ def parse(text, benches):
         if not match:
             continue
         bench, corner, settings, mismatch, rest = match.groups()
+        more = re.fullmatch(r"(.*\S) and ([1-9][0-9]*) more", rest)
+        if more:
+            rest = more.group(1)
         values = {}
         for item in rest.split(", "):
             name, equals, value = item.partition("=")
@@ -108,7 +115,9 @@ def parse(text, benches):
                 parsed[name] = value
         key = (bench, corner + " mismatch" * bool(mismatch), settings_key(parsed))
         runs[key] = values
-    return runs, failures, rows
+        if more:
+            truncated[key] = int(more.group(2))
+    return runs, failures, rows, truncated
 
 
 def missed_rows(rows):
@@ -137,14 +146,14 @@ def judge(words, code, text, benches):
     tail = text[-3000:]
     if code not in (0, 1) or not netlists_of(text):
         raise SimulationError(f"{shown} did not finish (exit {code}):\n{tail}")
-    runs, failures, rows = parse(text, benches)
+    runs, failures, rows, truncated = parse(text, benches)
     if failures:
         raise SimulationError(f"{shown}: {len(failures)} run groups failed: {failures[0]}\n{tail}")
     quiet = [bench for bench in benches if not any(key[0] == bench for key in runs)]
     if quiet:
         raise SimulationError(f"{shown}: no figures printed for {', '.join(quiet)}\n{tail}")
     return Outcome(command=shown, text=text, netlists=netlists_of(text), runs=runs, rows=rows,
-                   missed=missed_rows(rows))
+                   missed=missed_rows(rows), truncated=truncated)
 
 
 def run(config, benches, corners, out, jobs=1, at=None, samples=None, schematic=False, seed=None, log=None,
