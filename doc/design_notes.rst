@@ -285,6 +285,32 @@ why, and what changed.
           window. The settling itself belongs to the design and is not
           mended here.
 
+1.20 CI over its CPU budget with the per-finger extraction
+----------------------------------------------------------
+
+:Symptom: ``bash .ci/run`` on a clean clone took 2743 to 2963 s on 8
+          cores with the third build, against 30 minutes and 180
+          CPU-minutes; on 2 cores it would have run past CI's 120 minutes.
+:Cause:   Magic extracts every finger as its own device, so the drawn core
+          put 94 transistor fingers (99 devices with the MIM capacitors and
+          resistors) into each time point where its schematic has 18
+          transistors. The locked runs alone (18 supply runs, conversion,
+          loops, start-up) took about three hours of CPU, and the
+          project's two-tone rows started after them.
+:Fix:     layout/merge_fingers.py merges the parallel fingers of Magic's
+          extraction into one device per schematic instance (94 fingers
+          as 18 devices, wiring capacitance unchanged), and the sign-off
+          simulates that netlist through signoff's ``extracted`` key.
+          ``make extraction-compare`` ran every bench at tt on both
+          netlists (doc/extraction_compare.rst): every row without
+          mismatch moves by at most 0.06 dB or 0.4 % (k_act/k_need 0.952
+          to 0.955), and the figures of the sampled benches, run without
+          mismatch, by at most 0.06 dB or 0.05 %; the sampled
+          rows move by more because a sample draws once per device in the
+          merged netlist and once per finger in Magic's. The calls took
+          19.4 CPU-minutes merged against 33.2 per finger. The two-tone
+          rows now stand first among the project's rows.
+
 2. Transconductor and quad
 ==========================
 
