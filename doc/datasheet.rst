@@ -83,7 +83,11 @@ The signal path and the bias distribution are shown below.
 
 Each block is one SPICE subcircuit. The cells are listed below. Only
 ream_core is drawn, and the sign-off benches simulate its extracted
-netlist with the other blocks as schematics.
+netlist with the other blocks as schematics. That netlist is Magic's
+extraction with the parallel fingers of each schematic instance merged
+into one device (layout/merge_fingers.py, 94 fingers as 18 devices) and
+Magic's wiring capacitance unchanged; doc/extraction_compare.rst compares
+it with the per-finger extraction at tt.
 
 .. list-table::
    :header-rows: 1
@@ -323,7 +327,7 @@ the status is each row's verdict against the present signoff/pending.
      - Status
    * - Voltage conversion gain at 10 MHz IF
      - at least 10
-     - 12.60
+     - 12.56
      - dB
      - ff_hot
      - transistors
@@ -337,56 +341,56 @@ the status is each row's verdict against the present signoff/pending.
      - met
    * - Rejection of a 1 MHz VDD tone at the differential output, input-referred
      - at least 40
-     - 43.13
+     - 48.61
      - dB
      - ss_cold sample 1
      - transistors
      - met
    * - Phase margin of the TIA common-mode feedback loop
      - at least 55
-     - 69.31
+     - 69.28
      - deg
-     - tt
+     - ff_hot
      - transistors
      - met
    * - Phase margin of the TIA differential loop
      - at least 55
-     - 58.19
+     - 58.20
      - deg
      - ss_cold
      - transistors
      - met
    * - Bias settling after the supply ramp ends
      - at most 10
-     - 0.0817
+     - 0.0810
      - us
      - ff_hot ramp=1u
      - transistors
      - met
    * - IIP3, transistor two-tone run, injection on
      - at least 1
-     - 10.74
+     - 10.80
      - dBm
      - tt
      - transistors
      - met
    * - DSB noise figure at 10 MHz IF, estimated from .noise
      - at most 14
-     - 13.58
+     - 13.60
      - dB
      - ff_hot
      - transistors
      - met (stretch)
    * - IIP3, tones at 10 and 15 MHz IF, injection on, model
      - at least 1
-     - 7.212
+     - 7.213
      - dBm
      - ff_hot
      - model
      - met
    * - IIP3 with injection on over injection off, model
      - at least 6
-     - 6.277
+     - 6.276
      - dB
      - tt
      - model
@@ -398,20 +402,27 @@ the status is each row's verdict against the present signoff/pending.
      - tt
      - model
      - met
-   * - Least VDS - VDSAT of the saturated devices
-     - at least 50
-     - 50.44
-     - mV
-     - ss_cold sample 3
-     - transistors
-     - met
    * - IIP3, transistor two-tone run, test mode
      - at least 1
-     - 4.478
+     - 4.476
      - dBm
      - tt inj=0
      - transistors
      - met (stretch)
+   * - IIP3, transistor two-tone run, injection on, extreme corners
+     - at least 1
+     - 7.140
+     - dBm
+     - ff_hot
+     - transistors
+     - met
+   * - Least VDS - VDSAT of the saturated devices
+     - at least 50
+     - 53.28
+     - mV
+     - ff_hot sample 2
+     - transistors
+     - met
    * - IIP3, model, test mode
      - at least 1
      - 4.325
@@ -421,49 +432,42 @@ the status is each row's verdict against the present signoff/pending.
      - met (stretch)
    * - k_act/k_need, injection present over the injection that nulls the transconductor's third-order term, model
      - at least 0.9, at most 1.1
-     - 0.9520
+     - 0.9552
      - 
      - tt
      - model
      - met
    * - k_act/k_need at every corner, model
      - at least 0.9, at most 1.1
-     - 0.5975
+     - 0.5986
      - 
      - ff_hot
      - model
      - missed (stretch)
-   * - IIP3, transistor two-tone run, injection on, extreme corners
-     - at least 1
-     - 7.211
-     - dBm
-     - ff_hot
-     - transistors
-     - met
    * - TIA input common mode from VCM, with the LO running
      - at most 50
-     - 26.88
+     - 21.30
      - mV
-     - ff_hot sample 3
+     - ff_hot sample 4
      - transistors
      - met
    * - Differential output offset before trim
      - at most 30
-     - 14.98
+     - 11.04
      - mV
-     - ss_cold sample 1
+     - ss_cold sample 4
      - transistors
      - met (stretch)
    * - TIA differential loop gain at 20 MHz, quad at the LO midpoint
      - at least 20
-     - 22.26
+     - 22.33
      - dB
      - ff_hot
      - transistors
      - met
    * - TIA closed-loop input impedance per side at 20 MHz, quad held
      - at most 60
-     - 58.77
+     - 58.78
      - ohm
      - ff_hot
      - transistors
@@ -477,36 +481,38 @@ the status is each row's verdict against the present signoff/pending.
      - met
    * - Phase margin of the TIA input common-mode loop
      - at least 55
-     - 57.66
+     - 57.16
      - deg
      - ss_cold
      - transistors
      - met
    * - Gain with injection on less gain in test mode
      - at least -0.2, at most 0.2
-     - 0.00514
+     - 0.0051
      - dB
      - ff_hot
      - transistors
      - met
 
-That run ended in SIGNOFF FAIL only because two pending rows,
-``iip3_improvement`` and ``transistor_improvement_db``, had nothing failing
-under them. Both rows were then taken out of signoff/pending, and ``bash
-.ci/run`` in a clean clone of commit 46ab1ba, whose netlists and benches are
-this revision's and whose layout script differs only in a comment, ended in SIGNOFF PASS for
-signoff/ream.toml and signoff/ream_core.toml with the same figures. The goals of the same run read
-0.14 dB for ``model_error_db`` (at most 2), 0.15 dB for
-``model_test_mode_error_db`` (at most 2) and 6.26 dB for
+That run is the one of ``bash .ci/run`` in a clean clone of commit f92fa81
+with an empty HOME, which ended in SIGNOFF PASS for signoff/ream.toml and
+signoff/ream_core.toml; this revision differs from that commit only in
+documents and in rows of signoff/pending whose keys signoff does not read.
+The goals of the same run read 0.20 dB for ``model_error_db`` (at most 2),
+0.15 dB for ``model_test_mode_error_db`` (at most 2) and 6.32 dB for
 ``transistor_improvement_db`` (at least 6).
 
 The specification's improvement row is met on the model with 6.28 dB, and
-the transistor goal is met on the extracted core with 6.26 dB. The
+the transistor goal is met on the extracted core with 6.32 dB. The
 project's budget for the third build is missed, as signoff/pending lists
 under ``iip3_budget``. It asks for the whole chain 6.5 dB above test mode,
 within 1 dB of the schematic, and for the core alone at +12 dBm or more
-(section 7.3). The headroom row is met by 0.44 mV, with 50.44 mV at
-ss_cold sample 3 at the quad gate source XMQR in ream_bias.
+(section 7.3). The headroom row is met by 3.3 mV, with 53.29 mV at ff_hot
+sample 2 at M8 of the injection pair in ream_gm. The sign-off before the
+merged extraction, on Magic's per-finger netlist, read 50.44 mV at ss_cold
+sample 3 at the quad gate source XMQR in ream_bias; the merged netlist draws
+its mismatch once per device, where Magic's drew it once per finger
+(doc/extraction_compare.rst).
 
 6. Figures at each corner
 =========================
@@ -527,13 +533,13 @@ section 7.4.
      - Unit
    * - Conversion gain
      - 13.74
-     - 15.28
-     - 12.60
+     - 15.33
+     - 12.56
      - dB
    * - Supply rejection, least sample
-     - 44.9
-     - 43.1
-     - 45.0
+     - 50.8
+     - 48.6
+     - 50.9
      - dB
    * - TIA differential loop phase margin
      - 61.2
@@ -542,7 +548,7 @@ section 7.4.
      - deg
    * - CMFB loop phase margin
      - 69.3
-     - 70.8
+     - 70.9
      - 69.3
      - deg
    * - Bleeder follower loop phase margin
@@ -552,12 +558,12 @@ section 7.4.
      - deg
    * - Input common-mode loop phase margin
      - 63.1
-     - 57.7
-     - 69.6
+     - 57.2
+     - 70.4
      - deg
    * - TIA loop gain at 20 MHz, quad at midpoint
      - 23.5
-     - 24.9
+     - 24.8
      - 22.3
      - dB
    * - TIA input impedance per side at 20 MHz, quad held
@@ -566,34 +572,34 @@ section 7.4.
      - 58.8
      - ohm
    * - Two-tone IIP3, injection on
-     - 10.74
-     - 11.14
-     - 7.21
+     - 10.80
+     - 11.43
+     - 7.14
      - dBm
    * - DSB noise figure, estimate
      - 13.46
-     - 12.99
-     - 13.58
+     - 12.97
+     - 13.60
      - dB
    * - Least VDS - VDSAT, worst sample
-     - 95.8
-     - 50.4
-     - 50.7
+     - 91.4
+     - 61.4
+     - 53.3
      - mV
    * - TIA input level error, worst sample
-     - 24.7
-     - 24.2
-     - 26.9
+     - 18.1
+     - 17.5
+     - 21.3
      - mV
    * - Output offset before trim, worst sample
-     - 11.6
-     - 15.0
-     - 9.6
+     - 7.1
+     - 11.0
+     - 4.9
      - mV
    * - Bias settling, 1 us ramp
      - 0.055
      - 0.053
-     - 0.082
+     - 0.081
      - us
    * - Gain with injection on less test mode
      - 0.005
@@ -602,12 +608,13 @@ section 7.4.
      - dB
    * - Power
      - 10.37
-     - 9.75
-     - 11.31
+     - 9.79
+     - 11.27
      - mW
 
-The least margin stands at M7 or M8 at tt and ff_hot and at XMQR at
-ss_cold. At ff_hot sample 2 M8 reads 50.72 mV.
+The least margin stands at M8 at ff_hot sample 2 (53.3 mV); the ss_cold
+and tt worst samples read 61.4 and 91.4 mV. The ss_cold and ff_hot powers
+are the conversion bench's, which the power row does not judge.
 
 7. Linearity and the behavioural model
 ======================================
@@ -635,7 +642,7 @@ the transistor two-tone on the extracted core beside the model.
      - Model
      - Limit
    * - IIP3, normal mode (dBm)
-     - 10.74
+     - 10.80
      - 10.60
      - at least 1
    * - IIP3, test mode (dBm)
@@ -643,7 +650,7 @@ the transistor two-tone on the extracted core beside the model.
      - 4.33
      - at least 1 (stretch)
    * - Improvement, normal over test mode (dB)
-     - 6.26
+     - 6.32
      - 6.28
      - at least 6
 
@@ -653,9 +660,9 @@ model's is the specification's row ``iip3_improvement``, and both are met.
 The same twotone bench on the schematic netlists of ip/ (``signoff sim
 signoff/ream.toml twotone --corner tt --at inj=1,0 --schematic``) reads
 +13.28 dBm in normal mode and +4.39 dBm in test mode, 8.89 dB apart. The
-extracted core is therefore 2.54 dB under the schematic in normal mode and
-0.09 dB over it in test mode. Its normal mode stands 6.26 dB above test
-mode against the budget's 6.5 dB and 2.54 dB under the schematic against
+extracted core is therefore 2.48 dB under the schematic in normal mode and
+0.09 dB over it in test mode. Its normal mode stands 6.32 dB above test
+mode against the budget's 6.5 dB and 2.48 dB under the schematic against
 the budget's 1 dB, so the third build's budget is missed (signoff/pending,
 ``iip3_budget``, and doc/attempts/04_third_build_core.rst to
 06_drawn_core_levers.rst).
@@ -789,11 +796,15 @@ runs. The quad's own term is the core run's less the transconductor's. The
 TIA's term comes from a two-tone at the IF through the core's output
 impedance, and its transimpedance and input impedance from AC runs. The
 parts' third-order terms are added as phasors.
+Since the chain's IIP3 is built from these transistor block runs, its
+agreement with the two-tone bench checks the cascade and the TIA; the
+transconductor's kernels enter only k_act/k_need and the split. A
+prediction of the core from the kernels and the quad is not built.
 
 The model's figures at each corner are listed below. They come from
 ``signoff sim signoff/ream.toml model --corner tt``, ``ss_cold`` and
 ``ff_hot``, as the sign-off run of section 5 ran the ``model`` bench on the
-extracted core.
+merged extraction of the core.
 
 .. list-table::
    :header-rows: 1
@@ -806,58 +817,58 @@ extracted core.
      - Unit
    * - IIP3, normal mode
      - 10.60
-     - 10.97
+     - 11.16
      - 7.21
      - dBm
    * - IIP3, test mode
      - 4.33
-     - 3.86
+     - 3.81
      - 3.91
      - dBm
    * - Improvement
      - 6.28
-     - 7.12
+     - 7.35
      - 3.30
      - dB
    * - k_act/k_need
-     - 0.95
+     - 0.96
      - 1.08
      - 0.60
      -
    * - Transconductor alone, normal mode
-     - 13.26
-     - 12.30
-     - 8.31
+     - 13.43
+     - 12.48
+     - 8.22
      - dBm
    * - Transconductor alone, test mode
      - 4.88
-     - 4.33
-     - 4.52
+     - 4.49
+     - 4.39
      - dBm
    * - Core run, normal mode
      - 10.81
-     - 10.71
+     - 10.88
      - 7.39
      - dBm
    * - Core run, test mode
      - 4.44
-     - 4.05
-     - 4.01
+     - 4.00
+     - 4.00
      - dBm
    * - Quad alone, normal mode
-     - 9.73
-     - 8.90
-     - 11.92
+     - 9.81
+     - 9.10
+     - 11.83
      - dBm
    * - Quad alone, test mode
-     - 12.08
-     - 11.55
-     - 11.84
+     - 12.13
+     - 11.25
+     - 12.45
      - dBm
    * - TIA alone
      - 17.94
-     - 15.05
-     - 18.99
+     - 15.04
+     - 19.01
      - dBm
    * - Conversion gain
      - 13.39
@@ -866,15 +877,15 @@ extracted core.
      - dB
    * - DSB noise figure
      - 13.46
-     - 12.99
-     - 13.58
+     - 12.97
+     - 13.60
      - dB
 
-At tt the model reads 0.14 dB under the transistors in normal mode
-(+10.60 against +10.74 dBm) and 0.15 dB under them in test mode (+4.33
+At tt the model reads 0.20 dB under the transistors in normal mode
+(+10.60 against +10.80 dBm) and 0.15 dB under them in test mode (+4.33
 against +4.48 dBm). At ss_cold and ff_hot the transistor two-tone reads
-+11.14 and +7.21 dBm in normal mode, 0.17 dB above the model at ss_cold and
-equal to it within 0.01 dB at ff_hot. The goals ``model_error_db`` and
++11.43 and +7.14 dBm in normal mode, 0.27 dB above the model at ss_cold and
+0.07 dB under it at ff_hot. The goals ``model_error_db`` and
 ``model_test_mode_error_db`` hold the model within 2 dB of the transistor
 two-tone at tt in each mode. k_act/k_need is the injection present over the
 injection that brings the transconductor's third-order term nearest zero.
@@ -961,8 +972,10 @@ A 1 MHz tone of 10 mV peak on VDD is applied with the LO and a -40 dBm RF tone
 running. The 1 MHz differential output is referred to the input by the
 conversion gain of the same run. Each bar is one of the six fixed-seed
 mismatch samples on the second build. In the sign-off run of section 5 the
-least at tt is 44.9 dB in sample 1, and 43.1 dB at ss_cold sample 1 is the
-least over the corners, against the specification's 40 dB.
+least at tt is 50.8 dB in sample 1, and 48.6 dB at ss_cold sample 1 is the
+least over the corners, against the specification's 40 dB. On Magic's
+per-finger extraction, whose mismatch draws differ, the previous sign-off
+read 44.9 and 43.1 dB there.
 
 .. figure:: plots/supply_rejection.png
    :width: 90%
@@ -1047,11 +1060,13 @@ that the quad makes from LO leakage (self-mixing) add to it.
 
 The model estimates the offset sigma from the kit's VT matching
 coefficients for the bleeder pair, the trim pair and the OTA input pair,
-with the TIA's DC transresistance from an AC run. It reads 5.6, 8.0 and
-4.0 mV at tt, ss_cold and ff_hot in the sign-off run. The six transistor
-samples at tt below have an rms of 6.8 mV, and the 18 samples reach
-15.0 mV at ss_cold. A contributor is taken to be missing from the estimate
-and is not yet found (signoff/pending, ``model_offset_estimate``).
+with the TIA's DC transresistance from an AC run. It reads 5.6, 8.3 and
+3.8 mV at tt, ss_cold and ff_hot in the sign-off run. The six transistor
+samples at tt below have an rms of 4.4 mV, and the 18 samples reach
+11.0 mV at ss_cold. On Magic's per-finger extraction, with one draw per
+finger, the 18 samples reached 15.0 mV at ss_cold, 1.9 times the estimate.
+Whether a contributor is missing from the estimate is not settled
+(signoff/pending, ``model_offset_estimate``).
 
 The supply bench gives the offset as the mean of IFP - IFN over its
 0.2 to 1.2 us window, which holds whole periods of the 1 MHz supply tone
@@ -1060,7 +1075,7 @@ the largest magnitude over the six fixed-seed mismatch samples at every
 corner, against the project row ``output_offset`` of at most 30 mV. That
 row is a stretch row, printed and gating nothing. The six samples at tt of
 the sign-off run of section 5 are listed below. The worst sample over the
-corners reads 14.98 mV (ss_cold, sample 1).
+corners reads 11.04 mV (ss_cold, sample 4).
 
 .. list-table::
    :header-rows: 1
@@ -1071,29 +1086,29 @@ corners reads 14.98 mV (ss_cold, sample 1).
      - TIA input level (V)
      - Supply rejection (dB)
    * - 1
-     - 11.57
-     - 0.951
-     - 44.9
+     - 5.60
+     - 0.957
+     - 50.8
    * - 2
-     - 5.22
-     - 0.952
-     - 66.5
+     - 3.35
+     - 0.947
+     - 71.0
    * - 3
-     - 1.01
-     - 0.949
-     - 47.4
+     - 0.85
+     - 0.946
+     - 63.7
    * - 4
-     - 0.56
-     - 0.942
-     - 60.8
+     - 7.14
+     - 0.943
+     - 52.1
    * - 5
-     - 10.63
-     - 0.955
-     - 52.6
+     - 4.76
+     - 0.945
+     - 59.1
    * - 6
-     - 2.07
-     - 0.960
-     - 62.5
+     - 0.85
+     - 0.965
+     - 58.1
 
 11. Noise estimate and its limits
 =================================
@@ -1149,7 +1164,7 @@ periodic figure.
 The noise figure is the specification's stretch row, estimated from
 .noise, and gates nothing. The terms at tt are listed below from the
 noise bench of the sign-off run of section 5, which simulates the extracted
-core. The worst corner is ff_hot with 13.58 dB.
+core. The worst corner is ff_hot with 13.60 dB.
 
 .. list-table::
    :header-rows: 1
@@ -1162,7 +1177,7 @@ core. The worst corner is ff_hot with 13.58 dB.
      - 8.57
      - nV/rtHz
    * - Transconductor, couplings and bias at the RF
-     - 28.72
+     - 28.73
      - nV/rtHz
    * - TIA and bias at the IF
      - 25.92

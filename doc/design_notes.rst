@@ -558,7 +558,7 @@ why, and what changed.
           0.20 mA.
 
 2.17 Drawn core 3.2 dB under its schematic
------------------------------------------
+------------------------------------------
 
 :Symptom: With C_S at 0.5 pF the twotone bench at tt read +13.11 dBm in
           normal mode on schematics and +9.89 dBm on the extracted core,
@@ -848,7 +848,7 @@ why, and what changed.
           and stays listed in signoff/pending.
 
 4.9 Enclosures at the pad rows of the redrawn pair and quad
-----------------------------------------------------------
+-----------------------------------------------------------
 
 :Symptom: The first draw of the pair and quad island failed li.3, via2.5
           and via2.4a in both DRC decks.

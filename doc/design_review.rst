@@ -467,3 +467,120 @@ unterminated input and is removed. The corner levels vq and vtia of
 signoff/ream_core.toml are copied from ``make core-levels`` on the final
 netlists, and they must be copied again after every netlist change that
 moves them.
+
+Review of the third build
+=========================
+
+The third build was read as netlists, model, layout record and documents,
+and .ci/run was run on a clean clone. Each finding is kept below with the
+fix as built where there is one, and with the signoff/pending key where the
+work is still open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - CI took 2648 to 2963 s on a clean clone against 30 minutes, and
+       its runs added up to about 250 CPU-minutes against 180, so a
+       2-core machine would run past CI's 120 minutes. The extracted core
+       held 99 devices, and the project's two-tone rows started after its
+       18 headroom runs.
+     - serious
+     - The sign-off simulates the merged extraction (E9), and the
+       project's two-tone rows stand first among its rows (design note
+       1.20). Time steps are unchanged.
+     - ``.ci/run`` under /usr/bin/time on a clean clone of commit
+       f92fa81: 609 s wall and 56.7 CPU-minutes on 8 cores (README
+       section 2).
+   * - E2
+     - The extracted chain stood 0.26 dB above the 6 dB row at tt (6.26
+       dB) and 2.54 dB under the same netlists on schematics in normal
+       mode; the loss was not split among wiring, finger geometry,
+       junction areas and the li1 strip runs.
+     - serious
+     - Open: the fourth-build budget (7.5 dB on the extracted
+       transistors at tt, within 1 dB of the schematics) and a split of
+       the drawn core's loss.
+     - signoff/pending ``drawn_core_loss_split``.
+   * - E3
+     - The null holds at tt and ss_cold only: the model reads 3.30 dB of
+       improvement at ff_hot with k_act/k_need 0.60, and normal mode
+       reads +7.21 dBm there.
+     - serious
+     - Open, together with E7.
+     - signoff/pending ``null_at_corners``.
+   * - E4
+     - IIP2 is measured in neither mode, while the injection draws an
+       even-order current out of CS on purpose.
+     - serious
+     - Open, together with E11: a two-tone IIP2 record at tt over the six
+       fixed-seed samples in both modes.
+     - signoff/pending ``iip2_record``.
+   * - E5
+     - The model's chain IIP3 composes transistor block runs (the core's
+       two-tone and the TIA's), so its agreement with the two-tone bench
+       checks the cascade and the TIA; the transconductor's kernels enter
+       only k_act/k_need and the split.
+     - minor
+     - README section 3 and datasheet section 7.4 say so. A prediction of
+       the core from the kernels and the quad is not built.
+     - Read at the next review.
+   * - E6
+     - The crossings, the stack, the plots of make plots and the model
+       sweeps with transistor points come from the second build, and the
+       headroom row stood 0.44 mV above its limit.
+     - minor
+     - Open for the records. The headroom row's margin on the merged
+       extraction is in the README.
+     - signoff/pending ``records_second_build``,
+       ``model_sweeps_design``, ``crossing_input_impedance``,
+       ``crossing_power``.
+   * - E7
+     - More IB_INJ raises M1/M2's current with it, since MT mirrors IGT
+       alone, and k_act/k_need at tt falls as IB_INJ rises.
+     - serious
+     - Open, together with E3.
+     - signoff/pending ``null_at_corners``.
+   * - E8
+     - k_act/k_need nulls the pair's term alone, so a budget on it at the
+       corners would steer the wrong way.
+     - serious
+     - Open: k to null the chain's third-order term, with a known-answer
+       test.
+     - signoff/pending ``k_chain_null``.
+   * - E9
+     - No lever of the CPU plan reached the budget: the locked runs came
+       to about 178 CPU-minutes before the two-tones could start.
+     - serious
+     - layout/merge_fingers.py merges the parallel fingers of Magic's
+       extraction into one device per schematic instance (94 fingers as
+       18 devices), which signoff's ``extracted`` key signs off on. Every
+       bench at tt on both netlists: every row without mismatch within
+       0.06 dB or 0.4 %, the sampled benches without mismatch within
+       0.06 dB or 0.05 %, 19.4 CPU-minutes merged against 33.2 per
+       finger. The sampled rows move by more, since a sample draws per
+       device in one netlist and per finger in the other.
+     - ``make extraction-compare`` (doc/extraction_compare.rst), the
+       tests of layout/merge_fingers.py, and ``.ci/run`` on a clean
+       clone.
+   * - E10
+     - Re-fingering for CPU would move devices across the kit's 7 um bin
+       edge, and the per-cell rows first planned did not see the coupling
+       ratio or the TIA's margin.
+     - serious
+     - Open: ream_couple, ream_tia and ream_bias are not drawn. The
+       merged extraction keeps the schematics' fingers in the drawing.
+     - signoff/pending ``cells_drawn``.
+   * - E11
+     - In normal mode the injection's beat leaves CS as a common-mode
+       current into the quad and the TIA, so IIP2 may fall far under test
+       mode's.
+     - serious
+     - Open, together with E4.
+     - signoff/pending ``iip2_record``.

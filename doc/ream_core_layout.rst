@@ -111,7 +111,8 @@ does not hold. Each of DP and DN carries
 
 The extracted capacitance of DP and DN to every net above 1 fF is listed
 below, from ``signoff extract signoff/ream_core.toml ream_core --out DIR``
-(the same extraction that the sign-off simulates), printed by ``python3
+(the extraction whose fingers layout/merge_fingers.py merges for the
+mixer's sign-off, keeping its capacitors unchanged), printed by ``python3
 layout/node_caps.py DIR/netlists/ream_core.spice --net DP --net DN``.
 
 .. list-table::
@@ -202,7 +203,10 @@ least 1.5 mS.
 
 The whole chain's two-tone IIP3 at tt on this layout is compared below
 with the same netlists on schematics. The extracted figures are from the
-twotone bench of ``signoff run signoff/ream.toml``, the schematic ones from
+twotone bench of ``signoff run signoff/ream.toml`` in ``.ci/run`` on a clean
+clone of commit f92fa81 (the merged extraction, layout/merge_fingers.py;
+Magic's per-finger netlist read +10.74 dBm in normal mode), the schematic
+ones from
 ``signoff sim signoff/ream.toml twotone --corner tt --at inj=1,0
 --schematic``.
 
@@ -215,9 +219,9 @@ twotone bench of ``signoff run signoff/ream.toml``, the schematic ones from
      - Schematic, dBm
      - Difference, dB
    * - normal
-     - +10.74
+     - +10.80
      - +13.28
-     - -2.54
+     - -2.48
    * - test
      - +4.48
      - +4.39

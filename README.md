@@ -50,81 +50,92 @@ The top-level ports are listed below.
 
 ## 2. Results
 
-The table below holds the rows of `signoff run signoff/ream.toml` on this
-revision, run by hand and not by `bash .ci/run`, taken from its report
-(worst value, where, and the range of values it printed). Every bench
-simulates the extracted netlist of ream_core (C-only extraction of the drawn
-core) with the schematics of ream_couple, ream_tia and ream_bias, which is
-why signoff calls its stretch rows "met on the schematic". The model rows
+The table below holds the rows of `signoff run signoff/ream.toml` as
+`bash .ci/run` ran it in a clean clone of commit f92fa81, with an empty HOME
+(worst value, where, and the range of values it printed). The revision
+that holds this README differs from that commit only in documents and in
+rows of signoff/pending whose keys signoff does not read. Every bench
+simulates the extracted netlist of ream_core (C-only extraction of the
+drawn core, its parallel fingers merged into one device per schematic
+instance) with the schematics of ream_couple, ream_tia and ream_bias,
+which is why signoff calls every row "met on the schematic". The model rows
 come from the model bench, whose block runs use the same netlists. The run
-ended in SIGNOFF FAIL only because two rows of signoff/pending,
-`iip3_improvement` and `transistor_improvement_db`, had nothing failing
-under them. Both were then taken out of signoff/pending, and `bash .ci/run`
-in a clean clone of commit 46ab1ba, whose netlists and benches are this
-revision's and whose layout script differs only in a comment, ended in SIGNOFF PASS for both configurations
-with the same figures and 337 tests passed, in 2743 s on 8 cores.
+ended in SIGNOFF PASS for signoff/ream.toml and signoff/ream_core.toml, and
+365 tests passed beside it. /usr/bin/time gave 609 s wall, 3346 s user and
+54 s system on 8 cores: 10.2 minutes and 56.7 CPU-minutes, against 30
+minutes and 180 CPU-minutes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Voltage conversion gain at 10 MHz IF | at least 10 | 12.605 | dB | ff_hot | 12.605 | 15.283 | met |
+| Voltage conversion gain at 10 MHz IF | at least 10 | 12.562 | dB | ff_hot | 12.562 | 15.335 | met |
 | Power from VDD, LO drive excluded | at most 12 | 10.366 | mW | tt | 10.366 | 10.366 | met |
-| Rejection of a 1 MHz VDD tone at the differential output, input-referred | at least 40 | 43.132 | dB | ss_cold sample 1 | 43.132 | 73.186 | met |
-| Phase margin of the TIA common-mode feedback loop | at least 55 | 69.313 | deg | tt | 69.313 | 70.781 | met |
-| Phase margin of the TIA differential loop | at least 55 | 58.189 | deg | ss_cold | 58.189 | 63.712 | met |
-| Bias settling after the supply ramp ends | at most 10 | 0.081743 | us | ff_hot ramp=1u | 0 | 0.081743 | met |
-| IIP3, transistor two-tone run, injection on | at least 1 | 10.741 | dBm | tt | 10.741 | 10.741 | met |
-| DSB noise figure at 10 MHz IF, estimated from .noise | at most 14 | 13.58 | dB | ff_hot | 12.989 | 13.58 | met (stretch) |
-| IIP3, tones at 10 and 15 MHz IF, injection on, model | at least 1 | 7.2122 | dBm | ff_hot | 7.2122 | 10.974 | met |
-| IIP3 with injection on over injection off, model | at least 6 | 6.2772 | dB | tt | 6.2772 | 6.2772 | met |
-| IIP3 at typical, model, for the comparison with the transistors | at least 1 | 10.602 | dBm | tt | 10.602 | 10.602 | met |
-| Least VDS - VDSAT of the saturated devices | at least 50 | 50.438 | mV | ss_cold sample 3 | 50.438 | 131 | met |
-| IIP3, transistor two-tone run, test mode | at least 1 | 4.4785 | dBm | tt inj=0 | 4.4785 | 4.4785 | met (stretch) |
-| IIP3, model, test mode | at least 1 | 4.3252 | dBm | tt | 4.3252 | 4.3252 | met (stretch) |
-| k_act/k_need, injection present over the injection that nulls the transconductor's third-order term, model | at least 0.9, at most 1.1 | 0.95202 |  | tt | 0.95202 | 0.95202 | met |
-| k_act/k_need at every corner, model | at least 0.9, at most 1.1 | 0.59754 |  | ff_hot | 0.59754 | 1.0754 | missed (stretch) |
-| IIP3, transistor two-tone run, injection on, extreme corners | at least 1 | 7.2114 | dBm | ff_hot | 7.2114 | 11.145 | met |
-| TIA input common mode from VCM, with the LO running | at most 50 | 26.884 | mV | ff_hot sample 3 | 0.34548 | 26.884 | met |
-| Differential output offset before trim | at most 30 | 14.984 | mV | ss_cold sample 1 | 0.16367 | 14.984 | met (stretch) |
-| TIA differential loop gain at 20 MHz, quad at the LO midpoint | at least 20 | 22.258 | dB | ff_hot | 22.258 | 24.865 | met |
-| TIA closed-loop input impedance per side at 20 MHz, quad held | at most 60 | 58.772 | ohm | ff_hot | 48.538 | 58.772 | met |
-| Phase margin of the bleeder reference follower loop | at least 55 | 62.408 | deg | ss_cold | 62.408 | 71.936 | met |
-| Phase margin of the TIA input common-mode loop | at least 55 | 57.659 | deg | ss_cold | 57.659 | 69.635 | met |
-| Gain with injection on less gain in test mode | at least -0.2, at most 0.2 | 0.0051417 | dB | ff_hot | 0.0041094 | 0.0051417 | met |
+| Rejection of a 1 MHz VDD tone at the differential output, input-referred | at least 40 | 48.613 | dB | ss_cold sample 1 | 48.613 | 71.005 | met |
+| Phase margin of the TIA common-mode feedback loop | at least 55 | 69.28 | deg | ff_hot | 69.28 | 70.868 | met |
+| Phase margin of the TIA differential loop | at least 55 | 58.204 | deg | ss_cold | 58.204 | 63.696 | met |
+| Bias settling after the supply ramp ends | at most 10 | 0.081029 | us | ff_hot ramp=1u | 0 | 0.081029 | met |
+| IIP3, transistor two-tone run, injection on | at least 1 | 10.796 | dBm | tt | 10.796 | 10.796 | met |
+| DSB noise figure at 10 MHz IF, estimated from .noise | at most 14 | 13.6 | dB | ff_hot | 12.969 | 13.6 | met (stretch) |
+| IIP3, tones at 10 and 15 MHz IF, injection on, model | at least 1 | 7.2132 | dBm | ff_hot | 7.2132 | 11.16 | met |
+| IIP3 with injection on over injection off, model | at least 6 | 6.2758 | dB | tt | 6.2758 | 6.2758 | met |
+| IIP3 at typical, model, for the comparison with the transistors | at least 1 | 10.601 | dBm | tt | 10.601 | 10.601 | met |
+| IIP3, transistor two-tone run, test mode | at least 1 | 4.4758 | dBm | tt inj=0 | 4.4758 | 4.4758 | met (stretch) |
+| IIP3, transistor two-tone run, injection on, extreme corners | at least 1 | 7.1401 | dBm | ff_hot | 7.1401 | 11.433 | met |
+| Least VDS - VDSAT of the saturated devices | at least 50 | 53.285 | mV | ff_hot sample 2 | 53.285 | 134.81 | met |
+| IIP3, model, test mode | at least 1 | 4.3254 | dBm | tt | 4.3254 | 4.3254 | met (stretch) |
+| k_act/k_need, injection present over the injection that nulls the transconductor's third-order term, model | at least 0.9, at most 1.1 | 0.95521 |  | tt | 0.95521 | 0.95521 | met |
+| k_act/k_need at every corner, model | at least 0.9, at most 1.1 | 0.59859 |  | ff_hot | 0.59859 | 1.0829 | missed (stretch) |
+| TIA input common mode from VCM, with the LO running | at most 50 | 21.303 | mV | ff_hot sample 4 | 4.8801 | 21.303 | met |
+| Differential output offset before trim | at most 30 | 11.038 | mV | ss_cold sample 4 | 0.31293 | 11.038 | met (stretch) |
+| TIA differential loop gain at 20 MHz, quad at the LO midpoint | at least 20 | 22.332 | dB | ff_hot | 22.332 | 24.791 | met |
+| TIA closed-loop input impedance per side at 20 MHz, quad held | at most 60 | 58.779 | ohm | ff_hot | 48.532 | 58.779 | met |
+| Phase margin of the bleeder reference follower loop | at least 55 | 62.407 | deg | ss_cold | 62.407 | 71.936 | met |
+| Phase margin of the TIA input common-mode loop | at least 55 | 57.162 | deg | ss_cold | 57.162 | 70.353 | met |
+| Gain with injection on less gain in test mode | at least -0.2, at most 0.2 | 0.0051034 | dB | ff_hot | 0.0040004 | 0.0051034 | met |
 
 The same run gives the figures below at each corner. The supply rejection,
 TIA input level, offset and headroom are the worst of six mismatch samples.
+The ss_cold and ff_hot powers are the conversion bench's, which the power
+row does not judge.
 
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| Conversion gain | 13.74 | 15.28 | 12.60 | dB |
-| Supply rejection, least sample | 44.9 | 43.1 | 45.0 | dB |
+| Conversion gain | 13.74 | 15.33 | 12.56 | dB |
+| Supply rejection, least sample | 50.8 | 48.6 | 50.9 | dB |
 | TIA differential loop phase margin | 61.2 | 58.2 | 63.7 | deg |
-| CMFB loop phase margin | 69.3 | 70.8 | 69.3 | deg |
+| CMFB loop phase margin | 69.3 | 70.9 | 69.3 | deg |
 | Bleeder follower loop phase margin | 69.0 | 62.4 | 71.9 | deg |
-| Input common-mode loop phase margin | 63.1 | 57.7 | 69.6 | deg |
-| TIA loop gain at 20 MHz, quad at midpoint | 23.5 | 24.9 | 22.3 | dB |
+| Input common-mode loop phase margin | 63.1 | 57.2 | 70.4 | deg |
+| TIA loop gain at 20 MHz, quad at midpoint | 23.5 | 24.8 | 22.3 | dB |
 | TIA input impedance per side at 20 MHz, quad held | 54.9 | 48.5 | 58.8 | ohm |
-| Two-tone IIP3, injection on | 10.74 | 11.14 | 7.21 | dBm |
-| DSB noise figure, estimate | 13.46 | 12.99 | 13.58 | dB |
-| Least VDS - VDSAT, worst sample | 95.8 | 50.4 | 50.7 | mV |
-| TIA input level error, worst sample | 24.7 | 24.2 | 26.9 | mV |
-| Output offset before trim, worst sample | 11.6 | 15.0 | 9.6 | mV |
-| Bias settling, 1 us ramp | 0.055 | 0.053 | 0.082 | us |
+| Two-tone IIP3, injection on | 10.80 | 11.43 | 7.14 | dBm |
+| DSB noise figure, estimate | 13.46 | 12.97 | 13.60 | dB |
+| Least VDS - VDSAT, worst sample | 91.4 | 61.4 | 53.3 | mV |
+| TIA input level error, worst sample | 18.1 | 17.5 | 21.3 | mV |
+| Output offset before trim, worst sample | 7.1 | 11.0 | 4.9 | mV |
+| Bias settling, 1 us ramp | 0.055 | 0.053 | 0.081 | us |
 | Gain with injection on less test mode | 0.005 | 0.004 | 0.005 | dB |
-| Power | 10.37 | 9.75 | 11.31 | mW |
+| Power | 10.37 | 9.79 | 11.27 | mW |
 
-The goals of the same run read 0.14 dB for `model_error_db`, 0.15 dB for
-`model_test_mode_error_db` (both at most 2 dB) and 6.26 dB for
+The goals of the same run read 0.20 dB for `model_error_db`, 0.15 dB for
+`model_test_mode_error_db` (both at most 2 dB) and 6.32 dB for
 `transistor_improvement_db` (at least 6 dB). The headroom row is met by
-0.44 mV, at the quad gate source XMQR in ream_bias (ss_cold sample 3).
+3.3 mV, at M8 of the injection pair in ream_gm (ff_hot sample 2).
+
+The merged extraction was compared with Magic's per-finger extraction at tt
+over every bench (`make extraction-compare`, doc/extraction_compare.rst):
+every row without mismatch moved by at most 0.06 dB or 0.4 %, and the
+sampled rows moved by more because a sample draws once per device in one
+netlist and once per finger in the other. The previous sign-off, on the
+per-finger extraction, read the headroom row at 50.44 mV (XMQR, ss_cold
+sample 3) and took 2743 s on 8 cores.
 
 The drawn core alone is judged by `signoff run signoff/ream_core.toml`, a
 configuration of kind analog. It runs DRC, LVS and a C-only extraction of
 ream_core, the core_gm bench on the extracted core alone at tt, ss_cold and
 ff_hot (row `core_transconductance`, at least 1.5 mS), and the layout fault
 `quad_half_swap`, which must fail LVS. It does not run the whole-mixer
-conversion bench, which signoff/ream.toml runs on the same extraction. Its
-run on this revision read zero DRC errors, an LVS match, 334.3 fF of
+conversion bench, which signoff/ream.toml runs on the same drawing. Its
+run in the same CI run read zero DRC errors, an LVS match, 334.3 fF of
 wiring capacitance, an area of 6519.7 um2 and a conversion transconductance
 of 2.070 to 2.365 mS over the corners, 2.070 mS at worst (ff_hot), and
 ended in SIGNOFF PASS.
@@ -142,38 +153,42 @@ as the netlist under sign-off holds it, drawn or schematic, in both modes
 quad's third-order term is the core run's less the transconductor's, and
 the parts' terms are added as phasors. From them it prints IIP3 in both
 modes, the improvement, k_act/k_need, the gain, the output offset sigma and
-the noise figure.
+the noise figure. Since the chain's IIP3 is built from transistor block
+runs (the core's two-tone and the TIA's), its agreement with the two-tone
+bench checks the cascade and the TIA; the transconductor's kernels enter
+only k_act/k_need and the split. A prediction of the core from the kernels
+and the quad is not built.
 
 The figures below are the model bench's in the same sign-off run, on the
-extracted core.
+merged extraction of the core.
 
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| IIP3, normal mode | 10.60 | 10.97 | 7.21 | dBm |
-| IIP3, test mode | 4.33 | 3.86 | 3.91 | dBm |
-| Improvement | 6.28 | 7.12 | 3.30 | dB |
-| k_act/k_need | 0.95 | 1.08 | 0.60 |  |
-| Transconductor alone, normal mode | 13.26 | 12.30 | 8.31 | dBm |
-| Transconductor alone, test mode | 4.88 | 4.33 | 4.52 | dBm |
-| Core run, normal mode | 10.81 | 10.71 | 7.39 | dBm |
-| Core run, test mode | 4.44 | 4.05 | 4.01 | dBm |
-| Quad alone, normal mode | 9.73 | 8.90 | 11.92 | dBm |
-| Quad alone, test mode | 12.08 | 11.55 | 11.84 | dBm |
-| TIA alone | 17.94 | 15.05 | 18.99 | dBm |
+| IIP3, normal mode | 10.60 | 11.16 | 7.21 | dBm |
+| IIP3, test mode | 4.33 | 3.81 | 3.91 | dBm |
+| Improvement | 6.28 | 7.35 | 3.30 | dB |
+| k_act/k_need | 0.96 | 1.08 | 0.60 |  |
+| Transconductor alone, normal mode | 13.43 | 12.48 | 8.22 | dBm |
+| Transconductor alone, test mode | 4.88 | 4.49 | 4.39 | dBm |
+| Core run, normal mode | 10.81 | 10.88 | 7.39 | dBm |
+| Core run, test mode | 4.44 | 4.00 | 4.00 | dBm |
+| Quad alone, normal mode | 9.81 | 9.10 | 11.83 | dBm |
+| Quad alone, test mode | 12.13 | 11.25 | 12.45 | dBm |
+| TIA alone | 17.94 | 15.04 | 19.01 | dBm |
 | Conversion gain | 13.39 | 15.04 | 12.18 | dB |
 | TIA input impedance at 10 MHz | 51.3 | 45.7 | 55.0 | ohm |
-| Output offset sigma | 5.6 | 8.0 | 4.0 | mV |
-| DSB noise figure | 13.46 | 12.99 | 13.58 | dB |
+| Output offset sigma | 5.6 | 8.3 | 3.8 | mV |
+| DSB noise figure | 13.46 | 12.97 | 13.60 | dB |
 
-The transistor figures beside it at tt are +10.74 dBm in normal mode and
-+4.48 dBm in test mode, so the model reads 0.14 dB low in normal mode and
-0.15 dB low in test mode. The transistors improve IIP3 by 6.26 dB and the
+The transistor figures beside it at tt are +10.80 dBm in normal mode and
++4.48 dBm in test mode, so the model reads 0.20 dB low in normal mode and
+0.15 dB low in test mode. The transistors improve IIP3 by 6.32 dB and the
 model by 6.28 dB, against the specification's 6 dB. The project's budget
 for the third build is missed (signoff/pending, `iip3_budget`). The
 schematic netlists read +13.28 and +4.39 dBm at tt (`signoff sim
 signoff/ream.toml twotone --corner tt --at inj=1,0 --schematic`), so the
-drawn core loses 2.54 dB in normal mode against the 1 dB allowed, and its
-6.26 dB step falls short of 6.5 dB. The core alone reads +11.72 dBm on the
+drawn core loses 2.48 dB in normal mode against the 1 dB allowed, and its
+6.32 dB step falls short of 6.5 dB. The core alone reads +11.72 dBm on the
 schematics (`make im3-split`, doc/im3_split.rst) against +12 dBm.
 `make model-sweeps` (doc/model_sweeps.rst) records the model against
 IB_INJ, the IF, the tone level, C_S and the quad width, with transistor
@@ -185,7 +200,7 @@ build's netlists.
 Two commands build and test the project on a fresh machine:
 
 ```
-make            # gm/ID tables and the core layout, built from source
+make            # gm/ID tables, the core layout and its extraction, built from source
 make test       # tests of the measurement, model and layout scripts
 ```
 
@@ -237,6 +252,8 @@ too long for CI in a generated document in doc/.
 | `make conversion` | conversion gain and power at tt on the extracted core |
 | `make hand BENCH=NAME` | one bench deck by hand on the schematics, in build/hand/NAME |
 | `make layout`, `make png` | build/gds/ream_core.gds and doc/ream_core_layout.png |
+| `make extract` | Magic's extraction of ream_core and its merge to one device per schematic instance, build/merged/ream_core.spice |
+| `make extraction-compare` | doc/extraction_compare.rst, every bench at tt on the merged and the per-finger extraction |
 | `make model-sweeps` | doc/model_sweeps.rst and the model plots in doc/plots/ |
 | `make plots` | the datasheet's loop gain and supply rejection plots |
 | `make im3-split` | doc/im3_split.rst, IIP3 of each part of the chain |
@@ -259,6 +276,7 @@ The datasheet is doc/datasheet.rst. The other documents are listed below.
 | doc/attempts/ | recorded attempts at figures still missed |
 | doc/tia_budget.rst | TIA tail, cascode current, fold pole and margins |
 | doc/ream_core_layout.rst | the drawn core and its matching |
+| doc/extraction_compare.rst | merged against per-finger extraction at tt (generated) |
 | doc/im3_split.rst | IIP3 of each part of the chain (generated) |
 | doc/injection_sweep.rst | IIP3 against IB_INJ at the corners (generated) |
 | doc/model_sweeps.rst | model against IB_INJ, IF and level (generated) |
