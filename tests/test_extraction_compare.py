@@ -24,17 +24,22 @@ SAMPLES = ("supply", "tt mismatch", ())
 # ============================================================================
 # Bounds
 # ============================================================================
+def test_decibel_figures_are_told_by_their_names():
+    assert extraction_compare.is_decibel("iip3_dbm") and extraction_compare.is_decibel("psrr_db")
+    assert not extraction_compare.is_decibel("margin_mv")
+
+
 def test_decibel_figure_bound_is_absolute():
-    assert extraction_compare.change_of("iip3_dbm", 10.0, 10.15) == (pytest.approx(0.15), True)
-    assert extraction_compare.change_of("iip3_dbm", 10.0, 10.3)[1] is False
-    assert extraction_compare.change_of("iip3_dbm", 10.3, 10.0) == (pytest.approx(-0.3), False)
+    assert extraction_compare.change_of(True, 10.0, 10.15) == (pytest.approx(0.15), True)
+    assert extraction_compare.change_of(True, 10.0, 10.3)[1] is False
+    assert extraction_compare.change_of(True, 10.3, 10.0) == (pytest.approx(-0.3), False)
 
 
 def test_other_figure_bound_is_relative_in_both_orders():
-    assert extraction_compare.change_of("power_mw", 10.0, 10.15)[1] is True
-    assert extraction_compare.change_of("power_mw", 10.0, 10.3)[1] is False
-    assert extraction_compare.change_of("power_mw", 10.3, 10.0)[1] is False
-    assert extraction_compare.change_of("margin_mv", 50.0, 100.0)[1] is False
+    assert extraction_compare.change_of(False, 10.0, 10.15)[1] is True
+    assert extraction_compare.change_of(False, 10.0, 10.3)[1] is False
+    assert extraction_compare.change_of(False, 10.3, 10.0)[1] is False
+    assert extraction_compare.change_of(False, 50.0, 100.0)[1] is False
 
 
 # ============================================================================

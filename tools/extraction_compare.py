@@ -132,11 +132,11 @@ def is_decibel(name):
     return name.endswith(("_db", "_dbm"))
 
 
-def change_of(name, first, second):
+def change_of(decibel, first, second):
     """Change and whether it stands within the bound: 0.2 dB for a figure in
     dB, else 2 % of the larger magnitude."""
     change = second - first
-    if is_decibel(name):
+    if decibel:
         return change, abs(change) <= BOUND_DB
     scale = max(abs(first), abs(second))
     return change, scale == 0 or abs(change) <= BOUND_REL * scale
@@ -162,7 +162,7 @@ def compare(per_finger, merged):
             pairs = [(name, a, b)] if not isinstance(a, tuple) else \
                 [(f"{name} least", a[0], b[0]), (f"{name} greatest", a[1], b[1])]
             for shown, x, y in pairs:
-                change, within = change_of(name, x, y)
+                change, within = change_of(is_decibel(name), x, y)
                 rows.append((run, shown, x, y, change, within))
     return rows
 
@@ -192,8 +192,7 @@ def compare_rows(per_finger, merged):
     for name in first:
         a, unit, where_a, _ = first[name]
         b, _, where_b, _ = second[name]
-        scale = "x_db" if unit in ("dB", "dBm") else "x"
-        change, within = change_of(scale, a, b)
+        change, within = change_of(unit in ("dB", "dBm"), a, b)
         rows.append((name, unit, a, where_a, b, where_b, change, within))
     return rows
 
