@@ -170,7 +170,8 @@ def evaluate(folder, cells, point, pair, core, tia, temperature, settings):
     figures["iip3_quad_dbm"] = normal["quad"]
     figures["iip3_quad_test_dbm"] = test["quad"]
     figures["iip3_tia_dbm"] = normal["tia"]
-    figures["k_ratio"] = volterra.injection_ratio(pair, model["normal"].network, model["normal"].coupling)
+    figures["k_ratio"] = model["normal"].injection_ratio()
+    figures["k_pair_ratio"] = volterra.injection_ratio(pair, model["normal"].network, model["normal"].coupling)
 
     rf = blocks.rf_transfers(folder, "normal")
     gate_current = pair.g1 * abs(rf["gate_gain"]) * volterra.emf_per_tone(settings["p_tone_dbm"])

@@ -40,6 +40,18 @@ quad mixes the pair's even-order common-mode current into IM3 as well as
 making its own; the quad's term is that run less the transconductor's r.
 IIP3 is read as the twotone bench reads it, from each product against its
 neighbouring tone at the output.
+
+The injection ratio k_act/k_need is taken on the chain. With s the injection
+strength over the present one (a2 scaled by s), only the transconductor's r
+moves, so each product's r at the output is
+
+    r(s) = r(1) + (s - 1)*(r_gm(1) - r_gm(0))*F
+
+with r(1) the chain's present r and F the follower factor of that product.
+The quad's term and the TIA's stay as they are. s_need is the s at which the
+larger of w*|r(s)| over both products is least, w being the bench's factor
+that reads each product against its near tone, so s_need is also where the
+model's IIP3 is highest, and k_act/k_need = 1/s_need.
 """
 import math
 from dataclasses import dataclass
@@ -127,17 +139,55 @@ def gm_ratio(pair, network, coupling, gate_amplitude, product="low"):
 
 
 def injection_ratio(pair, network, coupling):
-    """k_act/k_need: the injection present over the injection that brings B
-    nearest zero. B is linear in the injection strength s (a2*|c|**2 scaled),
-    B(s) = B(0) + s*(B(1) - B(0)), and the best real s is the least-squares one."""
+    """k_act/k_need of the pair alone: the injection present over the
+    injection that brings B of the lower product nearest zero. B is linear in
+    the injection strength s (a2*|c|**2 scaled), B(s) = B(0) + s*(B(1) - B(0)),
+    and the best real s is the one of least |B|."""
     bare = third_order(pair, network, 0.0)
     step = third_order(pair, network, coupling) - bare
-    if abs(step) == 0:
-        raise ValueError("the injection does not reach the third-order term")
-    need = -(bare * step.conjugate()).real / abs(step) ** 2
-    if need == 0:
+    return 1 / null_strength([(bare + step, step)])
+
+
+def null_strength(lines, weights=None):
+    """The real injection strength s that brings the largest of the weighted
+    |r(s)| = w*|r(1) + (s - 1)*step| lowest, over every line (r(1), step).
+
+    Each |r| is convex in s, so the least of their largest lies at one line's
+    own least or where two lines cross, and every such point is tried."""
+    weights = [1.0] * len(lines) if weights is None else list(weights)
+    if not lines or len(weights) != len(lines):
+        raise ValueError("the third-order terms of the null are missing")
+    lines = [(complex(present), complex(step)) for present, step in lines]
+    values = [value for line in lines for value in line] + [complex(weight) for weight in weights]
+    if not all(math.isfinite(abs(value)) for value in values):
+        raise ValueError("the third-order terms of the null are not finite")
+    if any(step == 0 for _, step in lines) or any(weight <= 0 for weight in weights):
+        raise ValueError("the injection does not reach every third-order term")
+
+    def largest(offset):
+        return max(weight * abs(present + offset * step) for (present, step), weight in zip(lines, weights))
+
+    # Each line's own least
+    offsets = [-(present * step.conjugate()).real / abs(step) ** 2 for present, step in lines]
+
+    # Crossings of two lines, w1**2 |a1 + u b1|**2 = w2**2 |a2 + u b2|**2
+    for index, ((first, first_step), first_weight) in enumerate(zip(lines, weights)):
+        for (second, second_step), second_weight in list(zip(lines, weights))[index + 1:]:
+            square = first_weight ** 2 * abs(first_step) ** 2 - second_weight ** 2 * abs(second_step) ** 2
+            linear = 2 * (first_weight ** 2 * (first * first_step.conjugate()).real
+                          - second_weight ** 2 * (second * second_step.conjugate()).real)
+            constant = first_weight ** 2 * abs(first) ** 2 - second_weight ** 2 * abs(second) ** 2
+            if square != 0:
+                discriminant = linear ** 2 - 4 * square * constant
+                if discriminant >= 0:
+                    offsets += [(-linear + sign * math.sqrt(discriminant)) / (2 * square) for sign in (1, -1)]
+            elif linear != 0:
+                offsets.append(-constant / linear)
+
+    strength = 1 + min(offsets, key=largest)
+    if strength == 0:
         raise ValueError("no injection is needed, so the ratio is undefined")
-    return 1 / need
+    return strength
 
 
 # ============================================================================
@@ -202,6 +252,26 @@ class Chain:
                 "core":  core * follower,
                 "tia":   tia,
                 "chain": chain_ratio(core, tia, follower)}
+
+    def injection_lines(self):
+        """The chain's r at the present injection and its change per unit of
+        injection strength, by product. Only the transconductor's term moves
+        with the injection, so the quad's and the TIA's stay as they are."""
+        amplitude = self.gate_amplitude()
+        lines = {}
+        for product in ("low", "high"):
+            step = (gm_ratio(self.pair, self.network, self.coupling, amplitude, product)
+                    - gm_ratio(self.pair, self.network, 0.0, amplitude, product))
+            lines[product] = (self.ratios(product)["chain"],
+                              step * follower_factor(self.transimpedance, product))
+        return lines
+
+    def injection_ratio(self):
+        """k_act/k_need of the chain: the injection present over the injection
+        at which the chain's IIP3, read as the bench reads it, is highest."""
+        lines = self.injection_lines()
+        weights = [bench_factor(self.transimpedance, product) for product in lines]
+        return 1 / null_strength(list(lines.values()), weights)
 
     def iip3(self):
         """IIP3 of the chain and of each part alone, the lower product, in dBm."""

@@ -120,6 +120,119 @@ def test_injection_that_cannot_reach_fails():
 
 
 # ============================================================================
+# Chain null
+# ============================================================================
+NULL_PAIR    = volterra.Pair(g1=G1, g2=2.4e-3, g3=-5.8e-3, y_gs=-5.7e-3, y_gt=0.0, a2=1.0e-2)
+NULL_NETWORK = volterra.Network(100, 0, -100, 0, 0, 0, 0, 0)
+
+
+def pair_null_chain(quad=(0.0, 0.0), tia=(0.0, 0.0), flat=True):
+    """A chain whose pair alone nulls both products at the present injection,
+    with quad and TIA terms given as multiples of the bare pair's r at the
+    output, by product."""
+    bare = 3 * NULL_PAIR.g3 / 16 + NULL_PAIR.y_gs * 100 * NULL_PAIR.g2 / 4
+    coupling = math.sqrt(bare / (NULL_PAIR.y_gs * 100 * NULL_PAIR.a2 / 4))
+    model = chain(NULL_PAIR, NULL_NETWORK, coupling, flat=flat)
+    follower = {product: volterra.follower_factor(model.transimpedance, product) for product in ("low", "high")}
+    reference = {product: bare * model.gate_amplitude() ** 2 / G1 for product in ("low", "high")}
+    for index, product in enumerate(("low", "high")):
+        model.core_ratio[product] = quad[index] * reference[product]
+        model.tia_ratio[product] = tia[index] * reference[product] * follower[product]
+    return model
+
+
+def test_pair_at_its_null_leaves_the_chain_at_its_null():
+    model = pair_null_chain()
+    assert model.injection_ratio() == pytest.approx(1.0, rel=1e-9)
+    assert volterra.injection_ratio(model.pair, model.network, model.coupling) == pytest.approx(1.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("flat", [True, False])
+def test_quad_term_moves_the_chain_null(flat):
+    # r(s) = r0 (1 - s) + 0.25 r0 is zero at s = 1.25, while the pair alone
+    # nulls at s = 1
+    model = pair_null_chain(quad=(0.25, 0.25), flat=flat)
+    assert model.injection_ratio() == pytest.approx(0.8, rel=1e-9)
+    assert volterra.injection_ratio(model.pair, model.network, model.coupling) == pytest.approx(1.0, rel=1e-9)
+    lines = model.injection_lines()
+    for present, step in lines.values():
+        assert abs(present + 0.25 * step) < 1e-12 * abs(step)
+
+
+def test_turned_quad_term_moves_the_null_the_other_way():
+    assert pair_null_chain(quad=(-0.25, -0.25)).injection_ratio() == pytest.approx(1 / 0.75, rel=1e-9)
+    assert pair_null_chain(quad=(-0.25, -0.25)).injection_ratio() != pytest.approx(0.8, rel=0.1)
+
+
+def test_tia_term_moves_the_chain_null():
+    assert pair_null_chain(tia=(0.25, 0.25)).injection_ratio() == pytest.approx(0.8, rel=1e-9)
+    assert pair_null_chain(quad=(0.5, 0.5), tia=(-0.25, -0.25)).injection_ratio() == pytest.approx(0.8, rel=1e-9)
+
+
+@pytest.mark.parametrize("quad", [(0.0, 0.5), (0.5, 0.0)])
+def test_null_weighs_both_products_in_either_order(quad):
+    # own nulls at s = 1 and s = 1.5, equal and least between them
+    assert pair_null_chain(quad=quad).injection_ratio() == pytest.approx(0.8, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_null_holds_down_the_larger_term(order):
+    # |1 - u| and |3u| cross at u = 0.25, where the larger is least; least
+    # squares would give u = 0.1
+    lines = [(1.0, -1.0), (0.0, -3.0)][::order]
+    assert volterra.null_strength(lines) == pytest.approx(1.25, rel=1e-12)
+    # 2 |1 - u| and |u| cross at u = 2/3
+    lines, weights = [(1.0, -1.0), (0.0, -1.0)][::order], [2.0, 1.0][::order]
+    assert volterra.null_strength(lines, weights) == pytest.approx(5 / 3, rel=1e-12)
+
+
+def test_null_of_known_complex_lines():
+    # |1 + 1j - 2u| and |1 - 1j + 2j u| are equal at every u, least at u = 0.5
+    assert volterra.null_strength([(1 + 1j, -2), (1 - 1j, 2j)]) == pytest.approx(1.5, rel=1e-12)
+    assert volterra.null_strength([(1 - 1j, 2j), (1 + 1j, -2)]) == pytest.approx(1.5, rel=1e-12)
+    # a quadrature residue cannot be reached by a real step, and is left
+    assert volterra.null_strength([(0.5j, -1)]) == pytest.approx(1.0, rel=1e-12)
+    # the larger line's own least, where the other stays under it
+    assert volterra.null_strength([(2 + 1j, -1), (0.1, -0.1)]) == pytest.approx(3.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("quad", [(0.3 + 0.2j, -0.1j), (-0.1j, 0.3 + 0.2j)])
+def test_chain_iip3_is_highest_at_the_null(quad):
+    # behind a tilted TIA with quadrature terms, the bench-read IIP3 of the
+    # chain at s_need stands above its neighbours
+    model = pair_null_chain(quad=quad, flat=False)
+    lines = model.injection_lines()
+    weights = {product: volterra.bench_factor(model.transimpedance, product) for product in lines}
+
+    def iip3(strength):
+        return min(volterra.intercept_dbm(-27, (present + (strength - 1) * step) * weights[product])
+                   for product, (present, step) in lines.items())
+
+    need = 1 / model.injection_ratio()
+    assert iip3(1.0) == pytest.approx(model.iip3()["chain"], abs=1e-9)
+    assert iip3(need) > iip3(need - 1e-3) and iip3(need) > iip3(need + 1e-3)
+
+
+@pytest.mark.parametrize("lines", [[], [(1e-3, 0.0), (2e-3, 0.0)], [(math.nan, 1.0)],
+                                   [(1e-3, complex(math.inf, 0))], [(1.0, 1.0)]])
+def test_degenerate_null_fails(lines):
+    # the last needs no injection at all, so k_act/k_need has no value
+    with pytest.raises(ValueError):
+        volterra.null_strength(lines)
+
+
+def test_chain_without_injection_fails():
+    model = pair_null_chain(quad=(0.25, 0.25))
+    model.pair = volterra.Pair(g1=G1, g2=2.4e-3, g3=-5.8e-3, y_gs=-5.7e-3, y_gt=0.0, a2=0.0)
+    with pytest.raises(ValueError):
+        model.injection_ratio()
+    model = pair_null_chain()
+    model.core_ratio["high"] = math.nan
+    with pytest.raises(ValueError):
+        model.injection_ratio()
+
+
+# ============================================================================
 # Cascade
 # ============================================================================
 @pytest.mark.parametrize("turn", [1j, -1j, -0.5, 0.5])
