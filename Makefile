@@ -7,7 +7,8 @@ CONFIG  := signoff/ream.toml
 JOBS    ?= $(shell nproc)
 
 .PHONY: all conversion gmid signoff test requirements injection-sweep im3-split crossings \
-        linearity-records noise-check stack layout extract extraction-compare png core-levels model-sweeps plots hand clean
+        linearity-records noise-check stack layout extract extraction-compare png core-levels model-sweeps plots hand clean \
+        iip2
 
 # everything built from source
 all: requirements gmid layout extract
@@ -66,6 +67,12 @@ crossings: requirements
 linearity-records: requirements
 	$(PYTHON) tools/records.py linearity --doc doc/linearity_records.rst
 
+# two-tone IIP2 at tt over the mismatch samples in both modes, on the
+# extraction in build/merged, which is made only where it is missing
+iip2: requirements
+	test -f $(MERGED) || $(MAKE) extract
+	$(PYTHON) tools/iip2_record.py --doc doc/iip2_record.rst -j 4
+
 # model against IB_INJ, IF and level, with transistor points
 model-sweeps: requirements extract
 	$(PYTHON) tools/model_sweeps.py --out build/model_sweeps --doc doc/model_sweeps.rst --plots doc/plots
@@ -107,6 +114,11 @@ extract: layout
 # every bench at tt on the merged and on the per-finger extraction
 extraction-compare: requirements extract
 	$(PYTHON) tools/extraction_compare.py --doc doc/extraction_compare.rst
+
+# core IIP3 at tt with groups of parasitics taken out, the model's chain around it
+.PHONY: drawn-core-split
+drawn-core-split: requirements extract
+	$(PYTHON) tools/drawn_core_split.py --out build/split/drawn_core_split -j 3
 
 # layout picture for doc/
 png: layout

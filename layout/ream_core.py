@@ -274,6 +274,10 @@ def draw_island(cell, x0, y0, island):
     ups = []
     for i, net in enumerate(strips):
         x = x0 + i * pitch + STRIP / 2
+        if net in SPARSE:
+            _, end = contact_pads(cell, x, y0 + 0.04, top - 0.04, 2 * CONTACT_PITCH, SPINE)
+            ups.append((x, end - 0.29, net))  # from the top pad up to the bus
+            continue
         bottom, _ = licon_column(cell, x, y0 + 0.04, top - 0.04)
         ups.append((x, bottom, net))
 
@@ -405,12 +409,21 @@ class TapRings:
 # Rows
 # ============================================================================
 PAIRS = [("OP", "ON"), ("QP", "QN"), ("GP", "GN"), ("JP", "JN")]
-TRUNK_ORDER = ["VSS", "JP", "GP", "QP", "OP", "CS", "ON", "QN", "GN", "JN",
-               "D78", "VBT", "IGT", "VBJ", "VBG", "SR"]
+# The injection gates JP and JN have the same neighbours on both sides
+# (an empty track beside each), and VSS stands at the far end, to avoid
+# loading one drive more than the other.
+TRUNK_ORDER = [None, "JP", "GP", "QP", "OP", "CS", "ON", "QN", "GN", "JN", None,
+               "VBT", "IGT", "VBJ", "VBG", "SR", "VSS"]
+TRUNKS = [net for net in TRUNK_ORDER if net]
 
-# cascode nodes stay inside their row, on a bus with no trunk
-LOCAL = ["NT", "N7"]
-BUS_ORDER = TRUNK_ORDER + LOCAL
+# Strips of CS carry a contact every 1.02 um on a thin spine, against every
+# 0.34 um elsewhere, because the fringe of their li1 and met1 adds to C_S.
+# They are the tail's drains, where the contact resistance moves no current.
+SPARSE = {"CS"}
+
+# cascode nodes and the M7/M8 drains stay inside their row, on a bus with no trunk
+LOCAL = ["NT", "N7", "D78"]
+BUS_ORDER = LOCAL + ["VSS"] + [net for net in TRUNKS if net != "VSS"]
 
 
 def partner(net):
@@ -439,8 +452,14 @@ class Row:
                 bottom += item["gates"]
             else:
                 top += item["nodes"][:2]
+        # Top buses count up from the devices, bottom buses from the ring.
+        # VSS lies next to the devices on both sides, so two gate buses
+        # such as JP and JN each have one VSS neighbour.
         order = lambda nets: sorted(set(nets), key=BUS_ORDER.index)
-        return order(top), order(bottom)
+        bottom = order(bottom)
+        if "VSS" in bottom:
+            bottom = [net for net in bottom if net != "VSS"] + ["VSS"]
+        return order(top), bottom
 
     def content_width(self):
         width = 0.0
@@ -459,8 +478,15 @@ class Row:
         top, bottom = self.nets()
         self.top_nets, self.bottom_nets = top, bottom
         inner = RING + RING_GAP
-        self.bottom_bus = {net: inner + BUS_WIDTH / 2 + i * BUS_PITCH for i, net in enumerate(bottom)}
-        base = inner + (len(bottom) * BUS_PITCH + BUS_GAP + 0.67 if bottom else 0.6)
+        # an empty track between the two buses of a differential pair
+        slots, slot = [], 0
+        for i, net in enumerate(bottom):
+            if i and partner(net) == bottom[i - 1]:
+                slot += 1
+            slots.append(slot)
+            slot += 1
+        self.bottom_bus = {net: inner + BUS_WIDTH / 2 + k * BUS_PITCH for k, net in zip(slots, bottom)}
+        base = inner + (slot * BUS_PITCH + BUS_GAP + 0.67 if bottom else 0.6)
         self.base = base
         tallest = 0.0
         for kind, item in self.items:
@@ -473,8 +499,9 @@ class Row:
         self.height = first + (len(top) - 1) * BUS_PITCH + BUS_WIDTH / 2 + RING_GAP + RING
 
     def draw(self, cell, rings, left, right, y0, trunk_x):
+        # against the trunk channel, so the buses out of the row stay short
         ups, downs = [], []
-        x = left + RING + RING_GAP + 0.3
+        x = snap(max(left + RING + RING_GAP + 0.3, right - RING - RING_GAP - 0.3 - self.content_width()))
         for kind, item in self.items:
             if kind == "island":
                 u, d, width = draw_island(cell, x, y0 + self.base, item)
@@ -845,20 +872,23 @@ def plan(devices, quad_names):
 
     f = lambda name: fingers(take(name))
 
-    # tail folded over two rows to keep the column narrow
+    # Tail folded over two rows to keep the column narrow, with an even
+    # finger count in each so that both ends of an island are VSS strips.
+    # A dummy beside a CS strip would carry the whole CS diffusion again in
+    # Magic's extraction (as and ps of the node on the dummy).
     tail = f("XMT")
-    split = (len(tail) + 1) // 2
+    split = 2 * (len(tail) // 4)
 
     rows = [
         Row("bias resistors", [("resistor", take("XRS"))]),
         Row("tail resistor", [("resistor", take("XRT"))]),
-        Row("injection resistor", [("resistor", take("XRP"))]),
         Row("bias devices", [("island", i) for i in islands(
             f("XM7D") + f("XM7C") + f("XM1R"), dummies=False)]),
         Row("tail", [("island", i) for i in islands(tail[:split])]
             + [("island", i) for i in islands(f("XMTD") + f("XMTC"), dummies=False)]),
         Row("tail upper", [("island", i) for i in islands(tail[split:])]),
-        Row("injection pair", [("island", i) for i in islands(common_centroid(f("XM7"), f("XM8")))]),
+        Row("injection pair", [("resistor", take("XRP"))]
+            + [("island", i) for i in islands(common_centroid(f("XM7"), f("XM8")))]),
         SwitchCore(islands(f("XM1S") + common_centroid(f("XM1"), f("XM2")) + f("XM2S"),
                            dummies=False, start="drain"),
                    islands(quad_row(devices, quad_names), start="drain")),
@@ -881,7 +911,7 @@ def build(gm_path, quad_path):
     width = max(row.content_width() for row in rows) + 2 * (RING + RING_GAP) + 0.6
     left, right = 0.0, snap(width)
     channel = right + 1.2
-    trunk_x = {net: snap(channel + i * TRUNK_PITCH) for i, net in enumerate(TRUNK_ORDER)}
+    trunk_x = {net: snap(channel + i * TRUNK_PITCH) for i, net in enumerate(TRUNK_ORDER) if net}
 
     rings = TapRings()
     drops = []

@@ -143,6 +143,45 @@ def test_quad_sinks_stand_at_the_pair_ends(tmp_path):
     assert centroid(fingers, "GP") == centroid(fingers, "GN") == 4.5
 
 
+def rows_of(gm_path, quad_path):
+    devices = core.read_devices(gm_path, quad_path)
+    rows, _ = core.plan(devices, list(core.read_devices(quad_path)))
+    return {row.name: row for row in rows}
+
+
+def test_tail_islands_end_on_vss_so_no_dummy_sits_on_cs():
+    rows = rows_of(ROOT / "ip" / "ream_gm.spice", ROOT / "ip" / "ream_quad.spice")
+    tail = [item for name in ("tail", "tail upper") for kind, item in rows[name].items
+            if kind == "island" and item["dummies"]]
+    assert len(tail) == 2
+    assert sum(len(core.real_gates(island)) for island in tail) == 34
+    for island in tail:
+        assert island["strips"][0] == island["strips"][-1] == "VSS"
+
+
+def test_injection_drains_stay_in_their_row_beside_rp():
+    rows = rows_of(ROOT / "ip" / "ream_gm.spice", ROOT / "ip" / "ream_quad.spice")
+    kinds = [kind for kind, _ in rows["injection pair"].items]
+    assert kinds == ["resistor", "island"]
+    assert "D78" in core.LOCAL and "D78" not in core.TRUNKS
+
+
+def test_injection_gate_trunks_have_matching_neighbours():
+    order = core.TRUNK_ORDER
+    left, right = order.index("JP"), order.index("JN")
+    assert order[left - 1] is None and order[right + 1] is None
+    assert (order[left + 1], order[right - 1]) == ("GP", "GN")
+
+
+def test_partner_gate_buses_leave_an_empty_track():
+    rows = rows_of(ROOT / "ip" / "ream_gm.spice", ROOT / "ip" / "ream_quad.spice")
+    row = rows["injection pair"]
+    row.layout()
+    assert row.bottom_nets == ["JP", "JN", "VSS"]
+    assert row.bottom_bus["JN"] - row.bottom_bus["JP"] == pytest.approx(2 * core.BUS_PITCH)
+    assert row.bottom_bus["VSS"] - row.bottom_bus["JN"] == pytest.approx(core.BUS_PITCH)
+
+
 def test_unplaced_device_stops_the_script(tmp_path):
     extra = "XM3S DP VBG CS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58\n"
     gm, quad_path = netlists(tmp_path, extra)
