@@ -53,8 +53,8 @@ set num_threads=1
 set tia_nfet  = ( xtia.xota.xmt xtia.xota.xmn1 xtia.xota.xmn2 xtia.xota.xmq1 xtia.xota.xmq2 )
 set tia_lvt   = ( xtia.xota.xm1 xtia.xota.xm2 )
 set tia_pfet  = ( xtia.xota.xmp1 xtia.xota.xmp2 xtia.xota.xmc1 xtia.xota.xmc2 xtia.xmbp xtia.xmbn )
-set bias_pfet = ( xbias.xmgt xbias.xmgg xbias.xmgi xbias.xmqr xbias.xmon xbias.xmcm xbias.xmvc )
-set bias_nfet = ( xbias.xmop xbias.xmbl xbias.xmqs )
+set bias_pfet = ( xbias.xmgt xbias.xmgg xbias.xmgf xbias.xmgi xbias.xmgx xbias.xmqr xbias.xmon xbias.xmcm xbias.xmvc )
+set bias_nfet = ( xbias.xmop xbias.xmbl xbias.xmqs xbias.xmif xbias.xmix )
 set replica   = ( xcouple.xmqr )
 
 * operating point

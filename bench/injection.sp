@@ -22,6 +22,9 @@ REAM two-tone IIP3 against the injection bias current
 .param tmax  = 2p
 .param reltol = 1e-5
 .param ibscale = 1
+* I78 over IB_INJ at tt, MT over XMTD
+.param i78ratio = 10
+.param mtratio  = 68
 
 * The tolerance is handed to the control block, so a record can halve it.
 .csparam rtol = {reltol}
@@ -55,12 +58,16 @@ rlon   losn   lon 50
 * current-controlled source can scale the bias block's IB_INJ output. It adds
 * (ibscale - 1) times the sensed current at VBJ, so the injection reference
 * keeps its own impedance and follows the corner as the bias block does.
+* M7 and M8 draw their current out of CS beside MT, so a second source takes
+* the same change, over MT's mirror ratio, out of MT's reference at IGT. The
+* RF pair's current then stays put while the injection moves.
 xcouple rfp rfn lop lon inj_en gp gn jp jn qp qn vbg vbj cs iqr vdd 0 ream_couple
 xcore   tp tn gp gn jp jn qp qn vbg vbj cs igt 0 ream_core
 xtia    tp tn ifp ifn ifp ifn cm cm ion iop icm ibl ivc vdd 0 bg bg tr tr ream_tia
 xbias   vdd 0 igt vbg igi iqr ion iop icm ibl ivc ream_bias
 vsense  igi    vbj 0
 fscale  vdd    vbj vsense {ibscale - 1}
+fhold   igt    0   vsense {(ibscale - 1)*i78ratio/mtratio}
 cifp   ifp    0  1p
 cifn   ifn    0  1p
 rif    ifp    ifn 40k

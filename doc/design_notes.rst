@@ -587,6 +587,44 @@ why, and what changed.
           the sweep's peak at ff_hot on schematics, and MT is back at
           1.34 mA.
 
+2.19 Transconductor short of its null at ff_hot
+-----------------------------------------------
+
+:Symptom: The model's transconductor with injection read +8.3 dBm at
+          ff_hot against +13.4 dBm at tt (k_act/k_need 0.60 on the pair's
+          term), and the injection sweep with M1's current held (bench
+          fhold) peaked at scale 1.3 at +8.84 dBm on schematics and fell
+          to +6.72 dBm at 1.9.
+:Cause:   M7's even-order coefficient a2 falls from 12.5 to 9.6 mA/V^2 at
+          ff_hot as its gm/ID falls from 15.2 to 13.5 at 85 C, while the
+          pair's g3 grows from 5.74 to 6.80 mA/V^3 and the coupling ratio
+          falls from 0.895 to 0.882, so the pair wants 1.29 times the a2 of
+          tt and gets 0.77 times. A 24 um M7 at L 0.15 um cannot make it up
+          with current. In DC sweeps at VDS 0.15 V its a2 at ff_hot reaches
+          11.5 mA/V^2 near 250 uA and falls beyond as it leaves moderate
+          inversion, and its margin falls by about 28 mV per 0.3 of scale
+          (78 mV nominal at scale 1, 22 mV at 1.6).
+:Fix:     a2 is taken from width, not current. The 48 um M7 gives 16.2
+          mA/V^2 at 169 uA at ff_hot, and the sweep with M1's current held
+          rises to +15.51 dBm at scale 1.8 at ff_hot on schematics
+          (doc/attempts/09). RP is 50 ohm, so M7 keeps 93 mV of nominal
+          margin at ff_hot with IB_INJ rising there (2.20).
+
+2.20 Injection null that moved with temperature
+-----------------------------------------------
+
+:Symptom: With the 48 um M7 and M1's current held, the injection sweep on
+          schematics peaked near 0.5 of the third build's IB_INJ at
+          ss_cold, 0.7 at tt and 1.8 or more at ff_hot (doc/attempts/09).
+:Cause:   IB_INJ came from the master current, which is flat over the
+          corners by design, while M7's even-order coefficient per uA falls
+          from cold to hot and the pair's third-order term grows.
+:Fix:     IB_INJ is made of a flat share from the master (XMGF) and a share
+          from a weak-inversion device on a tap of R1 (XMIF), which rises
+          about 3.5 times from tt to ff_hot. A copy of the rising share's
+          part of M7 and M8's current is taken out of MT's reference
+          (XMGX, XMXD, XMIX), so M1's current holds (doc/attempts/10).
+
 3. TIA
 ======
 
@@ -997,3 +1035,20 @@ why, and what changed.
           levels, as the DC deck does. The tone-1 part falls to 2 % at
           200 ns and the pair removes it. Holding IQR alone with the bias
           block in place reads 0.16 dB higher.
+
+5.8 Injection ratio that pointed the wrong way
+----------------------------------------------
+
+:Symptom: k_act/k_need read 0.77 at the transistors' best point of the tt
+          sweep, 1.08 at ss_cold where the transistors still gained with
+          more injection, and 0.60 at ff_hot where they peaked.
+:Cause:   The ratio nulled the transconductor's bracket B alone. The quad's
+          term, which stands in quadrature with the transconductor's
+          residue, and the TIA's term move the chain's null.
+:Fix:     k_need is the injection strength s at which the chain's IIP3, read
+          as the twotone bench reads it, is highest. Only the
+          transconductor's ratio moves with s, r(s) = r(1) + (s - 1)(r_gm(1)
+          - r_gm(0))F for each product, and s_need minimises the larger of
+          the two products' weighted |r(s)|. The pair's own ratio is printed
+          as k_pair_ratio.
+

@@ -22,6 +22,10 @@ DC_STEP_V  = 10e-3
 F_LO       = 2.4e9
 BIAS_LINE  = "xbias   vdd 0 igt vbg vbj iqr"
 
+# I78 over IB_INJ at tt, MT over XMTD
+I78_RATIO  = 10
+MT_RATIO   = 68
+
 
 # ============================================================================
 # Decks
@@ -87,11 +91,14 @@ def simulate(folder, name, text):
 # ============================================================================
 def scale_injection(text, scale):
     """A bench current-controlled source adds (scale - 1) times the bias
-    block's IB_INJ at VBJ, as in bench/injection.sp. Records only."""
+    block's IB_INJ at VBJ, and a second takes the change in M7 and M8's
+    current out of MT's reference, as in bench/injection.sp. Records only."""
     if text.count(BIAS_LINE) != 1:
         raise MeasurementError("model_ac: bias block instance not found")
     text = text.replace(BIAS_LINE, BIAS_LINE.replace(" vbj ", " igi "))
-    return text.replace("\n.end\n", f"\nvsense  igi    vbj 0\nfscale  vdd    vbj vsense {scale - 1:.6g}\n.end\n")
+    hold = (scale - 1) * I78_RATIO / MT_RATIO
+    return text.replace("\n.end\n", f"\nvsense  igi    vbj 0\nfscale  vdd    vbj vsense {scale - 1:.6g}\n"
+                                     f"fhold   igt    0   vsense {hold:.6g}\n.end\n")
 
 
 def block_runs(folder, header, cells, settings):

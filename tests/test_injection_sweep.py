@@ -54,9 +54,10 @@ def test_command_names_relative_folder():
 def test_doc_names_no_absolute_path(tmp_path):
     command = " ".join(injection_sweep.sweep_command(Path("build/injection_sweep"), [1.0], 3, True))
     doc = tmp_path / "injection_sweep.rst"
-    injection_sweep.write_doc(doc, command, table({1.0: (9.0, 8.0, 7.0)}), [1.0], True, "w=81 l=1 nf=10")
+    injection_sweep.write_doc(doc, command, table({1.0: (9.0, 8.0, 7.0)}), [1.0], True,
+                             "XMGF (w=16.2 l=1 nf=3) and XMGI (w=16 l=1 nf=8)")
     text = doc.read_text()
-    assert "XMGI (w=81 l=1 nf=10)" in text
+    assert "XMGF (w=16.2 l=1 nf=3) and XMGI (w=16 l=1 nf=8) source" in text
     assert "--out build/injection_sweep" in text
     assert not any(word.strip("`").startswith("/") for word in text.split())
     assert "schematic netlists of ip/" in text
@@ -68,8 +69,18 @@ def test_reference_device_read_from_the_runs_netlists(tmp_path):
     netlists.mkdir()
     (netlists / "ream_bias.schematic.spice").write_text(
         "XMGT IGT G VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=1 nf=8\n"
-        "XMGI IGI G VDD VDD sky130_fd_pr__pfet_01v8 w=93 l=1 nf=12 ad=1 $ note\n")
-    assert injection_sweep.reference_device(tmp_path) == "w=93 l=1 nf=12"
+        "XMGF IGI G VDD VDD sky130_fd_pr__pfet_01v8 w=16.2 l=1 nf=3\n"
+        "XMGI IGI NI VDD VDD sky130_fd_pr__pfet_01v8 w=93 l=1 nf=12 ad=1 $ note\n")
+    assert injection_sweep.reference_device(tmp_path) == "XMGF (w=16.2 l=1 nf=3) and XMGI (w=93 l=1 nf=12)"
+
+
+def test_reference_device_without_the_flat_share_fails(tmp_path):
+    netlists = tmp_path / "netlists"
+    netlists.mkdir()
+    (netlists / "ream_bias.schematic.spice").write_text(
+        "XMGI IGI NI VDD VDD sky130_fd_pr__pfet_01v8 w=93 l=1 nf=12\n")
+    with pytest.raises(SystemExit):
+        injection_sweep.reference_device(tmp_path)
 
 
 def test_reference_device_missing_fails(tmp_path):

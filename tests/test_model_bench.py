@@ -65,6 +65,9 @@ def test_injection_scale_feeds_vbj_from_the_bias_output(files):
     text = bench.scale_injection(bench.deck_text(template, header, cells, {}), 1.5)
     assert "xbias   vdd 0 igt vbg igi iqr" in text
     assert "fscale  vdd    vbj vsense 0.5" in text
+    assert "fhold   igt    0   vsense 0.0735294" in text
+    lowered = bench.scale_injection(bench.deck_text(template, header, cells, {}), 0.5)
+    assert "fhold   igt    0   vsense -0.0735294" in lowered
     with pytest.raises(MeasurementError):
         bench.scale_injection("no bias here\n.end\n", 1.5)
 

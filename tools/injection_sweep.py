@@ -20,6 +20,7 @@ from records import figures  # noqa: E402
 CONFIG  = "records/records.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 SCALES  = [0.7, 0.85, 1.0, 1.15, 1.3]
+REFERENCES = ["XMGF", "XMGI"]
 
 
 # ============================================================================
@@ -72,13 +73,19 @@ def best_scale(table, scales):
 # Record
 # ============================================================================
 def reference_device(out):
-    """The IB_INJ reference line (XMGI) of the bias netlist that the runs
-    simulated, which sets the current at a scale of 1."""
-    found = [line.split("$")[0].split() for path in sorted((out / "netlists").glob("ream_bias*.spice"))
-             for line in path.read_text().splitlines() if line.split()[:1] == ["XMGI"]]
-    if len(found) != 1:
-        raise SystemExit(f"injection_sweep: {len(found)} XMGI lines in {out / 'netlists'}")
-    return " ".join(word for word in found[0] if word.split("=")[0] in ("w", "l", "nf"))
+    """The IB_INJ sources of the bias netlist that the runs simulated (XMGF,
+    the flat share, and XMGI, the rising share), which set the current at a
+    scale of 1."""
+    lines = [line.split("$")[0].split() for path in sorted((out / "netlists").glob("ream_bias*.spice"))
+             for line in path.read_text().splitlines()]
+    named = []
+    for name in REFERENCES:
+        found = [words for words in lines if words[:1] == [name]]
+        if len(found) != 1:
+            raise SystemExit(f"injection_sweep: {len(found)} {name} lines in {out / 'netlists'}")
+        sizes = " ".join(word for word in found[0] if word.split("=")[0] in ("w", "l", "nf"))
+        named.append(f"{name} ({sizes})")
+    return " and ".join(named)
 
 
 def write_doc(path, command, table, scales, schematic, reference):
@@ -88,11 +95,13 @@ def write_doc(path, command, table, scales, schematic, reference):
              "the bias block's injection reference current IB_INJ scaled by a",
              "bench current-controlled source at VBJ (bench/injection.sp, the",
              "twotone bench with the blocks placed one by one), so IB_INJ keeps",
-             "following the corner as the bias block makes it. The runs simulate",
+             "following the corner as the bias block makes it. A second bench",
+             "source takes the change in M7 and M8's current out of MT's reference,",
+             "so the RF pair's current holds while the injection moves. The runs simulate",
              "the schematic netlists of ip/." if schematic else
              "the extracted core (build/gds/ream_core.gds) with the other blocks as schematics.",
              f"Run: ``{command}``.",
-             f"A scale of 1 is the IB_INJ that XMGI ({reference}) sources in the",
+             f"A scale of 1 is the IB_INJ that {reference} source in the",
              "netlists of that run.", "",
              "Each cell gives the IIP3 (lower product) in dBm and the IB_INJ of",
              "that run in uA. A failed run is kept with its reason.", "",
