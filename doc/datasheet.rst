@@ -28,23 +28,31 @@ grows, which reverses the sign of the interaction term and cancels part of
 the pair's third-order product.
 
 The capacitor C_S of 0.25 pF from CS to VSS (XCS, an 11.1 um square MIM),
-with about 0.1 pF of wiring on CS in the drawn core, terminates the sum-frequency (2 f_RF) term at CS. It is kept small on
-purpose. The impedance that it leaves at 2 f_RF gives the residue of the
-pair's third-order term a quadrature part, and that part meets the quad's
-own IM3, which the resistive injection cannot reach. At the difference
-frequencies of the IF tones (5 to 20 MHz) CS looks resistive, so the
-injection needs no phase setting and the injection branch is the resistor
-RP alone, 150 ohm of res_generic_po. The amount of injection is set by the
-bias current IB_INJ of M7/M8, 31 uA at tt from XMGI (81 um) in the bias
-block. The worst corner's normal-mode IIP3 peaked at 1.15 times this
-current in the injection sweep (section 7.2), but M7's margin at ff_hot
-does not allow that current, so IB_INJ stays at scale 1, 0.16 dB under the
-peak on schematics (design note 2.18). M7/M8 run in moderate inversion, where
-even-order current is cheap in DC current, and their DC current is part of
-the tail current, so the injection costs no supply current. The tail MT
-(1.34 mA, 34 fingers of 12.9 um) carries the current of the pair and the
-quad sinks less that of the injection pair, so M1 keeps its current at the
-chosen IB_INJ.
+with about 80 fF of wiring on CS in the drawn core, terminates the
+sum-frequency (2 f_RF) term at CS. It is kept small on purpose. The
+impedance that it leaves at 2 f_RF gives the residue of the pair's
+third-order term a quadrature part, and that part meets the quad's own IM3,
+which the resistive injection cannot reach. At the difference frequencies
+of the IF tones (5 to 20 MHz) CS looks resistive, so the injection needs no
+phase setting and the injection branch is the resistor RP alone, 50 ohm of
+res_generic_po.
+
+The null must hold over the corners. M7's even-order coefficient per uA
+falls from cold to hot while the pair's third-order term grows, so the
+injection bias current IB_INJ must rise steeply with temperature (design
+notes 2.19 and 2.20). M7/M8 are 48 um wide, so that their even-order
+coefficient comes from width rather than current, and IB_INJ is the sum of
+two shares of the bias block. XMGF gives a flat share from the master
+current (12.9 uA). XMIF, a wide device deep in weak inversion on a tap of
+R1, gives a share that follows the threshold and is mirrored up by XMGI
+(9 uA at tt, about 0.12 times that at ss_cold and 3.5 times at ff_hot).
+IB_INJ reads 13.8, 22.0 and 46.9 uA at ss_cold, tt and ff_hot (operating
+points). A copy of the rising share's part of M7/M8's current is taken out
+of the tail's reference (XMGX, XMXD, XMIX), so the RF pair's current stays
+within 0.68 to 0.72 mA over the three corners while IB_INJ moves. The tail
+MT (1.5 mA at tt, 34 fingers of 12.9 um) carries the current of the pair
+and the quad sinks less that of the injection pair, and the injection
+costs no supply current.
 
 The quad is four LVT devices of 30 um, each drawn as 6 fingers of 5 um. A
 wider quad moves more charge at its common source nodes DP and DN at every
@@ -327,30 +335,30 @@ the status is each row's verdict against the present signoff/pending.
      - Status
    * - Voltage conversion gain at 10 MHz IF
      - at least 10
-     - 12.56
+     - 12.62
      - dB
      - ff_hot
      - transistors
      - met
    * - Power from VDD, LO drive excluded
      - at most 12
-     - 10.37
+     - 10.40
      - mW
      - tt
      - transistors
      - met
    * - Rejection of a 1 MHz VDD tone at the differential output, input-referred
      - at least 40
-     - 48.61
+     - 51.83
      - dB
-     - ss_cold sample 1
+     - ff_hot sample 2
      - transistors
      - met
    * - Phase margin of the TIA common-mode feedback loop
      - at least 55
-     - 69.28
+     - 69.35
      - deg
-     - ff_hot
+     - tt
      - transistors
      - met
    * - Phase margin of the TIA differential loop
@@ -362,157 +370,163 @@ the status is each row's verdict against the present signoff/pending.
      - met
    * - Bias settling after the supply ramp ends
      - at most 10
-     - 0.0810
+     - 0.0671
      - us
-     - ff_hot ramp=1u
+     - tt ramp=1u
      - transistors
      - met
    * - IIP3, transistor two-tone run, injection on
      - at least 1
-     - 10.80
+     - 12.36
      - dBm
      - tt
      - transistors
      - met
    * - DSB noise figure at 10 MHz IF, estimated from .noise
      - at most 14
-     - 13.60
+     - 13.62
      - dB
      - ff_hot
      - transistors
      - met (stretch)
    * - IIP3, tones at 10 and 15 MHz IF, injection on, model
      - at least 1
-     - 7.213
+     - 11.27
      - dBm
      - ff_hot
      - model
      - met
    * - IIP3 with injection on over injection off, model
      - at least 6
-     - 6.276
+     - 7.53
      - dB
      - tt
      - model
      - met
    * - IIP3 at typical, model, for the comparison with the transistors
      - at least 1
-     - 10.60
+     - 11.92
      - dBm
      - tt
      - model
      - met
    * - IIP3, transistor two-tone run, test mode
      - at least 1
-     - 4.476
+     - 4.54
      - dBm
      - tt inj=0
      - transistors
      - met (stretch)
    * - IIP3, transistor two-tone run, injection on, extreme corners
      - at least 1
-     - 7.140
+     - 11.40
      - dBm
      - ff_hot
      - transistors
      - met
    * - Least VDS - VDSAT of the saturated devices
      - at least 50
-     - 53.28
+     - 73.15
      - mV
-     - ff_hot sample 2
+     - ss_cold sample 1
      - transistors
      - met
    * - IIP3, model, test mode
      - at least 1
-     - 4.325
+     - 4.40
      - dBm
      - tt
      - model
      - met (stretch)
-   * - k_act/k_need, injection present over the injection that nulls the transconductor's third-order term, model
+   * - k_act/k_need, injection present over the injection that nulls the chain's third-order term (pair, quad and TIA), model
      - at least 0.9, at most 1.1
-     - 0.9552
+     - 1.013
      - 
      - tt
      - model
      - met
-   * - k_act/k_need at every corner, model
+   * - k_act/k_need at every corner, injection present over the injection that nulls the chain's third-order term, model
      - at least 0.9, at most 1.1
-     - 0.5986
+     - 0.889
      - 
-     - ff_hot
+     - ss_cold
      - model
      - missed (stretch)
+   * - IIP3 with injection on over injection off at every corner, model
+     - at least 6
+     - 7.13
+     - dB
+     - ff_hot
+     - model
+     - met (stretch)
    * - TIA input common mode from VCM, with the LO running
      - at most 50
-     - 21.30
+     - 42.62
      - mV
-     - ff_hot sample 4
+     - ff_hot sample 6
      - transistors
      - met
    * - Differential output offset before trim
      - at most 30
-     - 11.04
+     - 14.06
      - mV
      - ss_cold sample 4
      - transistors
      - met (stretch)
    * - TIA differential loop gain at 20 MHz, quad at the LO midpoint
      - at least 20
-     - 22.33
+     - 22.25
      - dB
      - ff_hot
      - transistors
      - met
    * - TIA closed-loop input impedance per side at 20 MHz, quad held
      - at most 60
-     - 58.78
+     - 58.72
      - ohm
      - ff_hot
      - transistors
      - met
    * - Phase margin of the bleeder reference follower loop
      - at least 55
-     - 62.41
+     - 62.40
      - deg
      - ss_cold
      - transistors
      - met
    * - Phase margin of the TIA input common-mode loop
      - at least 55
-     - 57.16
+     - 56.78
      - deg
      - ss_cold
      - transistors
      - met
    * - Gain with injection on less gain in test mode
      - at least -0.2, at most 0.2
-     - 0.0051
+     - 0.00491
      - dB
      - ff_hot
      - transistors
      - met
 
-That run is the one of ``bash .ci/run`` in a clean clone of commit f92fa81
-with an empty HOME, which ended in SIGNOFF PASS for signoff/ream.toml and
-signoff/ream_core.toml; this revision differs from that commit only in
-documents and in rows of signoff/pending whose keys signoff does not read.
-The goals of the same run read 0.20 dB for ``model_error_db`` (at most 2),
-0.15 dB for ``model_test_mode_error_db`` (at most 2) and 6.32 dB for
-``transistor_improvement_db`` (at least 6).
+That run is the one of ``bash .ci/run`` in a clean clone (README section
+2), which ended in SIGNOFF PASS for signoff/ream.toml and
+signoff/ream_core.toml. The goals of the same run read 0.44 dB for
+``model_error_db`` (at most 2), 0.14 dB for ``model_test_mode_error_db``
+(at most 2) and 7.82 dB for ``transistor_improvement_db`` (at least 6).
 
-The specification's improvement row is met on the model with 6.28 dB, and
-the transistor goal is met on the extracted core with 6.32 dB. The
-project's budget for the third build is missed, as signoff/pending lists
-under ``iip3_budget``. It asks for the whole chain 6.5 dB above test mode,
-within 1 dB of the schematic, and for the core alone at +12 dBm or more
-(section 7.3). The headroom row is met by 3.3 mV, with 53.29 mV at ff_hot
-sample 2 at M8 of the injection pair in ream_gm. The sign-off before the
-merged extraction, on Magic's per-finger netlist, read 50.44 mV at ss_cold
-sample 3 at the quad gate source XMQR in ream_bias; the merged netlist draws
-its mismatch once per device, where Magic's drew it once per finger
-(doc/extraction_compare.rst).
+The specification's improvement row is met on the model with 7.53 dB, and
+the transistor goal on the extracted core with 7.82 dB (+12.36 against
++4.54 dBm). The model's improvement is at least 7.13 dB at every corner,
+and the worst corner's normal-mode IIP3 on the transistors is +11.40 dBm
+(ff_hot). The stretch row ``injection_ratio`` misses at ss_cold with 0.889,
+as signoff/pending lists under ``injection_ratio_corners``. Of the third
+build's budget only the core alone misses, +10.97 dBm in the model's core
+run against +12 dBm (``iip3_budget``). The same netlists on schematics read
++11.41 dBm in normal mode at tt, 0.95 dB under the extracted core, because
+the schematics' junction areas at DP and DN are larger than the drawn ones
+(doc/ream_core_layout.rst). The headroom row is met by 23 mV, with 73.15
+mV at ss_cold sample 1.
 
 6. Figures at each corner
 =========================
@@ -532,14 +546,14 @@ section 7.4.
      - ff_hot
      - Unit
    * - Conversion gain
-     - 13.74
-     - 15.33
-     - 12.56
+     - 13.77
+     - 15.36
+     - 12.62
      - dB
    * - Supply rejection, least sample
-     - 50.8
-     - 48.6
-     - 50.9
+     - 53.7
+     - 52.1
+     - 51.8
      - dB
    * - TIA differential loop phase margin
      - 61.2
@@ -547,9 +561,9 @@ section 7.4.
      - 63.7
      - deg
    * - CMFB loop phase margin
-     - 69.3
+     - 69.4
      - 70.9
-     - 69.3
+     - 69.4
      - deg
    * - Bleeder follower loop phase margin
      - 69.0
@@ -557,49 +571,49 @@ section 7.4.
      - 71.9
      - deg
    * - Input common-mode loop phase margin
-     - 63.1
-     - 57.2
-     - 70.4
+     - 62.5
+     - 56.8
+     - 68.9
      - deg
    * - TIA loop gain at 20 MHz, quad at midpoint
      - 23.5
-     - 24.8
-     - 22.3
+     - 24.7
+     - 22.2
      - dB
    * - TIA input impedance per side at 20 MHz, quad held
      - 54.9
      - 48.5
-     - 58.8
+     - 58.7
      - ohm
    * - Two-tone IIP3, injection on
-     - 10.80
-     - 11.43
-     - 7.14
+     - 12.36
+     - 12.17
+     - 11.40
      - dBm
    * - DSB noise figure, estimate
-     - 13.46
-     - 12.97
-     - 13.60
+     - 13.48
+     - 12.99
+     - 13.62
      - dB
    * - Least VDS - VDSAT, worst sample
-     - 91.4
-     - 61.4
-     - 53.3
+     - 80.8
+     - 73.1
+     - 75.9
      - mV
    * - TIA input level error, worst sample
-     - 18.1
-     - 17.5
-     - 21.3
+     - 36.7
+     - 35.3
+     - 42.6
      - mV
    * - Output offset before trim, worst sample
-     - 7.1
-     - 11.0
-     - 4.9
+     - 9.0
+     - 14.1
+     - 8.1
      - mV
    * - Bias settling, 1 us ramp
-     - 0.055
-     - 0.053
-     - 0.081
+     - 0.067
+     - 0.061
+     - 0.059
      - us
    * - Gain with injection on less test mode
      - 0.005
@@ -607,13 +621,13 @@ section 7.4.
      - 0.005
      - dB
    * - Power
-     - 10.37
-     - 9.79
-     - 11.27
+     - 10.40
+     - 9.81
+     - 11.41
      - mW
 
-The least margin stands at M8 at ff_hot sample 2 (53.3 mV); the ss_cold
-and tt worst samples read 61.4 and 91.4 mV. The ss_cold and ff_hot powers
+The least margin stands at the quad gate source XMQR at ss_cold sample 1
+(73.1 mV); at ff_hot it is the tail MT (75.9 mV). The ss_cold and ff_hot powers
 are the conversion bench's, which the power row does not judge.
 
 7. Linearity and the behavioural model
@@ -642,16 +656,16 @@ the transistor two-tone on the extracted core beside the model.
      - Model
      - Limit
    * - IIP3, normal mode (dBm)
-     - 10.80
-     - 10.60
+     - 12.36
+     - 11.92
      - at least 1
    * - IIP3, test mode (dBm)
-     - 4.48
-     - 4.33
+     - 4.54
+     - 4.40
      - at least 1 (stretch)
    * - Improvement, normal over test mode (dB)
-     - 6.32
-     - 6.28
+     - 7.82
+     - 7.53
      - at least 6
 
 The transistor improvement is the goal ``transistor_improvement_db`` and the
@@ -659,13 +673,13 @@ model's is the specification's row ``iip3_improvement``, and both are met.
 
 The same twotone bench on the schematic netlists of ip/ (``signoff sim
 signoff/ream.toml twotone --corner tt --at inj=1,0 --schematic``) reads
-+13.28 dBm in normal mode and +4.39 dBm in test mode, 8.89 dB apart. The
-extracted core is therefore 2.48 dB under the schematic in normal mode and
-0.09 dB over it in test mode. Its normal mode stands 6.32 dB above test
-mode against the budget's 6.5 dB and 2.48 dB under the schematic against
-the budget's 1 dB, so the third build's budget is missed (signoff/pending,
-``iip3_budget``, and doc/attempts/04_third_build_core.rst to
-06_drawn_core_levers.rst).
++11.41 dBm in normal mode and +4.50 dBm in test mode. The extracted core
+reads 0.95 dB over the schematic in normal mode and 0.04 dB over it in test
+mode, within the fourth build's 1 dB. The split of the drawing's loss, the
+redraw that followed it and the junction areas that put the schematic
+under the drawing are in doc/ream_core_layout.rst section 5. The fourth
+build's budget at tt (7.5 dB of improvement on the extracted transistors
+and on the model) is met with 7.82 and 7.53 dB.
 
 The following caveats hold for every two-tone figure of this datasheet.
 
@@ -700,18 +714,22 @@ The following caveats hold for every two-tone figure of this datasheet.
 7.2 Placement of the injection
 ------------------------------
 
+The injection is placed on the whole chain at tt, where the model's
+k_act/k_need (section 7.4) must lie within 0.9 to 1.1, and the shares of
+IB_INJ are set so that the other corners stay near their own nulls. With
+M1's current held, the injection sweep of the third build's 24 um M7
+peaked at ff_hot at +8.84 dBm on schematics, because M7 lost its
+even-order coefficient as its current rose (doc/attempts/08). The 48 um M7
+reached every corner's null, at about 0.5, 0.7 and 1.8 times the third
+build's IB_INJ at ss_cold, tt and ff_hot (doc/attempts/09), and the rising
+share of IB_INJ was built for that spread (doc/attempts/10).
+
 doc/injection_sweep.rst (``make injection-sweep``) records the normal-mode
-IIP3 of the whole chain against IB_INJ at the three corners, on the
-schematic netlists, with IB_INJ scaled from 0.85 to 1.45 times the 31 uA
-that XMGI gave at 81 um. The lowest corner, ff_hot at every scale, was
-highest at a scale of 1.15 (+8.42 dBm). XMGI was first widened to 93 um
-for that scale (36 uA at tt), but the headroom bench on the extracted core
-then read 45.9 mV at M7 at ff_hot, so XMGI is back at 81 um, scale 1 of the
-sweep and 0.16 dB under its peak (design note 2.18). The sweep ran on the
-schematics before C_S was cut to 0.25 pF, so the built point is not one of
-the swept runs. The sweep's deck (bench/injection.sp) runs 400 ns and
-reads the 200 to 400 ns rectangle with the phase pair, not the triangle of
-the twotone bench.
+IIP3 of the whole chain on the extracted core against IB_INJ scaled by
+0.85, 1 and 1.15 at the three corners, with M1's current held by a second
+bench source. The sweep's deck (bench/injection.sp) runs 400 ns and reads
+the 200 to 400 ns rectangle with the tone-1 phase pair, not the four-phase
+window of the twotone bench.
 
 7.3 IIP3 of each part
 ---------------------
@@ -816,82 +834,93 @@ merged extraction of the core.
      - ff_hot
      - Unit
    * - IIP3, normal mode
-     - 10.60
-     - 11.16
-     - 7.21
+     - 11.92
+     - 11.95
+     - 11.27
      - dBm
    * - IIP3, test mode
-     - 4.33
-     - 3.81
-     - 3.91
+     - 4.40
+     - 3.79
+     - 4.13
      - dBm
    * - Improvement
-     - 6.28
-     - 7.35
-     - 3.30
+     - 7.53
+     - 8.16
+     - 7.13
      - dB
-   * - k_act/k_need
+   * - k_act/k_need, chain
+     - 1.01
+     - 0.89
      - 0.96
-     - 1.08
-     - 0.60
      -
    * - Transconductor alone, normal mode
-     - 13.43
-     - 12.48
-     - 8.22
+     - 11.97
+     - 12.54
+     - 12.30
      - dBm
    * - Transconductor alone, test mode
-     - 4.88
-     - 4.49
-     - 4.39
+     - 4.95
+     - 4.54
+     - 4.62
      - dBm
    * - Core run, normal mode
-     - 10.81
-     - 10.88
-     - 7.39
+     - 10.97
+     - 11.97
+     - 11.35
      - dBm
    * - Core run, test mode
-     - 4.44
-     - 4.00
-     - 4.00
+     - 4.51
+     - 3.97
+     - 4.23
      - dBm
    * - Quad alone, normal mode
-     - 9.81
-     - 9.10
-     - 11.83
+     - 9.16
+     - 9.70
+     - 8.81
      - dBm
    * - Quad alone, test mode
-     - 12.13
-     - 11.25
-     - 12.45
+     - 12.05
+     - 11.05
+     - 12.32
      - dBm
    * - TIA alone
-     - 17.94
-     - 15.04
-     - 19.01
+     - 17.95
+     - 15.05
+     - 18.98
      - dBm
    * - Conversion gain
-     - 13.39
-     - 15.04
-     - 12.18
+     - 13.42
+     - 15.07
+     - 12.25
      - dB
    * - DSB noise figure
-     - 13.46
-     - 12.97
-     - 13.60
+     - 13.48
+     - 12.99
+     - 13.62
      - dB
 
-At tt the model reads 0.20 dB under the transistors in normal mode
-(+10.60 against +10.80 dBm) and 0.15 dB under them in test mode (+4.33
-against +4.48 dBm). At ss_cold and ff_hot the transistor two-tone reads
-+11.43 and +7.14 dBm in normal mode, 0.27 dB above the model at ss_cold and
-0.07 dB under it at ff_hot. The goals ``model_error_db`` and
+At tt the model reads 0.44 dB under the transistors in normal mode
+(+11.92 against +12.36 dBm) and 0.14 dB under them in test mode (+4.40
+against +4.54 dBm). At ss_cold and ff_hot the transistor two-tone reads
++12.17 and +11.40 dBm in normal mode, 0.22 dB above the model at ss_cold
+and 0.13 dB above it at ff_hot. The goals ``model_error_db`` and
 ``model_test_mode_error_db`` hold the model within 2 dB of the transistor
-two-tone at tt in each mode. k_act/k_need is the injection present over the
-injection that brings the transconductor's third-order term nearest zero.
-It is gated at tt by the row ``injection_ratio_typical`` and printed at the
+two-tone at tt in each mode.
+
+k_act/k_need is taken on the whole chain (design note 5.8). With s the
+injection strength over the present one, only the transconductor's ratio
+moves with s, because its bracket B is linear in the injection, so each
+product's ratio at the output is r(s) = r(1) + (s - 1)(r_gm(1) -
+r_gm(0))F, with F the product's follower factor through the TIA. k_need is
+the s at which the larger of the two products' terms, each weighted as the
+bench reads it against its near tone, is smallest, which is where the
+model's IIP3 is highest, and k_act/k_need = 1/k_need. The pair's own ratio,
+which nulls the bracket B alone, is printed as ``k_pair_ratio``. k_act/k_need
+is gated at tt by the row ``injection_ratio_typical`` and printed at the
 other corners by the stretch row ``injection_ratio``, which misses at
-ff_hot (signoff/pending, ``injection_placement``).
+ss_cold with 0.889 (signoff/pending, ``injection_ratio_corners``). The
+model's improvement at every corner is the stretch row
+``iip3_improvement_corners``.
 
 7.5 Curves
 ----------
@@ -909,6 +938,63 @@ were not run on the third build (signoff/pending, model_sweeps_design).
 .. figure:: plots/model_if.png
 
    Conversion gain and IIP3 against IF at tt, second tone 5 MHz above, model.
+
+7.6 Two-tone IIP2
+-----------------
+
+The injection draws an even-order current out of CS on purpose, so the
+mixer's IIP2 is recorded in both modes by ``make iip2``
+(doc/iip2_record.rst), at tt on the extracted core over the six
+fixed-seed mismatch samples. Two tones at f_LO + 10 and + 15 MHz of -27
+dBm each are run with both tones at 0 and 180 degrees, which separates the
+f2 - f1 beat from 2 f1 - f2 in the 5 MHz bin. IIP2 is referred to tone 1
+at the same output. The record's figures are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - Normal mode
+     - Test mode
+     - Unit
+   * - IIP2 at the differential output, six samples
+     - +40.3 to +54.4
+     - +60.1 to +65.2
+     - dBm
+   * - Worst sample
+     - 1
+     - 6
+     -
+   * - IIP2 at IFP or IFN alone
+     - -6.4 to -5.5
+     - +22.6 to +24.4
+     - dBm
+   * - Common-mode beat at the TIA inputs
+     - 1078 to 1227
+     - 37 to 48
+     - uV
+   * - Least height over the zero-mismatch floor
+     - 48.8
+     - 11.3
+     - dB
+   * - Slope of the worst sample, -27 to -21 dBm
+     - 2.01
+     - 1.99
+     -
+
+The injection's beat leaves CS through the M1/M2 drains as a common-mode
+current, which the quad passes to the TIA inputs. There it is 25 to 32
+times larger than in test mode, and mismatch of the TIA input stage and the
+quad turns part of it into differential output. A 5 uA common-mode probe
+at the TIA inputs converts to differential output at 2.6 to 20.5 ohm over
+the samples, and in normal mode the common-mode beat through that
+conversion accounts for the differential IM2 within -4.8 to +6.9 dB, so it
+is the mechanism there. In test mode it explains only -23.7 to -9.0 dB of
+the IM2, so another path sets test mode's IIP2. The injection costs 10.0 to
+21.4 dB of differential IIP2 per sample (19.8 dB worst against worst), and
+about 29 dB at each single-ended output, where the common-mode beat stands
+undivided. The specification sets no IIP2 limit.
 
 8. Stability, supply rejection and layout
 =========================================
@@ -972,10 +1058,8 @@ A 1 MHz tone of 10 mV peak on VDD is applied with the LO and a -40 dBm RF tone
 running. The 1 MHz differential output is referred to the input by the
 conversion gain of the same run. Each bar is one of the six fixed-seed
 mismatch samples on the second build. In the sign-off run of section 5 the
-least at tt is 50.8 dB in sample 1, and 48.6 dB at ss_cold sample 1 is the
-least over the corners, against the specification's 40 dB. On Magic's
-per-finger extraction, whose mismatch draws differ, the previous sign-off
-read 44.9 and 43.1 dB there.
+least at tt is 53.7 dB in sample 2, and 51.8 dB at ff_hot sample 2 is the
+least over the corners, against the specification's 40 dB.
 
 .. figure:: plots/supply_rejection.png
    :width: 90%
@@ -1060,10 +1144,10 @@ that the quad makes from LO leakage (self-mixing) add to it.
 
 The model estimates the offset sigma from the kit's VT matching
 coefficients for the bleeder pair, the trim pair and the OTA input pair,
-with the TIA's DC transresistance from an AC run. It reads 5.6, 8.3 and
-3.8 mV at tt, ss_cold and ff_hot in the sign-off run. The six transistor
-samples at tt below have an rms of 4.4 mV, and the 18 samples reach
-11.0 mV at ss_cold. On Magic's per-finger extraction, with one draw per
+with the TIA's DC transresistance from an AC run. It reads 5.8, 8.5 and
+4.1 mV at tt, ss_cold and ff_hot in the sign-off run. The six transistor
+samples at tt have an rms of 5.5 mV, and the 18 samples reach
+14.1 mV at ss_cold sample 4. On Magic's per-finger extraction, with one draw per
 finger, the 18 samples reached 15.0 mV at ss_cold, 1.9 times the estimate.
 Whether a contributor is missing from the estimate is not settled
 (signoff/pending, ``model_offset_estimate``).

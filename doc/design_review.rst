@@ -473,7 +473,8 @@ Review of the third build
 
 The third build was read as netlists, model, layout record and documents,
 and .ci/run was run on a clean clone. Each finding is kept below with the
-fix as built where there is one, and with the signoff/pending key where the
+fix as built where there is one and the run that covers it (the fourth
+build for E2, E3, E4, E6, E7, E8 and E11), and with the signoff/pending key where the
 work is still open.
 
 .. list-table::
@@ -504,24 +505,35 @@ work is still open.
        mode; the loss was not split among wiring, finger geometry,
        junction areas and the li1 strip runs.
      - serious
-     - Open: the fourth-build budget (7.5 dB on the extracted
-       transistors at tt, within 1 dB of the schematics) and a split of
-       the drawn core's loss.
-     - signoff/pending ``drawn_core_loss_split``.
+     - The loss was split by runs of the core deck with groups of wiring
+       removed and with the schematic given the drawn junction areas, and
+       the core was redrawn after it (tail islands that end on VSS, D78
+       local, rows against the trunks). The extracted chain reads +12.36
+       dBm at tt against +11.41 dBm on schematics, and the improvement
+       7.82 dB on the transistors and 7.53 dB on the model.
+     - ``make drawn-core-split`` (doc/ream_core_layout.rst section 5,
+       doc/attempts/07), the sign-off run of README section 2 and ``signoff
+       sim signoff/ream.toml twotone --corner tt --at inj=1,0 --schematic``.
    * - E3
      - The null holds at tt and ss_cold only: the model reads 3.30 dB of
        improvement at ff_hot with k_act/k_need 0.60, and normal mode
        reads +7.21 dBm there.
      - serious
-     - Open, together with E7.
-     - signoff/pending ``null_at_corners``.
+     - M7/M8 are 48 um wide and IB_INJ has a flat and a
+       temperature-rising share (design notes 2.19 and 2.20). The model's
+       improvement reads 7.53, 8.16 and 7.13 dB at tt, ss_cold and ff_hot,
+       and the worst corner's normal mode +11.40 dBm (ff_hot).
+     - The stretch row ``iip3_improvement_corners``, the row
+       ``iip3_corners`` and doc/injection_sweep.rst (``make
+       injection-sweep``), doc/attempts/08 to 10.
    * - E4
      - IIP2 is measured in neither mode, while the injection draws an
        even-order current out of CS on purpose.
      - serious
-     - Open, together with E11: a two-tone IIP2 record at tt over the six
-       fixed-seed samples in both modes.
-     - signoff/pending ``iip2_record``.
+     - A two-tone IIP2 record at tt over the six fixed-seed samples in
+       both modes, with four tone phases, the common-mode beat at the TIA
+       inputs, a common-mode probe, a zero-mismatch floor and the slope.
+     - ``make iip2`` (doc/iip2_record.rst) and datasheet section 7.6.
    * - E5
      - The model's chain IIP3 composes transistor block runs (the core's
        two-tone and the TIA's), so its agreement with the two-tone bench
@@ -536,24 +548,33 @@ work is still open.
        sweeps with transistor points come from the second build, and the
        headroom row stood 0.44 mV above its limit.
      - minor
-     - Open for the records. The headroom row's margin on the merged
-       extraction is in the README.
-     - signoff/pending ``records_second_build``,
+     - The injection sweep was rerun on the extracted fourth build. The
+       crossings, the stack, the plots of make plots and the model sweeps
+       with transistor points were not rerun.
+     - doc/injection_sweep.rst; signoff/pending ``records_second_build``,
        ``model_sweeps_design``, ``crossing_input_impedance``,
        ``crossing_power``.
    * - E7
      - More IB_INJ raises M1/M2's current with it, since MT mirrors IGT
        alone, and k_act/k_need at tt falls as IB_INJ rises.
      - serious
-     - Open, together with E3.
-     - signoff/pending ``null_at_corners``.
+     - XMGX, XMXD and XMIX take the rising share's part of M7/M8's
+       current out of MT's reference, so M1 holds 0.68 to 0.72 mA over the
+       corners; the injection sweep and the model's IB_INJ scale hold M1's
+       current with a second bench source.
+     - doc/attempts/08 (sweep with M1 held), the headroom row (73.15 mV
+       at worst) and doc/injection_sweep.rst.
    * - E8
      - k_act/k_need nulls the pair's term alone, so a budget on it at the
        corners would steer the wrong way.
      - serious
-     - Open: k to null the chain's third-order term, with a known-answer
-       test.
-     - signoff/pending ``k_chain_null``.
+     - k_act/k_need nulls the chain's third-order term, pair, quad and
+       TIA, with known-answer tests; the pair's own ratio is printed as
+       k_pair_ratio (design note 5.8). The row keeps its 0.9 to 1.1 and
+       reads 1.013 at tt.
+     - tests/test_model.py and the row ``injection_ratio_typical``; the
+       stretch row ``injection_ratio`` misses at ss_cold (signoff/pending
+       ``injection_ratio_corners``).
    * - E9
      - No lever of the CPU plan reached the budget: the locked runs came
        to about 178 CPU-minutes before the two-tones could start.
@@ -582,5 +603,6 @@ work is still open.
        current into the quad and the TIA, so IIP2 may fall far under test
        mode's.
      - serious
-     - Open, together with E4.
-     - signoff/pending ``iip2_record``.
+     - The IIP2 record gives the common-mode beat at the TIA inputs per
+       sample and mode, and the conversion of a known common-mode current.
+     - ``make iip2`` (doc/iip2_record.rst).

@@ -98,7 +98,7 @@ The finger orders are listed below.
      - CS DP CS DN CS DN CS DP CS for the pair, XM1S and XM2S at the two
        ends of the island in place of its dummies
    * - XM7, XM8
-     - single fingers, M7 M8 M8 M7 M7 M8 M8 M7 M7 M8 M8 M7
+     - single fingers, M7 M8 M8 M7 repeated six times (12 fingers each)
      - VSS and D78 in turn, a dummy on VSS at each end
 
 The quad's order is the chain of its devices on shared strips followed
@@ -191,7 +191,10 @@ build (commit f92fa81).
      - no trunk, bus inside the injection row
 
 The wiring capacitance of the whole core is 291.7 fF, against 334.3 fF in
-the third build.
+the third build. The figures of this section were taken with M7 and M8 at
+24 um. With the fourth build's 48 um M7/M8 and 50 ohm RP, drawn by the same
+script in the same rows and area, the sign-off of ``bash .ci/run`` (README
+section 2) reads 308.8 fF of wiring.
 
 4. Verification
 ===============
@@ -200,8 +203,8 @@ the third build.
 bench/core_gm.sp on the extracted netlist. That bench drives ream_core
 alone from bench sources, with the LO on the quad gates at their bias level
 and the outputs held at the TIA input level. Both levels are the whole
-mixer schematic's at each corner (``make core-levels``). The run on this
-drawing ended in SIGNOFF PASS with the planted LVS fault caught, and its
+mixer schematic's at each corner (``make core-levels``). The run of
+``bash .ci/run`` on the fourth build ended in SIGNOFF PASS with the planted LVS fault caught, and its
 layout checks are listed below.
 
 .. list-table::
@@ -218,7 +221,7 @@ layout checks are listed below.
      - match
      - match
    * - Wiring capacitance
-     - 291.7 fF
+     - 308.8 fF
      -
 
 The conversion transconductance of that run on the extracted netlist is
@@ -234,13 +237,13 @@ ream_core (``signoff sim signoff/ream_core.toml core_gm --corner CORNER
      - Extracted, mS
      - Limit, mS
    * - tt
-     - 2.131
+     - 2.127
      - at least 1.5
    * - ss_cold
-     - 2.365
+     - 2.362
      - at least 1.5
    * - ff_hot
-     - 2.069
+     - 2.065
      - at least 1.5
 
 The 1.5 mS limit follows from the gain budget. A conversion gain of 11 dB

@@ -51,7 +51,7 @@ The top-level ports are listed below.
 ## 2. Results
 
 The table below holds the rows of `signoff run signoff/ream.toml` as
-`bash .ci/run` ran it in a clean clone of commit f92fa81, with an empty HOME
+`bash .ci/run` ran it in a clean clone of commit 10120fd, with an empty HOME
 (worst value, where, and the range of values it printed). The revision
 that holds this README differs from that commit only in documents and in
 rows of signoff/pending whose keys signoff does not read. Every bench
@@ -61,36 +61,39 @@ instance) with the schematics of ream_couple, ream_tia and ream_bias,
 which is why signoff calls every row "met on the schematic". The model rows
 come from the model bench, whose block runs use the same netlists. The run
 ended in SIGNOFF PASS for signoff/ream.toml and signoff/ream_core.toml, and
-365 tests passed beside it. /usr/bin/time gave 609 s wall, 3346 s user and
-54 s system on 8 cores: 10.2 minutes and 56.7 CPU-minutes, against 30
-minutes and 180 CPU-minutes.
+439 tests passed beside it. /usr/bin/time gave 860 s wall, 4189 s user and
+63 s system on 8 cores: 14.3 minutes and 70.9 CPU-minutes, against 30
+minutes and 180 CPU-minutes. The IIP2 record (`make iip2`, four ngspice
+runs at a time) ran on the same machine during that run, so its wall time
+is longer than the run's own.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Voltage conversion gain at 10 MHz IF | at least 10 | 12.562 | dB | ff_hot | 12.562 | 15.335 | met |
-| Power from VDD, LO drive excluded | at most 12 | 10.366 | mW | tt | 10.366 | 10.366 | met |
-| Rejection of a 1 MHz VDD tone at the differential output, input-referred | at least 40 | 48.613 | dB | ss_cold sample 1 | 48.613 | 71.005 | met |
-| Phase margin of the TIA common-mode feedback loop | at least 55 | 69.28 | deg | ff_hot | 69.28 | 70.868 | met |
-| Phase margin of the TIA differential loop | at least 55 | 58.204 | deg | ss_cold | 58.204 | 63.696 | met |
-| Bias settling after the supply ramp ends | at most 10 | 0.081029 | us | ff_hot ramp=1u | 0 | 0.081029 | met |
-| IIP3, transistor two-tone run, injection on | at least 1 | 10.796 | dBm | tt | 10.796 | 10.796 | met |
-| DSB noise figure at 10 MHz IF, estimated from .noise | at most 14 | 13.6 | dB | ff_hot | 12.969 | 13.6 | met (stretch) |
-| IIP3, tones at 10 and 15 MHz IF, injection on, model | at least 1 | 7.2132 | dBm | ff_hot | 7.2132 | 11.16 | met |
-| IIP3 with injection on over injection off, model | at least 6 | 6.2758 | dB | tt | 6.2758 | 6.2758 | met |
-| IIP3 at typical, model, for the comparison with the transistors | at least 1 | 10.601 | dBm | tt | 10.601 | 10.601 | met |
-| IIP3, transistor two-tone run, test mode | at least 1 | 4.4758 | dBm | tt inj=0 | 4.4758 | 4.4758 | met (stretch) |
-| IIP3, transistor two-tone run, injection on, extreme corners | at least 1 | 7.1401 | dBm | ff_hot | 7.1401 | 11.433 | met |
-| Least VDS - VDSAT of the saturated devices | at least 50 | 53.285 | mV | ff_hot sample 2 | 53.285 | 134.81 | met |
-| IIP3, model, test mode | at least 1 | 4.3254 | dBm | tt | 4.3254 | 4.3254 | met (stretch) |
-| k_act/k_need, injection present over the injection that nulls the transconductor's third-order term, model | at least 0.9, at most 1.1 | 0.95521 |  | tt | 0.95521 | 0.95521 | met |
-| k_act/k_need at every corner, model | at least 0.9, at most 1.1 | 0.59859 |  | ff_hot | 0.59859 | 1.0829 | missed (stretch) |
-| TIA input common mode from VCM, with the LO running | at most 50 | 21.303 | mV | ff_hot sample 4 | 4.8801 | 21.303 | met |
-| Differential output offset before trim | at most 30 | 11.038 | mV | ss_cold sample 4 | 0.31293 | 11.038 | met (stretch) |
-| TIA differential loop gain at 20 MHz, quad at the LO midpoint | at least 20 | 22.332 | dB | ff_hot | 22.332 | 24.791 | met |
-| TIA closed-loop input impedance per side at 20 MHz, quad held | at most 60 | 58.779 | ohm | ff_hot | 48.532 | 58.779 | met |
-| Phase margin of the bleeder reference follower loop | at least 55 | 62.407 | deg | ss_cold | 62.407 | 71.936 | met |
-| Phase margin of the TIA input common-mode loop | at least 55 | 57.162 | deg | ss_cold | 57.162 | 70.353 | met |
-| Gain with injection on less gain in test mode | at least -0.2, at most 0.2 | 0.0051034 | dB | ff_hot | 0.0040004 | 0.0051034 | met |
+| Voltage conversion gain at 10 MHz IF | at least 10 | 12.621 | dB | ff_hot | 12.621 | 15.359 | met |
+| Power from VDD, LO drive excluded | at most 12 | 10.404 | mW | tt | 10.404 | 10.404 | met |
+| Rejection of a 1 MHz VDD tone at the differential output, input-referred | at least 40 | 51.831 | dB | ff_hot sample 2 | 51.831 | 65.827 | met |
+| Phase margin of the TIA common-mode feedback loop | at least 55 | 69.354 | deg | tt | 69.354 | 70.925 | met |
+| Phase margin of the TIA differential loop | at least 55 | 58.202 | deg | ss_cold | 58.202 | 63.689 | met |
+| Bias settling after the supply ramp ends | at most 10 | 0.067051 | us | tt ramp=1u | 0 | 0.067051 | met |
+| IIP3, transistor two-tone run, injection on | at least 1 | 12.358 | dBm | tt | 12.358 | 12.358 | met |
+| DSB noise figure at 10 MHz IF, estimated from .noise | at most 14 | 13.619 | dB | ff_hot | 12.99 | 13.619 | met (stretch) |
+| IIP3, tones at 10 and 15 MHz IF, injection on, model | at least 1 | 11.267 | dBm | ff_hot | 11.267 | 11.949 | met |
+| IIP3 with injection on over injection off, model | at least 6 | 7.5259 | dB | tt | 7.5259 | 7.5259 | met |
+| IIP3 at typical, model, for the comparison with the transistors | at least 1 | 11.921 | dBm | tt | 11.921 | 11.921 | met |
+| IIP3, transistor two-tone run, test mode | at least 1 | 4.5386 | dBm | tt inj=0 | 4.5386 | 4.5386 | met (stretch) |
+| IIP3, transistor two-tone run, injection on, extreme corners | at least 1 | 11.405 | dBm | ff_hot | 11.405 | 12.169 | met |
+| Least VDS - VDSAT of the saturated devices | at least 50 | 73.147 | mV | ss_cold sample 1 | 73.147 | 150.56 | met |
+| IIP3, model, test mode | at least 1 | 4.3954 | dBm | tt | 4.3954 | 4.3954 | met (stretch) |
+| k_act/k_need, injection present over the injection that nulls the chain's third-order term (pair, quad and TIA), model | at least 0.9, at most 1.1 | 1.0131 |  | tt | 1.0131 | 1.0131 | met |
+| k_act/k_need at every corner, injection present over the injection that nulls the chain's third-order term, model | at least 0.9, at most 1.1 | 0.88863 |  | ss_cold | 0.88863 | 1.0131 | missed (stretch) |
+| IIP3 with injection on over injection off at every corner, model | at least 6 | 7.1348 | dB | ff_hot | 7.1348 | 8.1629 | met (stretch) |
+| TIA input common mode from VCM, with the LO running | at most 50 | 42.619 | mV | ff_hot sample 6 | 4.7036 | 42.619 | met |
+| Differential output offset before trim | at most 30 | 14.058 | mV | ss_cold sample 4 | 0.21547 | 14.058 | met (stretch) |
+| TIA differential loop gain at 20 MHz, quad at the LO midpoint | at least 20 | 22.246 | dB | ff_hot | 22.246 | 24.749 | met |
+| TIA closed-loop input impedance per side at 20 MHz, quad held | at most 60 | 58.716 | ohm | ff_hot | 48.519 | 58.716 | met |
+| Phase margin of the bleeder reference follower loop | at least 55 | 62.399 | deg | ss_cold | 62.399 | 71.918 | met |
+| Phase margin of the TIA input common-mode loop | at least 55 | 56.782 | deg | ss_cold | 56.782 | 68.888 | met |
+| Gain with injection on less gain in test mode | at least -0.2, at most 0.2 | 0.0049136 | dB | ff_hot | 0.00375 | 0.0049136 | met |
 
 The same run gives the figures below at each corner. The supply rejection,
 TIA input level, offset and headroom are the worst of six mismatch samples.
@@ -99,30 +102,33 @@ row does not judge.
 
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| Conversion gain | 13.74 | 15.33 | 12.56 | dB |
-| Supply rejection, least sample | 50.8 | 48.6 | 50.9 | dB |
+| Conversion gain | 13.77 | 15.36 | 12.62 | dB |
+| Supply rejection, least sample | 53.7 | 52.1 | 51.8 | dB |
 | TIA differential loop phase margin | 61.2 | 58.2 | 63.7 | deg |
-| CMFB loop phase margin | 69.3 | 70.9 | 69.3 | deg |
+| CMFB loop phase margin | 69.4 | 70.9 | 69.4 | deg |
 | Bleeder follower loop phase margin | 69.0 | 62.4 | 71.9 | deg |
-| Input common-mode loop phase margin | 63.1 | 57.2 | 70.4 | deg |
-| TIA loop gain at 20 MHz, quad at midpoint | 23.5 | 24.8 | 22.3 | dB |
-| TIA input impedance per side at 20 MHz, quad held | 54.9 | 48.5 | 58.8 | ohm |
-| Two-tone IIP3, injection on | 10.80 | 11.43 | 7.14 | dBm |
-| DSB noise figure, estimate | 13.46 | 12.97 | 13.60 | dB |
-| Least VDS - VDSAT, worst sample | 91.4 | 61.4 | 53.3 | mV |
-| TIA input level error, worst sample | 18.1 | 17.5 | 21.3 | mV |
-| Output offset before trim, worst sample | 7.1 | 11.0 | 4.9 | mV |
-| Bias settling, 1 us ramp | 0.055 | 0.053 | 0.081 | us |
+| Input common-mode loop phase margin | 62.5 | 56.8 | 68.9 | deg |
+| TIA loop gain at 20 MHz, quad at midpoint | 23.5 | 24.7 | 22.2 | dB |
+| TIA input impedance per side at 20 MHz, quad held | 54.9 | 48.5 | 58.7 | ohm |
+| Two-tone IIP3, injection on | 12.36 | 12.17 | 11.40 | dBm |
+| DSB noise figure, estimate | 13.48 | 12.99 | 13.62 | dB |
+| Least VDS - VDSAT, worst sample | 80.8 | 73.1 | 75.9 | mV |
+| TIA input level error, worst sample | 36.7 | 35.3 | 42.6 | mV |
+| Output offset before trim, worst sample | 9.0 | 14.1 | 8.1 | mV |
+| Bias settling, 1 us ramp | 0.067 | 0.061 | 0.059 | us |
 | Gain with injection on less test mode | 0.005 | 0.004 | 0.005 | dB |
-| Power | 10.37 | 9.79 | 11.27 | mW |
+| Power | 10.40 | 9.81 | 11.41 | mW |
 
-The goals of the same run read 0.20 dB for `model_error_db`, 0.15 dB for
-`model_test_mode_error_db` (both at most 2 dB) and 6.32 dB for
+The goals of the same run read 0.44 dB for `model_error_db`, 0.14 dB for
+`model_test_mode_error_db` (both at most 2 dB) and 7.82 dB for
 `transistor_improvement_db` (at least 6 dB). The headroom row is met by
-3.3 mV, at M8 of the injection pair in ream_gm (ff_hot sample 2).
+23 mV, at the quad gate source XMQR of ream_bias (ss_cold sample 1). The
+stretch row `injection_ratio` misses at ss_cold (0.889) and stands in
+signoff/pending under `injection_ratio_corners`.
 
 The merged extraction was compared with Magic's per-finger extraction at tt
-over every bench (`make extraction-compare`, doc/extraction_compare.rst):
+over every bench on the third build's netlists (`make extraction-compare`,
+doc/extraction_compare.rst):
 every row without mismatch moved by at most 0.06 dB or 0.4 %, and the
 sampled rows moved by more because a sample draws once per device in one
 netlist and once per finger in the other. The previous sign-off, on the
@@ -135,9 +141,10 @@ ream_core, the core_gm bench on the extracted core alone at tt, ss_cold and
 ff_hot (row `core_transconductance`, at least 1.5 mS), and the layout fault
 `quad_half_swap`, which must fail LVS. It does not run the whole-mixer
 conversion bench, which signoff/ream.toml runs on the same drawing. Its
-run in the same CI run read zero DRC errors, an LVS match, 334.3 fF of
-wiring capacitance, an area of 6519.7 um2 and a conversion transconductance
-of 2.070 to 2.365 mS over the corners, 2.070 mS at worst (ff_hot), and
+run in the same CI run read zero DRC errors, an LVS match, an area of
+6262.6 um2, 308.8 fF of wiring capacitance and a conversion
+transconductance of 2.065 to 2.362 mS over the corners, 2.065 mS at worst
+(ff_hot), and
 ended in SIGNOFF PASS.
 
 ## 3. Model
@@ -164,36 +171,39 @@ merged extraction of the core.
 
 | Figure | tt | ss_cold | ff_hot | Unit |
 |---|---|---|---|---|
-| IIP3, normal mode | 10.60 | 11.16 | 7.21 | dBm |
-| IIP3, test mode | 4.33 | 3.81 | 3.91 | dBm |
-| Improvement | 6.28 | 7.35 | 3.30 | dB |
-| k_act/k_need | 0.96 | 1.08 | 0.60 |  |
-| Transconductor alone, normal mode | 13.43 | 12.48 | 8.22 | dBm |
-| Transconductor alone, test mode | 4.88 | 4.49 | 4.39 | dBm |
-| Core run, normal mode | 10.81 | 10.88 | 7.39 | dBm |
-| Core run, test mode | 4.44 | 4.00 | 4.00 | dBm |
-| Quad alone, normal mode | 9.81 | 9.10 | 11.83 | dBm |
-| Quad alone, test mode | 12.13 | 11.25 | 12.45 | dBm |
-| TIA alone | 17.94 | 15.04 | 19.01 | dBm |
-| Conversion gain | 13.39 | 15.04 | 12.18 | dB |
-| TIA input impedance at 10 MHz | 51.3 | 45.7 | 55.0 | ohm |
-| Output offset sigma | 5.6 | 8.3 | 3.8 | mV |
-| DSB noise figure | 13.46 | 12.97 | 13.60 | dB |
+| IIP3, normal mode | 11.92 | 11.95 | 11.27 | dBm |
+| IIP3, test mode | 4.40 | 3.79 | 4.13 | dBm |
+| Improvement | 7.53 | 8.16 | 7.13 | dB |
+| k_act/k_need, chain | 1.01 | 0.89 | 0.96 |  |
+| k_act/k_need, pair alone | 1.12 | 1.04 | 1.01 |  |
+| Transconductor alone, normal mode | 11.97 | 12.54 | 12.30 | dBm |
+| Transconductor alone, test mode | 4.95 | 4.54 | 4.62 | dBm |
+| Core run, normal mode | 10.97 | 11.97 | 11.35 | dBm |
+| Core run, test mode | 4.51 | 3.97 | 4.23 | dBm |
+| Quad alone, normal mode | 9.16 | 9.70 | 8.81 | dBm |
+| Quad alone, test mode | 12.05 | 11.05 | 12.32 | dBm |
+| TIA alone | 17.95 | 15.05 | 18.98 | dBm |
+| Conversion gain | 13.42 | 15.07 | 12.25 | dB |
+| TIA input impedance at 10 MHz | 51.3 | 45.7 | 54.9 | ohm |
+| Output offset sigma | 5.8 | 8.5 | 4.1 | mV |
+| DSB noise figure | 13.48 | 12.99 | 13.62 | dB |
 
-The transistor figures beside it at tt are +10.80 dBm in normal mode and
-+4.48 dBm in test mode, so the model reads 0.20 dB low in normal mode and
-0.15 dB low in test mode. The transistors improve IIP3 by 6.32 dB and the
-model by 6.28 dB, against the specification's 6 dB. The project's budget
-for the third build is missed (signoff/pending, `iip3_budget`). The
-schematic netlists read +13.28 and +4.39 dBm at tt (`signoff sim
-signoff/ream.toml twotone --corner tt --at inj=1,0 --schematic`), so the
-drawn core loses 2.48 dB in normal mode against the 1 dB allowed, and its
-6.32 dB step falls short of 6.5 dB. The core alone reads +11.72 dBm on the
-schematics (`make im3-split`, doc/im3_split.rst) against +12 dBm.
-`make model-sweeps` (doc/model_sweeps.rst) records the model against
-IB_INJ, the IF, the tone level, C_S and the quad width, with transistor
-points beside each curve. The record on file was made on the second
-build's netlists.
+The transistor figures beside it at tt are +12.36 dBm in normal mode and
++4.54 dBm in test mode, so the model reads 0.44 dB low in normal mode and
+0.14 dB low in test mode. The transistors improve IIP3 by 7.82 dB and the
+model by 7.53 dB, against the specification's 6 dB and the fourth build's
+7.5 dB, and the model's improvement is at least 7.13 dB at every corner.
+The schematic netlists read +11.41 and +4.50 dBm at tt (`signoff sim
+signoff/ream.toml twotone --corner tt --at inj=1,0 --schematic`), 0.95 dB
+under the drawn core in normal mode, because the schematics' junction
+areas at DP and DN are larger than the drawn ones. The core alone reads
++10.97 dBm in the model's core run against the third build's +12 dBm
+(signoff/pending, `iip3_budget`). k_act/k_need nulls the chain's
+third-order term, pair, quad and TIA, and the pair's own ratio is printed
+beside it. `make model-sweeps` (doc/model_sweeps.rst) records the model
+against IB_INJ, the IF, the tone level, C_S and the quad width, with
+transistor points beside each curve. The record on file was made on the
+second and third builds' netlists and was not rerun on the fourth.
 
 ## 4. Use
 
