@@ -241,13 +241,12 @@ poly resistor, so at such a crossing every mirrored current follows their
 ratio. ``make crossings`` runs the startup, loops, headroom and conversion
 benches once at four crossings, with no mismatch, on the extracted core
 and the schematics of the other cells (doc/crossings.rst). The record on
-file was made on the second build's netlists and has not been rerun on the
-third build.
+file was made on the fourth build's netlists.
 
 The misses in that record are listed below. Every other row of those
-benches was met at all four crossings, ss_cold_highv (ss, 1.9 V, -40 C,
-typical passives) included. The figures of this datasheet are therefore
-not claimed over the whole of the ranges in 4.1.
+benches was met at all four crossings. The figures of this datasheet are
+therefore not claimed over the whole of the ranges in 4.1, and the
+operating range in which they hold excludes these crossings.
 
 .. list-table::
    :header-rows: 1
@@ -261,23 +260,31 @@ not claimed over the whole of the ranges in 4.1.
    * - ff_hot_lowv
      - ff, 1.7 V, 85 C, typical passives
      - TIA input impedance per side at 20 MHz, quad held
-     - 70.6 ohm
+     - 70.1 ohm
      - at most 60 ohm
    * - ff_rc_high
      - ff, 1.9 V, 85 C, resistors and capacitors high
      - TIA input impedance per side at 20 MHz, quad held
-     - 80.3 ohm
+     - 79.7 ohm
      - at most 60 ohm
    * - ss_rc_low
      - ss, 1.7 V, -40 C, resistors and capacitors low
      - Power from VDD, LO drive excluded
-     - 12.38 mW
+     - 13.38 mW
+     - at most 12 mW
+   * - ss_cold_highv
+     - ss, 1.9 V, -40 C, typical passives
+     - Power from VDD, LO drive excluded
+     - 12.78 mW
      - at most 12 mW
 
-The OTA tail falls to 2.29 mA at ff_hot_lowv and 1.98 mA at ff_rc_high,
-under the 2.3 to 2.8 mA that 60 ohm needs, and rises to 3.78 mA at
-ss_rc_low. The twotone, supply, noise and model benches were not run at the
-crossings.
+On the second build's netlists the OTA tail fell to 2.29 mA at ff_hot_lowv
+and 1.98 mA at ff_rc_high, under the 2.3 to 2.8 mA that 60 ohm needs, and
+rose to 3.78 mA at ss_rc_low; the tail currents were not read again on the
+fourth build. The power at the cold crossings rose by about 1 mW from the
+third build, because the tail reference now carries the share that XMIX
+takes back, which is small at -40 C. The twotone, supply, noise and model
+benches were not run at the crossings.
 
 4.3 Bench conditions
 --------------------
@@ -926,7 +933,8 @@ model's improvement at every corner is the stretch row
 ----------
 
 The curves below come from ``make model-sweeps --only injection,frequency``
-(doc/model_sweeps.rst), run on the extracted core of this revision. Each
+(doc/model_sweeps.rst), run on the extracted core of the third build and
+not rerun on the fourth. Each
 model point has its own block runs at its corner and setting. The section
 of C_S and quad width with transistor points, and the tone-level section,
 were not run on the third build (signoff/pending, model_sweeps_design).
@@ -1001,8 +1009,8 @@ undivided. The specification sets no IIP2 limit.
 
 The curves below are made by ``make plots`` (tools/plots.py), which runs
 the named benches at tt with the extracted core and plots what they write.
-The curves on file were made on the second build's netlists, and ``make
-plots`` has not been rerun on the third build. The table of 8.1 and the
+The curves on file were made on the fourth build's netlists. The table of
+8.1 and the
 figures of 8.2 come from the sign-off run of section 5.
 
 8.1 TIA loop gains
@@ -1057,7 +1065,7 @@ the sign-off run.
 A 1 MHz tone of 10 mV peak on VDD is applied with the LO and a -40 dBm RF tone
 running. The 1 MHz differential output is referred to the input by the
 conversion gain of the same run. Each bar is one of the six fixed-seed
-mismatch samples on the second build. In the sign-off run of section 5 the
+mismatch samples of ``make plots``. In the sign-off run of section 5 the
 least at tt is 53.7 dB in sample 2, and 51.8 dB at ff_hot sample 2 is the
 least over the corners, against the specification's 40 dB.
 

@@ -548,12 +548,13 @@ work is still open.
        sweeps with transistor points come from the second build, and the
        headroom row stood 0.44 mV above its limit.
      - minor
-     - The injection sweep was rerun on the extracted fourth build. The
-       crossings, the stack, the plots of make plots and the model sweeps
-       with transistor points were not rerun.
-     - doc/injection_sweep.rst; signoff/pending ``records_second_build``,
-       ``model_sweeps_design``, ``crossing_input_impedance``,
-       ``crossing_power``.
+     - The injection sweep, the crossings, the stack and the plots of
+       make plots were rerun on the fourth build. The crossings still miss
+       the TIA input impedance and the power, and the datasheet's
+       operating range excludes them. The model sweeps were not rerun.
+     - doc/injection_sweep.rst, doc/crossings.rst, doc/stack.rst,
+       doc/plots/; signoff/pending ``model_sweeps_design``,
+       ``crossing_input_impedance``, ``crossing_power``.
    * - E7
      - More IB_INJ raises M1/M2's current with it, since MT mirrors IGT
        alone, and k_act/k_need at tt falls as IB_INJ rises.
