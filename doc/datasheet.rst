@@ -933,11 +933,11 @@ model's improvement at every corner is the stretch row
 ----------
 
 The curves below come from ``make model-sweeps --only injection,frequency``
-(doc/model_sweeps.rst), run on the extracted core of the third build and
-not rerun on the fourth. Each
-model point has its own block runs at its corner and setting. The section
-of C_S and quad width with transistor points, and the tone-level section,
-were not run on the third build (signoff/pending, model_sweeps_design).
+(doc/model_sweeps.rst), run on the extracted core of the fourth build,
+with M1's current held as IB_INJ is scaled. Each model point has its own
+block runs at its corner and setting. The section of C_S and quad width
+with transistor points, and the tone-level section, were not run on the
+third or fourth build (signoff/pending, model_sweeps_design).
 
 .. figure:: plots/model_iip3_injection.png
 

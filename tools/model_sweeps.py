@@ -415,8 +415,8 @@ def write_doc(path, record, command):
     if "error" not in injection:
         lines += ["The model's IIP3 in normal and test mode at each corner against the",
                   "scale of IB_INJ. The transistor sweep of doc/injection_sweep.rst is not",
-                  "beside it, because that record ran on the schematic core with its own",
-                  "200 to 400 ns window.",
+                  "beside it, because that record runs its own scales and reads its own",
+                  "200 to 400 ns window with the tone-1 phase pair.",
                   f"Run: ``{injection['command']}``. Netlists: {injection['netlists']}.", ""]
         rows = [[f"{scale:g}"] + [f"{injection['table'][f'{corner} {scale:g}'][name]:.2f}"
                                   for corner in CORNERS for name in ("iip3_dbm", "iip3_test_dbm")]
