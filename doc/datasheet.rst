@@ -935,8 +935,11 @@ model's improvement at every corner is the stretch row
 The curves below come from ``make model-sweeps --only injection,frequency``
 (doc/model_sweeps.rst), run on the extracted core of the fourth build,
 with M1's current held as IB_INJ is scaled. Each model point has its own
-block runs at its corner and setting. The section of C_S and quad width
-with transistor points, and the tone-level section, were not run on the
+block runs at its corner and setting. Its tone-level section, rerun on the
+fourth build, reads the transistors' normal-mode IIP3 at +11.49, +12.36
+and +12.54 dBm at -33, -27 and -21 dBm per tone, against the model's
++11.92 dBm at every level, and test mode within 0.2 dB of +4.5 dBm. The
+section of C_S and quad width with transistor points was not run on the
 third or fourth build (signoff/pending, model_sweeps_design).
 
 .. figure:: plots/model_iip3_injection.png

@@ -202,8 +202,8 @@ areas at DP and DN are larger than the drawn ones. The core alone reads
 third-order term, pair, quad and TIA, and the pair's own ratio is printed
 beside it. `make model-sweeps` (doc/model_sweeps.rst) records the model
 against IB_INJ, the IF, the tone level, C_S and the quad width, with
-transistor points beside each curve. Its injection and frequency sections
-were rerun on the fourth build; its C_S, quad-width and level sections were
+transistor points beside each curve. Its injection, frequency and level
+sections were rerun on the fourth build; its C_S and quad-width section was
 not (signoff/pending, `model_sweeps_design`).
 
 ## 4. Use
