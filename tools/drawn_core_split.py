@@ -12,16 +12,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "layout"))
+sys.path.insert(0, str(ROOT / "tools"))
 
 from meas.rawio import MeasurementError  # noqa: E402
 from model import bench, blocks, volterra  # noqa: E402
 import merge_fingers  # noqa: E402
+import im3_split  # noqa: E402
 
-SPICEINIT = "set ngbehavior=hsa\n"
 CONFIG    = "signoff/ream.toml"
 CORNER    = "tt"
 TONE_DBM  = -27
-TIMEOUT_S = 1800
 MODES     = ("normal", "test")
 
 # wiring groups by the nets they touch, schematic names
@@ -302,24 +302,16 @@ def core_deck(template, block):
 
 def run(folder, template, netlist_text, chain):
     folder.mkdir(parents=True, exist_ok=True)
-    for stale in folder.glob("*.txt"):
-        stale.unlink()
     netlist = folder / "ream_core.spice"
     netlist.write_text(netlist_text)
     try:
         block = blocks.core_block(netlist)
     except MeasurementError as error:
         raise SplitError(f"{netlist}: {error}") from None
-    (folder / "model_core.sp").write_text(core_deck(template, block))
-    (folder / ".spiceinit").write_text(SPICEINIT)
     try:
-        result = subprocess.run(["ngspice", "-b", "model_core.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise SplitError(f"ngspice timed out after {TIMEOUT_S} s in {folder}") from None
-    (folder / "run.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SplitError(f"ngspice failed in {folder} (see run.log)")
+        im3_split.run(folder, "model_core.sp", core_deck(template, block))
+    except im3_split.SplitError as error:
+        raise SplitError(str(error)) from None
     return chain.figures(folder)
 
 
