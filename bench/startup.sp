@@ -44,8 +44,12 @@ rif    ifp    ifn 40k
 * The target is the master current at this corner's operating point. The
 * post script gives a settling time only when the start-up branch carries
 * under 1 % of it at the end. Otherwise the figure is the whole run after
-* the ramp, which fails the row.
-.nodeset v(xdut.xbias.g)={vdd-1.1} v(xdut.xbias.x)=0.7 v(xdut.xbias.y)=1 v(xdut.xbias.n)=0.7 v(xdut.xbias.s)=0
+* the ramp, which fails the row. It gives no figure for a run whose master
+* current does not start at zero.
+*
+* The deck has no .nodeset: ngspice loads nodeset values as the starting
+* state of a uic transient, which would start the bias before the supply.
+* The operating point finds the bias without a guess.
 
 .control
 set num_threads=1

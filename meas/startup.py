@@ -14,6 +14,7 @@ FILE      = "startup.txt"
 NAMES     = ["supply", "master", "kick", "target"]
 BAND      = 0.05
 KICK_MAX  = 0.01
+START_MAX = 0.01
 RAMP_TOL  = 1e-4
 FLOOR     = 1e-9
 TAIL_MIN  = 15e-6
@@ -47,6 +48,15 @@ def settle_time(time, vectors):
     target = target[0]
     if abs(target) < FLOOR:
         raise MeasurementError(f"master current at the operating point is {target} A")
+
+    # The row's figure is settling from zero current. A run whose master
+    # current is already up at its first sample began near the operating
+    # point, and its settling time says nothing of the start-up.
+    start = vectors["master"][0]
+    if abs(start) > START_MAX * abs(target):
+        raise MeasurementError(f"master current is {start:.4g} A at the first sample, "
+                               f"{100 * abs(start / target):.3g} % of the operating point, "
+                               f"so the run did not start from zero current")
 
     end = ramp_end(time, vectors["supply"])
     tail = time[-1] - end

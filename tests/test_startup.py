@@ -52,9 +52,34 @@ def test_known_settle_after_slow_ramp(tmp_path):
 
 
 def test_settled_before_ramp_end(tmp_path):
-    write_run(tmp_path, 100e-6, lambda time, ramp: np.full_like(time, 1.01 * TARGET))
+    write_run(tmp_path, 100e-6, lambda time, ramp: 1.01 * TARGET * np.clip(2 * time / ramp, 0.0, 1.0))
     figures, _, _ = startup.measure(tmp_path)
     assert figures["settle_us"] == 0.0
+
+
+def held_until_ramp_end(share):
+    """Holds share of the target until the ramp end, then the target."""
+    return lambda time, ramp: np.where(time < ramp, share * TARGET, TARGET)
+
+
+def test_run_from_operating_point_fails(tmp_path):
+    write_run(tmp_path, 1e-6, held_until_ramp_end(0.66))
+    with pytest.raises(MeasurementError, match="did not start from zero"):
+        startup.measure(tmp_path)
+    assert startup.main(["startup", str(tmp_path)]) == 1
+
+
+def test_run_from_zero_current_passes(tmp_path):
+    write_run(tmp_path, 1e-6, held_until_ramp_end(0.009))
+    figures, _, bound = startup.measure(tmp_path)
+    assert figures["settle_us"] == pytest.approx(0.0, abs=0.05)
+    assert bound is None
+
+
+def test_negative_start_fails(tmp_path):
+    write_run(tmp_path, 1e-6, held_until_ramp_end(-0.02))
+    with pytest.raises(MeasurementError, match="did not start from zero"):
+        startup.measure(tmp_path)
 
 
 def test_late_excursion_counts(tmp_path):
