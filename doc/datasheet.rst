@@ -377,9 +377,9 @@ the status is each row's verdict against the present signoff/pending.
      - met
    * - Bias settling after the supply ramp ends
      - at most 10
-     - 0.0671
+     - 4.61
      - us
-     - tt ramp=1u
+     - ss_cold ramp=1u
      - transistors
      - met
    * - IIP3, transistor two-tone run, injection on
@@ -522,6 +522,15 @@ signoff/ream_core.toml. The goals of the same run read 0.44 dB for
 ``model_error_db`` (at most 2), 0.14 dB for ``model_test_mode_error_db``
 (at most 2) and 7.82 dB for ``transistor_improvement_db`` (at least 6).
 
+The bias settling row is the time for the master current of ream_bias to
+stay within 5 % of the same corner's operating point after the supply ramp
+ends, the ramp starting from 0 V with every node at 0 V. The TIA input
+level, which the slow input common-mode loop sets, and with it the quad gate
+bias, settle later, and the row does not cover them. Its figures, here and
+in section 6, come from ``signoff sim signoff/ream.toml startup --corner
+tt,ss_cold,ff_hot`` at 2e1a7c7, not from the CI run: 3.43, 4.61 and 2.55 us
+after a 1 us ramp at tt, ss_cold and ff_hot, and 0 us after a 100 us ramp.
+
 The specification's improvement row is met on the model with 7.53 dB, and
 the transistor goal on the extracted core with 7.82 dB (+12.36 against
 +4.54 dBm). The model's improvement is at least 7.13 dB at every corner,
@@ -618,9 +627,9 @@ section 7.4.
      - 8.1
      - mV
    * - Bias settling, 1 us ramp
-     - 0.067
-     - 0.061
-     - 0.059
+     - 3.43
+     - 4.61
+     - 2.55
      - us
    * - Gain with injection on less test mode
      - 0.005

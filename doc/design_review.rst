@@ -607,3 +607,23 @@ work is still open.
      - The IIP2 record gives the common-mode beat at the TIA inputs per
        sample and mode, and the conversion of a known common-mode current.
      - ``make iip2`` (doc/iip2_record.rst).
+
+Findings after the fourth build
+===============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The uic transient started from the .nodeset guess, so settling read
+       0.067 us at tt.
+     - serious
+     - No .nodeset; the post script fails a run not starting from zero
+       current.
+     - tests/test_startup.py; startup bench, 4.61 us worst.

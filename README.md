@@ -74,7 +74,7 @@ is longer than the run's own.
 | Rejection of a 1 MHz VDD tone at the differential output, input-referred | at least 40 | 51.831 | dB | ff_hot sample 2 | 51.831 | 65.827 | met |
 | Phase margin of the TIA common-mode feedback loop | at least 55 | 69.354 | deg | tt | 69.354 | 70.925 | met |
 | Phase margin of the TIA differential loop | at least 55 | 58.202 | deg | ss_cold | 58.202 | 63.689 | met |
-| Bias settling after the supply ramp ends | at most 10 | 0.067051 | us | tt ramp=1u | 0 | 0.067051 | met |
+| Bias settling after the supply ramp ends | at most 10 | 4.606 | us | ss_cold ramp=1u | 0 | 4.606 | met |
 | IIP3, transistor two-tone run, injection on | at least 1 | 12.358 | dBm | tt | 12.358 | 12.358 | met |
 | DSB noise figure at 10 MHz IF, estimated from .noise | at most 14 | 13.619 | dB | ff_hot | 12.99 | 13.619 | met (stretch) |
 | IIP3, tones at 10 and 15 MHz IF, injection on, model | at least 1 | 11.267 | dBm | ff_hot | 11.267 | 11.949 | met |
@@ -94,6 +94,15 @@ is longer than the run's own.
 | Phase margin of the bleeder reference follower loop | at least 55 | 62.399 | deg | ss_cold | 62.399 | 71.918 | met |
 | Phase margin of the TIA input common-mode loop | at least 55 | 56.782 | deg | ss_cold | 56.782 | 68.888 | met |
 | Gain with injection on less gain in test mode | at least -0.2, at most 0.2 | 0.0049136 | dB | ff_hot | 0.00375 | 0.0049136 | met |
+
+The bias settling figures of both tables come from `signoff sim
+signoff/ream.toml startup --corner tt,ss_cold,ff_hot` at 2e1a7c7, not from
+that run. The figure is the time for the master current of ream_bias to
+stay within 5 % of the same corner's operating point after the supply ramp
+ends, from 0 V with every node at 0 V; after a 100 us ramp it is 0 us at
+every corner. The TIA input level, which the slow input common-mode loop
+sets, and with it the quad gate bias, settle later; the row does not cover
+them.
 
 The same run gives the figures below at each corner. The supply rejection,
 TIA input level, offset and headroom are the worst of six mismatch samples.
@@ -115,7 +124,7 @@ row does not judge.
 | Least VDS - VDSAT, worst sample | 80.8 | 73.1 | 75.9 | mV |
 | TIA input level error, worst sample | 36.7 | 35.3 | 42.6 | mV |
 | Output offset before trim, worst sample | 9.0 | 14.1 | 8.1 | mV |
-| Bias settling, 1 us ramp | 0.067 | 0.061 | 0.059 | us |
+| Bias settling, 1 us ramp | 3.43 | 4.61 | 2.55 | us |
 | Gain with injection on less test mode | 0.005 | 0.004 | 0.005 | dB |
 | Power | 10.40 | 9.81 | 11.41 | mW |
 
