@@ -204,8 +204,12 @@ The specification's supply and temperature ranges are listed below.
      - 27
      - 85
 
-The mixer is signed off at the three corners below, which hold the
-extremes of process, supply, temperature and passives together.
+The mixer is signed off at the three corners below, and the figures of
+this datasheet are claimed at these three corners. They were not run over
+the whole of the ranges above. The OTA tail current falls with temperature
+at fixed passives, and ff_hot pairs 85 C with low passives, which raise
+every mirrored current, so none of the three corners reaches 85 C with
+typical or high passives.
 
 .. list-table::
    :header-rows: 1
@@ -244,9 +248,14 @@ and the schematics of the other cells (doc/crossings.rst). The record on
 file was made on the fourth build's netlists.
 
 The misses in that record are listed below. Every other row of those
-benches was met at all four crossings. The figures of this datasheet are
-therefore not claimed over the whole of the ranges in 4.1, and the
-operating range in which they hold excludes these crossings.
+benches was met at all four crossings. Two other regions of the ranges,
+neither of them a crossing of the record, also fall outside the figures of
+this datasheet, which gives no figures for them:
+
+* At 85 C with typical or slow transistors and typical or high passives,
+  the TIA input impedance row fails and the IIP3 is lower than at ff_hot,
+  because the OTA tail falls with temperature unless the passives are low.
+* At 1.9 V and -40 C with fast transistors the power is over 12 mW.
 
 .. list-table::
    :header-rows: 1
@@ -278,11 +287,10 @@ operating range in which they hold excludes these crossings.
      - 12.78 mW
      - at most 12 mW
 
-On the second build's netlists the OTA tail fell to 2.29 mA at ff_hot_lowv
-and 1.98 mA at ff_rc_high, under the 2.3 to 2.8 mA that 60 ohm needs, and
-rose to 3.78 mA at ss_rc_low; the tail currents were not read again on the
-fourth build. The power at the cold crossings rose by about 1 mW from the
-third build, because the tail reference now carries the share that XMIX
+In the same record the OTA tail reads 2.295 mA at ff_hot_lowv and 1.989
+mA at ff_rc_high, under the 2.3 to 2.8 mA that 60 ohm needs, and 3.78 mA
+at ss_rc_low (``tail_held_ma`` of the loops bench). The power at the cold
+crossings rose by about 1 mW from the third build, because the tail reference now carries the share that XMIX
 takes back, which is small at -40 C. The twotone, supply, noise and model
 benches were not run at the crossings.
 
@@ -533,9 +541,9 @@ after a 1 us ramp at tt, ss_cold and ff_hot, and 0 us after a 100 us ramp.
 
 The specification's improvement row is met on the model with 7.53 dB, and
 the transistor goal on the extracted core with 7.82 dB (+12.36 against
-+4.54 dBm). The model's improvement is at least 7.13 dB at every corner,
-and the worst corner's normal-mode IIP3 on the transistors is +11.40 dBm
-(ff_hot). The stretch row ``injection_ratio`` misses at ss_cold with 0.889,
++4.54 dBm). The model's improvement is at least 7.13 dB at each of the
+three sign-off corners, and the worst of the three sign-off corners gives
++11.40 dBm of normal-mode IIP3 on the transistors (ff_hot). The stretch row ``injection_ratio`` misses at ss_cold with 0.889,
 as signoff/pending lists under ``injection_ratio_corners``. Of the third
 build's budget only the core alone misses, +10.97 dBm in the model's core
 run against +12 dBm (``iip3_budget``). The same netlists on schematics read
@@ -1124,6 +1132,10 @@ A production tester measures the two-tone IIP3 at IFP/IFN once with INJ_EN
 high and once with INJ_EN low, with the same tones and the same output
 level calibration, and takes the difference as the improvement that the
 injection brings. A small difference points to a broken injection path.
+The tester reads each product from the phase pair of section 7.1, because
+in normal mode the f2 - f1 beat, which reaches the differential output
+through mismatch (section 7.6), can set the 5 MHz bin of a single run, and
+a single run can then show a small improvement on a sound part.
 INJ_EN has a weak PMOS pull-up to VDD, so an open pin selects normal mode.
 No testbench runs the pin open.
 
@@ -1268,7 +1280,7 @@ periodic figure.
 The noise figure is the specification's stretch row, estimated from
 .noise, and gates nothing. The terms at tt are listed below from the
 noise bench of the sign-off run of section 5, which simulates the extracted
-core. The worst corner is ff_hot with 13.60 dB.
+core. The worst of the three sign-off corners is ff_hot with 13.60 dB.
 
 .. list-table::
    :header-rows: 1

@@ -522,7 +522,7 @@ work is still open.
      - M7/M8 are 48 um wide and IB_INJ has a flat and a
        temperature-rising share (design notes 2.19 and 2.20). The model's
        improvement reads 7.53, 8.16 and 7.13 dB at tt, ss_cold and ff_hot,
-       and the worst corner's normal mode +11.40 dBm (ff_hot).
+       and the worst sign-off corner's normal mode +11.40 dBm (ff_hot).
      - The stretch row ``iip3_improvement_corners``, the row
        ``iip3_corners`` and doc/injection_sweep.rst (``make
        injection-sweep``), doc/attempts/08 to 10.
@@ -551,7 +551,8 @@ work is still open.
      - The injection sweep, the crossings, the stack and the plots of
        make plots were rerun on the fourth build. The crossings still miss
        the TIA input impedance and the power, and the datasheet's
-       operating range excludes them. The model sweeps were not rerun.
+       figures are claimed at the three sign-off corners only. The model
+       sweeps were not rerun.
      - doc/injection_sweep.rst, doc/crossings.rst, doc/stack.rst,
        doc/plots/; signoff/pending ``model_sweeps_design``,
        ``crossing_input_impedance``, ``crossing_power``.
@@ -627,3 +628,10 @@ Findings after the fourth build
      - No .nodeset; the post script fails a run not starting from zero
        current.
      - tests/test_startup.py; startup bench, 4.61 us worst.
+   * - F2
+     - The datasheet claimed the corners bound the ranges, and its tester
+       read one run's 5 MHz bin.
+     - minor
+     - Figures claimed at the three corners, 85 C and cold-fast misses
+       named; the tester reads phase pairs.
+     - Datasheet sections 4.1, 4.2, 5 and 9.
