@@ -534,10 +534,9 @@ The bias settling row is the time for the master current of ream_bias to
 stay within 5 % of the same corner's operating point after the supply ramp
 ends, the ramp starting from 0 V with every node at 0 V. The TIA input
 level, which the slow input common-mode loop sets, and with it the quad gate
-bias, settle later, and the row does not cover them. Its figures, here and
-in section 6, come from ``signoff sim signoff/ream.toml startup --corner
-tt,ss_cold,ff_hot`` at 2e1a7c7, not from the CI run: 3.43, 4.61 and 2.55 us
-after a 1 us ramp at tt, ss_cold and ff_hot, and 0 us after a 100 us ramp.
+bias, settle later, and the row does not cover them. The run reads 3.43,
+4.61 and 2.55 us after a 1 us ramp at tt, ss_cold and ff_hot, and 0 us
+after a 100 us ramp.
 
 The specification's improvement row is met on the model with 7.53 dB, and
 the transistor goal on the extracted core with 7.82 dB (+12.36 against

@@ -51,7 +51,7 @@ The top-level ports are listed below.
 ## 2. Results
 
 The table below holds the rows of `signoff run signoff/ream.toml` as
-`bash .ci/run` ran it in a clean clone of commit 10120fd, with an empty HOME
+`bash .ci/run` ran it in a clean clone of commit 656b883, with an empty HOME
 (worst value, where, and the range of values it printed). The revision
 that holds this README differs from that commit only in documents and in
 rows of signoff/pending whose keys signoff does not read. Every bench
@@ -61,11 +61,9 @@ instance) with the schematics of ream_couple, ream_tia and ream_bias,
 which is why signoff calls every row "met on the schematic". The model rows
 come from the model bench, whose block runs use the same netlists. The run
 ended in SIGNOFF PASS for signoff/ream.toml and signoff/ream_core.toml, and
-439 tests passed beside it. /usr/bin/time gave 860 s wall, 4189 s user and
-63 s system on 8 cores: 14.3 minutes and 70.9 CPU-minutes, against 30
-minutes and 180 CPU-minutes. The IIP2 record (`make iip2`, four ngspice
-runs at a time) ran on the same machine during that run, so its wall time
-is longer than the run's own.
+442 tests passed beside it. /usr/bin/time gave 861 s wall, 4849 s user and
+64 s system on 8 cores: 14.4 minutes and 81.9 CPU-minutes, against 30
+minutes and 180 CPU-minutes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -95,12 +93,10 @@ is longer than the run's own.
 | Phase margin of the TIA input common-mode loop | at least 55 | 56.782 | deg | ss_cold | 56.782 | 68.888 | met |
 | Gain with injection on less gain in test mode | at least -0.2, at most 0.2 | 0.0049136 | dB | ff_hot | 0.00375 | 0.0049136 | met |
 
-The bias settling figures of both tables come from `signoff sim
-signoff/ream.toml startup --corner tt,ss_cold,ff_hot` at 2e1a7c7, not from
-that run. The figure is the time for the master current of ream_bias to
-stay within 5 % of the same corner's operating point after the supply ramp
-ends, from 0 V with every node at 0 V; after a 100 us ramp it is 0 us at
-every corner. The TIA input level, which the slow input common-mode loop
+The bias settling figure is the time for the master current of ream_bias
+to stay within 5 % of the same corner's operating point after the supply
+ramp ends, from 0 V with every node at 0 V; after a 100 us ramp it is 0 us
+at every corner. The TIA input level, which the slow input common-mode loop
 sets, and with it the quad gate bias, settle later; the row does not cover
 them.
 
