@@ -250,7 +250,8 @@ file was made on the fourth build's netlists.
 The misses in that record are listed below. Every other row of those
 benches was met at all four crossings. Two other regions of the ranges,
 neither of them a crossing of the record, also fall outside the figures of
-this datasheet, which gives no figures for them:
+this datasheet. The project has run neither of them, and this datasheet
+gives no figures for them:
 
 * At 85 C with typical or slow transistors and typical or high passives,
   the TIA input impedance row fails and the IIP3 is lower than at ff_hot,
@@ -290,9 +291,10 @@ this datasheet, which gives no figures for them:
 In the same record the OTA tail reads 2.295 mA at ff_hot_lowv and 1.989
 mA at ff_rc_high, under the 2.3 to 2.8 mA that 60 ohm needs, and 3.78 mA
 at ss_rc_low (``tail_held_ma`` of the loops bench). The power at the cold
-crossings rose by about 1 mW from the third build, because the tail reference now carries the share that XMIX
-takes back, which is small at -40 C. The twotone, supply, noise and model
-benches were not run at the crossings.
+crossings rose by about 1 mW from the third build, because the tail
+reference now carries the share that XMIX takes back, which is small at
+-40 C. The twotone, supply, noise and model benches were not run at the
+crossings.
 
 4.3 Bench conditions
 --------------------
@@ -534,16 +536,17 @@ The bias settling row is the time for the master current of ream_bias to
 stay within 5 % of the same corner's operating point after the supply ramp
 ends, the ramp starting from 0 V with every node at 0 V. The TIA input
 level, which the slow input common-mode loop sets, and with it the quad gate
-bias, settle later, and the row does not cover them. The run reads 3.43,
-4.61 and 2.55 us after a 1 us ramp at tt, ss_cold and ff_hot, and 0 us
-after a 100 us ramp.
+bias, settle later, and the row does not cover them. Section 6 gives the
+figures after a 1 us ramp; after a 100 us ramp the run reads 0 us at every
+corner.
 
 The specification's improvement row is met on the model with 7.53 dB, and
 the transistor goal on the extracted core with 7.82 dB (+12.36 against
 +4.54 dBm). The model's improvement is at least 7.13 dB at each of the
 three sign-off corners, and the worst of the three sign-off corners gives
-+11.40 dBm of normal-mode IIP3 on the transistors (ff_hot). The stretch row ``injection_ratio`` misses at ss_cold with 0.889,
-as signoff/pending lists under ``injection_ratio_corners``. Of the third
++11.40 dBm of normal-mode IIP3 on the transistors (ff_hot). The stretch
+row ``injection_ratio`` misses at ss_cold with 0.889, as signoff/pending
+lists under ``injection_ratio_corners``. Of the third
 build's budget only the core alone misses, +10.97 dBm in the model's core
 run against +12 dBm (``iip3_budget``). The same netlists on schematics read
 +11.41 dBm in normal mode at tt, 0.95 dB under the extracted core, because
