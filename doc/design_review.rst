@@ -440,9 +440,9 @@ is named and the figure is left to the datasheet.
        -40 to 85 C, while the crossings record shows misses inside those
        ranges. R1, S2 and B5 of this review were stale.
      - minor
-     - The datasheet names each miss of doc/crossings.rst and says that
-       the record was made on the second build (section 4.2). R1, S2 and
-       B5 are corrected.
+     - The datasheet names each miss of doc/crossings.rst, made on the
+       fourth build, and claims its figures at the three sign-off corners
+       only (sections 4.1 and 4.2, F2). R1, S2 and B5 are corrected.
      - doc/datasheet.rst and this review, read at the next review.
    * - D7
      - The model did not follow C_S. On the C_S 0.5 pF, 4 x 30 um
